@@ -1,0 +1,49 @@
+Layout
+======
+
+The OTA is drawn as a strip of fixed width (thesis Chapter 5, Figure 5-1), one row of matched devices a cell. Every row cell spans the full strip, 50 um on SKY130, so that the rows stack into the strip with their nets on horizontal metal2 buses that vertical tracks can reach anywhere along the row.
+
+Matched row
+-----------
+
+``layout/row_plan.tcl`` works out the fingers, and ``layout/sky130/row.tcl`` draws them in Magic. A row is one diffusion strip of g5v0d10v5 fingers with a common source. Each letter of the pattern is a unit of two fingers that share a drain, so a pattern such as ABBAABBA interdigitates two devices about the vertical axis. One dummy finger closes each end, and more dummies are added in pairs of pitches until the row is centred in the strip. Every dummy has its gate, source and drain on the common source.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - type
+     - pfet or nfet
+   * - wf, l
+     - finger width and gate length, in um
+   * - pattern
+     - one capital letter a unit of two fingers
+   * - devices
+     - for each letter its name, gate net, drain net and, optionally, its total W
+   * - source, body
+     - the common source and the well or substrate net, which must be the same
+   * - strip
+     - strip width, in um
+
+From bottom to top a row holds the well or substrate tap, the bottom gate bar, the diffusion with the source and drain buses over it, and the top gate bar. Each source and drain region has a contact stripe, li, mcon and a metal1 stripe with one via1 onto the bus of its net. The two outer source stripes run down to the tap, which ties the body to the source. Each gate bar is poly, li, metal1 and metal2 over the span of its fingers, so a row takes at most two gate nets. The dummies on each side have a poly bar of their own tied to the outer source stripe. A PMOS row sits in an nwell that ends 1 um inside the cell, half the 2 um spacing between HV wells of different nets.
+
+The buses over the diffusion set the narrowest finger a row can use, 1.36 um for three buses and 1.82 um for four, well above the kit minimum of 0.42 um. ``row::plan`` refuses a narrower finger with the widths it needs.
+
+Rows drawn
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - size (um)
+   * - ota_pair
+     - tail, inp, inn, foldp, foldn
+     - 50 x 7.23
+   * - ota_sinks
+     - vss, cmfb, vbias, foldp, foldn, replica
+     - 50 x 4.87
+
+The sizes are the areas that ``signoff run signoff/ota_sky130.toml`` reports (361.5 um2 and 243.5 um2) divided by the strip width.

@@ -1,0 +1,32 @@
+# Run inside Magic: draws the row cells named in a sizes file and writes their GDS.
+namespace eval ::layout {
+    variable root [file dirname [file normalize [info script]]]
+}
+
+proc ::layout::build {kit sizes out args} {
+    variable root
+    set file [file join $root $kit row.tcl]
+    if {![regexp {^[a-z0-9_]+$} $kit] || ![file isfile $file]} {
+        error "unknown kit '$kit': layout/$kit/row.tcl does not exist"
+    }
+    source $file
+    set cells [source $sizes]
+    file mkdir $out
+    foreach cell $args {
+        if {![dict exists $cells $cell]} {
+            error "cell $cell is not in $sizes"
+        }
+        ::row::${kit}::draw $cell [dict get $cells $cell]
+        gds write [file join $out $cell.gds]
+        puts "layout: $cell written to [file join $out $cell.gds]"
+    }
+}
+
+# Magic goes on after a Tcl error and exits 0, so the error is caught here.
+proc ::layout::main {kit sizes out args} {
+    if {[catch {build $kit $sizes $out {*}$args} message]} {
+        puts stderr "layout: $message"
+        exit 1
+    }
+    quit -noprompt
+}

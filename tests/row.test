@@ -1,0 +1,180 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout row_plan.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc case {name} {
+    set file [file join $::cases $name.tcl]
+    return [source $file]
+}
+
+proc with {params args} {
+    foreach {key value} $args {
+        dict set params $key $value
+    }
+    return $params
+}
+
+# FINGERS AND WIDTH
+
+test row-1.1 {pair of 40 um devices in 2.5 um fingers} {
+    set plan [row::plan sky130 [case pair]]
+    list [dict get $plan counts] [dict get $plan widths] [dict get $plan dummies] \
+        [llength [dict get $plan fingers]]
+} {{M12 16 M13 16} {M12 40000 M13 40000} 2 36}
+
+test row-1.2 {row width against a hand calculation of the pitch} {
+    # L = 1 um and 0.29 um contact regions give a 1.29 um pitch. 36 fingers
+    # and the closing region: 36 x 1.29 + 0.29 = 46.73 um of diffusion.
+    set plan [row::plan sky130 [case pair]]
+    list [dict get $plan pitch] [dict get $plan length] [dict get $plan used]
+} {1290 46730 45150}
+
+test row-1.3 {row centred in the strip} {
+    set plan [row::plan sky130 [case pair]]
+    set left [dict get $plan x0]
+    set right [expr {[dict get $plan strip] - $left - [dict get $plan length]}]
+    list $left $right
+} {1635 1635}
+
+test row-1.4 {sinks of 16, 16 and 4 um in 2 um fingers, no padding} {
+    set plan [row::plan sky130 [case sinks]]
+    list [dict get $plan counts] [dict get $plan dummies] [dict get $plan length]
+} {{M20 8 M21 8 MR20 2} 1 46090}
+
+test row-1.5 {two more pitches of room add one dummy each side} {
+    # 45.15 um used and a 1.29 um pitch: the second dummy fits from 47.73 um.
+    set narrow [row::plan sky130 [with [case pair] strip 47.725]]
+    set wide [row::plan sky130 [with [case pair] strip 47.73]]
+    list [dict get $narrow dummies] [dict get $wide dummies]
+} {1 2}
+
+test row-1.6 {row exactly as wide as the strip} {
+    dict get [row::plan sky130 [with [case pair] strip 45.15]] dummies
+} 1
+
+test row-1.7 {row just wider than the strip} -body {
+    row::plan sky130 [with [case pair] strip 45.145]
+} -returnCodes error -result {row of 32 fingers needs 45.15 um, more than the 45.145 um strip}
+
+# SOURCE AND DRAIN NETS
+
+test row-2.1 {drains between the fingers of each unit} {
+    set plan [row::plan sky130 [with [case sinks] pattern ARB strip 20 devices {
+        A {name M20 gate cmfb drain foldp}
+        B {name M21 gate cmfb drain foldn}
+        R {name MR20 gate vbias drain replica}
+    }]]
+    lmap region [dict get $plan regions] {lindex $region 0}
+} {vss vss foldp vss replica vss foldn vss vss}
+
+test row-2.2 {gate spans in both orders of the pattern} {
+    # 8.03 um of diffusion centred in 10 um starts at 0.985 um, the first
+    # finger after the dummy at 0.985 + 0.29 + 1.29 = 2.565 um.
+    set ab [row::plan sky130 [with [case small] strip 10]]
+    set ba [row::plan sky130 [with [case small] pattern BA strip 10]]
+    list [dict get $ab spans inp] [dict get $ab spans inn] \
+        [dict get $ba spans inp] [dict get $ba spans inn]
+} {{2565 4855} {5145 7435} {5145 7435} {2565 4855}}
+
+test row-2.3 {gate span of fingers far apart} {
+    dict get [row::plan sky130 [with [case small] pattern ABBA]] spans inp
+} {4985 15015}
+
+test row-2.4 {dummy spans on each side} {
+    set plan [row::plan sky130 [case small]]
+    list [dict get $plan dummies] [dict get $plan spans dummy_left] [dict get $plan spans dummy_right]
+} {5 {1115 7275} {12725 18885}}
+
+test row-2.5 {first gate net on the top bar} {
+    set plan [row::plan sky130 [case sinks]]
+    lmap bar [dict get $plan bars] {lindex $bar 0}
+} {cmfb vbias}
+
+# LIMITS AND BAD INPUT
+
+test row-3.1 {kit minimum finger is too narrow for the buses} -body {
+    row::plan sky130 [with [case small] wf 0.42]
+} -returnCodes error -result {3 source and drain buses need 1.24 um, and a 0.42 um finger leaves 0.3 um}
+
+test row-3.1.1 {narrowest finger that holds three buses} {
+    dict get [row::plan sky130 [with [case small] wf 1.36]] wf
+} 1360
+
+test row-3.1.2 {finger just too narrow for three buses} -body {
+    row::plan sky130 [with [case small] wf 1.355]
+} -returnCodes error -result {3 source and drain buses need 1.24 um, and a 1.355 um finger leaves 1.235 um}
+
+test row-3.2 {finger width just below the kit minimum} -body {
+    row::plan sky130 [with [case pair] wf 0.415]
+} -returnCodes error -result {finger width 0.415 um is below the kit minimum 0.42 um}
+
+test row-3.3 {gate length just below the kit minimum} -body {
+    row::plan sky130 [with [case pair] l 0.495]
+} -returnCodes error -result {gate length 0.495 um is below the kit minimum 0.5 um}
+
+test row-3.4 {length off the grid} -body {
+    row::plan sky130 [with [case pair] wf 2.502]
+} -returnCodes error -result {finger width = 2.502 um is off the 5 nm grid}
+
+test row-3.5 {garbled finger width} -body {
+    row::plan sky130 [with [case pair] wf 2.5um]
+} -returnCodes error -result {finger width must be a positive length in um, got '2.5um'}
+
+test row-3.6 {missing pattern} -body {
+    row::plan sky130 [dict remove [case pair] pattern]
+} -returnCodes error -result {row parameter 'pattern' is missing}
+
+test row-3.7 {pattern letter with no device} -body {
+    row::plan sky130 [with [case pair] pattern ABBC]
+} -returnCodes error -result {pattern letter C names no device}
+
+test row-3.8 {lower-case pattern} -body {
+    row::plan sky130 [with [case pair] pattern abba]
+} -returnCodes error -result {pattern 'abba' must be capital letters, one a unit of two fingers}
+
+test row-3.9 {stated W that the pattern does not give} -body {
+    row::plan sky130 [with [case pair] pattern ABBAABBAABBAAB]
+} -returnCodes error -result {device M12 states W = 40 um, but its 14 fingers of 2.5 um give 35.0 um}
+
+test row-3.10 {unknown kit} -body {
+    row::plan nokit [case pair]
+} -returnCodes error -result {unknown kit 'nokit': layout/nokit/rules.tcl does not exist}
+
+test row-3.11 {unknown device type} -body {
+    row::plan sky130 [with [case pair] type pnp]
+} -returnCodes error -result {row type 'pnp' is not one of pfet nfet}
+
+test row-3.12 {three gate nets} -body {
+    row::plan sky130 [with [case sinks] devices {
+        A {name M20 gate cmfb drain foldp}
+        B {name M21 gate other drain foldn}
+        R {name MR20 gate vbias drain replica}
+    }]
+} -returnCodes error -result {row has 3 gate nets (cmfb, other, vbias), and only two gate bars}
+
+test row-3.13 {finger too narrow for its buses} -body {
+    row::plan sky130 [with [case sinks] wf 1.5 devices {
+        A {name M20 gate cmfb drain foldp}
+        B {name M21 gate cmfb drain foldn}
+        R {name MR20 gate vbias drain replica}
+    }]
+} -returnCodes error -result {4 source and drain buses need 1.7 um, and a 1.5 um finger leaves 1.38 um}
+
+test row-3.14 {body apart from the source} -body {
+    row::plan sky130 [with [case pair] body vdd]
+} -returnCodes error -result {body vdd differs from the common source tail, which this row cell does not draw}
+
+test row-3.15 {parameters that are not a dict} -body {
+    row::plan sky130 {type pfet wf}
+} -returnCodes error -result {row parameters are not a dict}
+
+test row-3.16 {sizes file with the first cells} {
+    set cells [source [file join [file dirname $::cases] .. designs fdfc_ota sky130 cells.tcl]]
+    lmap cell {ota_pair ota_sinks} {dict get [row::plan sky130 [dict get $cells $cell]] widths}
+} {{M12 40000 M13 40000} {M20 16000 M21 16000 MR20 4000}}
+
+if {![info exists ::bowstrip_all]} {
+    cleanupTests
+}
