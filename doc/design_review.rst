@@ -43,9 +43,9 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - Rows may end short, centred and padded with tied-off dummies. The sizer may lengthen L within the swept range, and the tables are swept at the finger widths the layout uses. The halved_tail patch turns fingers into dummies and rebuilds.
      - Unit tests row-1.1 to row-1.7 and row-3.1 to row-3.3 (padding, centring, strip and finger limits). ota_pair and ota_sinks both fill the 50 um strip, the pair with two dummies a side and the sinks with one (DRC and LVS clean in ``signoff run``). Not built yet: fault halved_tail.
    * - R7
-     - Thesis equation 4.1 as printed multiplies Rup by Rdown, which reads 253 dB where the gain is 79 dB.
+     - Equation 4.1 of An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment (Section 4.3.1) as printed multiplies Rup by Rdown, which reads 253 dB where the gain is 79 dB.
      - moderate
-     - Gain is gm12 times Rup in parallel with Rdown (thesis Figure 4-4). The prediction check prints both gains and fails beyond 6 dB.
+     - Gain is gm12 times Rup in parallel with Rdown (same section, Figure 4-4). The prediction check prints both gains and fails beyond 6 dB.
      - Not built yet: a unit test expecting 9,340 within 1 % for gm12 of 95 uS, Rdown of 140 Mohm and Rup of 330 Mohm, and the tt prediction check.
    * - R8
      - At 125 C the thermal noise alone reaches 25.3 nV/rtHz, the nfet_g5v0d10v5 flicker adds about 80 nV/rtHz for small loads, and such loads give about 5.6 mV of offset sigma. A fully-on nfet_g5v0d10v5 switch reads low in ``.noise``.

@@ -1,7 +1,7 @@
 Folded-cascode OTA
 ==================
 
-The OTA is the fully differential folded cascode of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Section 4.1, Figure 4-1), and keeps its device names. A PMOS pair M12 and M13 with its tail M11 folds into the NMOS sinks M20 and M21. The output branches run from the PMOS sources M14 and M15 through the cascodes M16, M17, M18 and M19. Common-mode feedback is switched-capacitor, the bias is a constant-gm loop with a poly resistor, and the block wakes from zero current on every enable.
+The OTA is the fully differential folded cascode of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Section 4.2, Figure 4-1), and keeps its device names. A PMOS pair M12 and M13 with its tail M11 folds into the NMOS sinks M20 and M21. The output branches run from the PMOS sources M14 and M15 through the cascodes M16, M17, M18 and M19. Common-mode feedback is switched-capacitor, the bias is a constant-gm loop with a poly resistor, and the block wakes from zero current on every enable.
 
 Pins
 ----

@@ -1,12 +1,12 @@
 Layout
 ======
 
-The OTA is drawn as a strip of fixed width (thesis Chapter 5, Figure 5-1), one row of matched devices a cell. Every row cell spans the full strip, 50 um on SKY130, so that the rows stack into the strip with their nets on horizontal metal2 buses that vertical tracks can reach anywhere along the row.
+The OTA is drawn as a strip of fixed width (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 5, Figure 5-1), one row of matched devices a cell. Every row cell spans the full strip, 50 um on SKY130, so that the rows stack into the strip with their nets on horizontal metal2 buses that vertical tracks can reach anywhere along the row.
 
 Matched row
 -----------
 
-``layout/row_plan.tcl`` works out the fingers, and ``layout/sky130/row.tcl`` draws them in Magic. A row is one diffusion strip of g5v0d10v5 fingers with a common source. Each letter of the pattern is a unit of two fingers that share a drain, so a pattern such as ABBAABBA interdigitates two devices about the vertical axis. One dummy finger closes each end, and more dummies are added in pairs of pitches until the row is centred in the strip. Every dummy has its gate, source and drain on the common source.
+``layout/row_plan.tcl`` works out the fingers, and ``layout/sky130/row.tcl`` draws them in Magic. A row is one diffusion strip of g5v0d10v5 fingers with a common source. Each letter of the pattern is a unit of two fingers that share a drain, so a pattern such as ABBAABBA interdigitates two devices about the vertical axis. The pattern must read the same from both ends, which puts the centroid of every device on the axis. One dummy finger closes each end, and more dummies are added in pairs of pitches until the row is centred in the strip. Every dummy has its gate, source and drain on the common source.
 
 .. list-table:: Parameters
    :header-rows: 1

@@ -39,7 +39,7 @@ The input pair takes 6.5 uA a side from a 13 uA tail and needs about 110 uS at t
 Check with ``.op``
 ------------------
 
-``benches/first_sizes.spice`` holds the pair at a 13 uA tail with both inputs at 1.1 V, the fold nodes at 0.5 V, and the sinks at the gate voltage that gives the replica 4.875 uA. It takes the two schematics, not the layouts. The table gives the figures printed by ``make first-sizes`` on 2026-12-23, one ngspice run a corner. The tail current is the same 13 uA at every corner here, so slow_hot reads below the budget of 95 uS. The constant-gm bias cell will raise the current there.
+``benches/first_sizes.spice`` holds the pair at a 13 uA tail with both inputs at 1.1 V, the fold nodes at 0.5 V, and the sinks at the gate voltage that gives the replica 4.875 uA. It takes the two schematics, not the layouts. ``make first-sizes`` runs it once a corner, each run in its own folder, and the table gives the figures of its run of 2026-12-23. The tail current is the same 13 uA at every corner here, so slow_hot reads below the budget of 95 uS. The constant-gm bias cell will raise the current there.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +94,5 @@ Check with ``.op``
      - 4.10
      - 3.98
      - 4
+
+The test suite repeats the tt run and checks it three ways. The pair current must be half the tail within 1 % (6.503 uA). The sink-to-replica current ratio must lie within 5 % of the 16 to 4 width ratio (4.05). gm12 is compared with a second ngspice run that steps the gate of M12 by 2 mV at the same tail voltage, within 2 %. In the run of 2026-12-23 the step gave 110.4 uS against 109.0 uS from the model's own gm.

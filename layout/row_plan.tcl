@@ -48,6 +48,9 @@ proc ::row::check_params {params rules} {
     if {![regexp {^[A-Z]+$} $pattern]} {
         error "pattern '$pattern' must be capital letters, one a unit of two fingers"
     }
+    if {$pattern ne [string reverse $pattern]} {
+        error "pattern $pattern is not mirrored about the axis"
+    }
     set devices [dict get $params devices]
     if {[catch {dict size $devices}]} {
         error "row devices are not a dict"

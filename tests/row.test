@@ -61,31 +61,31 @@ test row-1.7 {row just wider than the strip} -body {
 # SOURCE AND DRAIN NETS
 
 test row-2.1 {drains between the fingers of each unit} {
-    set plan [row::plan sky130 [with [case sinks] pattern ARB strip 20 devices {
+    set plan [row::plan sky130 [with [case sinks] pattern ABRBA strip 29 devices {
         A {name M20 gate cmfb drain foldp}
         B {name M21 gate cmfb drain foldn}
         R {name MR20 gate vbias drain replica}
     }]]
     lmap region [dict get $plan regions] {lindex $region 0}
-} {vss vss foldp vss replica vss foldn vss vss}
+} {vss vss foldp vss foldn vss replica vss foldn vss foldp vss vss}
 
 test row-2.2 {gate spans in both orders of the pattern} {
-    # 8.03 um of diffusion centred in 10 um starts at 0.985 um, the first
-    # finger after the dummy at 0.985 + 0.29 + 1.29 = 2.565 um.
-    set ab [row::plan sky130 [with [case small] strip 10]]
-    set ba [row::plan sky130 [with [case small] pattern BA strip 10]]
-    list [dict get $ab spans inp] [dict get $ab spans inn] \
-        [dict get $ba spans inp] [dict get $ba spans inn]
-} {{2565 4855} {5145 7435} {5145 7435} {2565 4855}}
+    # 18.35 um of diffusion centred in 20 um starts at 0.825 um, the first
+    # finger at 0.825 + 0.29 = 1.115 um, three dummies before the first unit.
+    set abba [row::plan sky130 [case small]]
+    set baab [row::plan sky130 [with [case small] pattern BAAB]]
+    list [dict get $abba spans inp] [dict get $abba spans inn] \
+        [dict get $baab spans inp] [dict get $baab spans inn]
+} {{4985 15015} {7565 12435} {7565 12435} {4985 15015}}
 
-test row-2.3 {gate span of fingers far apart} {
-    dict get [row::plan sky130 [with [case small] pattern ABBA]] spans inp
-} {4985 15015}
-
-test row-2.4 {dummy spans on each side} {
+test row-2.3 {dummy spans on each side} {
     set plan [row::plan sky130 [case small]]
     list [dict get $plan dummies] [dict get $plan spans dummy_left] [dict get $plan spans dummy_right]
-} {5 {1115 7275} {12725 18885}}
+} {3 {1115 4695} {15305 18885}}
+
+test row-2.4 {pattern not mirrored about the axis} -body {
+    row::plan sky130 [with [case small] pattern AABB]
+} -returnCodes error -result {pattern AABB is not mirrored about the axis}
 
 test row-2.5 {first gate net on the top bar} {
     set plan [row::plan sky130 [case sinks]]
@@ -127,7 +127,7 @@ test row-3.6 {missing pattern} -body {
 } -returnCodes error -result {row parameter 'pattern' is missing}
 
 test row-3.7 {pattern letter with no device} -body {
-    row::plan sky130 [with [case pair] pattern ABBC]
+    row::plan sky130 [with [case pair] pattern ABCBA]
 } -returnCodes error -result {pattern letter C names no device}
 
 test row-3.8 {lower-case pattern} -body {
@@ -135,8 +135,8 @@ test row-3.8 {lower-case pattern} -body {
 } -returnCodes error -result {pattern 'abba' must be capital letters, one a unit of two fingers}
 
 test row-3.9 {stated W that the pattern does not give} -body {
-    row::plan sky130 [with [case pair] pattern ABBAABBAABBAAB]
-} -returnCodes error -result {device M12 states W = 40 um, but its 14 fingers of 2.5 um give 35.0 um}
+    row::plan sky130 [with [case pair] pattern ABBAABBAABBA]
+} -returnCodes error -result {device M12 states W = 40 um, but its 12 fingers of 2.5 um give 30.0 um}
 
 test row-3.10 {unknown kit} -body {
     row::plan nokit [case pair]

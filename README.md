@@ -1,6 +1,6 @@
 # bowstrip-sizer
 
-bowstrip-sizer sizes the amplifiers of a duty-cycled sensor front end from gm/ID tables that it builds with ngspice, in the same way on SKY130 and IHP SG13G2. The first design is the fully differential folded-cascode OTA of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 4), with switched-capacitor common-mode feedback, complementary biasing and a fast wake-up after power gating. It is drawn as a fixed-width strip of our own Magic Tcl leaf cells, one row of matched devices a cell.
+bowstrip-sizer is a Tcl tool for sizing the amplifiers of a duty-cycled sensor front end from gm/ID tables built with ngspice, in the same way on SKY130 and IHP SG13G2. The sizer itself is not written yet. The first design is the fully differential folded-cascode OTA of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 4), with switched-capacitor common-mode feedback, complementary biasing and a fast wake-up after power gating. It is drawn as a fixed-width strip of our own Magic Tcl leaf cells, one row of matched devices a cell.
 
 What exists today on SKY130:
 
