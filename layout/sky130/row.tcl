@@ -30,7 +30,7 @@ proc ::row::sky130::draw {cell params} {
 
     fingers $plan $params
     regions $plan $device
-    bars $plan $params
+    bars $plan
     tap $plan $device
     buses $plan
 
@@ -125,9 +125,8 @@ proc ::row::sky130::regions {plan device} {
 # A bar is poly, contact, li, mcon, metal1, via1 and metal2 over the span of
 # its fingers. Dummies on each side get a poly bar of their own whose li runs
 # to the outer source stripe.
-proc ::row::sky130::bars {plan params} {
+proc ::row::sky130::bars {plan} {
     set rules [dict get $plan rules]
-    set l [dict get $plan l]
     set bar [dict get $rules bar]
     set inset [dict get $rules bar_contact_inset]
     set contact [dict get $rules contact]
