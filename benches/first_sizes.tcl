@@ -76,10 +76,10 @@ proc ::first_sizes::run {build args} {
         set in [open $log]
         set text [read $in]
         close $in
-        if {[catch {figures $text $names} message]} {
-            error "first sizes: $corner: $message, see $log"
+        if {[catch {figures $text $names} found]} {
+            error "first sizes: $corner: $found, see $log"
         }
-        dict set results $corner [figures $text $names]
+        dict set results $corner $found
     }
     return $results
 }

@@ -45,7 +45,11 @@ test first-1.7 {unknown corner} -body {
 # AGAINST A SECOND SIMULATION AND BY HAND
 
 set build [file join $top build test first_sizes]
-set tt [dict get [first_sizes::run $build tt] tt]
+
+test first-2.0 {first sizes run at tt} {
+    set ::tt [dict get [first_sizes::run $build tt] tt]
+    llength $::tt
+} 24
 
 test first-2.1 {pair current is half the 13 uA tail, within 1 %} {
     expr {abs([dict get $tt id12_ua] - 6.5) / 6.5 < 0.01}
