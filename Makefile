@@ -4,8 +4,11 @@ SIZES = designs/fdfc_ota/$(KIT)/cells.tcl
 CELLS = ota_pair ota_sinks
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 LAYOUT_SOURCES = layout/build.tcl layout/row_plan.tcl $(wildcard layout/$(KIT)/*.tcl) $(SIZES)
+KITS = sky130 sg13g2
+JOBS ?= $(shell nproc)
+SWEEP_SOURCES = bin/bowstrip $(filter-out lib/bowstrip/table.tcl,$(wildcard lib/bowstrip/*.tcl))
 
-.PHONY: all lock layout test signoff check first-sizes clean pdk
+.PHONY: all lock layout tables test signoff check first-sizes sweep-timing clean pdk
 
 all: signoff
 
@@ -26,7 +29,14 @@ build/$(KIT)/gds/%.gds: $(LAYOUT_SOURCES) | pdk
 	    || { tail -5 build/$(KIT)/gds/$*.out >&2; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
-test:
+# One stamp a kit, so that make -j2 sweeps both kits at once.
+tables: $(KITS:%=build/%/tables/stamp)
+
+build/%/tables/stamp: kits/%.tcl $(SWEEP_SOURCES) | pdk
+	bin/bowstrip sweep --kit $* --jobs $(JOBS)
+	@touch $@
+
+test: tables
 	tclsh tests/all.tcl
 
 signoff: layout
@@ -36,6 +46,10 @@ check: test signoff
 
 first-sizes: | pdk
 	tclsh benches/first_sizes.tcl build/$(KIT)/first_sizes
+
+sweep-timing: | pdk
+	tclsh benches/sweep_timing.tcl sky130 $(JOBS)
+	tclsh benches/sweep_timing.tcl sg13g2 $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,463 @@
+package require Tcl 8.6
+package provide bowstrip::table 0.1
+namespace eval ::bowstrip::table {}
+
+# COLUMNS AND QUANTITIES
+
+namespace eval ::bowstrip::table {
+    variable header [join {L[m] VGS[V] VDS[V] VSB[V] ID/W[A/um] gm/ID[1/V] gds/ID[1/V]
+        gmb/ID[1/V] cgg/W[F/um] cgs/W[F/um] cgd/W[F/um] cdd/W[F/um] VTH[V]
+        VDSAT[V] sth/W[A^2/Hz/um] sfl/W[A^2/Hz/um] flag} " "]
+
+    # The file holds the W-normalised columns per um of width. The scale
+    # turns them per metre, so that the look-up answers in SI units only.
+    variable quantities {
+        id_w   {4 1e6}
+        gm_id  {5 1.0}
+        gds_id {6 1.0}
+        gmb_id {7 1.0}
+        cgg    {8 1e6}
+        cgs    {9 1e6}
+        cgd    {10 1e6}
+        cdd    {11 1e6}
+        vth    {12 1.0}
+        vdsat  {13 1.0}
+        sth    {14 1e6}
+        sfl    {15 1e6}
+        vgs    {1 1.0}
+    }
+
+    variable labels {l {L m} vgs {VGS V} vds {VDS V} vsb {VSB V}}
+}
+
+proc ::bowstrip::table::fail {kind message} {
+    return -code error -errorcode [list BOWSTRIP TABLE $kind] $message
+}
+
+# LOADING
+
+proc ::bowstrip::table::load {path} {
+    set parsed [parse $path [read_text $path]]
+    set header [dict get $parsed header]
+    if {!$header} {
+        fail FORMAT "$path: no column header, the file is empty or all comments"
+    }
+    if {![llength [dict get $parsed rows]]} {
+        fail FORMAT "$path: no data rows after the header on line $header"
+    }
+
+    set grid [grid $path [dict get $parsed rows] [dict get $parsed lines]]
+    return [dict create name [file tail $path] meta [dict get $parsed meta] \
+        axes [dict get $grid axes] points [dict get $grid points]]
+}
+
+proc ::bowstrip::table::read_text {path} {
+    if {![file isfile $path]} {
+        fail FILE "$path: no such table file"
+    }
+    if {[catch {open $path r} channel]} {
+        fail FILE "$path: cannot open the table: $channel"
+    }
+    try {
+        return [read $channel]
+    } on error {message} {
+        fail FILE "$path: cannot read the table: $message"
+    } finally {
+        close $channel
+    }
+}
+
+proc ::bowstrip::table::parse {path text} {
+    set meta {}
+    set metaline 0
+    set header 0
+    set rows {}
+    set lines {}
+    set number 0
+
+    foreach line [split [string map {\t " "} $text] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        } elseif {[string index $line 0] eq "#"} {
+            if {!$metaline && [string match "# meta *" $line]} {
+                set meta [meta_line $path $number $line]
+                set metaline $number
+            }
+        } elseif {!$header} {
+            check_header $path $number [regsub -all { +} $line " "]
+            set header $number
+        } else {
+            lappend rows [row $path $number $line]
+            lappend lines $number
+        }
+    }
+    return [dict create meta $meta header $header rows $rows lines $lines]
+}
+
+proc ::bowstrip::table::meta_line {path number line} {
+    set meta [string range $line 7 end]
+    if {[catch {dict size $meta}]} {
+        fail FORMAT "$path line $number: metadata is not a list of keys and values"
+    }
+    return $meta
+}
+
+proc ::bowstrip::table::check_header {path number line} {
+    variable header
+    set names [split $line " "]
+    if {$line eq $header} {
+        return
+    }
+    set missing [lmap name $header {if {$name in $names} continue; set name}]
+    set extra [lmap name $names {if {$name in $header} continue; set name}]
+    set where "$path line $number"
+
+    # renamed column
+    if {[llength $missing] == 1 && [llength $extra] == 1} {
+        set column [expr {[lsearch -exact $names [lindex $extra 0]] + 1}]
+        fail FORMAT "$where: header column $column is [lindex $extra 0],\
+            expected [lindex $missing 0]"
+    }
+    if {[llength $missing]} {
+        fail FORMAT "$where: header lacks column [join $missing {, }]"
+    }
+    if {[llength $extra]} {
+        fail FORMAT "$where: header has unknown column [join $extra {, }]"
+    }
+    fail FORMAT "$where: header columns are repeated or out of order,\
+        expected: $header"
+}
+
+# A row is checked whole by one sum, which fails on anything that is not a
+# number and comes out infinite for inf or an overflow. Only a row that fails
+# it is looked at field by field, to name the field.
+proc ::bowstrip::table::row {path number line} {
+    set fields [split $line " "]
+    if {[llength $fields] != 17 || "" in $fields} {
+        set fields [regexp -all -inline {\S+} $line]
+    }
+    if {[llength $fields] != 17} {
+        fail FORMAT "$path line $number: [llength $fields] fields, expected 17"
+    }
+    if {[catch {expr {abs([::tcl::mathop::+ {*}$fields]) < Inf}} finite] || !$finite} {
+        check_fields $path $number $fields
+    }
+    set flag [lindex $fields 16]
+    if {$flag != 0 && $flag != 1} {
+        fail FORMAT "$path line $number: flag $flag is neither 0 nor 1"
+    }
+    return $fields
+}
+
+proc ::bowstrip::table::check_fields {path number fields} {
+    variable header
+    foreach field $fields name [split $header " "] {
+        if {![finite $field]} {
+            fail FORMAT "$path line $number: $name '$field' is not a finite number"
+        }
+    }
+}
+
+# Tcl takes nan and inf for doubles. Both hold an n, which no finite number
+# does; a number too large for a double reads as Inf.
+proc ::bowstrip::table::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]
+        && abs($value) < Inf}]
+}
+
+# GRID
+
+# Axis values are compared on 12 significant digits, so that round-off twins
+# such as 0.30000000000000004 and 0.3 fall on one grid line. The index maps
+# each spelling found in the file to its place on the sorted axis.
+proc ::bowstrip::table::grid {path rows lines} {
+    # sorted axes
+    set axes {}
+    set index {}
+    foreach axis {l vgs vds vsb} column {0 1 2 3} {
+        set spellings [lmap row [lsort -unique -index $column $rows] {lindex $row $column}]
+        set canonical [lmap spelling $spellings {format %.12g $spelling}]
+        set values [lsort -real -unique $canonical]
+        dict set axes $axis $values
+        foreach spelling $spellings value $canonical {
+            dict set index $axis $spelling [lsearch -exact -real $values $value]
+        }
+    }
+    if {[llength [dict get $axes vgs]] < 2} {
+        fail FORMAT "$path: one VGS value only ([dict get $axes vgs] V), at least 2 are needed"
+    }
+
+    # rows in grid order
+    set positions [positions $axes $index $rows]
+    check_points $path $axes $positions $lines
+    set points [lmap i [lsort -integer -indices $positions] {lindex $rows $i}]
+    return [dict create axes $axes points $points]
+}
+
+proc ::bowstrip::table::positions {axes index rows} {
+    set nvsb [llength [dict get $axes vsb]]
+    set nvds [llength [dict get $axes vds]]
+    set nvgs [llength [dict get $axes vgs]]
+    dict with index {}
+    return [lmap row $rows {
+        lassign $row kl kvgs kvds kvsb
+        expr {(([dict get $l $kl] * $nvsb + [dict get $vsb $kvsb]) * $nvds
+            + [dict get $vds $kvds]) * $nvgs + [dict get $vgs $kvgs]}
+    }]
+}
+
+proc ::bowstrip::table::check_points {path axes positions lines} {
+    # repeated points
+    set seen [dict create]
+    foreach position $positions number $lines {
+        if {[dict exists $seen $position]} {
+            fail FORMAT "$path line $number: repeats the point of line\
+                [dict get $seen $position] ([describe [point $axes $position]])"
+        }
+        dict set seen $position $number
+    }
+
+    # missing points
+    set total 1
+    dict for {axis values} $axes {
+        set total [expr {$total * [llength $values]}]
+    }
+    set found [dict size $seen]
+    if {$found < $total} {
+        for {set position 0} {[dict exists $seen $position]} {incr position} {}
+        fail FORMAT "$path: incomplete grid, [expr {$total - $found}] of $total\
+            points missing, for example [describe [point $axes $position]]"
+    }
+}
+
+proc ::bowstrip::table::point {axes position} {
+    set point {}
+    foreach axis {vgs vds vsb l} {
+        set values [dict get $axes $axis]
+        dict set point $axis [lindex $values [expr {$position % [llength $values]}]]
+        set position [expr {$position / [llength $values]}]
+    }
+    return $point
+}
+
+proc ::bowstrip::table::describe {point} {
+    variable labels
+    set parts {}
+    foreach axis {l vgs vds vsb} {
+        lassign [dict get $labels $axis] label unit
+        lappend parts "$label = [dict get $point $axis] $unit"
+    }
+    return [join $parts ", "]
+}
+
+# ACCESS
+
+proc ::bowstrip::table::axes {table} {
+    return [dict get $table axes]
+}
+
+proc ::bowstrip::table::meta {table} {
+    return [dict get $table meta]
+}
+
+# LOOK-UP
+
+proc ::bowstrip::table::lookup {table quantity args} {
+    variable quantities
+    if {![dict exists $quantities $quantity]} {
+        fail USAGE "unknown quantity '$quantity', must be one of\
+            [join [dict keys $quantities] {, }]"
+    }
+    set request [options $args]
+    set what "[dict get $table name]: $quantity"
+    set axes [dict get $table axes]
+
+    # corners in L, VDS and VSB, steps in VGS
+    set corners [corners $what $axes $request]
+    if {[dict exists $request vgs]} {
+        set steps [locate $what vgs [dict get $axes vgs] [dict get $request vgs]]
+    } else {
+        set steps [solve $what $table $corners $request]
+    }
+    check_flags $what $table $corners $steps
+
+    if {$quantity eq "vgs" && [dict exists $request vgs]} {
+        return [expr {double([dict get $request vgs])}]
+    }
+    lassign [dict get $quantities $quantity] column scale
+    set value [interpolate [dict get $table points] $corners $steps $column]
+    return [expr {$value * $scale}]
+}
+
+proc ::bowstrip::table::options {arguments} {
+    if {[llength $arguments] % 2} {
+        fail USAGE "option [lindex $arguments end] has no value"
+    }
+    set request {}
+    foreach {option value} $arguments {
+        set key [string range $option 1 end]
+        if {$option ni {-l -vds -vsb -vgs -gmid}} {
+            fail USAGE "unknown option '$option', must be -l, -vds, -vsb, -vgs or -gmid"
+        } elseif {[dict exists $request $key]} {
+            fail USAGE "option $option is given twice"
+        } elseif {![finite $value]} {
+            fail USAGE "option $option: '$value' is not a finite number"
+        }
+        dict set request $key $value
+    }
+
+    # required options
+    foreach key {l vds vsb} {
+        if {![dict exists $request $key]} {
+            fail USAGE "option -$key is missing"
+        }
+    }
+    if {[dict exists $request vgs] == [dict exists $request gmid]} {
+        fail USAGE "give exactly one of -vgs and -gmid"
+    }
+    return $request
+}
+
+# The tolerance scales with the largest magnitude on the axis, so that a
+# zero bias such as VSB = 0 still absorbs round-off from the caller.
+proc ::bowstrip::table::locate {what axis values value} {
+    set low [lindex $values 0]
+    set high [lindex $values end]
+    set tolerance [expr {1e-9 * max(abs($low), abs($high))}]
+
+    # swept value
+    set i 0
+    foreach point $values {
+        if {abs($value - $point) <= $tolerance} {
+            return [list [list $i 1.0]]
+        }
+        incr i
+    }
+    if {$value < $low || $value > $high} {
+        outside $what $axis $values $value
+    }
+
+    # bracketing pair
+    set i 0
+    while {[lindex $values $i+1] < $value} {
+        incr i
+    }
+    set share [expr {($value - [lindex $values $i]) / ([lindex $values $i+1] - [lindex $values $i])}]
+    return [list [list $i [expr {1.0 - $share}]] [list [expr {$i + 1}] $share]]
+}
+
+proc ::bowstrip::table::outside {what axis values value} {
+    variable labels
+    lassign [dict get $labels $axis] label unit
+    set prefix "$what at $label = $value $unit: $label"
+    if {[llength $values] == 1} {
+        fail RANGE "$prefix takes only the swept value $values $unit"
+    }
+    fail RANGE "$prefix is outside the swept range [lindex $values 0] to\
+        [lindex $values end] $unit"
+}
+
+proc ::bowstrip::table::corners {what axes request} {
+    foreach axis {l vds vsb} {
+        set steps($axis) [locate $what $axis [dict get $axes $axis] [dict get $request $axis]]
+    }
+
+    # grid position and weight of each corner
+    set nvsb [llength [dict get $axes vsb]]
+    set nvds [llength [dict get $axes vds]]
+    set nvgs [llength [dict get $axes vgs]]
+    set corners {}
+    foreach l $steps(l) {
+        foreach vsb $steps(vsb) {
+            foreach vds $steps(vds) {
+                lassign $l il wl
+                lassign $vsb isb wsb
+                lassign $vds ids wds
+                lappend corners [list [expr {(($il * $nvsb + $isb) * $nvds + $ids) * $nvgs}] \
+                    [expr {$wl * $wsb * $wds}]]
+            }
+        }
+    }
+    return $corners
+}
+
+proc ::bowstrip::table::interpolate {points corners steps column} {
+    set sum 0.0
+    foreach corner $corners {
+        lassign $corner base weight
+        foreach step $steps {
+            lassign $step i share
+            set sum [expr {$sum + $weight * $share * [lindex $points $base+$i $column]}]
+        }
+    }
+    return $sum
+}
+
+proc ::bowstrip::table::check_flags {what table corners steps} {
+    set points [dict get $table points]
+    foreach corner $corners {
+        foreach step $steps {
+            set position [expr {[lindex $corner 0] + [lindex $step 0]}]
+            if {[lindex $points $position 16] != 0} {
+                set point [point [dict get $table axes] $position]
+                fail FLAG "$what uses the point [describe $point],\
+                    flagged for a negative noise density"
+            }
+        }
+    }
+}
+
+# GM/ID SEARCH
+
+proc ::bowstrip::table::solve {what table corners request} {
+    set points [dict get $table points]
+    set count [llength [dict get $table axes vgs]]
+
+    # gm/ID at each swept VGS
+    set curve {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend curve [interpolate $points $corners [list [list $i 1.0]] 5]
+    }
+
+    # largest gm/ID, the first of a tie
+    set peak 0
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $curve $i] > [lindex $curve $peak]} {
+            set peak $i
+        }
+    }
+    set target [dict get $request gmid]
+    set steps [descend $curve $peak $target]
+    if {![llength $steps]} {
+        dict with request {}
+        fail RANGE "$what at gm/ID = $target 1/V: gm/ID is outside the range\
+            [format %.6g [lindex $curve end]] to [format %.6g [lindex $curve $peak]] 1/V\
+            at L = $l m, VDS = $vds V, VSB = $vsb V"
+    }
+    return $steps
+}
+
+# Only VGS above the peak is searched: below it gm/ID rises through weak
+# inversion and would give a second VGS for the same gm/ID.
+proc ::bowstrip::table::descend {curve peak target} {
+    set top [lindex $curve $peak]
+    set tolerance [expr {1e-9 * max(abs($top), abs([lindex $curve end]), abs($target))}]
+    if {$target > $top + $tolerance || $target < [lindex $curve end] - $tolerance} {
+        return {}
+    }
+    set last [expr {[llength $curve] - 1}]
+    for {set i $peak} {$i <= $last} {incr i} {
+        set here [lindex $curve $i]
+        if {abs($target - $here) <= $tolerance} {
+            return [list [list $i 1.0]]
+        }
+        set next [lindex $curve $i+1]
+        if {$i < $last && $here > $target && $target > $next} {
+            set share [expr {($here - $target) / ($here - $next)}]
+            return [list [list $i [expr {1.0 - $share}]] [list [expr {$i + 1}] $share]]
+        }
+    }
+    return {}
+}

@@ -1,0 +1,410 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib bowstrip table.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc table {name} {
+    return [::bowstrip::table::load [file join $::cases table_$name.tbl]]
+}
+
+proc look {name quantity args} {
+    return [::bowstrip::table::lookup [table $name] $quantity {*}$args]
+}
+
+proc code {script} {
+    catch {uplevel 1 $script} message options
+    return [dict get $options -errorcode]
+}
+
+# Numbers equal to 1e-9 relative: the file holds decimals, the look-up
+# returns binary sums and products of them.
+customMatch near {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 1e-9 * abs($e)} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# Load messages name the file by its path; compare them from the file name on.
+customMatch tail {apply {{expected actual} {
+    string equal $expected [string map [list $::cases/ {}] $actual]
+}}}
+
+# LOADING
+
+test table-1.1 {axes of the small table} {
+    ::bowstrip::table::axes [table small]
+} {l {1e-06 2e-06} vgs {0.2 0.4 0.6 0.8 1} vds {0.5 1} vsb {0 0.5}}
+
+test table-1.2 {metadata as a dict} {
+    ::bowstrip::table::meta [table small]
+} {kit sky130 device nfet model sky130_fd_pr__nfet_g5v0d10v5 corner tt temp 27 vdd 3.3 width 2e-06}
+
+test table-1.3 {values at a grid point, per metre of width} -body {
+    # L = 2 um, VGS = 0.6 V, VDS = 1 V, VSB = 0.5 V: ID/W = 6 uA/um, cgg/W =
+    # 2.6 fF/um, sth/W = 1.6e-24 A^2/Hz/um.
+    lmap quantity {id_w cgg sth vth} {
+        look small $quantity -l 2e-6 -vgs 0.6 -vds 1 -vsb 0.5
+    }
+} -match near -result {6.0 2.6e-9 1.6e-18 0.6}
+
+test table-1.4 {axes written in descending order are sorted} {
+    ::bowstrip::table::axes [table descending]
+} {l {1e-06 2e-06} vgs {0.2 0.4 0.6 0.8 1} vds {0.5 1} vsb {0 0.5}}
+
+test table-1.5 {same values whatever the row order and spacing} {
+    set small [table small]
+    set descending [table descending]
+    set same 1
+    foreach quantity {id_w gm_id cgd sfl} {
+        foreach request {
+            {-l 1e-6 -vds 0.5 -vsb 0 -vgs 0.2}
+            {-l 2e-6 -vds 1 -vsb 0.5 -vgs 1}
+            {-l 1.3e-6 -vds 0.7 -vsb 0.1 -vgs 0.55}
+        } {
+            set a [::bowstrip::table::lookup $small $quantity {*}$request]
+            set b [::bowstrip::table::lookup $descending $quantity {*}$request]
+            set same [expr {$same && $a == $b}]
+        }
+    }
+    set same
+} 1
+
+test table-1.6 {only the first meta line counts} {
+    ::bowstrip::table::meta [table descending]
+} {kit sky130 device nfet corner tt}
+
+test table-1.7 {one value on the L, VDS and VSB axes} {
+    ::bowstrip::table::axes [table single]
+} {l 1e-06 vgs {0.2 0.4} vds 0.5 vsb 0}
+
+test table-1.8 {L sorted by value, not by text} -body {
+    # ID/W at VGS = 0.2 V: 2, 1, 0.5 uA/um; at 0.4 V: 4, 3, 1 uA/um.
+    set table [table exponents]
+    concat [dict get [::bowstrip::table::axes $table] l] \
+        [::bowstrip::table::lookup $table id_w -l 7.5e-7 -vgs 0.2 -vds 0.5 -vsb 0] \
+        [::bowstrip::table::lookup $table id_w -l 3.25e-6 -vgs 0.4 -vds 0.5 -vsb 0]
+} -match near -result {5e-07 1e-06 1e-05 1.5 2.5}
+
+# VGS LOOK-UP
+
+test table-2.1 {every quantity at a grid point} -body {
+    # L = 2 um, VGS = 0.6 V, VDS = 1 V, VSB = 0.5 V, from the formulas in the
+    # file header; gm/ID is 15 lowered by 2 x 0.5.
+    lmap quantity {id_w gm_id gds_id gmb_id cgg cgs cgd cdd vth vdsat sth sfl vgs} {
+        look small $quantity -l 2e-6 -vgs 0.6 -vds 1 -vsb 0.5
+    }
+} -match near -result {6.0 14 1.1 0.8 2.6e-9 2.1e-9 5e-10 1e-9 0.6 0.35 1.6e-18 1.9e-16 0.6}
+
+test table-2.2 {a quarter of the way from the shorter L} -body {
+    # ID/W falls and cgg/W rises with L; gm/ID 0.75 x 12 + 0.25 x 14.
+    lmap quantity {id_w cgg gm_id} {
+        look small $quantity -l 1.25e-6 -vgs 0.6 -vds 0.5 -vsb 0
+    }
+} -match near -result {6.75 2.35e-9 12.5}
+
+test table-2.3 {a quarter of the way from the longer L} -body {
+    lmap quantity {id_w cgg gm_id} {
+        look small $quantity -l 1.75e-6 -vgs 0.6 -vds 0.5 -vsb 0
+    }
+} -match near -result {6.25 2.85e-9 13.5}
+
+test table-2.4 {between two VDS} -body {
+    # VDS = 0.625 V: gm/ID 0.75 x 12 + 0.25 x 14.
+    lmap quantity {gds_id sth gm_id} {
+        look small $quantity -l 1e-6 -vgs 0.6 -vds 0.625 -vsb 0
+    }
+} -match near -result {1.475 1.225e-18 12.5}
+
+test table-2.5 {between two VSB} -body {
+    lmap quantity {vth gmb_id gm_id} {
+        look small $quantity -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0.375
+    }
+} -match near -result {0.575 2.05 11.25}
+
+test table-2.6 {a quarter of the way from either VGS} -body {
+    # gm/ID from 16 at 0.4 V to 12 at 0.6 V.
+    set low [lmap quantity {id_w gmb_id gm_id} {
+        look small $quantity -l 1e-6 -vgs 0.45 -vds 0.5 -vsb 0
+    }]
+    set high [lmap quantity {id_w gmb_id gm_id} {
+        look small $quantity -l 1e-6 -vgs 0.55 -vds 0.5 -vsb 0
+    }]
+    concat $low $high
+} -match near -result {5.5 3.1 15 6.5 2.9 13}
+
+test table-2.7 {between grid points on all four axes} -body {
+    # L = 1.75 um, VDS = 0.875 V, VSB = 0.125 V, VGS = 0.85 V. gm/ID at
+    # 0.8 V: 0.0625 x 8 + 0.1875 x 15 + 0.1875 x 10 + 0.5625 x 16 = 14.1875,
+    # at 1 V: 6.25; a quarter of the way is 12.203125, less 2 x 0.125.
+    lmap quantity {id_w cdd vdsat gm_id} {
+        look small $quantity -l 1.75e-6 -vgs 0.85 -vds 0.875 -vsb 0.125
+    }
+} -match near -result {9.25 6.875e-10 0.5 11.953125}
+
+test table-2.8 {a value within round-off of a grid point is that point} {
+    set near [look small id_w -l 1.0000000001e-6 -vgs 0.6 -vds 0.5 -vsb -1e-12]
+    set exact [look small id_w -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0]
+    expr {$near == $exact}
+} 1
+
+test table-2.9 {vgs with -vgs is the given VGS} {
+    look small vgs -l 1.3e-6 -vgs 0.55 -vds 0.7 -vsb 0.1
+} 0.55
+
+test table-2.10 {options in any order} {
+    expr {[look small cgs -vsb 0.1 -vgs 0.55 -l 1.3e-6 -vds 0.7]
+        == [look small cgs -l 1.3e-6 -vds 0.7 -vsb 0.1 -vgs 0.55]}
+} 1
+
+# GM/ID LOOK-UP
+
+test table-3.1 {largest gm/ID at the lowest VGS} -body {
+    # L = 1 um, VDS = 0.5 V: 20 16 12 8 4. 19 is a quarter from 20 to 16,
+    # 15 a quarter from 16 to 12.
+    concat {*}[lmap target {19 15} {
+        list [look small vgs -l 1e-6 -vds 0.5 -vsb 0 -gmid $target] \
+            [look small id_w -l 1e-6 -vds 0.5 -vsb 0 -gmid $target]
+    }]
+} -match near -result {0.25 3.5 0.45 5.5}
+
+test table-3.2 {largest gm/ID inside: the rising side is not searched} -body {
+    # L = 2 um, VDS = 0.5 V: 18 22 14 15 6. 20 is on the way up at 0.3 V and
+    # a quarter from 22 to 14 at 0.45 V; 18 is the grid point at 0.2 V and
+    # halfway from 22 to 14.
+    list [look small vgs -l 2e-6 -vds 0.5 -vsb 0 -gmid 20] \
+        [look small gds_id -l 2e-6 -vds 0.5 -vsb 0 -gmid 20] \
+        [look small vgs -l 2e-6 -vds 0.5 -vsb 0 -gmid 18]
+} -match near -result {0.45 0.95 0.5}
+
+test table-3.3 {first crossing past the largest gm/ID} -body {
+    # 14.5 and 15 are crossed from 22 to 14 before 15 at 0.8 V.
+    lmap target {14.5 15} {
+        look small vgs -l 2e-6 -vds 0.5 -vsb 0 -gmid $target
+    }
+} -match near -result {0.5875 0.575}
+
+test table-3.4 {tie for the largest gm/ID takes the lower VGS} {
+    # L = 1 um, VDS = 0.75 V: halfway between 20 16 12 8 4 and 18 22 14 10 5
+    # is 19 19 13 9 4.5.
+    look small vgs -l 1e-6 -vds 0.75 -vsb 0 -gmid 19
+} 0.2
+
+test table-3.5 {curve interpolated on L, VDS and VSB} -body {
+    # L = 1.25 um, VDS = 0.75 V, VSB = 0.25 V: 18.375 19.375 12.875 10.125
+    # 4.5; 17.75 is a quarter from 19.375 to 12.875.
+    list [look small vgs -l 1.25e-6 -vds 0.75 -vsb 0.25 -gmid 17.75] \
+        [look small gds_id -l 1.25e-6 -vds 0.75 -vsb 0.25 -gmid 17.75]
+} -match near -result {0.45 1.325}
+
+test table-3.6 {largest and last gm/ID are in range} -body {
+    lmap {l target} {1e-6 20 1e-6 4 2e-6 22 2e-6 6} {
+        look small vgs -l $l -vds 0.5 -vsb 0 -gmid $target
+    }
+} -match near -result {0.2 1 0.4 1}
+
+test table-3.7 {gm_id with -gmid is the target} -body {
+    look small gm_id -l 1.25e-6 -vds 0.75 -vsb 0.25 -gmid 17.75
+} -match near -result 17.75
+
+# RANGE AND FLAG ERRORS
+
+test table-4.1 {L below the swept range} -body {
+    look small id_w -l 9.9e-7 -vgs 0.6 -vds 0.5 -vsb 0
+} -returnCodes error -result {table_small.tbl: id_w at L = 9.9e-7 m: L is outside the swept range 1e-06 to 2e-06 m}
+
+test table-4.2 {L above the swept range} -body {
+    look small cgg -l 2.01e-6 -vgs 0.6 -vds 0.5 -vsb 0
+} -returnCodes error -result {table_small.tbl: cgg at L = 2.01e-6 m: L is outside the swept range 1e-06 to 2e-06 m}
+
+test table-4.3 {VDS below the swept range} -body {
+    look small gds_id -l 1e-6 -vgs 0.6 -vds 0.49 -vsb 0
+} -returnCodes error -result {table_small.tbl: gds_id at VDS = 0.49 V: VDS is outside the swept range 0.5 to 1 V}
+
+test table-4.4 {VDS above the swept range} -body {
+    look small gds_id -l 1e-6 -vgs 0.6 -vds 1.01 -vsb 0
+} -returnCodes error -result {table_small.tbl: gds_id at VDS = 1.01 V: VDS is outside the swept range 0.5 to 1 V}
+
+test table-4.5 {VSB below the swept range} -body {
+    look small vth -l 1e-6 -vgs 0.6 -vds 0.5 -vsb -0.01
+} -returnCodes error -result {table_small.tbl: vth at VSB = -0.01 V: VSB is outside the swept range 0 to 0.5 V}
+
+test table-4.6 {VSB above the swept range} -body {
+    look small vth -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0.51
+} -returnCodes error -result {table_small.tbl: vth at VSB = 0.51 V: VSB is outside the swept range 0 to 0.5 V}
+
+test table-4.7 {VGS below the swept range} -body {
+    look small id_w -l 1e-6 -vgs 0.19 -vds 0.5 -vsb 0
+} -returnCodes error -result {table_small.tbl: id_w at VGS = 0.19 V: VGS is outside the swept range 0.2 to 1 V}
+
+test table-4.8 {VGS above the swept range} -body {
+    look small id_w -l 1e-6 -vgs 1.01 -vds 0.5 -vsb 0
+} -returnCodes error -result {table_small.tbl: id_w at VGS = 1.01 V: VGS is outside the swept range 0.2 to 1 V}
+
+test table-4.9 {gm/ID above the largest} -body {
+    look small vgs -l 2e-6 -vds 0.5 -vsb 0 -gmid 22.5
+} -returnCodes error -result {table_small.tbl: vgs at gm/ID = 22.5 1/V: gm/ID is outside the range 6 to 22 1/V at L = 2e-6 m, VDS = 0.5 V, VSB = 0 V}
+
+test table-4.10 {gm/ID below the one at the highest VGS} -body {
+    look small vgs -l 2e-6 -vds 0.5 -vsb 0 -gmid 5.9
+} -returnCodes error -result {table_small.tbl: vgs at gm/ID = 5.9 1/V: gm/ID is outside the range 6 to 22 1/V at L = 2e-6 m, VDS = 0.5 V, VSB = 0 V}
+
+test table-4.11 {lowest edge of every axis} -body {
+    look small id_w -l 1e-6 -vgs 0.2 -vds 0.5 -vsb 0
+} -match near -result 3.0
+
+test table-4.12 {highest edge of every axis} -body {
+    look small id_w -l 2e-6 -vgs 1 -vds 1 -vsb 0.5
+} -match near -result 10.0
+
+test table-4.13 {axis of one value takes that value only} -body {
+    list [look single gm_id -l 1e-6 -vgs 0.4 -vds 0.5 -vsb 0] \
+        [catch {look single gm_id -l 1.1e-6 -vgs 0.4 -vds 0.5 -vsb 0} message] $message
+} -result {16.0 1 {table_single.tbl: gm_id at L = 1.1e-6 m: L takes only the swept value 1e-06 m}}
+
+test table-4.14 {range error code} {
+    code {look small id_w -l 1e-6 -vgs 1.01 -vds 0.5 -vsb 0}
+} {BOWSTRIP TABLE RANGE}
+
+test table-4.15 {flagged point at the requested grid point} -body {
+    look flag cgg -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0
+} -returnCodes error -result {table_flag.tbl: cgg uses the point L = 1e-06 m, VGS = 0.6 V, VDS = 0.5 V, VSB = 0 V, flagged for a negative noise density}
+
+test table-4.16 {flagged point as a corner in VGS, L, VDS and VSB} -body {
+    lmap request {
+        {-l 1e-6 -vgs 0.7 -vds 0.5 -vsb 0}
+        {-l 1.5e-6 -vgs 0.6 -vds 0.5 -vsb 0}
+        {-l 1e-6 -vgs 0.6 -vds 0.75 -vsb 0.25}
+    } {
+        code {look flag sth {*}$request}
+    }
+} -result {{BOWSTRIP TABLE FLAG} {BOWSTRIP TABLE FLAG} {BOWSTRIP TABLE FLAG}}
+
+test table-4.17 {look-ups next to the flagged point} -body {
+    list [look flag id_w -l 1e-6 -vgs 0.8 -vds 0.5 -vsb 0] \
+        [look flag id_w -l 1e-6 -vgs 0.5 -vds 1 -vsb 0] \
+        [look flag id_w -l 2e-6 -vgs 0.6 -vds 0.5 -vsb 0]
+} -match near -result {9.0 7.0 6.0}
+
+test table-4.18 {flagged point bracketing the gm/ID} -body {
+    # L = 1 um, VDS = 0.5 V: 12 at the flagged 0.6 V, 10 between 12 and 8.
+    look flag vgs -l 1e-6 -vds 0.5 -vsb 0 -gmid 10
+} -returnCodes error -result {table_flag.tbl: vgs uses the point L = 1e-06 m, VGS = 0.6 V, VDS = 0.5 V, VSB = 0 V, flagged for a negative noise density}
+
+test table-4.19 {gm/ID search walks past a flagged point} -body {
+    # 6 lies between 8 and 4, past the flagged 12; 16 is the grid point before.
+    list [look flag vgs -l 1e-6 -vds 0.5 -vsb 0 -gmid 6] \
+        [look flag vgs -l 1e-6 -vds 0.5 -vsb 0 -gmid 16]
+} -match near -result {0.9 0.4}
+
+# FILE ERRORS
+
+test table-5.1 {missing file} -body {
+    table absent
+} -returnCodes error -match tail -result {table_absent.tbl: no such table file}
+
+test table-5.2 {empty file} -body {
+    table empty
+} -returnCodes error -match tail -result {table_empty.tbl: no column header, the file is empty or all comments}
+
+test table-5.3 {header and no rows} -body {
+    table no_rows
+} -returnCodes error -match tail -result {table_no_rows.tbl: no data rows after the header on line 2}
+
+test table-5.4 {missing column} -body {
+    table missing_column
+} -returnCodes error -match tail -result {table_missing_column.tbl line 3: header lacks column cgd/W[F/um]}
+
+test table-5.5 {renamed column} -body {
+    table renamed_column
+} -returnCodes error -match tail -result {table_renamed_column.tbl line 3: header column 5 is ID[A], expected ID/W[A/um]}
+
+test table-5.6 {extra column} -body {
+    table extra_column
+} -returnCodes error -match tail -result {table_extra_column.tbl line 3: header has unknown column gm[S]}
+
+test table-5.7 {garbled field} -body {
+    table garbled
+} -returnCodes error -match tail -result {table_garbled.tbl line 5: VGS[V] '0.2O' is not a finite number}
+
+test table-5.8 {row cut short} -body {
+    table short_row
+} -returnCodes error -match tail -result {table_short_row.tbl line 6: 16 fields, expected 17}
+
+test table-5.9 {nan field} -body {
+    table nan
+} -returnCodes error -match tail -result {table_nan.tbl line 4: sth/W[A^2/Hz/um] 'nan' is not a finite number}
+
+test table-5.10 {infinite field} -body {
+    table inf
+} -returnCodes error -match tail -result {table_inf.tbl line 4: sfl/W[A^2/Hz/um] '-inf' is not a finite number}
+
+test table-5.11 {flag of 2} -body {
+    table flag_two
+} -returnCodes error -match tail -result {table_flag_two.tbl line 4: flag 2 is neither 0 nor 1}
+
+test table-5.12 {duplicated point} -body {
+    table duplicate
+} -returnCodes error -match tail -result {table_duplicate.tbl line 6: repeats the point of line 3 (L = 1e-06 m, VGS = 0.2 V, VDS = 0.5 V, VSB = 0 V)}
+
+test table-5.13 {incomplete grid} -body {
+    table incomplete
+} -returnCodes error -match tail -result {table_incomplete.tbl: incomplete grid, 1 of 4 points missing, for example L = 2e-06 m, VGS = 0.2 V, VDS = 0.5 V, VSB = 0 V}
+
+test table-5.14 {one VGS value} -body {
+    table one_vgs
+} -returnCodes error -match tail -result {table_one_vgs.tbl: one VGS value only (0.2 V), at least 2 are needed}
+
+test table-5.15 {error codes of file errors} {
+    list [code {table absent}] [code {table garbled}] [code {table incomplete}]
+} {{BOWSTRIP TABLE FILE} {BOWSTRIP TABLE FORMAT} {BOWSTRIP TABLE FORMAT}}
+
+# BAD CALLS
+
+test table-6.1 {unknown quantity} -body {
+    look small gm -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0
+} -returnCodes error -result {unknown quantity 'gm', must be one of id_w, gm_id, gds_id, gmb_id, cgg, cgs, cgd, cdd, vth, vdsat, sth, sfl, vgs}
+
+test table-6.2 {unknown option} -body {
+    look small id_w -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0 -w 2e-6
+} -returnCodes error -result {unknown option '-w', must be -l, -vds, -vsb, -vgs or -gmid}
+
+test table-6.3 {both -vgs and -gmid} -body {
+    look small id_w -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0 -gmid 12
+} -returnCodes error -result {give exactly one of -vgs and -gmid}
+
+test table-6.4 {neither -vgs nor -gmid} -body {
+    look small id_w -l 1e-6 -vds 0.5 -vsb 0
+} -returnCodes error -result {give exactly one of -vgs and -gmid}
+
+test table-6.5 {missing -l} -body {
+    look small id_w -vgs 0.6 -vds 0.5 -vsb 0
+} -returnCodes error -result {option -l is missing}
+
+test table-6.6 {value that is not a number} -body {
+    look small id_w -l 1e-6 -vgs 0.6 -vds 0.5V -vsb 0
+} -returnCodes error -result {option -vds: '0.5V' is not a finite number}
+
+test table-6.7 {value that is not finite} -body {
+    look small id_w -l 1e-6 -vgs nan -vds 0.5 -vsb 0
+} -returnCodes error -result {option -vgs: 'nan' is not a finite number}
+
+test table-6.8 {option without a value} -body {
+    look small id_w -l 1e-6 -vgs 0.6 -vds 0.5 -vsb
+} -returnCodes error -result {option -vsb has no value}
+
+test table-6.9 {option given twice} -body {
+    look small id_w -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0 -l 2e-6
+} -returnCodes error -result {option -l is given twice}
+
+test table-6.10 {usage error code} {
+    code {look small gm -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0}
+} {BOWSTRIP TABLE USAGE}
+
+if {![info exists ::bowstrip_all]} { cleanupTests }
