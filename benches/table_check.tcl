@@ -24,29 +24,38 @@ namespace eval tabletest {
             p2 {device pfet l 3e-6 vgs 1.3 vds 0.8 vsb 0.9}
         }
     }
+    # {w} is the finger in um and {m} the finger count; three fingers of the
+    # table's own width unless a report asks for one finger of another.
     variable devices {
         sky130 {
-            nfet {line {sky130_fd_pr__nfet_g5v0d10v5 L={l} W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3}
-                  width 6 polarity 1 flicker {1overf} total {onoise.m.{name}.msky130_fd_pr__nfet_g5v0d10v5}}
-            pfet {line {sky130_fd_pr__pfet_g5v0d10v5 L={l} W=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=3}
-                  width 7.5 polarity -1 flicker {1overf} total {onoise.m.{name}.msky130_fd_pr__pfet_g5v0d10v5}}
+            nfet {line {sky130_fd_pr__nfet_g5v0d10v5 L={l} W={w} ad={ad} as={ad} pd={pd} ps={pd} m={m}}
+                  finger 2 polarity 1 flicker {1overf} total {onoise.m.{name}.msky130_fd_pr__nfet_g5v0d10v5}}
+            pfet {line {sky130_fd_pr__pfet_g5v0d10v5 L={l} W={w} ad={ad} as={ad} pd={pd} ps={pd} m={m}}
+                  finger 2.5 polarity -1 flicker {1overf} total {onoise.m.{name}.msky130_fd_pr__pfet_g5v0d10v5}}
         }
         sg13g2 {
-            nfet {line {sg13_hv_nmos w=2u l={l}u ng=1 m=3}
-                  width 6 polarity 1 flicker {flicker} total {onoise_n.{name}.nsg13_hv_nmos}}
-            pfet {line {sg13_hv_pmos w=2.5u l={l}u ng=1 m=3}
-                  width 7.5 polarity -1 flicker {flicker} total {onoise_n.{name}.nsg13_hv_pmos}}
+            nfet {line {sg13_hv_nmos w={w}u l={l}u ng=1 m={m}}
+                  finger 2 polarity 1 flicker {flicker} total {onoise_n.{name}.nsg13_hv_nmos}}
+            pfet {line {sg13_hv_pmos w={w}u l={l}u ng=1 m={m}}
+                  finger 2.5 polarity -1 flicker {flicker} total {onoise_n.{name}.nsg13_hv_pmos}}
         }
     }
+    variable finger ""
     variable step 0.005
     variable load 1e4
     variable frequency 1e5
 }
 
+# The test device of a point, with its line filled in and its total width.
 proc tabletest::device {kit point} {
     variable points
     variable devices
-    dict get $devices $kit [dict get $points $kit $point device]
+    variable finger
+    set entry [dict get $devices $kit [dict get $points $kit $point device]]
+    lassign [expr {$finger eq "" ? [list [dict get $entry finger] 3] : [list $finger 1]}] width count
+    set line [string map [list "{w}" $width "{m}" $count "{ad}" [format %.6g [expr {$width * 0.29}]] \
+        "{pd}" [format %.6g [expr {2 * ($width + 0.29)}]]] [dict get $entry line]]
+    dict replace $entry line $line width [expr {$width * $count}]
 }
 
 # One test device a point with sources of its own, and a copy with gate and
@@ -206,7 +215,8 @@ proc tabletest::outside {comparison quantities bound} {
     return $found
 }
 
-proc tabletest::report {kit} {
+proc tabletest::report {kit {width ""}} {
+    variable finger $width
     puts [format "%-6s %-6s %12s %12s %8s" point figure table second error]
     dict for {point entries} [compare $kit] {
         dict for {quantity pair} $entries {
@@ -218,5 +228,5 @@ proc tabletest::report {kit} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    tabletest::report [lindex $argv 0]
+    tabletest::report {*}$argv
 }

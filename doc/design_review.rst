@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the OTA was read twice before design work. The first reading gave findings R1 to R9, each taken into the plan. The second gave three cases against the common-mode loop and its benches (S1 to S3), which are worked through by hand below and taken into the design notes (fdfc_ota.rst). Nothing in either reading was simulated. The last column names what shows the fault and the fix, and says "not built yet" where that test comes with a later part.
+The plan of the OTA was read twice before design work. The first reading gave findings R1 to R9, each taken into the plan. The second gave three cases against the common-mode loop and its benches (S1 to S3), which are worked through by hand below and taken into the design notes (fdfc_ota.rst). R10 was found after the first landing, from a reference core on SKY130. After the first landing the plan was also read once more, by one reader who looked for faults between the parts, and this reading gave R11 to R15. A wake-up run at the three corners on a reference block outside the project gave R16 to R18. Findings R10 to R18 are taken into the plan. None of the readings was simulated, and the figures of R10 and R16 to R18 come from the reference runs, not from a run of this project. The last column names what shows the fault and the fix, and says "not built yet" where that test comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - Predicted gm is gm/ID times ID by construction, so a swap of table columns either stops the sizer before any prediction or moves gm12 by less than 20 %.
      - serious
      - The prediction check first compares each table with a fresh single-device ``.op``, then every device's ID and gm, then gm12, GBW and noise. An out-of-range look-up fails the check with its own message.
-     - Not built yet: fault swapped_columns through the check, and a case that doubles one device's ID/W must fail the device stage.
+     - The tables are now compared with a second simulation at four bias points a kit on both kits. Tests tables-2.sky130 and tables-2.sg13g2 hold ID/W and gm/ID within 2 %, and gds/ID, gmb/ID, the four capacitances and both noise densities within 5 %. Test tables-2.3 shows that a factor of 2 in ID/W and a swap of gm and gds fall outside those bounds. Not built yet: the table stage of the prediction check, fault swapped_columns through the check, and the R4 case in tests/cases, which doubles one device's ID/W and must fail the device stage.
    * - R5
      - An output range of 0.8 V to 2.2 V gives exactly 2.8 Vpp, and the servo held the common mode at VCMREF while the real loop sits a few millivolts off, so the swing in use is below the row.
      - serious
@@ -41,7 +41,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The input pair sets a strip of about 50 um, while the sinks need only a few micrometres of gate. Filling the strip needs fingers below the kit minimum, and halving the tail leaves its row short.
      - moderate
      - Rows may end short, centred and padded with tied-off dummies. The sizer may lengthen L within the swept range, and the tables are swept at the finger widths the layout uses. The halved_tail patch turns fingers into dummies and rebuilds.
-     - Unit tests row-1.1 to row-1.7 and row-3.1 to row-3.3 (padding, centring, strip and finger limits). ota_pair and ota_sinks both fill the 50 um strip, the pair with two dummies a side and the sinks with one (DRC and LVS clean in ``signoff run``). Not built yet: fault halved_tail.
+     - Unit tests row-1.1 to row-1.7 and row-3.1 to row-3.3 (padding, centring, strip and finger limits). ota_pair and ota_sinks both fill the 50 um strip, the pair with two dummies a side and the sinks with one (DRC and LVS clean in ``signoff run``). The tables are swept at the finger widths of the layout, 2 um for the nfet and 2.5 um for the pfet on both kits, with one finger a device, because the narrow-width effects of both kits move ID/W by several percent between finger widths. On the SKY130 pfet at L = 1 um a single 7.3 um finger carries 31 % less current per um than the table (``tclsh benches/table_check.tcl sky130 7.3``). Not built yet: fault halved_tail.
    * - R7
      - Equation 4.1 of An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment (Section 4.3.1) as printed multiplies Rup by Rdown, which reads 253 dB where the gain is 79 dB.
      - moderate
@@ -51,12 +51,57 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - At 125 C the thermal noise alone reaches 25.3 nV/rtHz, the nfet_g5v0d10v5 flicker adds about 80 nV/rtHz for small loads, and such loads give about 5.6 mV of offset sigma. A fully-on nfet_g5v0d10v5 switch reads low in ``.noise``.
      - moderate
      - Noise budget at 125 C with the kit's flicker parameters. Load area and L follow the noise and offset rows, and the ``cmfb`` capacitance goes into the CMFB and wake-up budgets. Small-signal benches hold both phases low, and the table writer flags negative noise.
-     - Not built yet: the noise stage of the prediction check at slow_hot, the noise bench and the 40-sample offset run at every corner.
+     - The sweep flags points where a noise generator of the kit's model is negative, and the look-up refuses them (tests sweep-3.2, sweep-3.3 and table-4.15 to table-4.18). On SKY130 the nfet_g5v0d10v5 at fast_cold has 117 such points, all at VDS of 0.3 V or less with VGS of 2 V or more. SG13G2 has none. Not built yet: the noise stage of the prediction check at slow_hot, the noise bench and the 40-sample offset run at every corner.
    * - R9
      - The two fault rebuilds and the long wake transient take the sign-off stage to 25 to 30 minutes a kit, above its 20-minute budget.
      - moderate
      - 30 minutes a kit, the two kits in parallel, stage times printed by CI, short forms of the benches that drop no corner, sample or row.
      - ``.ci/run`` prints the time of each stage. Not built yet: the stage times of the first run that signs off a whole block, with the 2-core projection.
+   * - R10
+     - The plan had the halved_tail fault caught by the unity-gain row. In a reference core on SKY130 sized for the noise stretch (gm12 of 125 uS, 9.39 MHz at tt, servo CMFB, bias held at its nominal currents), halving M11 takes the unity-gain frequency only to 5.28 MHz, above the 5 MHz row, and the swing loses about 60 mV of its 3.3 Vpp. In a sizing for the binding rows alone (5.69 MHz) the same fault reads 3.10 MHz and is caught. The fault is thus caught only when the design sits near its limit, and a design may not be weakened to keep it there.
+     - serious
+     - The halved tail also breaks the complementary biasing. The sinks carry a quarter of the tail less than the replica assumes, so the output common mode settles I_tail/(4 gm20) from VCMREF, at -42 mV and -57 mV in the two sizings against +1.2 to +1.8 mV without the fault. A wake run whose last-period mean lies more than 5 mV from VCMREF is void (case S2 below), so the fault's entry names spec:cm_settling, and unity_gain_freq only where that row fails as well. The small-signal benches print the output common-mode error as a figure.
+     - Not built yet: the halved_tail fault with ``fails = "spec:cm_settling"`` on both kits, added with the wake bench. Its closing note gives the common-mode error and the unity-gain frequency with and without the fault.
+   * - R11
+     - The wake deck takes its ``.op`` at t = 0 with ``en`` low, where M11 carries picoamps. A final tail current of 10 uA is then 10^4 times off, and every run on a correct design is void. A second ``.op`` with ``en`` high leaves ``cmfb`` without a DC path, and the extracted netlist has no M11 to probe.
+     - serious
+     - The run is void when the supply current over the last period lies outside 0.5 to 1.5 times the supply current the sizer predicts at that corner. The netlist writer hands that prediction to the bench in a parameter file.
+     - Not built yet: the wake bench at every corner on both kits, on the schematic and on the extracted netlist, and the fault no_startup_kick, which must read void or late.
+   * - R12
+     - A tied-off dummy is predicted at 0 A and reads about 1e-13 A. The timer's current copy reads picoamps in ``.op`` because its capacitor node sits at VDD, and the start-up injector is off. Each of these gives an error of 100 % or more, so a check that passed turns red when the wake-up circuits land, with no fault in the design.
+     - serious
+     - The sizes file gives each device a class. Devices that conduct in saturation are held to 20 % on ID and gm, and dummies, start-up devices and timer devices are held below 1 % of the tail current. The bench prints ID, gm and VGS of every device it compares.
+     - Not built yet: the prediction check on the full netlist once the wake-up circuits exist, and a test with a dummy in the sizes file.
+   * - R13
+     - The servo runs read +1.2 to +1.8 mV, but the real loop adds switch injection and a replica error that moves with the tail's source-drain voltage. That voltage is 0.8 V at slow_hot and 1.4 V at fast_cold, which gives about 2 mV at a gm20 of 75 uS. With Cs of about 67 fF, one minimum 5 V switch injects about 0.45 fC, which is about 7 mV on its own.
+     - moderate
+     - The 5 mV rule stays. Cc and Cs are sized against switch injection and the replica error, the replica also copies the tail's source-drain voltage, and the load of Cc and Cs is carried in the output capacitance. The wake bench prints the common-mode error at every corner.
+     - Not built yet: the common-mode error of the wake bench at every corner on both kits, given in the closing note of the wake-up circuits.
+   * - R14
+     - For M12, M13 and M16 to M21 the current is set by the tail, the sources and KCL, so halving a width leaves ID unchanged and moves gm only through gm/ID. At slow_hot the pair is near weak inversion, where gm/ID is flat, so gm12 moves by a few percent and passes the 20 % bound.
+     - moderate
+     - The device stage also compares VGS with the table's VGS at the predicted current density and fails beyond 25 mV. A width error of 2 moves VGS by about n UT ln 2, which is 46 mV at 125 C.
+     - Not built yet: the R4 case in tests/cases, written on M12, which must fail the device stage on VGS.
+   * - R15
+     - A swap of cgs and cgd changes no compared column, no device current and no compared figure, while the folding-node capacitance and the phase margin that the sizer computes come out optimistic.
+     - moderate
+     - The table stage compares every column the sizer reads, including the capacitances, VTH, VDSAT and the noise densities, from the same single-device ``.op`` and one ``.noise`` point.
+     - Not built yet: a test that swaps cgs and cgd in a small table and must fail the table stage.
+   * - R16
+     - In the reference run the sink bias line is fed by about 0.34 uA into the gates of 32 um sinks, Cc and Cs, and the output-source line by 0.21 uA. Both lines need about 4 us. A release at 4 us left slow_hot settling in 45 us, a release at 3 us or less left every corner at 60 to 320 us, and only a release at 5 us settled at every corner. Since cm_settle_us is the later of ``ready`` and the common-mode settling, that release alone reads 5 us, which is at the limit.
+     - serious
+     - The sizer computes the settling time of each bias line and holds it to the wake-up budget, which has the bias settled in 1 us and the release by 3 us. The current in the diode branches is raised, or the start-up branch boosts the lines while the timer runs.
+     - Not built yet: the wake bench at every corner on both kits, printing the release time and the settling of each bias line.
+   * - R17
+     - In the reference run the bench's feedback asks for 1 V of differential output during precharge. A folding node rises to 2.37 V and falls to 0.31 V at release, which moves charge through the gate-drain capacitance of the sinks onto ``cmfb``. With Cc of 250 fF this moved the common mode by 56 mV. With the precharge alone, settling took 14.3, 5.8 and 75.3 us at tt, slow_hot and fast_cold.
+     - serious
+     - A switch shorts ``inp`` to ``inn`` during precharge. With it the reference block settled in 0.93, 1.06 and 1.31 us after the outputs reached VCMREF, whether the clocks ran freely or started at release with ph2 first.
+     - Not built yet: the wake bench with the 1 V target at every corner, and the wake run of S1 with late clocks.
+   * - R18
+     - In the reference run the replica's drain sits at VBIAS while the drains of the sinks sit near 0.3 V. This alone leaves +5.5 mV at fast_cold and -3.1 mV at slow_hot. Injection adds 0.3 to 1.2 mV with Cs of 250 fF, and the total at fast_cold was +6.7 mV.
+     - moderate
+     - The replica includes the cascode, as the plan says, so that its drain sits at the drain voltage of the sinks. Cc adds to the differential output load, and 1 pF took the unity-gain frequency from 5.7 to 3.8 MHz, so the sizer carries Cc and Cs in the output capacitance.
+     - Not built yet: the common-mode error of the wake bench at every corner on both kits, within 5 mV.
    * - S1
      - The precharge sets Cc but not Cs. After a long off time Cs sits near 0 V, and if the first ph2 comes after release, the empty Cs shares charge with Cc. With Cs/(Cs+Cc) = 0.2 and 0.7 V across Cc the common mode drops by 140 mV and needs about 12 periods (366 us) to come back within 10 mV. A long non-overlap gap does the same with running clocks, and the wake bench, with its clocks already running, does not see it.
      - serious
