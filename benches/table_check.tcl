@@ -215,6 +215,27 @@ proc tabletest::outside {comparison quantities bound} {
     return $found
 }
 
+# In strong inversion the square law gives gm/ID = 2 / (VGS - VTH) with the
+# table's own VTH, and VDSAT somewhat below the overdrive. Returns the
+# overdrive, gm/ID over the square law and VDSAT over the overdrive.
+namespace eval tabletest {
+    variable strong {
+        sky130 {nfet 1.3 pfet 1.5}
+        sg13g2 {nfet 1.1 pfet 1.2}
+    }
+}
+
+proc tabletest::square_law {kit device} {
+    variable build
+    variable strong
+    set vgs [dict get $strong $kit $device]
+    set table [bowstrip::table::load [file join $build $kit tables ${device}_tt.tbl]]
+    set request [list -l 4e-6 -vds 1.65 -vsb 0 -vgs $vgs]
+    set overdrive [expr {$vgs - [bowstrip::table::lookup $table vth {*}$request]}]
+    list $overdrive [expr {[bowstrip::table::lookup $table gm_id {*}$request] * $overdrive / 2}] \
+        [expr {[bowstrip::table::lookup $table vdsat {*}$request] / $overdrive}]
+}
+
 proc tabletest::report {kit {width ""}} {
     variable finger $width
     puts [format "%-6s %-6s %12s %12s %8s" point figure table second error]
@@ -224,6 +245,11 @@ proc tabletest::report {kit {width ""}} {
             puts [format "%-6s %-6s %12.4g %12.4g %7.2f%%" $point $quantity $first $second \
                 [expr {100.0 * ($first - $second) / $second}]]
         }
+    }
+    foreach device {nfet pfet} {
+        lassign [square_law $kit $device] overdrive ratio saturation
+        puts [format "%s at L = 4 um: overdrive %.3f V, gm/ID over the square law %.3f, VDSAT over the overdrive %.3f" \
+            $device $overdrive $ratio $saturation]
     }
 }
 

@@ -43,19 +43,53 @@ test tables-2.3 {the comparison sees a factor of 2 and swapped gm and gds} -body
 
 # BY HAND
 
-# In strong inversion the square law gives gm/ID = 2 / (VGS - VTH) with the
-# table's own VTH, and VDSAT somewhat below the overdrive.
-foreach {kit device vgs} {sky130 nfet 1.3 sky130 pfet 1.5 sg13g2 nfet 1.1 sg13g2 pfet 1.2} {
-    test tables-3.$kit.$device "$kit $device at L = 4 um against the square law" -body {
-        set table [bowstrip::table::load [file join $tabletest::build $kit tables ${device}_tt.tbl]]
-        set request [list -l 4e-6 -vds 1.65 -vsb 0 -vgs $vgs]
-        set overdrive [expr {$vgs - [bowstrip::table::lookup $table vth {*}$request]}]
-        set ratio [expr {[bowstrip::table::lookup $table gm_id {*}$request] * $overdrive / 2}]
-        set saturation [expr {[bowstrip::table::lookup $table vdsat {*}$request] / $overdrive}]
-        list [expr {$overdrive > 0.3 && $overdrive < 0.8}] [expr {abs($ratio - 1) < 0.3}] \
-            [expr {$saturation > 0.55 && $saturation < 1.05}]
-    } -result {1 1 1}
+foreach kit {sky130 sg13g2} {
+    foreach device {nfet pfet} {
+        test tables-3.$kit.$device "$kit $device at L = 4 um against the square law" -body {
+            lassign [tabletest::square_law $kit $device] overdrive ratio saturation
+            list [expr {$overdrive > 0.3 && $overdrive < 0.8}] [expr {abs($ratio - 1) < 0.3}] \
+                [expr {$saturation > 0.55 && $saturation < 1.05}]
+        } -result {1 1 1}
+    }
 }
+
+# FLAGGED POINTS
+
+# A single device at a flagged point of the SKY130 nfet at fast_cold, and one
+# at a point the table does not flag, in a noise run of their own.
+test tables-4.1 {a flagged point has a negative generator in a noise run of its own} -body {
+    set kit [bowstrip::kit::load sky130]
+    set dir [file join $tabletest::build test tables flagged]
+    file delete -force $dir
+    file mkdir $dir
+    set environment [bowstrip::kit::prepare_run $kit $dir]
+    set out [open [file join $dir flagged.spice] w]
+    puts $out "flagged points of the sky130 nfet at fast_cold"
+    puts $out [bowstrip::kit::model_lines $kit fast_cold]
+    puts $out ".temp -40"
+    foreach {name vgs} {on 2.2 off 1.5} {
+        puts $out "vg$name g$name 0 dc $vgs ac 1"
+        puts $out "vd$name d$name 0 dc 0.1"
+        puts $out "x$name d$name g$name 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    }
+    puts $out "hsense sense 0 poly(2) vdon vdoff 0 1 1"
+    puts $out ".control\nset sqrnoise\nnoise v(sense) vgon dec 1 1e5 1e5 1\nprint all\n.endc\n.end"
+    close $out
+    exec env {*}[lmap {name value} $environment {string cat $name = $value}] \
+        sh -c "cd '$dir' && exec ngspice -b flagged.spice > run.log 2> run.err"
+    set negative {on 0 off 0}
+    set in [open [file join $dir run.log]]
+    foreach line [split [read $in] \n] {
+        if {[regexp {^onoise\.m\.x(on|off)\.\S+\.\S+ = (\S+)$} [string trim $line] -> name value] && $value < 0} {
+            dict set negative $name 1
+        }
+    }
+    close $in
+    set table [bowstrip::table::load [file join $tabletest::build sky130 tables nfet_fast_cold.tbl]]
+    set request {-l 5e-7 -vds 0.1 -vsb 0}
+    list $negative [catch {bowstrip::table::lookup $table sth {*}$request -vgs 2.2}] \
+        [catch {bowstrip::table::lookup $table sth {*}$request -vgs 1.5}]
+} -result {{on 1 off 0} 1 0}
 
 if {![info exists ::bowstrip_all]} {
     cleanupTests

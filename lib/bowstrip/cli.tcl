@@ -64,8 +64,13 @@ proc ::bowstrip::cli::deck {words} {
     set options [options deck $words {kit "" device "" corner "" build build}]
     set kit [bowstrip::kit::load [dict get $options kit]]
     set result [bowstrip::sweep::one $kit [dict get $options device] [dict get $options corner] \
-        [dict get $options build]]
+        [dict get $options build] ::bowstrip::cli::simulated]
     puts "deck: [join $result]"
+}
+
+proc ::bowstrip::cli::simulated {seconds} {
+    puts "ngspice: $seconds"
+    flush stdout
 }
 
 proc ::bowstrip::cli::main {argv} {

@@ -19,14 +19,17 @@ proc ::bowstrip::raw::read_file {path} {
     set previous ""
     while {$offset < $size} {
         set start [expr {$offset + [string length $previous]}]
-        if {$previous eq "" || [string range $data $start [expr {$start + 7}]] ne "Binary:\n"} {
+        # An empty test, not a comparison with "", which would convert the
+        # header from bytes to a string every plot.
+        set first [expr {[string length $previous] == 0}]
+        if {$first || [string range $data $start [expr {$start + 7}]] ne "Binary:\n"} {
             set start [find_binary $data $offset]
         }
         if {$start < 0} {
             error "[file tail $path]: plot [expr {[llength $plots] + 1}] has no binary section"
         }
         set header [string range $data $offset [expr {$start - 1}]]
-        if {$previous ne "" && [same_layout $previous $header]} {
+        if {!$first && [same_layout $previous $header]} {
             set plot $last
         } else {
             set plot [parse_header $header [file tail $path]]

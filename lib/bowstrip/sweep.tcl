@@ -428,8 +428,8 @@ proc ::bowstrip::sweep::finish {kit job build} {
 }
 
 # One deck from folder to table. Returns points, flagged points and the
-# seconds of ngspice and of the table.
-proc ::bowstrip::sweep::one {kit device corner build} {
+# seconds of ngspice and of the table. The callback hears when ngspice is done.
+proc ::bowstrip::sweep::one {kit device corner build {simulated {}}} {
     set job [prepare $kit $device $corner $build]
     set dir [dict get $job dir]
     set start [clock milliseconds]
@@ -441,16 +441,21 @@ proc ::bowstrip::sweep::one {kit device corner build} {
     if {$failed} {
         error "ngspice failed ([string trim $message]), see $dir/run.log"
     }
+    if {$simulated ne {}} {
+        {*}$simulated $ngspice
+    }
     set start [clock milliseconds]
     lassign [finish $kit $job $build] points flagged
     list $points $flagged $ngspice [expr {([clock milliseconds] - $start) / 1000.0}]
 }
 
-# Runs every deck in a child process of its own, up to jobs at once, and
-# reports a line as each one ends. Returns the dict of failures, deck -> reason.
+# Runs every deck in a child process of its own, with up to jobs ngspice runs
+# at once, and reports a line as each one ends. A child's slot is free as soon
+# as its ngspice run ends, so its table is built while the next deck runs.
+# Returns the dict of failures, deck -> reason.
 proc ::bowstrip::sweep::run {kit devices corners build jobs {report puts}} {
     variable state
-    set state [dict create kit $kit build $build report $report queue {} running 0 failures {} done 0]
+    set state [dict create kit $kit build $build report $report queue {} running 0 failures {} done 0 freed {}]
     foreach device $devices {
         foreach corner $corners {
             dict lappend state queue [list $device $corner]
@@ -482,19 +487,26 @@ proc ::bowstrip::sweep::launch {} {
 proc ::bowstrip::sweep::ended {pipe name} {
     variable state
     dict append state output.$name [read $pipe]
+    if {[string match "ngspice: *" [dict get $state output.$name]] && $name ni [dict get $state freed]} {
+        dict lappend state freed $name
+        dict incr state running -1
+    }
     if {![eof $pipe]} {
         return
     }
     fconfigure $pipe -blocking 1
     set output [string trim [dict get $state output.$name]]
     set kit [dict get [dict get $state kit] name]
-    if {[catch {close $pipe}] || ![regexp {^deck: (\d+) (\d+) ([\d.]+) ([\d.]+)$} $output -> points flagged ngspice table]} {
+    set result [lindex [split $output \n] end]
+    if {[catch {close $pipe}] || ![regexp {^deck: (\d+) (\d+) ([\d.]+) ([\d.]+)$} $result -> points flagged ngspice table]} {
         dict set state failures $name $output
         {*}[dict get $state report] "sweep: $kit $name failed: $output"
     } else {
         {*}[dict get $state report] [format "sweep: %s %s: %d points, %d flagged, ngspice %.1f s, table %.1f s" \
             $kit $name $points $flagged $ngspice $table]
     }
-    dict incr state running -1
+    if {$name ni [dict get $state freed]} {
+        dict incr state running -1
+    }
     dict incr state done
 }
