@@ -20,6 +20,10 @@ proc ::bowstrip::sweep::steps {start stop step} {
     return $values
 }
 
+proc ::bowstrip::sweep::decimal {values} {
+    lmap value $values {format %.6g $value}
+}
+
 proc ::bowstrip::sweep::plan {kit device corner} {
     if {![dict exists $kit devices $device]} {
         error "kit [dict get $kit name]: unknown device '$device'"
@@ -37,7 +41,7 @@ proc ::bowstrip::sweep::plan {kit device corner} {
         }
     }
     dict create kit [dict get $kit name] device $device corner $corner \
-        lengths $lengths vsb $vsb vds [dict get $kit sweep vds] \
+        lengths [decimal $lengths] vsb [decimal $vsb] vds [decimal [dict get $kit sweep vds]] \
         vgs [steps {*}[dict get $kit sweep vgs]] names $names \
         polarity [dict get $entry polarity] width [dict get $entry finger_width]
 }
@@ -329,7 +333,7 @@ proc ::bowstrip::sweep::rows {kit plan op noise} {
                     } else {
                         set values [lmap position $positions {lindex $data [expr {$base + $position}]}]
                     }
-                    lappend rows [row [apply $evaluator {*}$values] $l $vgs $vds $vsb $scale \
+                    lappend rows [row [apply $evaluator {*}$values] "$l $vgs $vds $vsb" $scale \
                         [lindex $thermal $point] [lindex $flicker $point] [lindex $negative $point]]
                     incr base $count
                     incr point
@@ -340,13 +344,15 @@ proc ::bowstrip::sweep::rows {kit plan op noise} {
     return $rows
 }
 
-proc ::bowstrip::sweep::row {values l vgs vds vsb scale thermal flicker negative} {
+# The bias comes as the text of the plan, which is already on the decimal grid.
+proc ::bowstrip::sweep::row {values bias scale thermal flicker negative} {
     lassign $values id gm gds gmb vth vdsat cgg cgs cgd cdd
     if {$id == 0} {
+        lassign $bias l vgs vds vsb
         error "zero drain current at L = $l, VGS = $vgs, VDS = $vds, VSB = $vsb"
     }
-    format "%.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %d" \
-        $l $vgs $vds $vsb [expr {$id * $scale}] [expr {$gm / $id}] [expr {$gds / $id}] [expr {$gmb / $id}] \
+    format "%s %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %d" \
+        $bias [expr {$id * $scale}] [expr {$gm / $id}] [expr {$gds / $id}] [expr {$gmb / $id}] \
         [expr {$cgg * $scale}] [expr {$cgs * $scale}] [expr {$cgd * $scale}] [expr {$cdd * $scale}] \
         $vth $vdsat [expr {$thermal * $scale}] [expr {$flicker * $scale}] $negative
 }
