@@ -50,7 +50,7 @@ Both kits are swept over VGS from 0 to 2.4 V in 25 mV steps, VDS at 0.1, 0.2, 0.
 
 The tables are swept at one finger of the layout's width because both kits change ID/W with the finger width by more than the look-up may miss. The SKY130 models also pick their bin by the total width, so ``nf`` on one instance does not give the current of separate fingers. The netlists must therefore draw devices as separate fingers of the table's width. ``tclsh benches/table_check.tcl KIT 7.3`` compares a single finger of 7.3 um with the tables.
 
-.. list-table:: A single 7.3 um finger against the table, ID/W, run at commit 3a3f5fb
+.. list-table:: A single 7.3 um finger against the table, ID/W, from ``tclsh benches/table_check.tcl KIT 7.3`` at commit 9c6d6f3
    :header-rows: 1
 
    * - point
@@ -133,7 +133,7 @@ Tables were built by ``make tables`` on 2026-12-23. Each holds 40,740 points in 
 
 ``tclsh benches/table_check.tcl KIT`` holds the tt tables to a second simulation of their own at four points a kit: three fingers of the table's width through the kit's multiplier, the drain current from its source, gm, gds and gmb by central differences of 5 mV, the capacitances from an ac run at 100 kHz, and the noise of a copy of the device into a 10 kohm load. Tests tables-2.sky130 and tables-2.sg13g2 hold ID/W and gm/ID within 2 % and the other columns within 5 %.
 
-.. list-table:: Largest difference from the second simulation, run at commit 3a3f5fb
+.. list-table:: Largest difference from the second simulation, from ``tclsh benches/table_check.tcl KIT`` at commit 9c6d6f3
    :header-rows: 1
 
    * - column
@@ -161,4 +161,42 @@ Tables were built by ``make tables`` on 2026-12-23. Each holds 40,740 points in 
      - below 0.01 %
      - 0.01 %
 
-The points are nfet at L = 1 um, VGS = 0.9 V (0.7 V on SG13G2), VDS = 1.65 V, VSB = 0, nfet at L = 2 um, VGS = 1.2 V (1.0 V), VDS = 0.6 V, VSB = 0.6 V, pfet at L = 1 um, VSG = 1.1 V (0.9 V), VSD = 1.65 V, VBS = 0, and pfet at L = 3 um, VSG = 1.5 V (1.3 V), VSD = 0.8 V, VBS = 0.9 V. At L = 4 um in strong inversion the tables' gm/ID lies within 10 % of the square law 2/(VGS - VTH) with their own VTH, and VDSAT is 0.71 to 0.85 of the overdrive (tests tables-3).
+The points are nfet at L = 1 um, VGS = 0.9 V (0.7 V on SG13G2), VDS = 1.65 V, VSB = 0, nfet at L = 2 um, VGS = 1.2 V (1.0 V), VDS = 0.6 V, VSB = 0.6 V, pfet at L = 1 um, VSG = 1.1 V (0.9 V), VSD = 1.65 V, VBS = 0, and pfet at L = 3 um, VSG = 1.5 V (1.3 V), VSD = 0.8 V, VBS = 0.9 V. At L = 4 um and about 0.5 V of overdrive the tables' gm/ID is 0.92 to 1.06 times the square law 2/(VGS - VTH) with their own VTH, and VDSAT is 0.71 to 0.85 of the overdrive (the same runs, and tests tables-3 with a 30 % bound).
+
+Test tables-4.1 runs two single devices of the SKY130 nfet at fast_cold in a noise run of their own. The one at a flagged point (L = 0.5 um, VGS = 2.2 V, VDS = 0.1 V) has a negative generator and the look-up refuses it, and the one at VGS = 1.5 V has none and is read.
+
+Sweep time
+----------
+
+``tclsh benches/sweep_timing.tcl KIT JOBS`` (``make sweep-timing JOBS=N`` for both kits) runs ``bowstrip sweep`` and then the same decks with ngspice alone, with the same job count. The table gives its runs at commit 9c6d6f3 on an 8-core machine. A deck's slot is free once its ngspice run ends, so with fewer jobs than decks the table of one deck (about 1 s) is built while the next one runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - jobs
+     - sweep
+     - ngspice alone
+     - ratio
+   * - SKY130
+     - 1
+     - 56.2 s
+     - 56.2 s
+     - 1.00
+   * - SG13G2
+     - 1
+     - 34.0 s
+     - 30.6 s
+     - 1.11
+   * - SKY130
+     - 6
+     - 12.8 s
+     - 9.1 s
+     - 1.40
+   * - SG13G2
+     - 6
+     - 6.7 s
+     - 5.3 s
+     - 1.26
+
+With every deck started at once nothing overlaps the table stage. A run of the same kind at commit 9b47758 gave 1.18 on SKY130 and 1.40 on SG13G2, so the goal of 1.2 is missed there, and the load of the machine moves the ratio by about 0.2 between runs. A SKY130 deck spends about 3 s of its 8 s loading the models. CI runs the two kits at once with half the cores each, so on a 2-core machine each kit has one job.
