@@ -280,6 +280,30 @@ test kit-1.5 {descriptor that is not a dict} -body {
     bowstrip::kit::check {a b c} broken
 } -returnCodes error -result {kit broken: the descriptor does not return a dict}
 
+test kit-1.7 {length off the grid} -body {
+    set kit [sweeptest::kit sky130]
+    dict set kit devices nfet lengths {5e-7 1.0012e-6}
+    bowstrip::kit::check $kit sky130
+} -returnCodes error -result {kit sky130: device nfet: 1.0012e-6 m is off the 5 nm grid}
+
+test kit-1.8 {length just on the grid} {
+    set kit [sweeptest::kit sky130]
+    dict set kit devices nfet lengths {5e-7 1.005e-6}
+    bowstrip::kit::check $kit sky130
+} {}
+
+test kit-1.9 {finger just below the kit's narrowest} -body {
+    set kit [sweeptest::kit sg13g2]
+    dict set kit devices pfet finger_width 1.45e-7
+    bowstrip::kit::check $kit sg13g2
+} -returnCodes error -result {kit sg13g2: device pfet has a finger of 1.45e-7 m, below the kit's 1.5e-7 m}
+
+test kit-1.10 {finger that is not a length} -body {
+    set kit [sweeptest::kit sg13g2]
+    dict set kit devices nfet finger_width 2um
+    bowstrip::kit::check $kit sg13g2
+} -returnCodes error -result {kit sg13g2: device nfet: '2um' is not a length}
+
 test kit-1.6 {corners of the specification} {
     set kit [sweeptest::kit sky130]
     lmap corner {tt slow_hot fast_cold} {dict get $kit corners $corner}

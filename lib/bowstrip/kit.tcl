@@ -3,7 +3,7 @@ package provide bowstrip::kit 0.1
 
 namespace eval ::bowstrip::kit {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable required {name grid models init init_file env corners devices sweep columns noise}
+    variable required {name grid models init init_file env corners devices sweep columns noise min_finger_width}
     variable device_keys {model polarity finger_width lengths instance probe noise}
     variable column_names {id gm gds gmb vth vdsat cgg cgs cgd cdd}
 }
@@ -49,9 +49,26 @@ proc ::bowstrip::kit::check {kit name} {
                 error "kit $name: device $device has no $key"
             }
         }
+        foreach length [list [dict get $entry finger_width] {*}[dict get $entry lengths]] {
+            on_grid $length [dict get $kit grid] "kit $name: device $device"
+        }
+        if {[dict get $entry finger_width] < [dict get $kit min_finger_width]} {
+            error "kit $name: device $device has a finger of [dict get $entry finger_width] m,\
+                below the kit's [dict get $kit min_finger_width] m"
+        }
     }
     if {[lsort [dict keys [dict get $kit columns]]] ne [lsort $column_names]} {
         error "kit $name: the columns must be exactly $column_names"
+    }
+}
+
+proc ::bowstrip::kit::on_grid {length grid what} {
+    if {![string is double -strict $length] || $length <= 0} {
+        error "$what: '$length' is not a length"
+    }
+    set steps [expr {$length / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$what: $length m is off the [format %g [expr {$grid * 1e9}]] nm grid"
     }
 }
 

@@ -1,10 +1,10 @@
 package require Tcl 8.6
 package require bowstrip::kit
 package require bowstrip::raw
+package require bowstrip::table
 package provide bowstrip::sweep 0.1
 
 namespace eval ::bowstrip::sweep {
-    variable header {L[m] VGS[V] VDS[V] VSB[V] ID/W[A/um] gm/ID[1/V] gds/ID[1/V] gmb/ID[1/V] cgg/W[F/um] cgs/W[F/um] cgd/W[F/um] cdd/W[F/um] VTH[V] VDSAT[V] sth/W[A^2/Hz/um] sfl/W[A^2/Hz/um] flag}
     variable magnitudes {id gm gds gmb vth vdsat}
     variable frequency 1e5
 }
@@ -187,8 +187,8 @@ proc ::bowstrip::sweep::same_values {found expected} {
     return 1
 }
 
-# Noise columns of each device generator by generator. Returns a dict
-# {name class} -> list over VDS then VGS, class thermal, flicker or negative.
+# Where each device's generators sit in a noise plot. Returns a dict
+# name -> total, thermal and flicker positions; every generator must be classed.
 proc ::bowstrip::sweep::noise_columns {kit plan variables file} {
     set entry [dict get $kit devices [dict get $plan device]]
     set separator [dict get $kit noise separator]
@@ -247,6 +247,8 @@ proc ::bowstrip::sweep::noise_owner {variable owners separator} {
     return ""
 }
 
+# Noise of every device, summed by class. Returns a dict {name class} -> list
+# over VDS then VGS, class thermal, flicker or negative (1 where a generator is).
 proc ::bowstrip::sweep::read_noise {kit plan path} {
     set plots [bowstrip::raw::read_file $path]
     set expected [expr {[llength [dict get $plan vds]] * [llength [dict get $plan vgs]]}]
@@ -359,7 +361,6 @@ proc ::bowstrip::sweep::row {values bias scale thermal flicker negative} {
 
 # Writes through a temporary file, so a table is whole or absent.
 proc ::bowstrip::sweep::write_table {kit plan rows path} {
-    variable header
     set corner [dict get $plan corner]
     set setting [dict get $kit corners $corner]
     set meta [list kit [dict get $kit name] device [dict get $plan device] \
@@ -371,7 +372,7 @@ proc ::bowstrip::sweep::write_table {kit plan rows path} {
     puts $out "# meta $meta"
     puts $out "# magnitudes: for the pfet VGS, VDS and VSB are VSG, VSD and VBS"
     puts $out "# flag 1: the kit's noise model gives a negative density at this point"
-    puts $out $header
+    puts $out $::bowstrip::table::header
     puts $out [join $rows \n]
     close $out
     file rename -force $path.part $path
@@ -414,7 +415,8 @@ proc ::bowstrip::sweep::log_errors {dir} {
     return [lrange $found 0 2]
 }
 
-# Reads a finished deck and writes its table. Returns the count of flagged points.
+# Reads a finished deck and writes its table. Returns the counts of points
+# and of flagged points.
 proc ::bowstrip::sweep::finish {kit job build} {
     set plan [dict get $job plan]
     set dir [dict get $job dir]
