@@ -29,7 +29,7 @@ proc ::sweep_timing::bare {kit build jobs} {
             lappend folders $target
         }
     }
-    set environment [lmap {name value} [dict get $kit env] {string cat $name = $value}]
+    set environment [bowstrip::kit::environment_words [dict get $kit env]]
     set pending 0
     foreach target $folders {
         while {$pending >= $jobs} {

@@ -127,8 +127,7 @@ proc tabletest::simulate {kit} {
     puts $out [join [control $kit] \n]
     puts $out .end
     close $out
-    exec env {*}[lmap {name value} $environment {string cat $name = $value}] \
-        sh -c "cd '$dir' && exec ngspice -b second.spice > run.log 2> run.err"
+    bowstrip::kit::ngspice $dir second.spice $environment
     set in [open [file join $dir run.log]]
     set figures {}
     foreach line [split [read $in] \n] {

@@ -337,6 +337,34 @@ test cli-1.7 {no command} {
     lindex [sweeptest::bowstrip] 0
 } 1
 
+# ROWS
+
+# One device at one point, its operating-point values in the sweep's order
+# or scattered through the point among other vectors. By hand, per um of a
+# 2 um finger: cgg = (4 + 0.6 + 0.6) fF / 2, cgs = (3 + 0.6) fF / 2,
+# cgd = (0.004 + 0.6) fF / 2, cdd = (0.002 + 0.6 + 0.1) fF / 2.
+proc sweeptest::rows_of {positions count} {
+    set kit [sweeptest::kit sky130]
+    set vars [bowstrip::sweep::opvars $kit]
+    set values {capbd 1e-16 cdd 2e-18 cgbo 0 cgd -4e-18 cgdo 6e-16 cgg 4e-15 cgs -3e-15 cgso 6e-16
+        gds 4e-7 gm 4e-5 gmbs 1.5e-5 id 5e-6 vdsat 0.16 vth 0.82}
+    set data [lrepeat $count 9.0]
+    set columns {}
+    foreach var $vars position $positions {
+        lset data $position [dict get $values $var]
+        dict set columns [list xm0_0 $var] $position
+    }
+    set plan [dict create lengths {1e-06} vsb {0} vds {1} vgs {1} names {xm0_0} width 2e-6]
+    set noise {{xm0_0 thermal} {2e-25} {xm0_0 flicker} {4e-24} {xm0_0 negative} {0}}
+    bowstrip::sweep::rows $kit $plan [list [dict create data $data count $count columns $columns]] $noise
+}
+
+test sweep-6.1 {a row from values in order and from values scattered} {
+    set ordered [sweeptest::rows_of {0 1 2 3 4 5 6 7 8 9 10 11 12 13} 14]
+    set scattered [sweeptest::rows_of {19 3 11 0 7 15 2 9 17 5 13 1 8 16} 20]
+    list [expr {$ordered eq $scattered}] $ordered
+} {1 {{1e-06 1 1 0 2.5e-06 8 0.08 3 2.6e-15 1.8e-15 3.02e-16 3.51e-16 0.82 0.16 1e-25 2e-24 0}}}
+
 # FAILED DECKS
 
 set build [file join $sweeptest::scratch build]

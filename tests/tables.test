@@ -75,8 +75,7 @@ test tables-4.1 {a flagged point has a negative generator in a noise run of its 
     puts $out "hsense sense 0 poly(2) vdon vdoff 0 1 1"
     puts $out ".control\nset sqrnoise\nnoise v(sense) vgon dec 1 1e5 1e5 1\nprint all\n.endc\n.end"
     close $out
-    exec env {*}[lmap {name value} $environment {string cat $name = $value}] \
-        sh -c "cd '$dir' && exec ngspice -b flagged.spice > run.log 2> run.err"
+    bowstrip::kit::ngspice $dir flagged.spice $environment
     set negative {on 0 off 0}
     set in [open [file join $dir run.log]]
     foreach line [split [read $in] \n] {

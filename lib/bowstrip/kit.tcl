@@ -106,3 +106,14 @@ proc ::bowstrip::kit::prepare_run {kit folder} {
     close $out
     return [dict merge [dict get $kit env] [list SPICE_USERINIT_DIR [file normalize $folder]]]
 }
+
+proc ::bowstrip::kit::environment_words {environment} {
+    lmap {name value} $environment {string cat $name = $value}
+}
+
+# Runs a deck in its folder with the environment of prepare_run; ngspice
+# writes run.log and run.err there, kept apart so stderr cannot split a line.
+proc ::bowstrip::kit::ngspice {dir deck environment} {
+    exec env {*}[environment_words $environment] \
+        sh -c "cd '$dir' && exec ngspice -b $deck > run.log 2> run.err"
+}

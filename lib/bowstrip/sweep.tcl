@@ -441,10 +441,7 @@ proc ::bowstrip::sweep::one {kit device corner build {simulated {}}} {
     set job [prepare $kit $device $corner $build]
     set dir [dict get $job dir]
     set start [clock milliseconds]
-    set failed [catch {
-        exec env {*}[lmap {name value} [dict get $job environment] {string cat $name = $value}] \
-            sh -c "cd '$dir' && exec ngspice -b sweep.spice > run.log 2> run.err"
-    } message]
+    set failed [catch {bowstrip::kit::ngspice $dir sweep.spice [dict get $job environment]} message]
     set ngspice [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$failed} {
         error "ngspice failed ([string trim $message]), see $dir/run.log"
