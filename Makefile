@@ -1,14 +1,16 @@
 KIT ?= sky130
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SIZES = designs/fdfc_ota/$(KIT)/cells.tcl
+SIZES = build/$(KIT)/fdfc_ota/sizes.tcl
 CELLS = ota_pair ota_sinks
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
+SCHEMATICS = $(CELLS:%=build/$(KIT)/fdfc_ota/%.spice)
 LAYOUT_SOURCES = layout/build.tcl layout/row_plan.tcl $(wildcard layout/$(KIT)/*.tcl) $(SIZES)
 KITS = sky130 sg13g2
 JOBS ?= $(shell nproc)
-SWEEP_SOURCES = bin/bowstrip $(filter-out lib/bowstrip/table.tcl,$(wildcard lib/bowstrip/*.tcl))
+SWEEP_SOURCES = bin/bowstrip lib/bowstrip/kit.tcl lib/bowstrip/raw.tcl lib/bowstrip/sweep.tcl
+SIZER_SOURCES = bin/bowstrip $(wildcard lib/bowstrip/*.tcl) designs/fdfc_ota/design.tcl
 
-.PHONY: all lock layout tables test signoff check first-sizes sweep-timing clean pdk
+.PHONY: all lock size predict schematics layout tables test signoff check sweep-timing clean pdk
 
 all: signoff
 
@@ -19,7 +21,23 @@ pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "no Magic set-up at $(MAGICRC)" >&2; exit 1; }
 
-layout: $(GDS)
+# Both kits, so that the tests find the sizes of each.
+size: $(KITS:%=build/%/fdfc_ota/sizes.tcl)
+
+build/%/fdfc_ota/sizes.tcl: build/%/tables/stamp $(SIZER_SOURCES) signoff/ota_%.limits.toml kits/%.tcl
+	bin/bowstrip size --kit $*
+	@test -s $@ || { echo "size: $@ was not written" >&2; exit 1; }
+
+predict: size
+	bin/bowstrip predict --kit sky130
+	bin/bowstrip predict --kit sg13g2
+
+schematics: $(SCHEMATICS)
+
+build/$(KIT)/fdfc_ota/%.spice: layout/row_schematic.tcl layout/row_plan.tcl layout/$(KIT)/rules.tcl $(SIZES)
+	tclsh layout/row_schematic.tcl $(KIT) $(SIZES) $(@D) $*
+
+layout: $(GDS) schematics
 
 build/$(KIT)/gds/%.gds: $(LAYOUT_SOURCES) | pdk
 	@mkdir -p $(@D)
@@ -36,16 +54,13 @@ build/%/tables/stamp: kits/%.tcl $(SWEEP_SOURCES) | pdk
 	bin/bowstrip sweep --kit $* --jobs $(JOBS)
 	@touch $@
 
-test: tables
+test: tables size
 	tclsh tests/all.tcl
 
-signoff: layout
+signoff: layout schematics
 	signoff run signoff/ota_$(KIT).toml
 
 check: test signoff
-
-first-sizes: | pdk
-	tclsh benches/first_sizes.tcl build/$(KIT)/first_sizes
 
 sweep-timing: | pdk
 	tclsh benches/sweep_timing.tcl sky130 $(JOBS)

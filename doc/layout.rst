@@ -30,6 +30,13 @@ From bottom to top a row holds the well or substrate tap, the bottom gate bar, t
 
 The buses over the diffusion set the narrowest finger a row can use, 1.36 um for three buses and 1.82 um for four, well above the kit minimum of 0.42 um. ``row::plan`` refuses a narrower finger with the widths it needs.
 
+Sizes and schematics
+--------------------
+
+The row parameters are read from the sizes file that ``bowstrip size`` writes for each kit (``build/sky130/fdfc_ota/sizes.tcl`` on SKY130, made by ``make size``). The file is Tcl and returns a dict when it is sourced. Its lengths are in metres, except under ``rows``, where every row cell has the parameters of the table above in um, because the Magic boundary works in um. The layout refuses a file that names another kit or lacks a cell it is asked to draw.
+
+The LVS schematics are written from the same parameters by ``layout/row_schematic.tcl`` (``make schematics``) into the folder of the sizes file. The widths and finger counts come from ``row::plan``, so the schematic and the layout agree by construction, and a device that states a W its fingers do not give is refused by both. Each subcircuit has the common source as its first port, then the gate nets and then the drain nets in the order of the devices, and one instance a device with its total W and L in um. Dummies are left out because LVS drops a device whose terminals are all on the source.
+
 Rows drawn
 ----------
 

@@ -29,7 +29,7 @@ Kit descriptors
      - sg13_hv_nmos, sg13_hv_pmos
    * - models
      - ``libs.tech/combined/sky130.lib.spice``, sections tt, ss, ff, with ``ngbehavior=hsa`` as in sign-off
-     - ``cornerMOShv.lib``, sections mos_tt, mos_ss, mos_ff, with the kit's start-up file and ``PDK=ihp-sg13g2``
+     - ``cornerMOShv.lib``, sections mos_tt, mos_ss, mos_ff, and the other libraries of sign-off, with the kit's start-up file and ``PDK=ihp-sg13g2``
    * - corners
      - tt 27 C 3.3 V, slow_hot 125 C 3.0 V, fast_cold -40 C 3.6 V
      - the same
@@ -105,6 +105,9 @@ Look-up
 -------
 
 ``::bowstrip::table::lookup TABLE QUANTITY -l L -vds VDS -vsb VSB (-vgs V | -gmid X)`` returns one value in SI units. The width-normalised quantities come back per metre, so that W is ID over the returned ID/W. The value is interpolated linearly in L, VDS and VSB between the swept values that bracket them, and linearly in VGS. For ``-gmid`` the gm/ID curve is formed at the requested L, VDS and VSB, and only its side above the VGS of the largest gm/ID is searched, where moderate and strong inversion lie. A request outside the swept range of any axis or of gm/ID is an error that names the table, the quantity, the axis and its range. A request whose bracketing points include a flagged point is an error too, for every quantity. The look-up never clamps or extrapolates.
+
+A load takes the parsed table from an image beside the text (``pfet_tt.tbl.cache``) when the size and CRC-32 of the text match those stored in the image, and otherwise parses the text and writes the image again.
+One load of the SKY130 ``pfet_tt.tbl`` from ``make tables`` at commit 4685466 (40,740 points) took 0.51 s with the code of that commit and 0.039 s from the image, each the median of seven runs of ``echo 'source lib/bowstrip/table.tcl; puts [time {bowstrip::table::load build/sky130/tables/pfet_tt.tbl}]' | tclsh``.
 
 Results
 -------
@@ -200,3 +203,97 @@ Sweep time
      - 1.26
 
 With every deck started at once nothing overlaps the table stage. A run of the same kind at commit 9b47758 gave 1.18 on SKY130 and 1.40 on SG13G2, so the goal of 1.2 is missed there, and the load of the machine moves the ratio by about 0.2 between runs. A SKY130 deck spends about 3 s of its 8 s loading the models. CI runs the two kits at once with half the cores each, so on a 2-core machine each kit has one job.
+
+Passives
+--------
+
+The sizer takes the resistor of the constant-gm bias cell and the capacitors of the switched-capacitor common-mode feedback from the kit descriptor, which gives both at every corner of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - SKY130
+     - SG13G2
+   * - resistor
+     - sky130_fd_pr__res_xhigh_po_1p41, 1.41 um wide, at least 0.5 um long
+     - rhigh, 1 um wide, at least 0.5 um long
+   * - capacitor
+     - sky130_fd_pr__cap_mim_m3_1, sides of at least 2 um
+     - cap_cmim, sides from 2 um to 75 um
+
+We use the poly resistor of the highest sheet resistance that the kit's ngspice models, Magic and LVS all know. Magic draws the SKY130 xhigh_po only at fixed widths and extracts the 1.41 um one as sky130_fd_pr__res_xhigh_po_1p41, so the netlist names that model and gives only L. The smallest capacitor side is that of Magic's MIM cell on both kits, because the width rules alone would allow 1 um on SKY130 and 1.14 um on SG13G2. The largest side on SG13G2 comes from its largest MIM area of 5625 um2 (rule MIM.g). SKY130 sets no largest side.
+
+The values are those that ``signoff sim`` simulates. ``kit::model_lines`` returns exactly the model lines that it puts ahead of a deck at each corner:
+
+- SKY130: the section written out card by card, with the res and cap files of the high or low corner in place of the nominal ones at slow_hot and fast_cold, because the kit has no section that pairs ss or ff transistors with them.
+- SG13G2: the MOS, RES, CAP, HBT and diode libraries and the bondpad include, with res and cap at wcs for slow_hot and bcs for fast_cold.
+
+The transistor models are not changed by this. ``make tables`` on the working tree at HEAD 4685466 gave the twelve tables byte for byte as before.
+
+For the sizer, ``kit.tcl`` has three procedures, all in SI units:
+
+- ``::bowstrip::kit::resistance KIT CORNER L`` gives R = sheet * L / W + end at the descriptor's width W, where end holds both heads.
+- ``::bowstrip::kit::resistor_length KIT CORNER OHMS`` gives the shortest length on the 5 nm grid with at least that resistance.
+- ``::bowstrip::kit::capacitance KIT CORNER W L`` gives C = area * W * L + perimeter * 2 (W + L).
+
+Each refuses an unknown corner, a garbled number, a length off the grid, and a length or side outside the kit's limits.
+
+``tclsh benches/passives.tcl KIT`` makes the figures with one ngspice run a corner in ``build/KIT/passives/CORNER``. Each resistor has 0.1 V across it with its body at the low end, at L = 2 um and 40 um, and each capacitor is read from an ac run at 1 kHz at 5 x 5 um and 25 x 25 um. The two points of each give the figures below, and the bench fails when the descriptor is more than 2 % away from them. The sheet resistance is per square of the drawn width.
+
+.. list-table:: Passives of SKY130, from ``tclsh benches/passives.tcl sky130`` on the working tree at HEAD 4685466
+   :header-rows: 1
+
+   * - corner
+     - sheet (ohm/sq)
+     - end (ohm)
+     - area (fF/um2)
+     - perimeter (aF/um)
+   * - tt
+     - 2082.7
+     - 48.1
+     - 1.9996
+     - 152.7
+   * - slow_hot (res and cap high)
+     - 2395.1
+     - 25.5
+     - 2.2289
+     - 281.2
+   * - fast_cold (res and cap low)
+     - 1770.3
+     - 41.2
+     - 1.7800
+     - 49.3
+
+.. list-table:: Passives of SG13G2, from ``tclsh benches/passives.tcl sg13g2`` on the working tree at HEAD 4685466
+   :header-rows: 1
+
+   * - corner
+     - sheet (ohm/sq)
+     - end (ohm)
+     - area (fF/um2)
+     - perimeter (aF/um)
+   * - tt
+     - 1478.3
+     - 160.0
+     - 1.5000
+     - 40.0
+   * - slow_hot (res and cap wcs)
+     - 1468.6
+     - 127.2
+     - 1.6506
+     - 40.0
+   * - fast_cold (res and cap bcs)
+     - 1290.0
+     - 186.2
+     - 1.3497
+     - 40.0
+
+Tests passives-1.sky130 and passives-1.sg13g2 hold the descriptor to a fresh run at slow_hot, at L = 13.5 um and 12 x 7 um, within 2 %. Twice the value, or the value of fast_cold, falls outside that bound on both kits, and so does the tt value except for the SG13G2 resistor. On SKY130 the high corner reads above tt and the low corner below it for both parts.
+
+Two things in the models should be kept in mind when sizing:
+
+- The body of the SKY130 xhigh_po is a behavioural resistor, and ngspice drops the temperature coefficients of its model, so only the heads follow temperature. The 15 % between slow_hot and tt is the high sheet alone.
+- The SG13G2 rhigh has a tc1 of -2300 ppm/K. At 125 C the wcs sheet falls to within 1 % of tt at 27 C, so the 2 % check cannot tell tt from slow_hot for this resistor (test passives-2.3), and at -40 C the bcs sheet is 13 % below tt.
+
+The SKY130 MIM model widens each side by 0.15 um at tt (0.245 um at high, 0.055 um at low) and multiplies the two. The form above leaves out the square of that widening, which only counts near the smallest side.

@@ -2,16 +2,27 @@
 set kit [dict create name sg13g2 grid 5e-9]
 
 # MODELS
-# PSP comes through OSDI, which the kit's start-up file loads from PDK_ROOT and PDK.
-dict set kit models {.lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib {section}}
+# PSP and the R3 resistor come through OSDI, which the kit's start-up file
+# loads from PDK_ROOT and PDK. The libraries are those of signoff sim, in its order.
+dict set kit models {
+    .lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {section}
+    .lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib {section}
+    .lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_{res}
+    .lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_{cap}
+    .lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_{hbt}
+    .lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_{dio}
+    .include {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
+}
+dict set kit inline_sections 0
+dict set kit passive_swaps {}
 dict set kit init {}
 dict set kit init_file ihp-sg13g2/libs.tech/ngspice/.spiceinit
 dict set kit env {PDK ihp-sg13g2}
 
 # CORNERS OF THE SPECIFICATION
-dict set kit corners tt        {section mos_tt temp 27 vdd 3.3}
-dict set kit corners slow_hot  {section mos_ss temp 125 vdd 3.0}
-dict set kit corners fast_cold {section mos_ff temp -40 vdd 3.6}
+dict set kit corners tt        {section mos_tt temp 27 vdd 3.3 res typ cap typ hbt typ dio tt}
+dict set kit corners slow_hot  {section mos_ss temp 125 vdd 3.0 res wcs cap wcs hbt typ dio ss}
+dict set kit corners fast_cold {section mos_ff temp -40 vdd 3.6 res bcs cap bcs hbt typ dio ff}
 
 # DEVICES
 # The kit's subcircuit works out the junction areas of one finger itself.
@@ -35,9 +46,31 @@ dict set kit devices pfet {
 }
 dict set kit min_finger_width 1.5e-7     ;# wmin of the kit's hv subcircuits
 
+# PASSIVES
+# R = sheet * L / W + end and C = area * W * L + perimeter * 2 (W + L), each
+# at the corner's own temperature (tclsh benches/passives.tcl sg13g2).
+dict set kit resistor model rhigh
+dict set kit resistor width 1e-6             ;# Rhi.a allows 0.5 um
+dict set kit resistor instance {{name} {a} {b} {body} rhigh w={w_um}u l={l_um}u}
+dict set kit resistor min_length 5e-7        ;# Rhi.f
+dict set kit resistor corners {
+    tt        {sheet 1478.3 end 160.01}
+    slow_hot  {sheet 1468.6 end 127.17}
+    fast_cold {sheet 1290 end 186.17}
+}
+dict set kit capacitor model cap_cmim
+dict set kit capacitor instance {{name} {top} {bottom} cap_cmim w={w_um}u l={l_um}u}
+dict set kit capacitor min_side 2e-6         ;# Magic's cap_cmim cell; MIM.a alone allows 1.14 um
+dict set kit capacitor max_side 7.5e-5       ;# MIM.g, 5625 um2 a device
+dict set kit capacitor corners {
+    tt        {area 1.5e-3 perimeter 4e-11}
+    slow_hot  {area 1.6506e-3 perimeter 4.0015e-11}
+    fast_cold {area 1.3497e-3 perimeter 3.9991e-11}
+}
+
 # SWEEP GRID
 dict set kit sweep vgs {0 2.4 0.025}
-dict set kit sweep vds {0.1 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.65 2.0 2.5}
+dict set kit sweep vds {0.1 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.65 2.0 2.5 3.0 3.6}
 dict set kit sweep vsb {0 0.3 0.6 0.9 1.2}
 
 # OPERATING POINT
@@ -61,4 +94,10 @@ dict set kit columns {
 dict set kit noise separator _
 dict set kit noise thermal {idid igig ididedge rgate rbulk rwell rdrain rsource rjund rjuns ibd ibs igd igs}
 dict set kit noise flicker {flicker}
+
+# STRIP
+# Width of the layout strip and the row cell's finger pitch beyond L, from
+# which the sizer fits its rows.
+dict set kit strip 5e-5
+dict set kit row {sd 4.6e-7 side 5e-7}   ;# sd: 0.16 um contact and 0.15 um to each gate, planned for the row cell
 set kit

@@ -2,15 +2,20 @@
 set kit [dict create name sky130 grid 5e-9]
 
 # MODELS
+# The section is written out card by card as signoff sim does. The kit has no
+# section with ss or ff transistors and high or low passives, so the passive
+# files are swapped in where res is not typ.
 dict set kit models {.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {section}}
+dict set kit inline_sections 1
+dict set kit passive_swaps {res_nom res_{res} cap_nom cap_{cap} res_typical__cap_typical res_{res}__cap_{cap}}
 dict set kit init {{set ngbehavior=hsa}}
 dict set kit init_file {}
 dict set kit env {}
 
 # CORNERS OF THE SPECIFICATION
-dict set kit corners tt        {section tt temp 27 vdd 3.3}
-dict set kit corners slow_hot  {section ss temp 125 vdd 3.0}
-dict set kit corners fast_cold {section ff temp -40 vdd 3.6}
+dict set kit corners tt        {section tt temp 27 vdd 3.3 res typ cap typ}
+dict set kit corners slow_hot  {section ss temp 125 vdd 3.0 res high cap high}
+dict set kit corners fast_cold {section ff temp -40 vdd 3.6 res low cap low}
 
 # DEVICES
 # One finger of the layout's width. The sizes are in um because the kit's
@@ -38,9 +43,32 @@ dict set kit diffusion_length 2.9e-7
 dict set kit min_finger_width 4.2e-7     ;# kit minimum of the g5v0d10v5 devices
 dict set kit row_min_finger_width {3 1.36e-6 4 1.82e-6}  ;# row cell, by bus count
 
+# PASSIVES
+# R = sheet * L / W + end and C = area * W * L + perimeter * 2 (W + L), each
+# at the corner's own temperature (tclsh benches/passives.tcl sky130). The
+# xhigh_po body is a behavioural resistor, and ngspice drops the temperature
+# coefficients of its model, so only the heads move with temperature.
+dict set kit resistor model sky130_fd_pr__res_xhigh_po_1p41
+dict set kit resistor width 1.41e-6          ;# fixed by the model
+dict set kit resistor instance {{name} {a} {b} {body} sky130_fd_pr__res_xhigh_po_1p41 l={l_um}}
+dict set kit resistor min_length 5e-7        ;# Magic's xhigh_po cells
+dict set kit resistor corners {
+    tt        {sheet 2082.7 end 48.089}
+    slow_hot  {sheet 2395.1 end 25.526}
+    fast_cold {sheet 1770.3 end 41.171}
+}
+dict set kit capacitor model sky130_fd_pr__cap_mim_m3_1
+dict set kit capacitor instance {{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={w_um} l={l_um}}
+dict set kit capacitor min_side 2e-6         ;# Magic's cap_mim cell; capm.1 alone allows 1 um
+dict set kit capacitor corners {
+    tt        {area 1.9996e-3 perimeter 1.527e-10}
+    slow_hot  {area 2.2289e-3 perimeter 2.8121e-10}
+    fast_cold {area 1.78e-3 perimeter 4.9273e-11}
+}
+
 # SWEEP GRID
 dict set kit sweep vgs {0 2.4 0.025}
-dict set kit sweep vds {0.1 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.65 2.0 2.5}
+dict set kit sweep vds {0.1 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.65 2.0 2.5 3.0 3.6}
 dict set kit sweep vsb {0 0.3 0.6 0.9 1.2}
 
 # OPERATING POINT
@@ -65,4 +93,10 @@ dict set kit columns {
 dict set kit noise separator .
 dict set kit noise thermal {id rd rs rg igs igd igb rbdb rbpb rbpd rbps rbsb}
 dict set kit noise flicker {1overf}
+
+# STRIP
+# Width of the layout strip and the row cell's finger pitch beyond L, from
+# which the sizer fits its rows.
+dict set kit strip 5e-5
+dict set kit row {sd 2.9e-7 side 5e-7}   ;# sd: contact and 60 nm to each gate, as the row cell draws it
 set kit

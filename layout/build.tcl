@@ -9,14 +9,15 @@ proc ::layout::build {kit sizes out args} {
     if {![regexp {^[a-z0-9_]+$} $kit] || ![file isfile $file]} {
         error "unknown kit '$kit': layout/$kit/row.tcl does not exist"
     }
+    if {[llength $args] == 0} {
+        error "no row cell named to draw"
+    }
     source $file
-    set cells [source $sizes]
+    set rows [::row::read_rows $kit $sizes $args]
+
     file mkdir $out
-    foreach cell $args {
-        if {![dict exists $cells $cell]} {
-            error "cell $cell is not in $sizes"
-        }
-        ::row::${kit}::draw $cell [dict get $cells $cell]
+    dict for {cell params} $rows {
+        ::row::${kit}::draw $cell $params
         gds write [file join $out $cell.gds]
         puts "layout: $cell written to [file join $out $cell.gds]"
     }

@@ -28,6 +28,49 @@ proc ::row::nm {value what grid} {
     return $nm
 }
 
+# SIZES FILE
+
+# The file is sourced in a child interpreter to keep its variables and procs
+# out of ours.
+proc ::row::read_rows {kit sizes {cells {}}} {
+    if {![file isfile $sizes]} {
+        error "sizes file $sizes does not exist"
+    }
+    set child [interp create]
+    set failed [catch {$child eval [list source $sizes]} content]
+    interp delete $child
+    if {$failed} {
+        error "sizes file $sizes does not load: $content"
+    }
+    if {[catch {dict size $content}]} {
+        error "sizes file $sizes does not return a dict"
+    }
+    if {![dict exists $content rows]} {
+        error "sizes file $sizes has no rows"
+    }
+    if {![dict exists $content kit]} {
+        error "sizes file $sizes names no kit"
+    }
+    if {[dict get $content kit] ne $kit} {
+        error "sizes file $sizes is for kit [dict get $content kit], not $kit"
+    }
+    set rows [dict get $content rows]
+    if {[catch {dict size $rows}]} {
+        error "rows in sizes file $sizes are not a dict"
+    }
+    if {[llength $cells] == 0} {
+        return $rows
+    }
+    set picked {}
+    foreach cell $cells {
+        if {![dict exists $rows $cell]} {
+            error "cell $cell is not in the rows of $sizes"
+        }
+        dict set picked $cell [dict get $rows $cell]
+    }
+    return $picked
+}
+
 # PARAMETERS
 
 proc ::row::check_params {params rules} {

@@ -307,7 +307,7 @@ test kit-1.10 {finger that is not a length} -body {
 test kit-1.6 {corners of the specification} {
     set kit [sweeptest::kit sky130]
     lmap corner {tt slow_hot fast_cold} {dict get $kit corners $corner}
-} {{section tt temp 27 vdd 3.3} {section ss temp 125 vdd 3.0} {section ff temp -40 vdd 3.6}}
+} {{section tt temp 27 vdd 3.3 res typ cap typ} {section ss temp 125 vdd 3.0 res high cap high} {section ff temp -40 vdd 3.6 res low cap low}}
 
 test cli-1.1 {sweep on a kit that does not exist} {
     sweeptest::bowstrip sweep --kit nokit
@@ -370,7 +370,7 @@ test sweep-6.1 {a row from values in order and from values scattered} {
 set build [file join $sweeptest::scratch build]
 
 test sweep-5.1 {a deck that ngspice refuses leaves no table} -body {
-    set kit [sweeptest::kit sky130 {corners tt section} nosection]
+    set kit [sweeptest::kit sg13g2 {corners tt section} nosection]
     set table [bowstrip::sweep::table_path $build $kit nfet tt]
     sweeptest::write $table "old table\n"
     list [catch {bowstrip::sweep::one $kit nfet tt $build} message] [string match "ngspice failed*" $message] \

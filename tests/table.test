@@ -407,4 +407,206 @@ test table-6.10 {usage error code} {
     code {look small gm -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0}
 } {BOWSTRIP TABLE USAGE}
 
+# TABLE IMAGE
+
+namespace eval imagetest {
+    variable scratch [file join [file dirname [file dirname $::cases]] build test table]
+    variable row {2e-06 0.6 1 0.5 6e-06}
+
+    # a copy of a case table without an image
+    proc copy {name} {
+        variable scratch
+        file mkdir $scratch
+        set path [file join $scratch table_$name.tbl]
+        file delete $path [::bowstrip::table::image_path $path]
+        file copy [file join $::cases table_$name.tbl] $path
+        return $path
+    }
+
+    proc bytes {path} {
+        set channel [open $path rb]
+        try {
+            return [read $channel]
+        } finally {
+            close $channel
+        }
+    }
+
+    proc write {path bytes} {
+        set channel [open $path wb]
+        puts -nonewline $channel $bytes
+        close $channel
+    }
+
+    proc edit {path from to} {
+        set bytes [bytes $path]
+        set at [string first $from $bytes]
+        if {$at < 0} {
+            error "$path: '$from' not found"
+        }
+        write $path [string replace $bytes $at [expr {$at + [string length $from] - 1}] $to]
+    }
+
+    # 1 when the image beside the table matches its text
+    proc cached {path} {
+        set bytes [bytes $path]
+        set table [::bowstrip::table::read_image $path [string length $bytes] [zlib crc32 $bytes]]
+        expr {[dict size $table] > 0}
+    }
+
+    # 6 A/m in the text of table_small
+    proc id_w {table} {
+        ::bowstrip::table::lookup $table id_w -l 2e-6 -vgs 0.6 -vds 1 -vsb 0.5
+    }
+
+    # Loads table_small once to write its image, damages the image with the
+    # script, and loads it again.
+    proc damaged {script} {
+        set path [copy small]
+        ::bowstrip::table::load $path
+        set image [::bowstrip::table::image_path $path]
+        apply [list image $script ::imagetest] $image
+        list [cached $path] [id_w [::bowstrip::table::load $path]] [cached $path]
+    }
+}
+
+customMatch scratch {apply {{expected actual} {
+    string equal $expected [string map [list $::imagetest::scratch/ {}] $actual]
+}}}
+
+test table-7.1 {first load writes an image of the same table} {
+    set path [imagetest::copy small]
+    set text [::bowstrip::table::load $path]
+    set bytes [imagetest::bytes $path]
+    set image [::bowstrip::table::read_image $path [string length $bytes] [zlib crc32 $bytes]]
+    list [file isfile [::bowstrip::table::image_path $path]] [string equal $text $image]
+} {1 1}
+
+test table-7.2 {look-ups through the image} -body {
+    set path [imagetest::copy small]
+    ::bowstrip::table::load $path
+    set table [::bowstrip::table::load $path]
+    list [imagetest::cached $path] [imagetest::id_w $table] \
+        [::bowstrip::table::lookup $table vgs -l 2e-6 -vds 0.5 -vsb 0 -gmid 20] \
+        [llength [dict get $table points]]
+} -match near -result {1 6.0 0.45 40}
+
+test table-7.3 {flagged point refused through the image} {
+    set path [imagetest::copy flag]
+    ::bowstrip::table::load $path
+    set table [::bowstrip::table::load $path]
+    list [imagetest::cached $path] \
+        [code {::bowstrip::table::lookup $table cgg -l 1e-6 -vgs 0.6 -vds 0.5 -vsb 0}]
+} {1 {BOWSTRIP TABLE FLAG}}
+
+test table-7.4 {metadata outside ASCII kept by the image} {
+    set path [imagetest::copy small]
+    imagetest::edit $path "width 2e-06" [encoding convertto utf-8 "width 2e-06 unit \u00b5m"]
+    ::bowstrip::table::load $path
+    set table [::bowstrip::table::load $path]
+    list [imagetest::cached $path] [expr {[dict get [::bowstrip::table::meta $table] unit] eq "\u00b5m"}]
+} {1 1}
+
+test table-7.5 {value changed in the text at the same size} -body {
+    set path [imagetest::copy small]
+    ::bowstrip::table::load $path
+    set size [file size $path]
+    imagetest::edit $path $imagetest::row {2e-06 0.6 1 0.5 8e-06}
+    list [expr {[file size $path] - $size}] [imagetest::cached $path] \
+        [imagetest::id_w [::bowstrip::table::load $path]] [imagetest::cached $path]
+} -match near -result {0 0 8.0 1}
+
+test table-7.6 {text one byte longer or shorter than the image holds} -body {
+    set path [imagetest::copy small]
+    set text [imagetest::bytes $path]
+    set found {}
+    foreach changed [list $text\n [string range $text 0 end-1]] {
+        imagetest::write $path $text
+        ::bowstrip::table::load $path
+        imagetest::write $path $changed
+        lappend found [imagetest::cached $path] [imagetest::id_w [::bowstrip::table::load $path]] \
+            [imagetest::cached $path]
+    }
+    set found
+} -match near -result {0 6.0 1 0 6.0 1}
+
+test table-7.7 {garbled text beside the image of the good text} -body {
+    set path [imagetest::copy small]
+    ::bowstrip::table::load $path
+    imagetest::edit $path $imagetest::row {2e-06 0.6 1 0.5 6e-0O}
+    ::bowstrip::table::load $path
+} -returnCodes error -match scratch -result {table_small.tbl line 55: ID/W[A/um] '6e-0O' is not a finite number}
+
+test table-7.8 {text removed, image left} -body {
+    set path [imagetest::copy small]
+    ::bowstrip::table::load $path
+    file delete $path
+    list [file isfile [::bowstrip::table::image_path $path]] [code {::bowstrip::table::load $path}] \
+        [catch {::bowstrip::table::load $path} message] $message
+} -match scratch -result {1 {BOWSTRIP TABLE FILE} 1 {table_small.tbl: no such table file}}
+
+test table-7.9 {image one byte short} -body {
+    imagetest::damaged {
+        write $image [string range [bytes $image] 0 end-1]
+    }
+} -match near -result {0 6.0 1}
+
+test table-7.10 {image one byte long} -body {
+    imagetest::damaged {
+        write $image [bytes $image]\n
+    }
+} -match near -result {0 6.0 1}
+
+test table-7.11 {image cut inside its header} -body {
+    imagetest::damaged {
+        write $image [string range [bytes $image] 0 29]
+    }
+} -match near -result {0 6.0 1}
+
+test table-7.12 {empty image} -body {
+    imagetest::damaged {
+        write $image {}
+    }
+} -match near -result {0 6.0 1}
+
+test table-7.13 {value changed in the image} -body {
+    imagetest::damaged {
+        edit $image $::imagetest::row {2e-06 0.6 1 0.5 9e-06}
+    }
+} -match near -result {0 6.0 1}
+
+test table-7.14 {image of another version} -body {
+    imagetest::damaged {
+        set tag $::bowstrip::table::image_tag
+        regexp {(\d+)\n$} $tag -> version
+        edit $image $tag [regsub {\d+\n$} $tag "[expr {$version + 1}]\n"]
+    }
+} -match near -result {0 6.0 1}
+
+test table-7.15 {image claiming a huge row block} -body {
+    imagetest::damaged {
+        set at [expr {[string length $::bowstrip::table::image_tag] + 16}]
+        set bytes [bytes $image]
+        write $image [string replace $bytes $at $at+7 [binary format W 0x7fffffffffff]]
+    }
+} -match near -result {0 6.0 1}
+
+test table-7.16 {image with one row fewer than the grid} -body {
+    set path [imagetest::copy small]
+    set table [::bowstrip::table::load $path]
+    set bytes [imagetest::bytes $path]
+    ::bowstrip::table::write_image $path [string length $bytes] [zlib crc32 $bytes] \
+        [dict replace $table points [lrange [dict get $table points] 0 end-1]]
+    list [imagetest::cached $path] [imagetest::id_w [::bowstrip::table::load $path]] \
+        [imagetest::cached $path]
+} -match near -result {0 6.0 1}
+
+test table-7.17 {image that cannot be written} -body {
+    set path [imagetest::copy small]
+    file mkdir $path.[pid].cache
+    set value [imagetest::id_w [::bowstrip::table::load $path]]
+    file delete -force $path.[pid].cache
+    list $value [file exists [::bowstrip::table::image_path $path]]
+} -match near -result {6.0 0}
+
 if {![info exists ::bowstrip_all]} { cleanupTests }

@@ -19,7 +19,7 @@ foreach kit {sky130 sg13g2} {
             }
         }
         set found
-    } {40740 40740 40740 40740 40740 40740}
+    } {47530 47530 47530 47530 47530 47530}
 }
 
 # AGAINST A SECOND SIMULATION

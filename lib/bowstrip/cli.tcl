@@ -1,12 +1,15 @@
 package require Tcl 8.6
 package require bowstrip::kit
 package require bowstrip::sweep
+package require bowstrip::report
 package provide bowstrip::cli 0.1
 
 namespace eval ::bowstrip::cli {
     variable usage [join {
         "usage: bowstrip sweep --kit KIT \[--jobs N\] \[--build DIR\]"
         "       bowstrip deck --kit KIT --device DEVICE --corner CORNER \[--build DIR\]"
+        "       bowstrip size --kit KIT \[--build DIR\] \[--design FILE\] \[--spec FILE\]"
+        "       bowstrip predict --kit KIT \[--build DIR\] \[--design FILE\] \[--spec FILE\]"
     } \n]
 }
 
@@ -73,6 +76,64 @@ proc ::bowstrip::cli::simulated {seconds} {
     flush stdout
 }
 
+# SIZING
+
+proc ::bowstrip::cli::context {command words} {
+    set root [bowstrip::kit::root]
+    set options [options $command $words [list kit "" build build \
+        design [file join $root designs fdfc_ota design.tcl] spec default]]
+    set kit [dict get $options kit]
+    bowstrip::kit::load $kit
+    if {[dict get $options spec] eq "default"} {
+        dict set options spec [file join $root signoff ota_$kit.limits.toml]
+    }
+    set ctx [bowstrip::size::context $kit -design [dict get $options design] \
+        -spec [dict get $options spec] -tables [file join [dict get $options build] $kit tables]]
+    return [list $options $ctx]
+}
+
+proc ::bowstrip::cli::size {words} {
+    set start [clock milliseconds]
+    lassign [context size $words] options ctx
+    set kit [dict get $options kit]
+    set found [bowstrip::size::size $ctx]
+    set binding [dict get $found binding]
+    set chosen [expr {[dict get $found noise] ne "" ? [dict get $found noise] : $binding}]
+    set folder [file join [dict get $options build] $kit fdfc_ota]
+    file mkdir $folder
+    set sizes [file join $folder sizes.tcl]
+    set out [open $sizes.part w]
+    puts -nonewline $out [bowstrip::size::sizes_text $ctx [dict get $chosen sizing]]
+    close $out
+    file rename -force $sizes.part $sizes
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set lines [bowstrip::report::sizing $ctx $found $chosen]
+    lappend lines "" [format "Sized in %.2f s, tables loaded included." $seconds]
+    bowstrip::report::write [file join $folder size.txt] $lines
+    puts [join $lines \n]
+    puts "size: $kit: wrote $sizes"
+}
+
+proc ::bowstrip::cli::predict {words} {
+    set start [clock milliseconds]
+    lassign [context predict $words] options ctx
+    set kit [dict get $options kit]
+    set folder [file join [dict get $options build] $kit fdfc_ota]
+    set sizing [bowstrip::size::read_sizes $ctx [file join $folder sizes.tcl]]
+    set results [bowstrip::size::analyse_all $ctx $sizing]
+    set lines [list "Predicted figures of $kit, servo common mode at VCMREF, Cs across Cc as in ph2" ""]
+    lappend lines {*}[bowstrip::report::figures $results]
+    foreach corner {tt slow_hot fast_cold} {
+        lappend lines "" "Devices at $corner"
+        lappend lines {*}[bowstrip::report::devices $sizing [dict get $results $corner]]
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    lappend lines "" [format "Predicted in %.2f s, tables loaded included." $seconds]
+    bowstrip::report::write [file join $folder predict.txt] $lines
+    puts [join $lines \n]
+}
+
 proc ::bowstrip::cli::main {argv} {
     variable usage
     set words [lassign $argv command]
@@ -80,6 +141,8 @@ proc ::bowstrip::cli::main {argv} {
         switch -- $command {
             sweep {sweep $words}
             deck {deck $words}
+            size {size $words}
+            predict {predict $words}
             help - -h - --help {puts $usage}
             "" {error $usage}
             default {error "bowstrip: unknown command '$command'\n$usage"}

@@ -3,8 +3,15 @@ package provide bowstrip::kit 0.1
 
 namespace eval ::bowstrip::kit {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable required {name grid models init init_file env corners devices sweep columns noise min_finger_width}
+    variable required {name grid models inline_sections passive_swaps init init_file env corners devices
+        sweep columns noise min_finger_width resistor capacitor strip row}
+    variable corner_keys {section temp vdd res cap}
     variable device_keys {model polarity finger_width lengths instance probe noise}
+    variable passive_keys {
+        resistor {model width instance min_length corners}
+        capacitor {model instance min_side corners}
+    }
+    variable passive_figures {resistor {sheet end} capacitor {area perimeter}}
     variable column_names {id gm gds gmb vth vdsat cgg cgs cgd cdd}
 }
 
@@ -26,6 +33,7 @@ proc ::bowstrip::kit::load {name} {
 
 proc ::bowstrip::kit::check {kit name} {
     variable required
+    variable corner_keys
     variable device_keys
     variable column_names
     if {[catch {dict size $kit}]} {
@@ -36,10 +44,21 @@ proc ::bowstrip::kit::check {kit name} {
             error "kit $name: '$key' is missing from the descriptor"
         }
     }
+    if {![string is boolean -strict [dict get $kit inline_sections]]} {
+        error "kit $name: inline_sections is 0 or 1, not '[dict get $kit inline_sections]'"
+    }
+    if {[catch {dict size [dict get $kit passive_swaps]}]} {
+        error "kit $name: passive_swaps is not a list of pairs"
+    }
     foreach corner {tt slow_hot fast_cold} {
-        foreach key {section temp vdd} {
+        foreach key $corner_keys {
             if {![dict exists $kit corners $corner $key]} {
                 error "kit $name: corner $corner has no $key"
+            }
+        }
+        foreach placeholder [placeholders [list [dict get $kit models] [dict get $kit passive_swaps]]] {
+            if {$placeholder ne "PDK_ROOT" && ![dict exists $kit corners $corner $placeholder]} {
+                error "kit $name: corner $corner has no $placeholder for the models"
             }
         }
     }
@@ -60,10 +79,132 @@ proc ::bowstrip::kit::check {kit name} {
     if {[lsort [dict keys [dict get $kit columns]]] ne [lsort $column_names]} {
         error "kit $name: the columns must be exactly $column_names"
     }
+    check_passives $kit $name
+}
+
+proc ::bowstrip::kit::placeholders {text} {
+    lsort -unique [lmap {match word} [regexp -all -inline {\{(\w+)\}} $text] {set word}]
+}
+
+# PASSIVES
+
+proc ::bowstrip::kit::check_passives {kit name} {
+    variable passive_keys
+    variable passive_figures
+    set grid [dict get $kit grid]
+    dict for {part keys} $passive_keys {
+        set entry [dict get $kit $part]
+        if {[catch {dict size $entry}]} {
+            error "kit $name: '$part' is not a dict"
+        }
+        foreach key $keys {
+            if {![dict exists $entry $key]} {
+                error "kit $name: $part has no $key"
+            }
+        }
+        foreach corner {tt slow_hot fast_cold} {
+            foreach figure [dict get $passive_figures $part] {
+                if {![dict exists $entry corners $corner $figure]} {
+                    error "kit $name: $part has no $figure at $corner"
+                }
+                set value [dict get $entry corners $corner $figure]
+                if {![is_number $value] || $value < 0 || ($figure in {sheet area} && $value == 0)} {
+                    error "kit $name: $part $figure at $corner is not a positive number: '$value'"
+                }
+            }
+        }
+        foreach key {width min_length min_side max_side} {
+            if {[dict exists $entry $key]} {
+                on_grid [dict get $entry $key] $grid "kit $name: $part $key"
+            }
+        }
+    }
+    set capacitor [dict get $kit capacitor]
+    if {[dict exists $capacitor max_side] && [dict get $capacitor max_side] < [dict get $capacitor min_side]} {
+        error "kit $name: capacitor max_side is below its min_side"
+    }
+}
+
+proc ::bowstrip::kit::passive_corner {kit part corner} {
+    if {![dict exists $kit $part corners $corner]} {
+        error "kit [dict get $kit name]: unknown corner '$corner'"
+    }
+    dict get $kit $part corners $corner
+}
+
+proc ::bowstrip::kit::steps {length grid} {
+    expr {entier(round($length / $grid))}
+}
+
+# Ohms of the kit's resistor at its own width, L in metres.
+proc ::bowstrip::kit::resistance {kit corner length} {
+    set figures [passive_corner $kit resistor $corner]
+    set resistor [dict get $kit resistor]
+    set grid [dict get $kit grid]
+    set what "kit [dict get $kit name]: resistor"
+    on_grid $length $grid $what
+    if {[steps $length $grid] < [steps [dict get $resistor min_length] $grid]} {
+        error "$what: $length m is shorter than the kit's [dict get $resistor min_length] m"
+    }
+    expr {[dict get $figures sheet] * $length / [dict get $resistor width] + [dict get $figures end]}
+}
+
+# The shortest length on the grid that gives at least the requested ohms.
+proc ::bowstrip::kit::resistor_length {kit corner ohms} {
+    set figures [passive_corner $kit resistor $corner]
+    set resistor [dict get $kit resistor]
+    set grid [dict get $kit grid]
+    set what "kit [dict get $kit name]: resistor"
+    if {![is_number $ohms] || $ohms <= 0} {
+        error "$what: '$ohms' is not a resistance"
+    }
+    set exact [expr {($ohms - [dict get $figures end]) * [dict get $resistor width] / [dict get $figures sheet]}]
+    set shortest [steps [dict get $resistor min_length] $grid]
+    if {$exact < $shortest * $grid} {
+        error "$what: $ohms ohm at $corner needs [format %.4g $exact] m,\
+            shorter than the kit's [dict get $resistor min_length] m"
+    }
+
+    # Rounding can land one step either side of the exact length.
+    set count [expr {max(entier(ceil($exact / $grid)), $shortest)}]
+    while {$count > $shortest && [resistance $kit $corner [length $count $grid]] >= $ohms} {
+        incr count -1
+    }
+    while {[resistance $kit $corner [length $count $grid]] < $ohms} {
+        incr count
+    }
+    length $count $grid
+}
+
+proc ::bowstrip::kit::length {count grid} {
+    format %.10g [expr {$count * $grid}]
+}
+
+# Farads of the kit's capacitor, sides in metres.
+proc ::bowstrip::kit::capacitance {kit corner width length} {
+    set figures [passive_corner $kit capacitor $corner]
+    set capacitor [dict get $kit capacitor]
+    set grid [dict get $kit grid]
+    set what "kit [dict get $kit name]: capacitor"
+    foreach side [list $width $length] {
+        on_grid $side $grid $what
+        if {[steps $side $grid] < [steps [dict get $capacitor min_side] $grid]} {
+            error "$what: a side of $side m is below the kit's [dict get $capacitor min_side] m"
+        }
+        if {[dict exists $capacitor max_side] && [steps $side $grid] > [steps [dict get $capacitor max_side] $grid]} {
+            error "$what: a side of $side m is above the kit's [dict get $capacitor max_side] m"
+        }
+    }
+    expr {[dict get $figures area] * $width * $length + [dict get $figures perimeter] * 2 * ($width + $length)}
+}
+
+# A finite decimal number; hexadecimal, padded and NaN text is not one.
+proc ::bowstrip::kit::is_number {text} {
+    expr {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text] && abs(double($text)) < 1e300}
 }
 
 proc ::bowstrip::kit::on_grid {length grid what} {
-    if {![string is double -strict $length] || $length <= 0} {
+    if {![is_number $length] || $length <= 0} {
         error "$what: '$length' is not a length"
     }
     set steps [expr {$length / $grid}]
@@ -80,12 +221,72 @@ proc ::bowstrip::kit::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
+# The model lines that signoff sim puts ahead of a deck at the corner. The
+# swaps apply only where res is not typ.
 proc ::bowstrip::kit::model_lines {kit corner} {
     if {![dict exists $kit corners $corner]} {
         error "kit [dict get $kit name]: unknown corner '$corner'"
     }
-    set section [dict get $kit corners $corner section]
-    return [string map [list "{PDK_ROOT}" [pdk_root] "{section}" $section] [dict get $kit models]]
+    set setting [dict get $kit corners $corner]
+    set values [list "{PDK_ROOT}" [pdk_root]]
+    dict for {key value} $setting {
+        lappend values "{$key}" $value
+    }
+    set lines {}
+    foreach line [split [string map $values [dict get $kit models]] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[dict get $kit inline_sections] && [regexp {^\.lib\s+(\S+)\s+(\S+)$} $line -> path section]} {
+            lappend lines {*}[section_cards $kit $path $section]
+        } else {
+            lappend lines $line
+        }
+    }
+    set swaps [string map $values [dict get $kit passive_swaps]]
+    if {[dict get $setting res] ne "typ" && $swaps ne {}} {
+        set text [join $lines \n]
+        if {[string first [lindex $swaps 0] $text] < 0} {
+            error "kit [dict get $kit name]: the models at $corner name no [lindex $swaps 0] to replace"
+        }
+        set lines [split [string map $swaps $text] \n]
+    }
+    join $lines \n
+}
+
+# The dot cards of a library section, with whole paths, and the sections it
+# calls written out in its place.
+proc ::bowstrip::kit::section_cards {kit path section} {
+    set name [dict get $kit name]
+    if {![regexp {^\w+$} $section]} {
+        error "kit $name: '$section' is not a section name"
+    }
+    if {![file isfile $path]} {
+        error "kit $name: no model library at $path"
+    }
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    set start [lsearch -regexp $lines "^\\.lib $section\[ \t\]*\$"]
+    if {$start < 0} {
+        error "kit $name: $path has no section $section"
+    }
+    set cards {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[string match .endl* $line]} {
+            return $cards
+        }
+        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
+        if {[string match ".lib *" $line]} {
+            lappend cards {*}[section_cards $kit [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
+        } elseif {[string match ".include *" $line]} {
+            lappend cards ".include [file join [file dirname $path] [lindex $words 1]]"
+        } elseif {[string match .* $line]} {
+            lappend cards $line
+        }
+    }
+    error "kit $name: section $section of $path has no .endl"
 }
 
 # Writes the start-up file into a run folder and returns the environment to run in.

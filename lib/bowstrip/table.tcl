@@ -28,6 +28,10 @@ namespace eval ::bowstrip::table {
     }
 
     variable labels {l {L m} vgs {VGS V} vds {VDS V} vsb {VSB V}}
+
+    # Raise the number whenever the parse changes, so that images written by
+    # the old parse are rebuilt rather than read.
+    variable image_tag "bowstrip table image 1\n"
 }
 
 proc ::bowstrip::table::fail {kind message} {
@@ -37,7 +41,15 @@ proc ::bowstrip::table::fail {kind message} {
 # LOADING
 
 proc ::bowstrip::table::load {path} {
-    set parsed [parse $path [read_text $path]]
+    set bytes [read_bytes $path]
+    set size [string length $bytes]
+    set crc [zlib crc32 $bytes]
+    set table [read_image $path $size $crc]
+    if {[dict size $table]} {
+        return $table
+    }
+
+    set parsed [parse $path [decode $bytes]]
     set header [dict get $parsed header]
     if {!$header} {
         fail FORMAT "$path: no column header, the file is empty or all comments"
@@ -47,15 +59,17 @@ proc ::bowstrip::table::load {path} {
     }
 
     set grid [grid $path [dict get $parsed rows] [dict get $parsed lines]]
-    return [dict create name [file tail $path] meta [dict get $parsed meta] \
+    set table [dict create name [file tail $path] meta [dict get $parsed meta] \
         axes [dict get $grid axes] points [dict get $grid points]]
+    write_image $path $size $crc $table
+    return $table
 }
 
-proc ::bowstrip::table::read_text {path} {
+proc ::bowstrip::table::read_bytes {path} {
     if {![file isfile $path]} {
         fail FILE "$path: no such table file"
     }
-    if {[catch {open $path r} channel]} {
+    if {[catch {open $path rb} channel]} {
         fail FILE "$path: cannot open the table: $channel"
     }
     try {
@@ -65,6 +79,12 @@ proc ::bowstrip::table::read_text {path} {
     } finally {
         close $channel
     }
+}
+
+# The text is read as bytes for its CRC, and decoded here as a channel in
+# text mode would, with the system encoding and any line ending.
+proc ::bowstrip::table::decode {bytes} {
+    return [string map {\r\n \n \r \n} [encoding convertfrom $bytes]]
 }
 
 proc ::bowstrip::table::parse {path text} {
@@ -165,6 +185,101 @@ proc ::bowstrip::table::check_fields {path number fields} {
 proc ::bowstrip::table::finite {value} {
     return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]
         && abs($value) < Inf}]
+}
+
+# IMAGE
+
+proc ::bowstrip::table::image_path {path} {
+    return $path.cache
+}
+
+# The image keeps the rows in grid order as lines of text. Splitting them is
+# several times faster in Tcl 8.6 than building lists from binary doubles,
+# and a row only becomes a list when it is first used.
+proc ::bowstrip::table::write_image {path size crc table} {
+    variable image_tag
+    set points [dict get $table points]
+    set rows [join $points \n]
+
+    # Reading splits the rows as bytes, which is right for ASCII text only.
+    if {![string is ascii $rows]} {
+        return
+    }
+    set description [encoding convertto utf-8 [list meta [dict get $table meta] \
+        axes [dict get $table axes]]]
+    set rows [encoding convertto utf-8 $rows]
+    set header [binary format WIIWI $size $crc [string length $description] \
+        [string length $rows] [zlib crc32 $rows [zlib crc32 $description]]]
+
+    # A table whose image cannot be written still loads from its text, so a
+    # failed write is dropped. The rename keeps a reader from a partial image.
+    set part $path.[pid].cache
+    try {
+        set channel [open $part wb]
+        puts -nonewline $channel $image_tag
+        puts -nonewline $channel $header
+        puts -nonewline $channel $description
+        puts -nonewline $channel $rows
+        close $channel
+        file rename -force $part [image_path $path]
+    } on error {} {
+        catch {close $channel}
+        catch {file delete $part}
+    }
+}
+
+# Returns the table held in the image, or an empty dict when the image is
+# missing, damaged or made from another text.
+proc ::bowstrip::table::read_image {path size crc} {
+    variable image_tag
+    set image_file [image_path $path]
+    if {![file isfile $image_file] || [catch {open $image_file rb} channel]} {
+        return {}
+    }
+    try {
+        # header
+        set tag_length [string length $image_tag]
+        set header [read $channel [expr {$tag_length + 28}]]
+        if {[string range $header 0 $tag_length-1] ne $image_tag
+            || [binary scan $header @${tag_length}WuIuIuWuIu \
+                text_size text_crc description_length rows_length body_crc] != 5
+            || $text_size != $size || $text_crc != $crc
+            || [file size $image_file]
+                != $tag_length + 28 + $description_length + $rows_length} {
+            return {}
+        }
+
+        # body
+        set description [read $channel $description_length]
+        set rows [read $channel]
+        if {[string length $description] != $description_length
+            || [string length $rows] != $rows_length
+            || [zlib crc32 $rows [zlib crc32 $description]] != $body_crc} {
+            return {}
+        }
+    } on error {} {
+        return {}
+    } finally {
+        close $channel
+    }
+
+    # description and rows
+    if {[catch {
+        set description [encoding convertfrom utf-8 $description]
+        set meta [dict get $description meta]
+        set axes [dict get $description axes]
+        set total 1
+        foreach axis {l vgs vds vsb} {
+            set total [expr {$total * [llength [dict get $axes $axis]]}]
+        }
+    }]} {
+        return {}
+    }
+    set points [split $rows \n]
+    if {[llength $points] != $total} {
+        return {}
+    }
+    return [dict create name [file tail $path] meta $meta axes $axes points $points]
 }
 
 # GRID

@@ -1,0 +1,147 @@
+# Fully differential folded-cascode OTA of the hyperthermia sensor thesis with its bias cell. Sourcing this file returns the dict; SI units.
+set design [dict create name fdfc_ota]
+
+# LOAD, CLOCK AND COMMON MODE
+dict set design load 2e-12             ;# each output, every testbench
+dict set design clock 32768            ;# ph1 and ph2
+dict set design frequency 1e5          ;# noise is read here
+dict set design vicm 1.1
+dict set design vcmref 0.5             ;# share of VDD
+
+# MARGINS AT THE WORST CORNER
+# Each row keeps this much beyond its limit. The noise row is a stretch
+# row and is sized for in a second sizing, beside the binding rows alone.
+dict set design margins {
+    dc_gain         {db 3}
+    unity_gain_freq {ratio 0.1}
+    phase_margin    {deg 5}
+    swing           {vpp 0.2}
+    supply_current  {ratio 0.1}
+    noise           {ratio 0.1}
+}
+
+# WAKE-UP AND COMMON-MODE BUDGETS
+# Every bias line settles within bias_settle of the en edge. Switch
+# injection and the replica error together stay within cm_error less
+# cm_reserve. The start-up branch injects at least kick at its weakest corner.
+dict set design budgets {
+    bias_settle 1e-6
+    cm_error    5e-3
+    cm_reserve  1e-3
+    kick        2e-6
+}
+
+# BRANCHES
+# out_share is each output branch as a share of the tail, core_k the width
+# of MB2 over MB1 and cs_share Cs/(Cs+Cc), the refresh of one period. The replica carries the
+# current of one sink divided by a whole number that the sizer chooses.
+dict set design branches {
+    out_share    0.3
+    core_k       4
+    cs_share     0.333
+}
+
+# ROLES
+# gmid is the target at tt from which widths are first drawn, l the range
+# of lengths the sizer may take, current the branch each device carries.
+# The cascode bias diodes sit at the density of their cascodes on a resistor
+# that drops the headroom above VDSAT of the sinks or sources below them.
+dict set design roles {
+    tail             {gmid 8  l {1e-6 4e-6}   current tail}
+    pair             {gmid 16 l {4e-7 1e-6}   current tail/2}
+    source           {gmid 8  l {1e-6 4e-6}   current out}
+    pcascode         {gmid 14 l {4e-7 2e-6}   current out}
+    ncascode         {gmid 14 l {4e-7 2e-6}   current out}
+    sink             {gmid 7  l {1e-6 4e-6}   current tail/2+out}
+    core_diode       {gmid 8  l {1e-6 4e-6}   current core}
+    core_wide        {gmid 8  l {1e-6 4e-6}   current core}
+    core_resistor    {current core}
+    core_sink_diode  {gmid 8  l {1e-6 4e-6}   current core}
+    core_mirror      {gmid 8  l {1e-6 4e-6}   current core}
+    ncascode_feed    {gmid 8  l {1e-6 4e-6}   current nbias}
+    ncascode_diode   {current nbias}
+    ncascode_shift   {headroom 0.1 current nbias}
+    pcascode_feed    {gmid 8  l {1e-6 4e-6}   current pbias}
+    pcascode_diode   {current pbias}
+    pcascode_shift   {headroom 0.1 current pbias}
+    replica_tail     {current replica_tail}
+    replica_pair     {current replica_tail}
+    replica_source   {current replica_out}
+    replica_pcascode {current replica_out}
+    replica_ncascode {current replica}
+    replica_sink     {current replica}
+    kick             {l {4e-7 4e-6}   current 0}
+    kick_enable      {current 0}
+    kick_sense       {current 0}
+    kick_precharge   {current 0}
+    power_gate       {current 0}
+    cmfb_switch      {current 0}
+    clock_inverter   {current 0}
+    cc               {}
+    cs               {}
+}
+
+# DEVICES
+# Thesis names for the core (An Integrated Circuit Biosensor for Hyperthermia
+# Cancer Treatment, Figure 4-1). Nets are drain, gate, source and body, or
+# the two plates. The class says how the prediction check treats a device.
+dict set design devices {
+    M11  {type pfet role tail     class saturation row p_sources  nets {tail vbp vdd vdd}}
+    M12  {type pfet role pair     class saturation row ota_pair   nets {foldp inp tail tail}}
+    M13  {type pfet role pair     class saturation row ota_pair   nets {foldn inn tail tail}}
+    M14  {type pfet role source   class saturation row p_sources  nets {srcn vbp vdd vdd}}
+    M15  {type pfet role source   class saturation row p_sources  nets {srcp vbp vdd vdd}}
+    M16  {type pfet role pcascode class saturation row p_cascodes nets {outn vbpc srcn vdd}}
+    M17  {type pfet role pcascode class saturation row p_cascodes nets {outp vbpc srcp vdd}}
+    M18  {type nfet role ncascode class saturation row n_cascodes nets {outn vbnc foldp vss}}
+    M19  {type nfet role ncascode class saturation row n_cascodes nets {outp vbnc foldn vss}}
+    M20  {type nfet role sink     class saturation row ota_sinks  nets {foldp cmfb vss vss}}
+    M21  {type nfet role sink     class saturation row ota_sinks  nets {foldn cmfb vss vss}}
+
+    MB1  {type pfet role core_diode      class saturation row bias nets {vbp vbp vdd vdd}}
+    MB2  {type pfet role core_wide       class saturation row bias nets {vbn vbp rcore vdd}}
+    RB   {type resistor role core_resistor class resistor row bias nets {vdd rcore}}
+    MB3  {type nfet role core_sink_diode class saturation row bias nets {vbn vbn vss vss}}
+    MB4  {type nfet role core_mirror     class saturation row bias nets {vbp vbn vss vss}}
+    MB5  {type pfet role ncascode_feed   class saturation row bias nets {vbnc vbp vdd vdd}}
+    MB6  {type nfet role ncascode_diode  class saturation row bias nets {vbnc vbnc nshift vss}}
+    RBN  {type resistor role ncascode_shift class resistor row bias nets {nshift vss}}
+    MB7  {type nfet role pcascode_feed   class saturation row bias nets {vbpc vbn vss vss}}
+    MB8  {type pfet role pcascode_diode  class saturation row bias nets {vbpc vbpc pshift vdd}}
+    RBP  {type resistor role pcascode_shift class resistor row bias nets {vdd pshift}}
+
+    MR11 {type pfet role replica_tail     class saturation row p_sources  nets {rtail vbp vdd vdd}}
+    MR12 {type pfet role replica_pair     class saturation row bias       nets {vbias vbias rtail rtail}}
+    MR14 {type pfet role replica_source   class saturation row p_sources  nets {rsource vbp vdd vdd}}
+    MR16 {type pfet role replica_pcascode class saturation row p_cascodes nets {vbias vbpc rsource vdd}}
+    MR18 {type nfet role replica_ncascode class saturation row n_cascodes nets {vbias vbnc replica vss}}
+    MR20 {type nfet role replica_sink     class saturation row ota_sinks  nets {replica vbias vss vss}}
+
+    MS1  {type nfet role kick           class startup row bias nets {vbp kick kicks vss}}
+    MS2  {type nfet role kick_enable    class startup row bias nets {kicks en vss vss}}
+    MS3  {type nfet role kick_sense     class startup row bias nets {kick vbn vss vss}}
+    MS4  {type pfet role kick_precharge class startup row bias nets {kick en vdd vdd}}
+    MG1  {type pfet role power_gate     class startup row bias nets {vbp en vdd vdd}}
+
+    Cc1  {type capacitor role cc class capacitor row cmfb nets {outp cmfb}}
+    Cc2  {type capacitor role cc class capacitor row cmfb nets {outn cmfb}}
+    Cs1  {type capacitor role cs class capacitor row cmfb nets {cstp csbp}}
+    Cs2  {type capacitor role cs class capacitor row cmfb nets {cstn csbn}}
+    MC1N {type nfet role cmfb_switch class switch row cmfb nets {cstp ph1 vcmref vss}}
+    MC1P {type pfet role cmfb_switch class switch row cmfb nets {cstp ph1b vcmref vdd}}
+    MC2N {type nfet role cmfb_switch class switch row cmfb nets {csbp ph1 vbias vss}}
+    MC3N {type nfet role cmfb_switch class switch row cmfb nets {cstp ph2 outp vss}}
+    MC3P {type pfet role cmfb_switch class switch row cmfb nets {cstp ph2b outp vdd}}
+    MC4N {type nfet role cmfb_switch class switch row cmfb nets {csbp ph2 cmfb vss}}
+    MC5N {type nfet role cmfb_switch class switch row cmfb nets {cstn ph1 vcmref vss}}
+    MC5P {type pfet role cmfb_switch class switch row cmfb nets {cstn ph1b vcmref vdd}}
+    MC6N {type nfet role cmfb_switch class switch row cmfb nets {csbn ph1 vbias vss}}
+    MC7N {type nfet role cmfb_switch class switch row cmfb nets {cstn ph2 outn vss}}
+    MC7P {type pfet role cmfb_switch class switch row cmfb nets {cstn ph2b outn vdd}}
+    MC8N {type nfet role cmfb_switch class switch row cmfb nets {csbn ph2 cmfb vss}}
+    MI1N {type nfet role clock_inverter class switch row cmfb nets {ph1b ph1 vss vss}}
+    MI1P {type pfet role clock_inverter class switch row cmfb nets {ph1b ph1 vdd vdd}}
+    MI2N {type nfet role clock_inverter class switch row cmfb nets {ph2b ph2 vss vss}}
+    MI2P {type pfet role clock_inverter class switch row cmfb nets {ph2b ph2 vdd vdd}}
+}
+set design

@@ -1,0 +1,113 @@
+package require Tcl 8.6
+package require bowstrip::table
+package provide bowstrip::device 0.1
+namespace eval ::bowstrip::device {
+    variable columns {id_w 4 gm_id 5 gds_id 6 gmb_id 7 cgg 8 cgs 9 cgd 10 cdd 11 vth 12 vdsat 13 sth 14 sfl 15}
+}
+
+# Every quantity of a table at one bias: -l -vds -vsb and one of -vgs,
+# -gmid or -id_w (A/m). Answers are SI, as from table::lookup.
+proc ::bowstrip::device::at {table args} {
+    variable columns
+    set request [options $args]
+    set axes [dict get $table axes]
+    set what "[dict get $table name]: operating point"
+    set corners [::bowstrip::table::corners $what $axes $request]
+    if {[dict exists $request vgs]} {
+        set steps [::bowstrip::table::locate $what vgs [dict get $axes vgs] [dict get $request vgs]]
+    } elseif {[dict exists $request gmid]} {
+        set steps [::bowstrip::table::solve $what $table $corners $request]
+    } else {
+        set steps [invert $what $table $corners $request]
+    }
+    ::bowstrip::table::check_flags $what $table $corners $steps
+
+    set points [dict get $table points]
+    set swept [dict get $axes vgs]
+    set vgs 0.0
+    foreach step $steps {
+        lassign $step i share
+        set vgs [expr {$vgs + $share * [lindex $swept $i]}]
+    }
+
+    # weighted rows, read once for all columns
+    set weighted {}
+    foreach corner $corners {
+        lassign $corner base weight
+        foreach step $steps {
+            lassign $step i share
+            lappend weighted [expr {$weight * $share}] [lindex $points [expr {$base + $i}]]
+        }
+    }
+    set result [dict create vgs $vgs]
+    foreach {name column} $columns {
+        set value 0.0
+        foreach {weight row} $weighted {
+            set value [expr {$value + $weight * [lindex $row $column]}]
+        }
+        if {$name in {id_w cgg cgs cgd cdd sth sfl}} {
+            set value [expr {$value * 1e6}]
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc ::bowstrip::device::options {arguments} {
+    if {[llength $arguments] % 2} {
+        ::bowstrip::table::fail USAGE "option [lindex $arguments end] has no value"
+    }
+    set request {}
+    foreach {option value} $arguments {
+        if {$option ni {-l -vds -vsb -vgs -gmid -id_w}} {
+            ::bowstrip::table::fail USAGE "unknown option '$option', must be -l, -vds, -vsb, -vgs, -gmid or -id_w"
+        }
+        if {![::bowstrip::table::finite $value]} {
+            ::bowstrip::table::fail USAGE "option $option: '$value' is not a finite number"
+        }
+        dict set request [string range $option 1 end] $value
+    }
+    foreach key {l vds vsb} {
+        if {![dict exists $request $key]} {
+            ::bowstrip::table::fail USAGE "option -$key is missing"
+        }
+    }
+    set given [llength [lmap key {vgs gmid id_w} {if {![dict exists $request $key]} continue; set key}]]
+    if {$given != 1} {
+        ::bowstrip::table::fail USAGE "give exactly one of -vgs, -gmid and -id_w"
+    }
+    return $request
+}
+
+# ID/W rises with VGS, so the bracket is found by bisection on the VGS axis.
+proc ::bowstrip::device::invert {what table corners request} {
+    set points [dict get $table points]
+    set target [expr {[dict get $request id_w] / 1e6}]
+    set last [expr {[llength [dict get $table axes vgs]] - 1}]
+    set low 0
+    set high $last
+    set at_low [::bowstrip::table::interpolate $points $corners {{0 1.0}} 4]
+    set at_high [::bowstrip::table::interpolate $points $corners [list [list $last 1.0]] 4]
+    if {$target <= 0 || $target < $at_low || $target > $at_high} {
+        dict with request {}
+        ::bowstrip::table::fail RANGE "$what at ID/W = [format %.4g [expr {$target * 1e6}]] A/m:\
+            ID/W is outside the range [format %.4g [expr {$at_low * 1e6}]] to\
+            [format %.4g [expr {$at_high * 1e6}]] A/m at L = $l m, VDS = $vds V, VSB = $vsb V"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set value [::bowstrip::table::interpolate $points $corners [list [list $middle 1.0]] 4]
+        if {$value <= $target} {
+            set low $middle
+            set at_low $value
+        } else {
+            set high $middle
+            set at_high $value
+        }
+    }
+    if {$at_high == $at_low} {
+        return [list [list $low 1.0]]
+    }
+    set share [expr {($target - $at_low) / ($at_high - $at_low)}]
+    return [list [list $low [expr {1.0 - $share}]] [list $high $share]]
+}

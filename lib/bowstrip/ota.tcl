@@ -1,0 +1,401 @@
+package require Tcl 8.6
+package require bowstrip::device
+package require bowstrip::kit
+package provide bowstrip::ota 0.1
+namespace eval ::bowstrip::ota {
+    variable pi 3.141592653589793
+}
+
+# DEVICE OPERATING POINTS
+# Every bias is a magnitude, as in the tables: VSG, VSD and VBS for a pfet.
+
+proc ::bowstrip::ota::width {sizing name} {
+    set device [dict get $sizing devices $name]
+    return [expr {[dict get $device fingers] * [dict get $device wf]}]
+}
+
+proc ::bowstrip::ota::table {ctx corner name sizing} {
+    return [dict get $ctx tables $corner [dict get $sizing devices $name type]]
+}
+
+# The device at a drain current, or at a gate voltage with -vgs.
+proc ::bowstrip::ota::op {ctx sizing corner name vds vsb args} {
+    set w [width $sizing $name]
+    set l [dict get $sizing devices $name l]
+    set table [table $ctx $corner $name $sizing]
+    lassign $args kind value
+    if {$kind eq "-vgs"} {
+        set point [::bowstrip::device::at $table -l $l -vds $vds -vsb $vsb -vgs $value]
+    } else {
+        set point [::bowstrip::device::at $table -l $l -vds $vds -vsb $vsb -id_w [expr {$value / $w}]]
+    }
+    set id [expr {[dict get $point id_w] * $w}]
+    dict set point id $id
+    dict set point w $w
+    dict set point l $l
+    dict set point vds $vds
+    dict set point vsb $vsb
+    foreach {quantity ratio} {gm gm_id gds gds_id gmb gmb_id} {
+        dict set point $quantity [expr {[dict get $point $ratio] * $id}]
+    }
+    return $point
+}
+
+# A diode-connected device: VDS equals VGS.
+proc ::bowstrip::ota::diode {ctx sizing corner name current vsb} {
+    set vgs 1.0
+    foreach pass {1 2 3 4} {
+        set point [op $ctx $sizing $corner $name $vgs $vsb -id $current]
+        set vgs [dict get $point vgs]
+    }
+    return [op $ctx $sizing $corner $name $vgs $vsb -id $current]
+}
+
+# A mirror output: the current at a gate voltage and a drain voltage.
+proc ::bowstrip::ota::mirror {ctx sizing corner name vgs vds} {
+    return [op $ctx $sizing $corner $name $vds 0 -vgs $vgs]
+}
+
+# BIAS CORE
+# MB1 and MB4 carry one branch, MB2, RB and MB3 the other. For a current i
+# in the MB2 branch the loop gives back a current; the solution is where the
+# two agree. A log scan finds the bracket where the excess turns from
+# positive (the K-times wider MB2 at low current) to negative (the resistor
+# at high current); points whose look-ups leave the sweep are skipped there,
+# and bisection inside the bracket finishes it.
+proc ::bowstrip::ota::core {ctx sizing corner} {
+    set vdd [dict get $ctx corners $corner vdd]
+    set r [dict get $sizing resistance $corner]
+    set bracket {}
+    set previous {}
+    for {set k 0} {$k <= 40} {incr k} {
+        set current [expr {1e-8 * pow(10.0, $k / 10.0)}]
+        if {$current * $r > $vdd} {
+            break
+        }
+        if {[catch {core_excess $ctx $sizing $corner $current $r $vdd} excess options]} {
+            if {[lrange [dict get $options -errorcode] 0 2] ne {BOWSTRIP TABLE RANGE}} {
+                return -options $options $excess
+            }
+            continue
+        }
+        if {$previous ne "" && [lindex $previous 1] > 0 && $excess <= 0} {
+            set bracket [list [lindex $previous 0] $current]
+            break
+        }
+        set previous [list $current $excess]
+    }
+    if {$bracket eq ""} {
+        error "bias core at $corner: no current between 10 nA and [format %.3g [expr {$vdd / $r}]] A\
+            closes the loop with R = [format %.4g $r] ohm"
+    }
+    lassign $bracket low high
+    for {set step 0} {$step < 20} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[core_excess $ctx $sizing $corner $middle $r $vdd] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [core_state $ctx $sizing $corner [expr {sqrt($low * $high)}] $r $vdd]
+}
+
+proc ::bowstrip::ota::core_excess {ctx sizing corner current r vdd} {
+    set state [core_state $ctx $sizing $corner $current $r $vdd]
+    return [expr {[dict get $state mb2 id] - $current}]
+}
+
+proc ::bowstrip::ota::core_state {ctx sizing corner current r vdd} {
+    set mb3 [diode $ctx $sizing $corner MB3 $current 0]
+    set vbn [dict get $mb3 vgs]
+    set vsg 1.0
+    foreach pass {1 2 3} {
+        set mb4 [mirror $ctx $sizing $corner MB4 $vbn [expr {$vdd - $vsg}]]
+        set mb1 [diode $ctx $sizing $corner MB1 [dict get $mb4 id] 0]
+        set vsg [dict get $mb1 vgs]
+    }
+    set drop [expr {$current * $r}]
+    set vsg2 [expr {$vsg - $drop}]
+    set mb2 [op $ctx $sizing $corner MB2 [expr {$vdd - $drop - $vbn}] $drop -vgs $vsg2]
+    return [dict create current $current drop $drop vsg $vsg vbn $vbn \
+        mb1 $mb1 mb2 $mb2 mb3 $mb3 mb4 $mb4]
+}
+
+# CASCODE BIAS AND CORE BRANCHES
+
+proc ::bowstrip::ota::cascode_bias {ctx sizing corner core} {
+    set vdd [dict get $ctx corners $corner vdd]
+    set vsg [dict get $core vsg]
+    set vbn [dict get $core vbn]
+    set rn [dict get $sizing shift_n $corner]
+    set rp [dict get $sizing shift_p $corner]
+    set vbnc 1.0
+    set vsgc 1.0
+    foreach pass {1 2 3} {
+        set mb5 [mirror $ctx $sizing $corner MB5 $vsg [expr {$vdd - $vbnc}]]
+        set dropn [expr {[dict get $mb5 id] * $rn}]
+        set mb6 [diode $ctx $sizing $corner MB6 [dict get $mb5 id] $dropn]
+        set vbnc [expr {$dropn + [dict get $mb6 vgs]}]
+        set mb7 [mirror $ctx $sizing $corner MB7 $vbn [expr {$vdd - $vsgc}]]
+        set dropp [expr {[dict get $mb7 id] * $rp}]
+        set mb8 [diode $ctx $sizing $corner MB8 [dict get $mb7 id] $dropp]
+        set vsgc [expr {$dropp + [dict get $mb8 vgs]}]
+    }
+    return [dict create vbnc $vbnc vbpc [expr {$vdd - $vsgc}] mb5 $mb5 mb6 $mb6 mb7 $mb7 mb8 $mb8]
+}
+
+# Output common mode at VCMREF, as the servo of the small-signal benches
+# holds it. Node voltages are from vss; device biases are magnitudes.
+proc ::bowstrip::ota::branches {ctx sizing corner core cascode} {
+    set design [dict get $ctx design]
+    set vdd [dict get $ctx corners $corner vdd]
+    set vcm [expr {[dict get $design vcmref] * $vdd}]
+    set vicm [dict get $design vicm]
+    set vsg [dict get $core vsg]
+    set vbnc [dict get $cascode vbnc]
+    set vbpc [dict get $cascode vbpc]
+
+    # node estimates, kept inside the sweep while they converge
+    set source [expr {$vdd - 0.4}]
+    set fold 0.4
+    set tail [expr {$vicm + 1.0}]
+    foreach pass {1 2 3 4} {
+        set m14 [mirror $ctx $sizing $corner M14 $vsg [inside {$vdd - $source}]]
+        set out [dict get $m14 id]
+        set m16 [op $ctx $sizing $corner M16 [inside {$source - $vcm}] [expr {$vdd - $source}] -id $out]
+        set source [expr {min($vdd - 0.1, $vbpc + [dict get $m16 vgs])}]
+        set m18 [op $ctx $sizing $corner M18 [inside {$vcm - $fold}] $fold -id $out]
+        set fold [expr {max(0.1, $vbnc - [dict get $m18 vgs])}]
+        set m11 [mirror $ctx $sizing $corner M11 $vsg [inside {$vdd - $tail}]]
+        set half [expr {[dict get $m11 id] / 2.0}]
+        set m12 [op $ctx $sizing $corner M12 [inside {$tail - $fold}] 0 -id $half]
+        set tail [expr {min($vdd - 0.1, $vicm + [dict get $m12 vgs])}]
+    }
+
+    # the converged nodes, with no guard
+    set m14 [mirror $ctx $sizing $corner M14 $vsg [expr {$vdd - $source}]]
+    set out [dict get $m14 id]
+    set m16 [op $ctx $sizing $corner M16 [expr {$source - $vcm}] [expr {$vdd - $source}] -id $out]
+    set m18 [op $ctx $sizing $corner M18 [expr {$vcm - $fold}] $fold -id $out]
+    set m11 [mirror $ctx $sizing $corner M11 $vsg [expr {$vdd - $tail}]]
+    set m12 [op $ctx $sizing $corner M12 [expr {$tail - $fold}] 0 -id [expr {[dict get $m11 id] / 2.0}]]
+    set m20 [op $ctx $sizing $corner M20 $fold 0 -id [expr {[dict get $m11 id] / 2.0 + $out}]]
+    return [dict create vcm $vcm tail $tail fold $fold source $source cmfb [dict get $m20 vgs] \
+        M11 $m11 M12 $m12 M14 $m14 M16 $m16 M18 $m18 M20 $m20]
+}
+
+proc ::bowstrip::ota::inside {expression} {
+    set vds [uplevel 1 [list expr $expression]]
+    return [expr {min(2.5, max(0.1, $vds))}]
+}
+
+# The replica sets vbias. Its tail copy sees the tail's drain voltage less
+# (VICM - vbias), through MR12 at the pair's current density.
+proc ::bowstrip::ota::replica {ctx sizing corner core cascode branches} {
+    set vdd [dict get $ctx corners $corner vdd]
+    set vsg [dict get $core vsg]
+    set vbnc [dict get $cascode vbnc]
+    set vbpc [dict get $cascode vbpc]
+    set vbias [dict get $branches cmfb]
+    set rtail [dict get $branches tail]
+    set rsource [dict get $branches source]
+    set rfold [dict get $branches fold]
+    foreach pass {1 2 3 4 final} {
+        set guard [expr {$pass eq "final" ? "expr" : "::bowstrip::ota::inside"}]
+        set mr11 [mirror $ctx $sizing $corner MR11 $vsg [$guard {$vdd - $rtail}]]
+        set mr12 [diode $ctx $sizing $corner MR12 [dict get $mr11 id] 0]
+        set rtail [expr {min($vdd - 0.1, $vbias + [dict get $mr12 vgs])}]
+        set mr14 [mirror $ctx $sizing $corner MR14 $vsg [$guard {$vdd - $rsource}]]
+        set mr16 [op $ctx $sizing $corner MR16 [$guard {$rsource - $vbias}] \
+            [expr {$vdd - $rsource}] -id [dict get $mr14 id]]
+        set rsource [expr {min($vdd - 0.1, $vbpc + [dict get $mr16 vgs])}]
+        set current [expr {[dict get $mr11 id] + [dict get $mr14 id]}]
+        set mr18 [op $ctx $sizing $corner MR18 [$guard {$vbias - $rfold}] $rfold -id $current]
+        set rfold [expr {max(0.1, $vbnc - [dict get $mr18 vgs])}]
+        set mr20 [op $ctx $sizing $corner MR20 $rfold 0 -id $current]
+        set vbias [dict get $mr20 vgs]
+    }
+    return [dict create vbias $vbias rtail $rtail rsource $rsource rfold $rfold current $current \
+        MR11 $mr11 MR12 $mr12 MR14 $mr14 MR16 $mr16 MR18 $mr18 MR20 $mr20]
+}
+
+# WHOLE CIRCUIT AT ONE CORNER
+
+proc ::bowstrip::ota::analyse {ctx sizing corner} {
+    set core [core $ctx $sizing $corner]
+    set cascode [cascode_bias $ctx $sizing $corner $core]
+    set branches [branches $ctx $sizing $corner $core $cascode]
+    set replica [replica $ctx $sizing $corner $core $cascode $branches]
+
+    # operating points by device name
+    set points [dict create MB1 [dict get $core mb1] MB2 [dict get $core mb2] \
+        MB3 [dict get $core mb3] MB4 [dict get $core mb4]]
+    foreach name {MB5 MB6 MB7 MB8} {
+        dict set points $name [dict get $cascode [string tolower $name]]
+    }
+    foreach name {M11 M12 M14 M16 M18 M20} twin {M11 M13 M15 M17 M19 M21} {
+        dict set points $name [dict get $branches $name]
+        dict set points $twin [dict get $branches $name]
+    }
+    foreach name {MR11 MR12 MR14 MR16 MR18 MR20} {
+        dict set points $name [dict get $replica $name]
+    }
+    set nodes [dict create vdd [dict get $ctx corners $corner vdd] \
+        vbp [expr {[dict get $ctx corners $corner vdd] - [dict get $core vsg]}] \
+        vbn [dict get $core vbn] vbnc [dict get $cascode vbnc] vbpc [dict get $cascode vbpc]]
+    foreach key {vcm tail fold source cmfb} {
+        dict set nodes $key [dict get $branches $key]
+    }
+    foreach key {vbias rtail rsource rfold} {
+        dict set nodes $key [dict get $replica $key]
+    }
+    set result [dict create corner $corner points $points nodes $nodes \
+        core_current [dict get $core current] replica_current [dict get $replica current]]
+    dict set result figures [figures $ctx $sizing $corner $result]
+    return $result
+}
+
+# FIGURES
+
+proc ::bowstrip::ota::cap {point quantity} {
+    return [expr {[dict get $point $quantity] * [dict get $point w]}]
+}
+
+proc ::bowstrip::ota::noise_current {point} {
+    return [expr {([dict get $point sth] + [dict get $point sfl]) * [dict get $point w]}]
+}
+
+proc ::bowstrip::ota::parallel {args} {
+    set sum 0.0
+    foreach r $args {
+        set sum [expr {$sum + 1.0 / $r}]
+    }
+    return [expr {1.0 / $sum}]
+}
+
+proc ::bowstrip::ota::figures {ctx sizing corner result} {
+    set nodes [dict get $result nodes]
+    set figures [small_signal [dict get $ctx design] [dict get $result points] $nodes \
+        [dict get $sizing cc] [dict get $sizing cs]]
+    set replica_error [expr {[dict get $nodes cmfb] - [dict get $nodes vbias]}]
+    set injection [injection $ctx $sizing $corner $nodes]
+    return [dict merge $figures [dict create supply [supply $result] replica_error $replica_error \
+        injection $injection cm_error [expr {abs($replica_error) + $injection}] \
+        tail [dict get $result points M11 id] out [dict get $result points M14 id] \
+        core [dict get $result core_current] settle [settling $ctx $sizing $corner $result]]]
+}
+
+# The thesis relations (An Integrated Circuit Biosensor for Hyperthermia
+# Cancer Treatment, Sections 4.3.1 to 4.3.3) on the core's operating points.
+proc ::bowstrip::ota::small_signal {design points nodes cc cs} {
+    variable pi
+    foreach name {M12 M14 M16 M18 M20} {
+        set $name [dict get $points $name]
+    }
+
+    # gm12 and the output node with Cs across Cc, as in ph2
+    set gm12 [dict get $M12 gm]
+    set cl [expr {[dict get $design load] + $cc + $cs + [cap $M16 cdd] + [cap $M18 cdd]}]
+    set gbw [expr {$gm12 / (2 * $pi * $cl)}]
+
+    # folding node and its pole
+    set cfold [expr {[cap $M12 cdd] + [cap $M20 cdd] + [cap $M18 cgs] + [cap $M18 cdd] - [cap $M18 cgd]}]
+    set gfold [expr {[dict get $M18 gm] + [dict get $M18 gmb]}]
+    set pole [expr {$gfold / (2 * $pi * $cfold)}]
+    set pm [expr {90.0 - atan($gbw / $pole) * 180.0 / $pi}]
+
+    # output resistance (Figure 4-4) and the clocked load of Cs
+    set rup [cascode_resistance $M16 [dict get $M14 gds]]
+    set rdown [cascode_resistance $M18 [expr {[dict get $M20 gds] + [dict get $M12 gds]}]]
+    set rclock [expr {1.0 / ([dict get $design clock] * $cs)}]
+    set gain [expr {$gm12 * [parallel $rup $rdown $rclock]}]
+
+    # swing where the cascodes reach VDSAT
+    set vcm [dict get $nodes vcm]
+    set high [expr {[dict get $nodes source] - [dict get $M16 vdsat]}]
+    set low [expr {[dict get $nodes fold] + [dict get $M18 vdsat]}]
+    set swing [expr {4.0 * min($high - $vcm, $vcm - $low)}]
+
+    # input-referred noise of both halves
+    set density [expr {2.0 * ([noise_current $M12] + [noise_current $M20] + [noise_current $M14]) / ($gm12 * $gm12)}]
+    return [dict create gm12 $gm12 cl $cl gbw $gbw cfold $cfold fold_pole $pole pm $pm \
+        rup $rup rdown $rdown rclock $rclock gain $gain gain_db [expr {20 * log10($gain)}] \
+        out_high $high out_low $low swing $swing noise [expr {sqrt($density)}]]
+}
+
+# Rout of a cascode on a source resistance (thesis Figure 4-2b).
+proc ::bowstrip::ota::cascode_resistance {point below} {
+    set ro [expr {1.0 / [dict get $point gds]}]
+    set rs [expr {1.0 / $below}]
+    return [expr {$ro + $rs * (1.0 + ([dict get $point gm] + [dict get $point gmb]) * $ro)}]
+}
+
+proc ::bowstrip::ota::supply {result} {
+    set points [dict get $result points]
+    set sum 0.0
+    foreach name {M11 M14 M15 MB4 MB5 MB7 MR11 MR14} {
+        set sum [expr {$sum + [dict get $points $name id]}]
+    }
+    return [expr {$sum + [dict get $result core_current]}]
+}
+
+# Half the channel charge of the NMOS switch onto Cs. The gate capacitance
+# is read at the highest swept VGS, in strong inversion, because the switch's
+# own VGS may lie above the sweep, and at VDS = 0.5 V, still in triode there,
+# because SKY130 flags the fast_cold points at VDS of 0.3 V and below.
+proc ::bowstrip::ota::injection {ctx sizing corner nodes} {
+    set vdd [dict get $ctx corners $corner vdd]
+    set vbias [dict get $nodes vbias]
+    set switch [dict get $sizing switch]
+    set table [dict get $ctx tables $corner nfet]
+    set top [lindex [dict get [::bowstrip::table::axes $table] vgs] end]
+    set vds 0.5
+    set point [::bowstrip::device::at $table -l [dict get $switch l] -vds $vds -vsb $vbias -vgs $top]
+    set charge [expr {0.5 * [dict get $point cgg] * [dict get $switch w] * ($vdd - $vbias - [dict get $point vth])}]
+    return [expr {max(0.0, $charge) / [dict get $sizing cs]}]
+}
+
+# Each bias line slews from its rail on the current that feeds it, then
+# settles on its diode: t = C V / I + 3 C / gm, after the line that feeds it.
+proc ::bowstrip::ota::settling {ctx sizing corner result} {
+    set points [dict get $result points]
+    set nodes [dict get $result nodes]
+    set design [dict get $ctx design]
+    set vdd [dict get $nodes vdd]
+    set gates {
+        vbp  {M11 M14 M15 MB1 MB2 MB5 MR11 MR14}
+        vbn  {MB3 MB4 MB7}
+        vbnc {M18 M19 MR18 MB6}
+        vbpc {M16 M17 MR16 MB8}
+        vbias {MR20 MR12 M20 M21}
+    }
+    set drains {vbp {MB1 MB4} vbn {MB3 MB2} vbnc {MB5 MB6} vbpc {MB7 MB8} vbias {MR12 MR16 MR18}}
+    set feeds [dict create \
+        vbp  [list [expr {[dict get $points MB4 id] + [dict get $design budgets kick]}] MB1 [expr {$vdd - [dict get $nodes vbp]}] {}] \
+        vbn  [list [dict get $points MB2 id] MB3 [dict get $nodes vbn] vbp] \
+        vbnc [list [dict get $points MB5 id] MB6 [dict get $nodes vbnc] vbp] \
+        vbpc [list [dict get $points MB7 id] MB8 [expr {$vdd - [dict get $nodes vbpc]}] vbn] \
+        vbias [list [dict get $result replica_current] MR20 [dict get $nodes vbias] {vbnc vbpc}]]
+    set times {}
+    foreach line {vbp vbn vbnc vbpc vbias} {
+        set c 0.0
+        foreach name [dict get $gates $line] {
+            set c [expr {$c + [cap [dict get $points $name] cgg]}]
+        }
+        foreach name [dict get $drains $line] {
+            set c [expr {$c + [cap [dict get $points $name] cdd]}]
+        }
+        if {$line eq "vbias"} {
+            set c [expr {$c + 2.0 * ([dict get $sizing cc] + [dict get $sizing cs])}]
+        }
+        lassign [dict get $feeds $line] current diode swing after
+        set start 0.0
+        foreach before $after {
+            set start [expr {max($start, [dict get $times $before])}]
+        }
+        set gm [dict get $points $diode gm]
+        dict set times $line [expr {$start + $c * $swing / $current + 3.0 * $c / $gm}]
+    }
+    return $times
+}

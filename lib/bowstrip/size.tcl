@@ -1,0 +1,898 @@
+package require Tcl 8.6
+package require bowstrip::kit
+package require bowstrip::table
+package require bowstrip::device
+package require bowstrip::spec
+package require bowstrip::design
+package require bowstrip::ota
+package provide bowstrip::size 0.1
+namespace eval ::bowstrip::size {
+    variable corners {tt slow_hot fast_cold}
+    variable passes 40                 ;# sizing steps before giving up
+    # length groups: roles that share one L, in the order the gain row lengthens them
+    variable groups {
+        sink     {sink replica_sink}
+        pmirror  {tail source core_diode core_wide ncascode_feed replica_tail replica_source}
+        ncascode {ncascode replica_ncascode}
+        pcascode {pcascode replica_pcascode}
+        pair     {pair replica_pair}
+        nmirror  {core_sink_diode core_mirror pcascode_feed kick_sense}
+    }
+    variable needed_roles {tail pair source pcascode ncascode sink core_diode core_wide
+        core_resistor core_sink_diode core_mirror ncascode_feed ncascode_diode ncascode_shift
+        pcascode_feed pcascode_diode pcascode_shift replica_tail replica_pair replica_source replica_pcascode
+        replica_ncascode replica_sink kick kick_enable kick_sense kick_precharge power_gate
+        cmfb_switch cc cs}
+}
+
+proc ::bowstrip::size::fail {message} {
+    return -code error -errorcode {BOWSTRIP SIZE} $message
+}
+
+# CONTEXT
+# Kit, design, specification and the six tables, loaded once.
+proc ::bowstrip::size::context {kitname args} {
+    variable corners
+    variable needed_roles
+    set options [dict merge [list -design [file join [::bowstrip::kit::root] designs fdfc_ota design.tcl] \
+        -spec [file join [::bowstrip::kit::root] signoff ota_$kitname.limits.toml] \
+        -tables [file join [::bowstrip::kit::root] build $kitname tables]] $args]
+    set kit [::bowstrip::kit::load $kitname]
+    set design [::bowstrip::design::load [dict get $options -design]]
+    foreach role $needed_roles {
+        ::bowstrip::design::with_role $design $role
+    }
+    set spec [::bowstrip::spec::load [dict get $options -spec]]
+
+    set ctx [dict create kit $kit design $design spec $spec]
+    foreach corner $corners {
+        if {![dict exists $spec corners $corner]} {
+            fail "specification [dict get $spec path] has no corner $corner"
+        }
+        foreach key {vdd temp} {
+            set want [dict get $spec corners $corner $key]
+            set have [dict get $kit corners $corner $key]
+            if {abs($want - $have) > 1e-9} {
+                fail "kit $kitname: corner $corner has $key $have, the specification $want"
+            }
+        }
+        dict set ctx corners $corner [dict get $kit corners $corner]
+        foreach type {nfet pfet} {
+            dict set ctx tables $corner $type [::bowstrip::table::load \
+                [file join [dict get $options -tables] ${type}_$corner.tbl]]
+        }
+    }
+    return $ctx
+}
+
+# SYNTHESIS
+# Widths from the knobs at tt: every group at its current density, mirror
+# ratios as whole fingers so that the replica copies the sinks exactly.
+
+proc ::bowstrip::size::role {ctx role key} {
+    return [dict get $ctx design roles $role $key]
+}
+
+proc ::bowstrip::size::density {ctx type l gmid vds vsb} {
+    set table [dict get $ctx tables tt $type]
+    return [dict get [::bowstrip::device::at $table -l $l -vds $vds -vsb $vsb -gmid $gmid] id_w]
+}
+
+proc ::bowstrip::size::finger {ctx type} {
+    return [dict get $ctx kit devices $type finger_width]
+}
+
+# Whole multiples of a step, at least one step.
+proc ::bowstrip::size::steps {value step} {
+    return [expr {$step * max(1, round($value / $step))}]
+}
+
+proc ::bowstrip::size::set_device {sizingVar ctx name l fingers {wf {}}} {
+    upvar 1 $sizingVar sizing
+    set device [dict get $ctx design devices $name]
+    set type [dict get $device type]
+    if {$wf eq ""} {
+        set wf [finger $ctx $type]
+    }
+    dict set sizing devices $name [dict create type $type l $l wf $wf fingers $fingers \
+        class [dict get $device class] row [dict get $device row] role [dict get $device role] \
+        nets [dict get $device nets]]
+}
+
+proc ::bowstrip::size::synth {ctx knobs} {
+    set design [dict get $ctx design]
+    set kit [dict get $ctx kit]
+    set ls [dict get $knobs l]
+    set gmid [dict get $knobs gmid]
+    set n [dict get $knobs replica]
+    set tail [dict get $knobs tail]
+    set out [expr {[dict get $knobs out_share] * $tail}]
+    set sink [expr {$tail / 2.0 + $out}]
+    set wp [finger $ctx pfet]
+    set wn [finger $ctx nfet]
+    set sizing [dict create kit [dict get $kit name] knobs $knobs devices {}]
+
+    # pfet mirrors on vbp; the density follows the tail's whole fingers and
+    # the resistor of the bias core sets it
+    set lp [dict get $ls pmirror]
+    set target [expr {[density $ctx pfet $lp [dict get $gmid tail] 0.5 0] * $wp}]
+    set n11 [steps [expr {$tail / $target}] [expr {2 * $n}]]
+    set unit [expr {$tail / $n11}]
+    set n14 [steps [expr {$out / $unit}] $n]
+    set core [dict get $knobs core]
+    foreach {name fingers} [list M11 $n11 M14 $n14 M15 $n14 MB1 $core \
+            MB2 [expr {[dict get $design branches core_k] * $core}] MB5 [dict get $knobs feed] \
+            MR11 [expr {$n11 / (2 * $n)}] MR14 [expr {$n14 / $n}]] {
+        set_device sizing $ctx $name $lp $fingers
+    }
+    set core_current [expr {$core * $unit}]
+    set out [expr {$n14 * $unit}]
+    set sink [expr {$tail / 2.0 + $out}]
+
+    # nfet mirrors on vbn
+    set ln [dict get $ls nmirror]
+    set nunit [expr {[density $ctx nfet $ln [dict get $gmid core_sink_diode] 0.5 0] * $wn}]
+    set n3 [expr {max(1, round($core_current / $nunit))}]
+    foreach name {MB3 MB4} {
+        set_device sizing $ctx $name $ln $n3
+    }
+    set_device sizing $ctx MB7 $ln [expr {max(1, round($n3 * [dict get $knobs feed] / double($core)))}]
+    set_device sizing $ctx MS3 $ln 1
+
+    # input pair: at least its gm/ID target, and as wide as its row allows,
+    # which raises gm12 for the current and lowers its flicker
+    set l12 [dict get $ls pair]
+    set j12 [density $ctx pfet $l12 [dict get $gmid pair] 1.0 0]
+    set n12 [expr {max([steps [expr {$tail / 2.0 / ($j12 * $wp)}] 4], [row_capacity $ctx $l12 0] / 2 / 4 * 4)}]
+    foreach name {M12 M13} {
+        set_device sizing $ctx $name $l12 $n12
+    }
+    set_device sizing $ctx MR12 $l12 [expr {max(1, round($n12 / double($n)))}]
+
+    # sinks in units of four fingers, so that their row mirrors about its
+    # axis, and the replica sink in whole units of two
+    set l20 [dict get $ls sink]
+    set j20 [density $ctx nfet $l20 [dict get $gmid sink] 0.4 0]
+    set n20 [steps [expr {$sink / ($j20 * $wn)}] [expr {$n % 2 ? 4 * $n : 2 * $n}]]
+    foreach name {M20 M21} {
+        set_device sizing $ctx $name $l20 $n20
+    }
+    set_device sizing $ctx MR20 $l20 [expr {$n20 / $n}]
+
+    # cascodes and their replicas at the same density
+    set l18 [dict get $ls ncascode]
+    set j18 [density $ctx nfet $l18 [dict get $gmid ncascode] 1.0 0.4]
+    set n18 [expr {max(1, round($out / ($j18 * $wn)))}]
+    set l16 [dict get $ls pcascode]
+    set j16 [density $ctx pfet $l16 [dict get $gmid pcascode] 1.0 0.5]
+    set n16 [expr {max(1, round($out / ($j16 * $wp)))}]
+    foreach name {M18 M19} {
+        set_device sizing $ctx $name $l18 $n18
+    }
+    foreach name {M16 M17} {
+        set_device sizing $ctx $name $l16 $n16
+    }
+    set_device sizing $ctx MR18 $l18 [expr {max(1, round($n18 * $sink / ($n * $out)))}]
+    set_device sizing $ctx MR16 $l16 [expr {max(1, round($n16 / double($n)))}]
+
+    # cascode bias diodes at their cascodes' density, over a resistor that
+    # drops VDSAT of the sink or source and the headroom
+    set headroom [role $ctx ncascode_shift headroom]
+    set table [dict get $ctx tables tt nfet]
+    set fold [expr {[dict get [::bowstrip::device::at $table -l $l20 -vds 0.4 -vsb 0 -id_w $j20] vdsat] + $headroom}]
+    set feed [expr {[dict get $knobs feed] * $unit}]
+    set_device sizing $ctx MB6 $l18 [expr {max(1, round($feed / ($j18 * $wn)))}]
+    set headroom [role $ctx pcascode_shift headroom]
+    set table [dict get $ctx tables tt pfet]
+    set drop [expr {[dict get [::bowstrip::device::at $table -l $lp -vds 0.4 -vsb 0 -id_w [expr {$unit / $wp}]] vdsat] + $headroom}]
+    set pfeed [expr {$core_current * [dict get $sizing devices MB7 fingers] / double($n3)}]
+    set_device sizing $ctx MB8 $l16 [expr {max(1, round($pfeed / ($j16 * $wp)))}]
+    dict set sizing shift_resistors [dict create \
+        RBN [resistor_for $ctx [expr {$fold / $feed}]] RBP [resistor_for $ctx [expr {$drop / $pfeed}]]]
+
+    # start-up, power gate and switches at the kit's shortest length
+    set shortest_n [lindex [dict get $kit devices nfet lengths] 0]
+    set shortest_p [lindex [dict get $kit devices pfet lengths] 0]
+    set_device sizing $ctx MS1 [kick_length $ctx] 1
+    set_device sizing $ctx MS2 $shortest_n 2
+    foreach name {MS4 MG1} {
+        set_device sizing $ctx $name $shortest_p 1
+    }
+    set narrow [dict get $kit min_finger_width]
+    foreach name [::bowstrip::design::with_role $design cmfb_switch] {
+        set type [dict get $design devices $name type]
+        set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1 $narrow
+    }
+    foreach name [::bowstrip::design::with_role $design clock_inverter] {
+        set type [dict get $design devices $name type]
+        set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1 $narrow
+    }
+    dict set sizing switch [dict create w $narrow l $shortest_n]
+
+    # resistors and the CMFB capacitors
+    dict set sizing resistor [resistor $ctx $lp $unit $core $design]
+    foreach {key resistor} [list resistance [dict get $sizing resistor] \
+            shift_n [dict get $sizing shift_resistors RBN] shift_p [dict get $sizing shift_resistors RBP]] {
+        dict set sizing $key {}
+        foreach corner [dict keys [dict get $ctx corners]] {
+            dict set sizing $key $corner [::bowstrip::kit::resistance $kit $corner [dict get $resistor l]]
+        }
+    }
+    set cs [dict get $knobs cs]
+    set share [dict get $design branches cs_share]
+    dict set sizing cs $cs
+    dict set sizing cc [expr {$cs * (1.0 - $share) / $share}]
+    return $sizing
+}
+
+# Fingers that fit the strip at a length, dummies at both ends included.
+proc ::bowstrip::size::row_capacity {ctx l extra} {
+    set row [dict get $ctx kit row]
+    set strip [dict get $ctx kit strip]
+    set sd [dict get $row sd]
+    set side [dict get $row side]
+    # (active + 2) l + (active + 3) sd + 2 side <= strip
+    return [expr {int(floor(($strip - 2 * $side - 2 * $l - 3 * $sd) / ($l + $sd) + 1e-9)) - $extra}]
+}
+
+proc ::bowstrip::size::lengths {ctx type role} {
+    lassign [role $ctx $role l] low high
+    set found [lmap l [dict get $ctx kit devices $type lengths] {
+        if {$l < $low - 1e-12 || $l > $high + 1e-12} continue
+        set l
+    }]
+    if {![llength $found]} {
+        fail "role $role: no swept length of the $type lies between $low and $high m"
+    }
+    return $found
+}
+
+proc ::bowstrip::size::diode_vgs {table l density} {
+    set vgs 1.0
+    foreach pass {1 2 3 4} {
+        set vgs [dict get [::bowstrip::device::at $table -l $l -vds $vgs -vsb 0 -id_w $density] vgs]
+    }
+    return $vgs
+}
+
+# One finger; its gate voltage rises with L at a fixed current.
+proc ::bowstrip::size::diode_length {ctx type role current target} {
+    set table [dict get $ctx tables tt $type]
+    set density [expr {$current / [finger $ctx $type]}]
+    set swept [lengths $ctx $type $role]
+    set low [lindex $swept 0]
+    set high [lindex $swept end]
+    set at_low [diode_vgs $table $low $density]
+    set at_high [diode_vgs $table $high $density]
+    if {$target < $at_low || $target > $at_high} {
+        fail "role $role: [format %.3f $target] V at [format %.3g $current] A needs a length\
+            outside $low to $high m ([format %.3f $at_low] to [format %.3f $at_high] V)"
+    }
+    for {set step 0} {$step < 30} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[diode_vgs $table $middle $density] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set grid [dict get $ctx kit grid]
+    return [expr {round($high / $grid) * $grid}]
+}
+
+# The longest start-up injector that still gives the kick at its weakest corner.
+proc ::bowstrip::size::kick_length {ctx} {
+    set need [dict get $ctx design budgets kick]
+    set vdd [dict get $ctx corners slow_hot vdd]
+    set table [dict get $ctx tables slow_hot nfet]
+    set axes [::bowstrip::table::axes $table]
+    set vgs [expr {min($vdd, [lindex [dict get $axes vgs] end])}]
+    set vds [expr {min($vdd - 1.2, [lindex [dict get $axes vds] end])}]
+    set wn [finger $ctx nfet]
+    foreach l [lreverse [lengths $ctx nfet kick]] {
+        set current [expr {[dict get [::bowstrip::device::at $table -l $l -vds $vds -vsb 0 -vgs $vgs] id_w] * $wn}]
+        if {$current >= $need} {
+            return $l
+        }
+    }
+    fail "role kick: no length gives [format %.3g $need] A at slow_hot"
+}
+
+# R of the constant-gm loop at tt: VSG1 = VSG2 + I R, MB2 K times wider.
+proc ::bowstrip::size::resistor {ctx l unit core design} {
+    set table [dict get $ctx tables tt pfet]
+    set wp [finger $ctx pfet]
+    set k [dict get $design branches core_k]
+    set current [expr {$core * $unit}]
+    set vsg1 [diode_vgs $table $l [expr {$unit / $wp}]]
+    set r 0.0
+    foreach pass {1 2 3 4 5 6} {
+        set drop [expr {$current * $r}]
+        set vsg2 [dict get [::bowstrip::device::at $table -l $l -vds 1.0 -vsb $drop \
+            -id_w [expr {$unit / ($k * $wp)}]] vgs]
+        set r [expr {($vsg1 - $vsg2) / $current}]
+    }
+    return [resistor_for $ctx $r]
+}
+
+proc ::bowstrip::size::resistor_for {ctx r} {
+    set kit [dict get $ctx kit]
+    set length [::bowstrip::kit::resistor_length $kit tt $r]
+    return [dict create model [dict get $kit resistor model] w [dict get $kit resistor width] l $length \
+        target $r]
+}
+
+# EVALUATION
+
+proc ::bowstrip::size::analyse_all {ctx sizing} {
+    variable corners
+    set results {}
+    foreach corner $corners {
+        dict set results $corner [::bowstrip::ota::analyse $ctx $sizing $corner]
+    }
+    return $results
+}
+
+# Each row at its worst corner against its limit with the design's margin.
+proc ::bowstrip::size::judge {ctx results with_noise} {
+    set design [dict get $ctx design]
+    set spec [dict get $ctx spec]
+    set margins [dict get $design margins]
+    set rows {
+        dc_gain         gain_db  1
+        unity_gain_freq gbw      1e-6
+        phase_margin    pm       1
+        swing           swing    1
+        supply_current  supply   1e6
+        noise           noise    1e9
+    }
+    set verdict {}
+    foreach {row figure scale} $rows {
+        lassign [::bowstrip::spec::limit $spec $row] sense limit
+        set margin [dict get $margins $row]
+        set need [need $sense $limit $margin]
+        set worst {}
+        dict for {corner result} $results {
+            set value [expr {[dict get $result figures $figure] * $scale}]
+            if {$worst eq "" || ($sense eq "min" ? $value < [lindex $worst 1] : $value > [lindex $worst 1])} {
+                set worst [list $corner $value]
+            }
+        }
+        lassign $worst corner value
+        set ok [expr {$sense eq "min" ? $value >= $need : $value <= $need}]
+        set gates [expr {$row ne "noise" || $with_noise}]
+        dict set verdict $row [dict create corner $corner value $value need $need limit $limit sense $sense \
+            ok $ok gates $gates]
+    }
+
+    # common-mode budget and bias settling
+    set budget [expr {[dict get $design budgets cm_error] - [dict get $design budgets cm_reserve]}]
+    set settle [dict get $design budgets bias_settle]
+    set worst_cm {}
+    set worst_line {}
+    dict for {corner result} $results {
+        set cm [dict get $result figures cm_error]
+        if {$worst_cm eq "" || $cm > [lindex $worst_cm 1]} {
+            set worst_cm [list $corner $cm]
+        }
+        dict for {line time} [dict get $result figures settle] {
+            if {$worst_line eq "" || $time > [lindex $worst_line 2]} {
+                set worst_line [list $corner $line $time]
+            }
+        }
+    }
+    lassign $worst_cm corner value
+    dict set verdict cm_error [dict create corner $corner value [expr {$value * 1e3}] \
+        need [expr {$budget * 1e3}] sense max ok [expr {$value <= $budget}] gates 1]
+    lassign $worst_line corner line value
+    dict set verdict bias_settle [dict create corner $corner line $line value [expr {$value * 1e6}] \
+        need [expr {$settle * 1e6}] sense max ok [expr {$value <= $settle}] gates 1]
+    return $verdict
+}
+
+proc ::bowstrip::size::need {sense limit margin} {
+    lassign $margin kind amount
+    if {$kind eq "ratio"} {
+        return [expr {$sense eq "min" ? $limit * (1.0 + $amount) : $limit / (1.0 + $amount)}]
+    }
+    return [expr {$sense eq "min" ? $limit + $amount : $limit - $amount}]
+}
+
+proc ::bowstrip::size::failures {verdict} {
+    set failed {}
+    dict for {row entry} $verdict {
+        if {[dict get $entry gates] && ![dict get $entry ok]} {
+            lappend failed $row
+        }
+    }
+    return $failed
+}
+
+# STRIP
+# Rows of the row cell, each one length; the bias and CMFB rows are other
+# leaf cells and are not fitted here.
+proc ::bowstrip::size::row_use {ctx sizing} {
+    set use {}
+    dict for {name device} [dict get $sizing devices] {
+        set row [dict get $device row]
+        if {$row in {bias cmfb}} {
+            continue
+        }
+        dict lappend use $row [list $name [dict get $device l] [dict get $device fingers]]
+    }
+    set rows {}
+    dict for {row entries} $use {
+        set l [lindex $entries 0 1]
+        set fingers 0
+        foreach entry $entries {
+            lassign $entry name length count
+            if {abs($length - $l) > 1e-12} {
+                fail "row $row holds $name at L = $length m and [lindex $entries 0 0] at $l m"
+            }
+            incr fingers $count
+        }
+        dict set rows $row [dict create l $l fingers $fingers capacity [row_capacity $ctx $l 0]]
+    }
+    return $rows
+}
+
+proc ::bowstrip::size::overfull {ctx sizing} {
+    set over {}
+    dict for {row entry} [row_use $ctx $sizing] {
+        if {[dict get $entry fingers] > [dict get $entry capacity]} {
+            lappend over $row
+        }
+    }
+    return $over
+}
+
+# SEARCH
+# The tail is scaled until gm12 over CL (and the noise, when asked) just
+# meets its need at the worst corner; every other row is mended by one
+# discrete step a pass. Only passing sizings are kept, and the one with the
+# lowest supply current at its highest corner wins.
+
+proc ::bowstrip::size::start {ctx} {
+    variable groups
+    set design [dict get $ctx design]
+    set l {}
+    dict for {group roles} $groups {
+        set role [lindex $roles 0]
+        set type [dict get $design devices [lindex [::bowstrip::design::with_role $design $role] 0] type]
+        dict set l $group [lindex [lengths $ctx $type $role] 0]
+    }
+    set gmid {}
+    dict for {role entry} [dict get $design roles] {
+        if {[dict exists $entry gmid]} {
+            dict set gmid $role [dict get $entry gmid]
+        }
+    }
+    # first tail from gm12 for the unity-gain row on the load alone
+    lassign [::bowstrip::spec::limit [dict get $ctx spec] unity_gain_freq] sense limit
+    set need [need $sense [expr {$limit * 1e6}] [dict get $design margins unity_gain_freq]]
+    set gm12 [expr {2 * $::bowstrip::ota::pi * $need * [dict get $design load]}]
+    return [dict create tail [expr {2.0 * $gm12 / [dict get $gmid pair]}] \
+        out_share [dict get $design branches out_share] l $l gmid $gmid \
+        replica 4 core 1 feed 1 cs 2e-13]
+}
+
+proc ::bowstrip::size::longer {ctx knobs group} {
+    variable groups
+    set design [dict get $ctx design]
+    set role [lindex [dict get $groups $group] 0]
+    set type [dict get $design devices [lindex [::bowstrip::design::with_role $design $role] 0] type]
+    set swept [lengths $ctx $type $role]
+    set at [lsearch -exact -real $swept [dict get $knobs l $group]]
+    if {$at < 0 || $at + 1 >= [llength $swept]} {
+        return {}
+    }
+    dict set knobs l $group [lindex $swept $at+1]
+    return $knobs
+}
+
+proc ::bowstrip::size::shorter {ctx knobs group} {
+    variable groups
+    set design [dict get $ctx design]
+    set role [lindex [dict get $groups $group] 0]
+    set type [dict get $design devices [lindex [::bowstrip::design::with_role $design $role] 0] type]
+    set swept [lengths $ctx $type $role]
+    set at [lsearch -exact -real $swept [dict get $knobs l $group]]
+    if {$at <= 0} {
+        return {}
+    }
+    dict set knobs l $group [lindex $swept $at-1]
+    return $knobs
+}
+
+proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
+    variable passes
+    if {$knobs eq ""} {
+        set knobs [start $ctx]
+    }
+    set best {}
+    set closest {}
+    set last {}
+    set stopped {}
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        if {[catch {attempt $ctx $knobs $with_noise} last options]} {
+            # a candidate of the noise sizing may leave the sweep; the
+            # binding sizing may not
+            if {!$with_noise || [lrange [dict get $options -errorcode] 0 1] ne {BOWSTRIP TABLE}} {
+                return -options $options $last
+            }
+            set stopped $last
+            break
+        }
+        set verdict [dict get $last verdict]
+        set failed [dict get $last failed]
+        set supply [dict get $verdict supply_current value]
+        if {![llength $failed] && ($best eq "" || $supply < [dict get $best supply])} {
+            set best [dict merge $last [dict create supply $supply]]
+        }
+        if {$with_noise && [llength $failed] == 1 && "noise" in $failed} {
+            if {$closest eq "" || [dict get $verdict noise value] < [dict get $closest verdict noise value]} {
+                set closest $last
+            }
+        }
+
+        # scale of the tail
+        set gbw [dict get $verdict unity_gain_freq]
+        set factor [expr {[dict get $gbw need] / [dict get $gbw value]}]
+        if {$with_noise} {
+            set noise [dict get $verdict noise]
+            set factor [expr {max($factor, pow([dict get $noise value] / [dict get $noise need], 2))}]
+        }
+        set short [expr {$factor > 1.0}]
+        set other [lmap row $failed {if {$row in {unity_gain_freq noise supply_current}} continue; set row}]
+        if {[llength $other] && $factor > 0.8 && $factor < 1.25} {
+            set mended [mend $ctx $knobs $last]
+            if {$mended eq ""} {
+                break
+            }
+            set knobs $mended
+            continue
+        }
+        if {($short || $factor < 0.98) && !("supply_current" in $failed && $short)} {
+            if {$with_noise && ![dict get $verdict noise ok]} {
+                set mended [flicker $ctx $knobs [dict get $last results]]
+                if {$mended ne ""} {
+                    set knobs $mended
+                    continue
+                }
+            }
+            dict set knobs tail [expr {[dict get $knobs tail] * min(3.0, $factor * 1.01)}]
+            continue
+        }
+        if {![llength $failed]} {
+            break
+        }
+        set mended [mend $ctx $knobs $last]
+        if {$mended eq ""} {
+            break
+        }
+        set knobs $mended
+    }
+    return [dict create best $best closest $closest last $last stopped $stopped]
+}
+
+proc ::bowstrip::size::attempt {ctx knobs with_noise} {
+    set sizing [synth $ctx $knobs]
+    set over [overfull $ctx $sizing]
+    set results [analyse_all $ctx $sizing]
+    set verdict [judge $ctx $results $with_noise]
+    set failed [failures $verdict]
+    if {[llength $over]} {
+        lappend failed strip
+    }
+    return [dict create knobs $knobs sizing $sizing results $results verdict $verdict \
+        failed $failed over $over]
+}
+
+# The binding rows must be met; the noise row is sized for where it can be.
+proc ::bowstrip::size::size {ctx} {
+    set binding [search $ctx 0]
+    if {[dict get $binding best] eq ""} {
+        no_solution [dict get $binding last] 0
+    }
+    set noise [search $ctx 1 [dict get $binding best knobs]]
+    return [dict create binding [dict get $binding best] noise [dict get $noise best] \
+        closest [dict get $noise closest] stopped [dict get $noise stopped]]
+}
+
+proc ::bowstrip::size::fits {ctx knobs} {
+    if {$knobs eq ""} {
+        return {}
+    }
+    if {[llength [overfull $ctx [synth $ctx $knobs]]]} {
+        return {}
+    }
+    return $knobs
+}
+
+# One discrete step for the first row that fails; empty when none helps.
+proc ::bowstrip::size::mend {ctx knobs last} {
+    variable groups
+    set verdict [dict get $last verdict]
+    set failed [dict get $last failed]
+    if {"supply_current" in $failed} {
+        return {}
+    }
+    if {"strip" in $failed} {
+        foreach row [dict get $last over] {
+            set group [dict get {ota_pair pair p_sources pmirror p_cascodes pcascode
+                n_cascodes ncascode ota_sinks sink} $row]
+            set shorter [shorter $ctx $knobs $group]
+            if {$shorter ne ""} {
+                return $shorter
+            }
+        }
+        return {}
+    }
+    if {"cm_error" in $failed} {
+        set entry [dict get $verdict cm_error]
+        set figures [dict get $last results [dict get $entry corner] figures]
+        set budget [expr {[dict get $entry need] * 1e-3}]
+        set replica [expr {abs([dict get $figures replica_error])}]
+        if {$replica >= 0.5 * $budget} {
+            return [fits $ctx [longer $ctx $knobs pmirror]]
+        }
+        set cs [dict get $knobs cs]
+        set charge [expr {[dict get $figures injection] * $cs}]
+        set cs [expr {ceil($charge / ($budget - $replica) * 1.05 / 1e-14) * 1e-14}]
+        dict set knobs cs [expr {max($cs, [dict get $knobs cs] + 1e-14)}]
+        return $knobs
+    }
+    if {"bias_settle" in $failed} {
+        switch -- [dict get $verdict bias_settle line] {
+            vbias {
+                if {[dict get $knobs replica] <= 1} {
+                    return {}
+                }
+                dict incr knobs replica -1
+            }
+            vbp - vbn {
+                dict incr knobs core
+            }
+            default {
+                dict incr knobs feed
+            }
+        }
+        return $knobs
+    }
+    if {"dc_gain" in $failed} {
+        set figures [dict get $last results [dict get $verdict dc_gain corner] figures]
+        set order [expr {[dict get $figures rdown] < [dict get $figures rup]
+            ? {sink ncascode pmirror pcascode pair} : {pmirror pcascode sink ncascode pair}}]
+        foreach group $order {
+            set longer [fits $ctx [longer $ctx $knobs $group]]
+            if {$longer ne ""} {
+                return $longer
+            }
+        }
+        return {}
+    }
+    if {"phase_margin" in $failed} {
+        if {[dict get $knobs out_share] >= 1.0} {
+            return {}
+        }
+        dict set knobs out_share [expr {[dict get $knobs out_share] + 0.05}]
+        return $knobs
+    }
+    if {"swing" in $failed} {
+        set figures [dict get $last results [dict get $verdict swing corner] figures]
+        set vcm [expr {[dict get $last results [dict get $verdict swing corner] nodes vcm]}]
+        if {[dict get $figures out_high] - $vcm < $vcm - [dict get $figures out_low]} {
+            set roles {tail pcascode}
+        } else {
+            set roles {sink ncascode}
+        }
+        foreach role $roles step {1 2} {
+            dict set knobs gmid $role [expr {[dict get $knobs gmid $role] + $step}]
+        }
+        return [fits $ctx $knobs]
+    }
+    return {}
+}
+
+# Longer sinks or sources where their flicker outweighs the pair.
+proc ::bowstrip::size::flicker {ctx knobs results} {
+    set worst {}
+    dict for {corner result} $results {
+        if {$worst eq "" || [dict get $result figures noise] > [dict get $results $worst figures noise]} {
+            set worst $corner
+        }
+    }
+    set points [dict get $results $worst points]
+    foreach name {M12 M20 M14} {
+        set noise($name) [::bowstrip::ota::noise_current [dict get $points $name]]
+    }
+    set order {}
+    if {$noise(M20) >= $noise(M14)} {
+        lappend order sink pmirror
+    } else {
+        lappend order pmirror sink
+    }
+    foreach group $order name [expr {[lindex $order 0] eq "sink" ? {M20 M14} : {M14 M20}}] {
+        if {$noise($name) > 0.5 * $noise(M12)} {
+            set longer [fits $ctx [longer $ctx $knobs $group]]
+            if {$longer ne ""} {
+                return $longer
+            }
+        }
+    }
+
+    # sinks deeper in strong inversion, while the swing allows
+    if {$noise(M20) > 0.5 * $noise(M12) && [dict get $knobs gmid sink] > 3} {
+        dict set knobs gmid sink [expr {[dict get $knobs gmid sink] - 1}]
+        return [fits $ctx $knobs]
+    }
+    return {}
+}
+
+proc ::bowstrip::size::no_solution {last with_noise} {
+    set verdict [dict get $last verdict]
+    set order {supply_current unity_gain_freq noise dc_gain phase_margin swing cm_error bias_settle}
+    foreach row $order {
+        if {![dict exists $verdict $row] || [dict get $verdict $row ok]} {
+            continue
+        }
+        set entry [dict get $verdict $row]
+        set unit [dict get {supply_current uA unity_gain_freq MHz noise nV/rtHz dc_gain dB
+            phase_margin deg swing Vpp cm_error mV bias_settle us} $row]
+        set what $row
+        if {$row eq "bias_settle"} {
+            set what "bias_settle of [dict get $entry line]"
+        }
+        fail "no sizing meets $what: the best reached is [format %.4g [dict get $entry value]] $unit\
+            at [dict get $entry corner], against [format %.4g [dict get $entry need]] $unit with the margin"
+    }
+    fail "no sizing fits the strip: rows [join [dict get $last over] {, }] hold more fingers than it takes"
+}
+
+# SIZES FILE
+# Lengths in metres; the rows that the row cell draws are given in um as
+# the layout takes them.
+
+proc ::bowstrip::size::um {value} {
+    return [format %.6g [expr {$value * 1e6}]]
+}
+
+proc ::bowstrip::size::passives {ctx sizing} {
+    set kit [dict get $ctx kit]
+    set design [dict get $ctx design]
+    set grid [dict get $kit grid]
+    set passives {}
+    foreach {name key} {RB resistor RBN shift_resistors.RBN RBP shift_resistors.RBP} {
+        set resistor [dict get $sizing {*}[split $key .]]
+        dict set passives $name [dict create type resistor model [dict get $resistor model] \
+            w [dict get $resistor w] l [dict get $resistor l] value [dict get $resistor target] \
+            nets [dict get $design devices $name nets]]
+    }
+    foreach {role value} [list cc [dict get $sizing cc] cs [dict get $sizing cs]] {
+        set side [capacitor_side $ctx $value]
+        foreach name [::bowstrip::design::with_role $design $role] {
+            dict set passives $name [dict create type capacitor model [dict get $kit capacitor model] \
+                w $side l $side value $value nets [dict get $design devices $name nets]]
+        }
+    }
+    return $passives
+}
+
+# Side of a square MIM capacitor of at least the value at tt, on the grid.
+proc ::bowstrip::size::capacitor_side {ctx value} {
+    set kit [dict get $ctx kit]
+    set grid [dict get $kit grid]
+    set area [dict get $kit capacitor corners tt area]
+    set perimeter [dict get $kit capacitor corners tt perimeter]
+    set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 4.0 * $area * $value)) / (2.0 * $area)}]
+    set side [expr {ceil($side / $grid - 1e-9) * $grid}]
+    return [expr {max($side, [dict get $kit capacitor min_side])}]
+}
+
+proc ::bowstrip::size::pattern_pair {units} {
+    return [string repeat ABBA [expr {$units / 2}]]
+}
+
+proc ::bowstrip::size::pattern_sinks {units replica} {
+    set left [string repeat AB [expr {$units / 2}]][string repeat R [expr {$replica / 2}]]
+    set centre [expr {$replica % 2 ? "R" : ""}]
+    return $left$centre[string reverse $left]
+}
+
+proc ::bowstrip::size::row_params {ctx sizing} {
+    set strip [um [dict get $ctx kit strip]]
+    set devices [dict get $sizing devices]
+    set rows {}
+    set pair [dict get $devices M12]
+    set source [lindex [dict get $pair nets] 2]
+    set letters {}
+    foreach name {M12 M13} letter {A B} {
+        lassign [dict get $devices $name nets] drain gate
+        dict set letters $letter [dict create name $name gate $gate drain $drain \
+            w [um [expr {[dict get $devices $name fingers] * [dict get $devices $name wf]}]]]
+    }
+    dict set rows ota_pair [dict create type [dict get $pair type] wf [um [dict get $pair wf]] \
+        l [um [dict get $pair l]] strip $strip source $source body $source \
+        pattern [pattern_pair [expr {[dict get $pair fingers] / 2}]] devices $letters]
+
+    set sink [dict get $devices M20]
+    set letters {}
+    foreach name {M20 M21 MR20} letter {A B R} {
+        lassign [dict get $devices $name nets] drain gate
+        dict set letters $letter [dict create name $name gate $gate drain $drain \
+            w [um [expr {[dict get $devices $name fingers] * [dict get $devices $name wf]}]]]
+    }
+    dict set rows ota_sinks [dict create type [dict get $sink type] wf [um [dict get $sink wf]] \
+        l [um [dict get $sink l]] strip $strip source vss body vss \
+        pattern [pattern_sinks [expr {[dict get $sink fingers] / 2}] [expr {[dict get $devices MR20 fingers] / 2}]] \
+        devices $letters]
+    return $rows
+}
+
+proc ::bowstrip::size::sizes_text {ctx sizing} {
+    set kit [dict get $ctx kit name]
+    set devices {}
+    dict for {name device} [dict get $sizing devices] {
+        dict set devices $name [dict merge $device [dict create w [expr {[dict get $device fingers] * [dict get $device wf]}]]]
+    }
+    set lines [list "# Written by bowstrip size --kit $kit from designs/fdfc_ota/design.tcl and kits/$kit.tcl; rerun it rather than edit this file." \
+        "dict create kit $kit design [dict get $ctx design name] strip [dict get $ctx kit strip] \\"]
+    lappend lines "devices \{"
+    dict for {name device} $devices {
+        lappend lines "    $name [list $device]"
+    }
+    lappend lines "\} passives \{"
+    dict for {name passive} [passives $ctx $sizing] {
+        lappend lines "    $name [list $passive]"
+    }
+    lappend lines "\} rows \{"
+    dict for {name row} [row_params $ctx $sizing] {
+        lappend lines "    $name [list $row]"
+    }
+    lappend lines "\} knobs [list [dict get $sizing knobs]]"
+    return [join $lines \n]\n
+}
+
+# Reads a sizes file back into the sizing that the analysis takes.
+proc ::bowstrip::size::read_sizes {ctx path} {
+    if {![file isfile $path]} {
+        fail "sizes file $path does not exist; run bowstrip size first"
+    }
+    if {[catch {apply {{file} {source $file}} $path} sizes] || [catch {dict size $sizes}]} {
+        fail "sizes file $path cannot be read"
+    }
+    foreach key {kit devices passives knobs} {
+        if {![dict exists $sizes $key]} {
+            fail "sizes file $path has no $key"
+        }
+    }
+    if {[dict get $sizes kit] ne [dict get $ctx kit name]} {
+        fail "sizes file $path is for kit [dict get $sizes kit], not [dict get $ctx kit name]"
+    }
+    set sizing [synth $ctx [dict get $sizes knobs]]
+    foreach {name key} {RB resistor RBN shift_resistors.RBN RBP shift_resistors.RBP} {
+        if {![dict exists $sizes passives $name l]} {
+            fail "sizes file $path has no resistor $name"
+        }
+        dict set sizing {*}[split $key .] l [dict get $sizes passives $name l]
+    }
+    foreach {key resistor} [list resistance [dict get $sizing resistor] \
+            shift_n [dict get $sizing shift_resistors RBN] shift_p [dict get $sizing shift_resistors RBP]] {
+        foreach corner [dict keys [dict get $ctx corners]] {
+            dict set sizing $key $corner [::bowstrip::kit::resistance [dict get $ctx kit] $corner [dict get $resistor l]]
+        }
+    }
+    dict for {name device} [dict get $sizing devices] {
+        if {![dict exists $sizes devices $name]} {
+            fail "sizes file $path has no device $name"
+        }
+        foreach key {l wf fingers} {
+            set value [dict get $sizes devices $name $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "sizes file $path: $key of $name is '$value', not a positive number"
+            }
+            dict set sizing devices $name $key $value
+        }
+    }
+    return $sizing
+}
