@@ -15,6 +15,7 @@ namespace eval biasop {
 # INPUTS
 
 proc biasop::load {kit build} {
+    bowstrip::kit::load $kit
     set sizes [file join $build $kit fdfc_ota sizes.tcl]
     if {![file isfile $sizes]} {
         error "bias_op: no sizes file at $sizes; run make size KIT=$kit first"
@@ -67,8 +68,9 @@ proc biasop::transistor {kit device name nodes} {
     return $lines
 }
 
-# The bottom sources of MB3 and MB4 go through 0 V sources that read the
-# branch currents.
+# The branch currents are read at the top, in RB and in the source of MB1,
+# because the drain of a pfet also carries its impact-ionisation current,
+# which the sizer leaves out.
 proc biasop::deck {ctx sizing corner predicted} {
     set kit [dict get $ctx kit]
     set vdd [dict get $ctx corners $corner vdd]
@@ -76,35 +78,39 @@ proc biasop::deck {ctx sizing corner predicted} {
     lappend lines [bowstrip::kit::model_lines $kit $corner]
     lappend lines ".temp [dict get $ctx corners $corner temp]"
     lappend lines "vdd vdd 0 dc $vdd"
-    lappend lines "vmb2 mb3s 0 dc 0" "vmb1 mb4s 0 dc 0"
+    lappend lines "vmb2 vdd rtop dc 0" "vmb1 vdd mb1s dc 0"
 
     # CORE
     set devices [dict get $sizing devices]
     foreach {name nodes} {
-        MB1 {vbp vbp vdd vdd}
+        MB1 {vbp vbp mb1s vdd}
         MB2 {vbn vbp rcore vdd}
-        MB3 {vbn vbn mb3s 0}
-        MB4 {vbp vbn mb4s 0}
+        MB3 {vbn vbn 0 0}
+        MB4 {vbp vbn 0 0}
     } {
         lappend lines {*}[transistor $kit [dict get $devices $name] $name $nodes]
     }
 
     # The substrate under the poly is the body of RB.
     set resistor [dict get $sizing resistor]
-    lappend lines [fill [dict get $kit resistor instance] [list name xrb a vdd b rcore body 0 \
+    lappend lines [fill [dict get $kit resistor instance] [list name xrb a rtop b rcore body 0 \
         w_um [um [dict get $resistor w]] l_um [um [dict get $resistor l]]]]
 
     # START-UP
-    # The loop also rests with no current at all, and an .op from zero volts
-    # lands there. The nodeset holds vbp, vbn and rcore at the sizer's
-    # answer for the first iterations so that the run starts in the
-    # conducting state; the solution is then found freely.
+    # The loop has a second stable state with no current in it. The nodeset
+    # starts the .op at the sizer's vbp, vbn and rcore, away from that state,
+    # and is released once the first solution is found, so the answer is
+    # still ngspice's own. A run that lands in the zero state anyway fails
+    # on the current floor.
     set drop [expr {[dict get $predicted mb2_current] * [dict get $sizing resistance $corner]}]
     lappend lines [format ".nodeset v(vbp)=%.4f v(vbn)=%.4f v(rcore)=%.4f" \
         [dict get $predicted vbp] [dict get $predicted vbn] [expr {$vdd - $drop}]]
 
     lappend lines .op .control run "let mb2_current = i(vmb2)" "let mb1_current = i(vmb1)"
-    lappend lines "print mb2_current mb1_current v(vbp) v(vbn)" .endc .end
+    lappend lines "print mb2_current mb1_current v(vbp) v(vbn)"
+
+    # Without the quit, batch mode runs the .op a second time and lists every model parameter.
+    lappend lines quit .endc .end
     join $lines \n
 }
 
@@ -169,15 +175,18 @@ proc biasop::run {kit dir deck} {
     read_run $dir
 }
 
-proc biasop::simulate {ctx sizing corner predicted dir} {
+proc biasop::started {figures corner} {
     variable floor
-    set figures [run [dict get $ctx kit] $dir [deck $ctx $sizing $corner $predicted]]
     foreach name {mb2_current mb1_current} {
         if {[dict get $figures $name] < $floor} {
             error "bias_op: $name at $corner is [dict get $figures $name] A, the loop settled with no current"
         }
     }
     return $figures
+}
+
+proc biasop::simulate {ctx sizing corner predicted dir} {
+    started [run [dict get $ctx kit] $dir [deck $ctx $sizing $corner $predicted]] $corner
 }
 
 # COMPARISON
@@ -211,17 +220,15 @@ proc biasop::outside {rows} {
 }
 
 # Every corner of a kit, runs in BUILD/KIT/bias_op/CORNER unless a folder is given.
-proc biasop::compare {kit build {corners ""} {runs ""}} {
-    variable top
-    if {$corners eq ""} {
-        set corners $biasop::corners
-    }
+proc biasop::compare {kit build {only ""} {runs ""}} {
+    variable corners
+    set chosen [expr {$only eq "" ? $corners : $only}]
     if {$runs eq ""} {
         set runs [file join $build $kit bias_op]
     }
     lassign [load $kit $build] ctx sizing
     set rows {}
-    foreach corner $corners {
+    foreach corner $chosen {
         set predicted [predicted $ctx $sizing $corner]
         set figures [simulate $ctx $sizing $corner $predicted [file join $runs $corner]]
         lappend rows {*}[rows $corner $predicted $figures]
@@ -230,12 +237,21 @@ proc biasop::compare {kit build {corners ""} {runs ""}} {
 }
 
 proc biasop::table {rows} {
-    set lines [list [format "%-10s %-12s %12s %12s %11s" corner quantity sizer ngspice difference]]
+    variable bounds
+    set lines [list [format "%-10s %-15s %10s %10s %11s  %s" corner quantity sizer ngspice difference bound]]
     foreach row $rows {
         lassign $row corner name sizer ngspice difference outside
-        set unit [expr {[string match *_current $name] ? "A" : "V"}]
-        lappend lines [format "%-10s %-12s %12.4g %12.4g %10.2f%% %s%s" $corner $name $sizer $ngspice \
-            $difference $unit [expr {$outside ? "  outside" : ""}]]
+        set bound [dict get $bounds $name]
+        if {[string match *_current $name]} {
+            set values [list [format %.3f [expr {$sizer * 1e6}]] [format %.3f [expr {$ngspice * 1e6}]] "uA"]
+            set limit "[format %g [expr {$bound * 100}]] %"
+        } else {
+            set values [list [format %.4f $sizer] [format %.4f $ngspice] "V"]
+            set limit "[format %g [expr {$bound * 1000}]] mV"
+        }
+        lassign $values sizer ngspice unit
+        lappend lines [format "%-10s %-15s %10s %10s %10.2f%%  %s%s" $corner "$name $unit" $sizer $ngspice \
+            $difference $limit [expr {$outside ? ", outside" : ""}]]
     }
     join $lines \n
 }

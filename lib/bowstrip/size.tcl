@@ -476,32 +476,27 @@ proc ::bowstrip::size::start {ctx} {
         replica 4 core 1 feed 1 cs 2e-13]
 }
 
-proc ::bowstrip::size::longer {ctx knobs group} {
+# The next swept length of a group, one step longer or shorter; empty at the end.
+proc ::bowstrip::size::step_length {ctx knobs group step} {
     variable groups
     set design [dict get $ctx design]
     set role [lindex [dict get $groups $group] 0]
     set type [dict get $design devices [lindex [::bowstrip::design::with_role $design $role] 0] type]
     set swept [lengths $ctx $type $role]
-    set at [lsearch -exact -real $swept [dict get $knobs l $group]]
-    if {$at < 0 || $at + 1 >= [llength $swept]} {
+    set at [expr {[lsearch -exact -real $swept [dict get $knobs l $group]] + $step}]
+    if {$at < 0 || $at >= [llength $swept]} {
         return {}
     }
-    dict set knobs l $group [lindex $swept $at+1]
+    dict set knobs l $group [lindex $swept $at]
     return $knobs
 }
 
+proc ::bowstrip::size::longer {ctx knobs group} {
+    return [step_length $ctx $knobs $group 1]
+}
+
 proc ::bowstrip::size::shorter {ctx knobs group} {
-    variable groups
-    set design [dict get $ctx design]
-    set role [lindex [dict get $groups $group] 0]
-    set type [dict get $design devices [lindex [::bowstrip::design::with_role $design $role] 0] type]
-    set swept [lengths $ctx $type $role]
-    set at [lsearch -exact -real $swept [dict get $knobs l $group]]
-    if {$at <= 0} {
-        return {}
-    }
-    dict set knobs l $group [lindex $swept $at-1]
-    return $knobs
+    return [step_length $ctx $knobs $group -1]
 }
 
 proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
