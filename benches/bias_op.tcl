@@ -68,9 +68,9 @@ proc biasop::transistor {kit device name nodes} {
     return $lines
 }
 
-# The branch currents are read at the top, in RB and in the source of MB1,
-# because the drain of a pfet also carries its impact-ionisation current,
-# which the sizer leaves out.
+# The branch currents are read at the top, in RB and in the source of MB1.
+# MB2's body sits on its source, so RB carries its whole drain current. At
+# MB1 the body current is left out, which is small at its VSD of one VSG.
 proc biasop::deck {ctx sizing corner predicted} {
     set kit [dict get $ctx kit]
     set vdd [dict get $ctx corners $corner vdd]
@@ -82,12 +82,11 @@ proc biasop::deck {ctx sizing corner predicted} {
 
     # CORE
     set devices [dict get $sizing devices]
-    foreach {name nodes} {
-        MB1 {vbp vbp mb1s vdd}
-        MB2 {vbn vbp rcore vdd}
-        MB3 {vbn vbn 0 0}
-        MB4 {vbp vbn 0 0}
-    } {
+    foreach name {MB1 MB2 MB3 MB4} {
+        set nodes [string map {vss 0} [dict get $ctx design devices $name nets]]
+        if {$name eq "MB1"} {
+            lset nodes 2 mb1s
+        }
         lappend lines {*}[transistor $kit [dict get $devices $name] $name $nodes]
     }
 

@@ -74,9 +74,11 @@ dict set kit sweep vsb {0 0.3 0.6 0.9 1.2}
 # OPERATING POINT
 # BSIM4 gives the intrinsic capacitances as matrix entries (cgs and cgd
 # negative) with the overlaps and the drain junction apart, so each column is
-# a signed sum of the device's own values.
+# a signed sum of the device's own values. ID is the drain terminal current:
+# the pfet_g5v0d10v5 model adds an impact-ionisation current from drain to
+# body that reaches the channel current itself at VSD = 2.3 V and 0.25 uA.
 dict set kit columns {
-    id    {id}
+    id    {id isub}
     gm    {gm}
     gds   {gds}
     gmb   {gmbs}

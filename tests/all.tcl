@@ -4,6 +4,7 @@ set ::bowstrip_all 1
 set here [file dirname [file normalize [info script]]]
 set report [file join [file dirname $here] build test all.out]
 file mkdir [file dirname $report]
+file delete $report
 ::tcltest::configure -verbose {body error} -outfile $report
 
 # listed misses: failing cases that stay in and do not fail the run

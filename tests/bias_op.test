@@ -99,8 +99,10 @@ test bias_op-2.3 {the tt resistor used at slow_hot is outside the bound} -body {
     set right [biasop::predicted $ctx $sizing slow_hot]
     dict set sizing resistance slow_hot [dict get $sizing resistance tt]
     set wrong [biasop::predicted $ctx $sizing slow_hot]
-    lmap pair [biasop::outside [biasop::rows slow_hot $wrong $right]] {lindex $pair 1}
-} -result {mb2_current mb1_current vbp}
+    # The nodes move with the sizing and may stay inside 25 mV; both currents may not.
+    set caught [lmap pair [biasop::outside [biasop::rows slow_hot $wrong $right]] {lindex $pair 1}]
+    list [expr {"mb2_current" in $caught}] [expr {"mb1_current" in $caught}]
+} -result {1 1}
 
 test bias_op-3.1 {currents just past 10 % are outside, sizer high or low} -body {
     set figures [biasop::parse [biasoptest::read_case bias_op_good.stdout]]

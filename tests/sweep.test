@@ -100,7 +100,7 @@ test sweep-2.5 {every column term is saved for every device} -body {
     set deck [bowstrip::sweep::deck $kit [bowstrip::sweep::plan $kit nfet tt]]
     regexp -line {^save (.*)$} $deck -> saved
     list [llength $saved] [lindex $saved 0]
-} -result {490 {@m.xm0_0.msky130_fd_pr__nfet_g5v0d10v5[capbd]}}
+} -result {525 {@m.xm0_0.msky130_fd_pr__nfet_g5v0d10v5[capbd]}}
 
 # RAW FILES
 
@@ -347,7 +347,7 @@ proc sweeptest::rows_of {positions count} {
     set kit [sweeptest::kit sky130]
     set vars [bowstrip::sweep::opvars $kit]
     set values {capbd 1e-16 cdd 2e-18 cgbo 0 cgd -4e-18 cgdo 6e-16 cgg 4e-15 cgs -3e-15 cgso 6e-16
-        gds 4e-7 gm 4e-5 gmbs 1.5e-5 id 5e-6 vdsat 0.16 vth 0.82}
+        gds 4e-7 gm 4e-5 gmbs 1.5e-5 id 5e-6 isub 1e-6 vdsat 0.16 vth 0.82}
     set data [lrepeat $count 9.0]
     set columns {}
     foreach var $vars position $positions {
@@ -359,11 +359,12 @@ proc sweeptest::rows_of {positions count} {
     bowstrip::sweep::rows $kit $plan [list [dict create data $data count $count columns $columns]] $noise
 }
 
+# ID is the drain terminal current, id plus isub: 6 uA over 2 um of width.
 test sweep-6.1 {a row from values in order and from values scattered} {
-    set ordered [sweeptest::rows_of {0 1 2 3 4 5 6 7 8 9 10 11 12 13} 14]
-    set scattered [sweeptest::rows_of {19 3 11 0 7 15 2 9 17 5 13 1 8 16} 20]
+    set ordered [sweeptest::rows_of {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} 15]
+    set scattered [sweeptest::rows_of {19 3 11 0 7 15 2 9 17 5 13 1 8 16 18} 20]
     list [expr {$ordered eq $scattered}] $ordered
-} {1 {{1e-06 1 1 0 2.5e-06 8 0.08 3 2.6e-15 1.8e-15 3.02e-16 3.51e-16 0.82 0.16 1e-25 2e-24 0}}}
+} {1 {{1e-06 1 1 0 3e-06 6.66667 0.0666667 2.5 2.6e-15 1.8e-15 3.02e-16 3.51e-16 0.82 0.16 1e-25 2e-24 0}}}
 
 # FAILED DECKS
 

@@ -85,6 +85,8 @@ dict set design roles {
 # Thesis names for the core (An Integrated Circuit Biosensor for Hyperthermia
 # Cancer Treatment, Figure 4-1). Nets are drain, gate, source and body, or
 # the two plates. The class says how the prediction check treats a device.
+# MB2 sits in a well of its own on its source, so that RB carries its whole
+# drain current, body current included, and it sees no body effect.
 dict set design devices {
     M11  {type pfet role tail     class saturation row p_sources  nets {tail vbp vdd vdd}}
     M12  {type pfet role pair     class saturation row ota_pair   nets {foldp inp tail tail}}
@@ -99,7 +101,7 @@ dict set design devices {
     M21  {type nfet role sink     class saturation row ota_sinks  nets {foldn cmfb vss vss}}
 
     MB1  {type pfet role core_diode      class saturation row bias nets {vbp vbp vdd vdd}}
-    MB2  {type pfet role core_wide       class saturation row bias nets {vbn vbp rcore vdd}}
+    MB2  {type pfet role core_wide       class saturation row bias nets {vbn vbp rcore rcore}}
     RB   {type resistor role core_resistor class resistor row bias nets {vdd rcore}}
     MB3  {type nfet role core_sink_diode class saturation row bias nets {vbn vbn vss vss}}
     MB4  {type nfet role core_mirror     class saturation row bias nets {vbp vbn vss vss}}

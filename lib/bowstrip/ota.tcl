@@ -44,7 +44,7 @@ proc ::bowstrip::ota::op {ctx sizing corner name vds vsb args} {
 # A diode-connected device: VDS equals VGS.
 proc ::bowstrip::ota::diode {ctx sizing corner name current vsb} {
     set vgs 1.0
-    foreach pass {1 2 3 4} {
+    foreach pass {1 2 3} {
         set point [op $ctx $sizing $corner $name $vgs $vsb -id $current]
         set vgs [dict get $point vgs]
     }
@@ -59,17 +59,17 @@ proc ::bowstrip::ota::mirror {ctx sizing corner name vgs vds} {
 # BIAS CORE
 # MB1 and MB4 carry one branch, MB2, RB and MB3 the other. For a current i
 # in the MB2 branch the loop gives back a current; the solution is where the
-# two agree. A log scan finds the bracket where the excess turns from
+# two agree. A scan in quarter decades finds where the excess turns from
 # positive (the K-times wider MB2 at low current) to negative (the resistor
-# at high current); points whose look-ups leave the sweep are skipped there,
-# and bisection inside the bracket finishes it.
+# at high current), skipping points whose look-ups leave the sweep, and the
+# Illinois form of regula falsi on log(i) finishes it.
 proc ::bowstrip::ota::core {ctx sizing corner} {
     set vdd [dict get $ctx corners $corner vdd]
     set r [dict get $sizing resistance $corner]
     set bracket {}
     set previous {}
-    for {set k 0} {$k <= 40} {incr k} {
-        set current [expr {1e-8 * pow(10.0, $k / 10.0)}]
+    for {set k 0} {$k <= 16} {incr k} {
+        set current [expr {1e-8 * pow(10.0, $k / 4.0)}]
         if {$current * $r > $vdd} {
             break
         }
@@ -80,7 +80,7 @@ proc ::bowstrip::ota::core {ctx sizing corner} {
             continue
         }
         if {$previous ne "" && [lindex $previous 1] > 0 && $excess <= 0} {
-            set bracket [list [lindex $previous 0] $current]
+            set bracket [list {*}$previous $current $excess]
             break
         }
         set previous [list $current $excess]
@@ -89,16 +89,35 @@ proc ::bowstrip::ota::core {ctx sizing corner} {
         error "bias core at $corner: no current between 10 nA and [format %.3g [expr {$vdd / $r}]] A\
             closes the loop with R = [format %.4g $r] ohm"
     }
-    lassign $bracket low high
-    for {set step 0} {$step < 20} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[core_excess $ctx $sizing $corner $middle $r $vdd] > 0} {
-            set low $middle
+    lassign $bracket low flow high fhigh
+    set a [expr {log($low)}]
+    set b [expr {log($high)}]
+    set side 0
+    for {set step 0} {$step < 30 && $b - $a > 1e-5} {incr step} {
+        set c [expr {($a * $fhigh - $b * $flow) / ($fhigh - $flow)}]
+        set fc [core_excess $ctx $sizing $corner [expr {exp($c)}] $r $vdd]
+        if {$fc > 0} {
+            set a $c
+            set flow $fc
+            if {$side == -1} {
+                set fhigh [expr {$fhigh / 2.0}]
+            }
+            set side -1
         } else {
-            set high $middle
+            set b $c
+            set fhigh $fc
+            if {$side == 1} {
+                set flow [expr {$flow / 2.0}]
+            }
+            set side 1
         }
     }
-    return [core_state $ctx $sizing $corner [expr {sqrt($low * $high)}] $r $vdd]
+    return [core_state $ctx $sizing $corner [expr {exp(($a + $b) / 2.0)}] $r $vdd]
+}
+
+proc ::bowstrip::ota::well_on_source {ctx name} {
+    lassign [dict get $ctx design devices $name nets] drain gate source body
+    return [expr {$body eq $source}]
 }
 
 proc ::bowstrip::ota::core_excess {ctx sizing corner current r vdd} {
@@ -110,35 +129,40 @@ proc ::bowstrip::ota::core_state {ctx sizing corner current r vdd} {
     set mb3 [diode $ctx $sizing $corner MB3 $current 0]
     set vbn [dict get $mb3 vgs]
     set vsg 1.0
-    foreach pass {1 2 3} {
+    foreach pass {1 2} {
         set mb4 [mirror $ctx $sizing $corner MB4 $vbn [expr {$vdd - $vsg}]]
         set mb1 [diode $ctx $sizing $corner MB1 [dict get $mb4 id] 0]
         set vsg [dict get $mb1 vgs]
     }
     set drop [expr {$current * $r}]
     set vsg2 [expr {$vsg - $drop}]
-    set mb2 [op $ctx $sizing $corner MB2 [expr {$vdd - $drop - $vbn}] $drop -vgs $vsg2]
+    set vsb [expr {[well_on_source $ctx MB2] ? 0.0 : $drop}]
+    set mb2 [op $ctx $sizing $corner MB2 [expr {$vdd - $drop - $vbn}] $vsb -vgs $vsg2]
     return [dict create current $current drop $drop vsg $vsg vbn $vbn \
         mb1 $mb1 mb2 $mb2 mb3 $mb3 mb4 $mb4]
 }
 
 # CASCODE BIAS AND CORE BRANCHES
 
+# The feeds' currents move with their drain voltages, so the passes keep the
+# resistor drops inside the sweep while they converge, and the last pass
+# takes the nodes as they are.
 proc ::bowstrip::ota::cascode_bias {ctx sizing corner core} {
     set vdd [dict get $ctx corners $corner vdd]
     set vsg [dict get $core vsg]
     set vbn [dict get $core vbn]
     set rn [dict get $sizing shift_n $corner]
     set rp [dict get $sizing shift_p $corner]
-    set vbnc 1.0
-    set vsgc 1.0
-    foreach pass {1 2 3} {
+    set vbnc 1.2
+    set vsgc 1.2
+    foreach pass {1 2 3 4 5 final} {
+        set guard [expr {$pass eq "final" ? "expr" : "::bowstrip::ota::inside_body"}]
         set mb5 [mirror $ctx $sizing $corner MB5 $vsg [expr {$vdd - $vbnc}]]
-        set dropn [expr {[dict get $mb5 id] * $rn}]
+        set dropn [$guard {[dict get $mb5 id] * $rn}]
         set mb6 [diode $ctx $sizing $corner MB6 [dict get $mb5 id] $dropn]
         set vbnc [expr {$dropn + [dict get $mb6 vgs]}]
         set mb7 [mirror $ctx $sizing $corner MB7 $vbn [expr {$vdd - $vsgc}]]
-        set dropp [expr {[dict get $mb7 id] * $rp}]
+        set dropp [$guard {[dict get $mb7 id] * $rp}]
         set mb8 [diode $ctx $sizing $corner MB8 [dict get $mb7 id] $dropp]
         set vsgc [expr {$dropp + [dict get $mb8 vgs]}]
     }
@@ -183,6 +207,11 @@ proc ::bowstrip::ota::branches {ctx sizing corner core cascode} {
     set m20 [op $ctx $sizing $corner M20 $fold 0 -id [expr {[dict get $m11 id] / 2.0 + $out}]]
     return [dict create vcm $vcm tail $tail fold $fold source $source cmfb [dict get $m20 vgs] \
         M11 $m11 M12 $m12 M14 $m14 M16 $m16 M18 $m18 M20 $m20]
+}
+
+proc ::bowstrip::ota::inside_body {expression} {
+    set vsb [uplevel 1 [list expr $expression]]
+    return [expr {min(1.2, max(0.0, $vsb))}]
 }
 
 proc ::bowstrip::ota::inside {expression} {

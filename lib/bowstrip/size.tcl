@@ -9,6 +9,7 @@ package provide bowstrip::size 0.1
 namespace eval ::bowstrip::size {
     variable corners {tt slow_hot fast_cold}
     variable passes 40                 ;# sizing steps before giving up
+    variable replicas {2 3 4}          ;# the replica's share of a sink, 1/N, tried in turn
     # length groups: roles that share one L, in the order the gain row lengthens them
     variable groups {
         sink     {sink replica_sink}
@@ -306,9 +307,10 @@ proc ::bowstrip::size::resistor {ctx l unit core design} {
     set current [expr {$core * $unit}]
     set vsg1 [diode_vgs $table $l [expr {$unit / $wp}]]
     set r 0.0
+    set body [expr {[::bowstrip::ota::well_on_source $ctx MB2] ? 0.0 : 1.0}]
     foreach pass {1 2 3 4 5 6} {
         set drop [expr {$current * $r}]
-        set vsg2 [dict get [::bowstrip::device::at $table -l $l -vds 1.0 -vsb $drop \
+        set vsg2 [dict get [::bowstrip::device::at $table -l $l -vds 1.0 -vsb [expr {$body * $drop}] \
             -id_w [expr {$unit / ($k * $wp)}]] vgs]
         set r [expr {($vsg1 - $vsg2) / $current}]
     }
@@ -585,9 +587,26 @@ proc ::bowstrip::size::attempt {ctx knobs with_noise} {
 
 # The binding rows must be met; the noise row is sized for where it can be.
 proc ::bowstrip::size::size {ctx} {
-    set binding [search $ctx 0]
-    if {[dict get $binding best] eq ""} {
-        no_solution [dict get $binding last] 0
+    variable replicas
+    set binding {}
+    set knobs [start $ctx]
+    foreach replica $replicas {
+        dict set knobs replica $replica
+        set found [search $ctx 0 $knobs]
+        if {[dict get $found best] eq ""} {
+            if {$binding eq ""} {
+                set failed $found
+            }
+            continue
+        }
+        set best [dict get $found best]
+        set knobs [dict merge $knobs [dict create tail [dict get $best knobs tail]]]
+        if {$binding eq "" || [dict get $best supply] < [dict get $binding best supply]} {
+            set binding $found
+        }
+    }
+    if {$binding eq ""} {
+        no_solution [dict get $failed last] 0
     }
     set noise [search $ctx 1 [dict get $binding best knobs]]
     return [dict create binding [dict get $binding best] noise [dict get $noise best] \
@@ -655,16 +674,7 @@ proc ::bowstrip::size::mend {ctx knobs last} {
         return $knobs
     }
     if {"dc_gain" in $failed} {
-        set figures [dict get $last results [dict get $verdict dc_gain corner] figures]
-        set order [expr {[dict get $figures rdown] < [dict get $figures rup]
-            ? {sink ncascode pmirror pcascode pair} : {pmirror pcascode sink ncascode pair}}]
-        foreach group $order {
-            set longer [fits $ctx [longer $ctx $knobs $group]]
-            if {$longer ne ""} {
-                return $longer
-            }
-        }
-        return {}
+        return [lengthen $ctx $knobs $last]
     }
     if {"phase_margin" in $failed} {
         if {[dict get $knobs out_share] >= 1.0} {
@@ -687,6 +697,38 @@ proc ::bowstrip::size::mend {ctx knobs last} {
         return [fits $ctx $knobs]
     }
     return {}
+}
+
+# For the gain row, each group one length longer is tried at the gain's
+# worst corner, and the step with the most gain for its supply current is
+# taken. The supply current can rise with L: on SKY130 the pfet bin from 2
+# to 4 um carries a large impact-ionisation current.
+proc ::bowstrip::size::lengthen {ctx knobs last} {
+    variable groups
+    set corner [dict get $last verdict dc_gain corner]
+    set figures [dict get $last results $corner figures]
+    set gain [dict get $figures gain_db]
+    set supply [dict get $figures supply]
+    set best {}
+    foreach group [dict keys $groups] {
+        set candidate [fits $ctx [longer $ctx $knobs $group]]
+        if {$candidate eq ""} {
+            continue
+        }
+        if {[catch {::bowstrip::ota::analyse $ctx [synth $ctx $candidate] $corner} result]} {
+            continue
+        }
+        set rise [expr {[dict get $result figures gain_db] - $gain}]
+        if {$rise <= 0.05} {
+            continue
+        }
+        set cost [expr {max([dict get $result figures supply] - $supply, 0.1e-6)}]
+        set worth [expr {$rise / $cost}]
+        if {$best eq "" || $worth > [lindex $best 0]} {
+            set best [list $worth $candidate]
+        }
+    }
+    return [lindex $best 1]
 }
 
 # Longer sinks or sources where their flicker outweighs the pair.
