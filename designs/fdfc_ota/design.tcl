@@ -33,21 +33,25 @@ dict set design budgets {
 
 # BRANCHES
 # out_share is each output branch as a share of the tail, core_k the width
-# of MB2 over MB1 and cs_share Cs/(Cs+Cc), the refresh of one period. The replica carries the
-# current of one sink divided by a whole number that the sizer chooses.
+# of MB2 over MB1 and cs_share Cs/(Cs+Cc), the refresh of one period. The
+# replica carries the current of one sink divided by one of the whole
+# numbers of replica, which the sizer tries in turn.
 dict set design branches {
     out_share    0.3
     core_k       4
     cs_share     0.333
+    replica      {2 3 4}
 }
 
 # ROLES
 # gmid is the target at tt from which widths are first drawn, l the range
 # of lengths the sizer may take, current the branch each device carries.
+# The tail's gm/ID sets the density of every mirror on vbp, and with it how
+# finely the output branches divide the tail; the sizer tries each value.
 # The cascode bias diodes sit at the density of their cascodes on a resistor
 # that drops the headroom above VDSAT of the sinks or sources below them.
 dict set design roles {
-    tail             {gmid 8  l {1e-6 4e-6}   current tail}
+    tail             {gmid {8 11 14} l {1e-6 4e-6} current tail}
     pair             {gmid 16 l {4e-7 1e-6}   current tail/2}
     source           {gmid 8  l {1e-6 4e-6}   current out}
     pcascode         {gmid 14 l {4e-7 2e-6}   current out}

@@ -2,12 +2,29 @@ package require Tcl 8.6
 package require bowstrip::table
 package provide bowstrip::device 0.1
 namespace eval ::bowstrip::device {
+    variable memo {}
     variable columns {id_w 4 gm_id 5 gds_id 6 gmb_id 7 cgg 8 cgs 9 cgd 10 cdd 11 vth 12 vdsat 13 sth 14 sfl 15}
 }
 
 # Every quantity of a table at one bias: -l -vds -vsb and one of -vgs,
-# -gmid or -id_w (A/m). Answers are SI, as from table::lookup.
+# -gmid or -id_w (A/m). Answers are SI, as from table::lookup. The sizer
+# asks the same questions again from pass to pass, so answers are kept,
+# keyed by the table's file name and metadata and the request.
 proc ::bowstrip::device::at {table args} {
+    variable memo
+    set key [list [dict get $table name] [dict get $table meta] $args]
+    if {[dict exists $memo $key]} {
+        return [dict get $memo $key]
+    }
+    set result [compute $table {*}$args]
+    if {[dict size $memo] > 200000} {
+        set memo {}
+    }
+    dict set memo $key $result
+    return $result
+}
+
+proc ::bowstrip::device::compute {table args} {
     variable columns
     set request [options $args]
     set axes [dict get $table axes]

@@ -9,7 +9,6 @@ package provide bowstrip::size 0.1
 namespace eval ::bowstrip::size {
     variable corners {tt slow_hot fast_cold}
     variable passes 40                 ;# sizing steps before giving up
-    variable replicas {2 3 4}          ;# the replica's share of a sink, 1/N, tried in turn
     # length groups: roles that share one L, in the order the gain row lengthens them
     variable groups {
         sink     {sink replica_sink}
@@ -466,7 +465,7 @@ proc ::bowstrip::size::start {ctx} {
     set gmid {}
     dict for {role entry} [dict get $design roles] {
         if {[dict exists $entry gmid]} {
-            dict set gmid $role [dict get $entry gmid]
+            dict set gmid $role [lindex [dict get $entry gmid] 0]
         }
     }
     # first tail from gm12 for the unity-gain row on the load alone
@@ -475,7 +474,7 @@ proc ::bowstrip::size::start {ctx} {
     set gm12 [expr {2 * $::bowstrip::ota::pi * $need * [dict get $design load]}]
     return [dict create tail [expr {2.0 * $gm12 / [dict get $gmid pair]}] \
         out_share [dict get $design branches out_share] l $l gmid $gmid \
-        replica 4 core 1 feed 1 cs 2e-13]
+        replica [lindex [dict get $design branches replica] end] core 1 feed 1 cs 2e-13]
 }
 
 # The next swept length of a group, one step longer or shorter; empty at the end.
@@ -511,15 +510,16 @@ proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
     set last {}
     set stopped {}
     for {set pass 0} {$pass < $passes} {incr pass} {
-        if {[catch {attempt $ctx $knobs $with_noise} last options]} {
-            # a candidate of the noise sizing may leave the sweep; the
-            # binding sizing may not
-            if {!$with_noise || [lrange [dict get $options -errorcode] 0 1] ne {BOWSTRIP TABLE}} {
-                return -options $options $last
+        if {[catch {attempt $ctx $knobs $with_noise} outcome options]} {
+            # A candidate whose look-ups leave the sweep ends this search;
+            # the best found so far stands.
+            if {[lrange [dict get $options -errorcode] 0 1] ne {BOWSTRIP TABLE}} {
+                return -options $options $outcome
             }
-            set stopped $last
+            set stopped [list $outcome $options]
             break
         }
+        set last $outcome
         set verdict [dict get $last verdict]
         set failed [dict get $last failed]
         set supply [dict get $verdict supply_current value]
@@ -585,32 +585,48 @@ proc ::bowstrip::size::attempt {ctx knobs with_noise} {
         failed $failed over $over]
 }
 
+# Every tail gm/ID with every replica share.
+proc ::bowstrip::size::candidates {design} {
+    set pairs {}
+    foreach gmid [dict get $design roles tail gmid] {
+        foreach replica [dict get $design branches replica] {
+            lappend pairs $gmid $replica
+        }
+    }
+    return $pairs
+}
+
 # The binding rows must be met; the noise row is sized for where it can be.
 proc ::bowstrip::size::size {ctx} {
-    variable replicas
+    set design [dict get $ctx design]
     set binding {}
-    set knobs [start $ctx]
-    foreach replica $replicas {
+    set failed {}
+    foreach {gmid replica} [candidates $design] {
+        set knobs [start $ctx]
+        dict set knobs gmid tail $gmid
         dict set knobs replica $replica
         set found [search $ctx 0 $knobs]
         if {[dict get $found best] eq ""} {
-            if {$binding eq ""} {
+            if {$failed eq ""} {
                 set failed $found
             }
             continue
         }
         set best [dict get $found best]
-        set knobs [dict merge $knobs [dict create tail [dict get $best knobs tail]]]
         if {$binding eq "" || [dict get $best supply] < [dict get $binding best supply]} {
             set binding $found
         }
     }
     if {$binding eq ""} {
+        if {[dict get $failed last] eq ""} {
+            lassign [dict get $failed stopped] message options
+            return -options $options $message
+        }
         no_solution [dict get $failed last] 0
     }
     set noise [search $ctx 1 [dict get $binding best knobs]]
     return [dict create binding [dict get $binding best] noise [dict get $noise best] \
-        closest [dict get $noise closest] stopped [dict get $noise stopped]]
+        closest [dict get $noise closest] stopped [lindex [dict get $noise stopped] 0]]
 }
 
 proc ::bowstrip::size::fits {ctx knobs} {
