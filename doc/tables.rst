@@ -46,7 +46,7 @@ Kit descriptors
      - 5 nm
      - 5 nm
 
-Both kits are swept over VGS from 0 to 2.4 V in 25 mV steps, VDS at 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.65, 2.0 and 2.5 V, and VSB at 0, 0.3, 0.6, 0.9 and 1.2 V, which gives 40,740 points a table. The SKY130 devices get the drain and source areas of one contacted region of 0.29 um each side. The SG13G2 subcircuit works them out for its single finger itself.
+Both kits are swept over VGS from 0 to 2.4 V in 25 mV steps, VDS at 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.65, 2.0, 2.5, 3.0 and 3.6 V, and VSB at 0, 0.3, 0.6, 0.9, 1.2, 1.5 and 1.8 V, which gives 66,542 points a table. VDS reaches 3.6 V because a mirror on the supply sees nearly all of it at fast_cold, and VSB 1.8 V because the sinks' gate sits above 1.2 V in a sizing for the noise row. The SKY130 devices get the drain and source areas of one contacted region of 0.29 um each side. The SG13G2 subcircuit works them out for its single finger itself.
 
 The tables are swept at one finger of the layout's width because both kits change ID/W with the finger width by more than the look-up may miss. The SKY130 models also pick their bin by the total width, so ``nf`` on one instance does not give the current of separate fingers. The netlists must therefore draw devices as separate fingers of the table's width. ``tclsh benches/table_check.tcl KIT 7.3`` compares a single finger of 7.3 um with the tables.
 
@@ -99,6 +99,8 @@ Table columns
    * - flag
      - 1 where a noise generator of the model is negative
 
+ID is the drain terminal current. On SKY130 it adds the model's impact-ionisation current ``isub`` to the channel current ``id``: the pfet_g5v0d10v5 bin from L = 2 um to 4 um gives a drain-to-body current of 15 % of the channel current at VSD = 1.6 V and about the whole channel current at 2.3 V, at a few tenths of a microampere, and a sizing that leaves it out misses the constant-gm core by 40 % (doc/bias_op.rst). The gm, gds and gmb columns remain those of the channel, so the output conductance that the impact-ionisation current adds is not in gds/ID.
+
 The capacitances are signed sums of the model's operating-point values, written in the descriptor. On SKY130 (BSIM4) cgg adds cgso, cgdo and cgbo, cgs and cgd are the negated matrix entries plus their overlap, and cdd adds cgdo and the drain junction capbd. On SG13G2 (PSP) cgg adds cgsol, cgdol and the gate-bulk overlap lp_cgbov, and cdd adds cgdol and the junction cjd. The white part of the noise counts the channel, the series and body resistances, and the shot noise of gate and junction currents. The descriptor classes every generator, and a generator it does not class fails the deck, as do generators that do not add up to the device's total.
 
 Look-up
@@ -112,7 +114,7 @@ One load of the SKY130 ``pfet_tt.tbl`` from ``make tables`` at commit 4685466 (4
 Results
 -------
 
-Tables were built by ``make tables`` on 2026-12-23. Each holds 40,740 points in about 6 MB.
+Tables built by ``make tables`` at commit 5d85ad3 with the grid above hold 66,542 points in about 9.8 MB each. The figures below up to the passives were taken on the earlier grid of 40,740 points, at the commits they name.
 
 .. list-table:: Flagged points
    :header-rows: 1
@@ -123,8 +125,8 @@ Tables were built by ``make tables`` on 2026-12-23. Each holds 40,740 points in 
      - where
    * - SKY130
      - nfet_fast_cold
-     - 117
-     - VDS of 0.3 V or less with VGS of 2 V or more, where the fully-on nfet_g5v0d10v5 gets negative channel noise
+     - 130
+     - VDS of 0.3 V or less with VGS of 2 V or more, where the fully-on nfet_g5v0d10v5 gets negative channel noise (117 on the earlier grid)
    * - SKY130
      - every other table
      - 0

@@ -69,7 +69,7 @@ dict set kit capacitor corners {
 # SWEEP GRID
 dict set kit sweep vgs {0 2.4 0.025}
 dict set kit sweep vds {0.1 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.65 2.0 2.5 3.0 3.6}
-dict set kit sweep vsb {0 0.3 0.6 0.9 1.2}
+dict set kit sweep vsb {0 0.3 0.6 0.9 1.2 1.5 1.8}
 
 # OPERATING POINT
 # BSIM4 gives the intrinsic capacitances as matrix entries (cgs and cgd

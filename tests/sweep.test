@@ -56,9 +56,9 @@ test sweep-1.1 {VGS steps land on the decimal grid} {
 
 test sweep-1.2 {a device a length and body voltage} {
     set plan [bowstrip::sweep::plan [sweeptest::kit sky130] pfet slow_hot]
-    list [llength [dict get $plan names]] [lindex [dict get $plan names] 6] [dict get $plan polarity] \
+    list [llength [dict get $plan names]] [lindex [dict get $plan names] 8] [dict get $plan polarity] \
         [dict get $plan width]
-} {35 xm1_1 -1 2.5e-6}
+} {49 xm1_1 -1 2.5e-6}
 
 test sweep-1.3 {unknown device} -body {
     bowstrip::sweep::plan [sweeptest::kit sky130] nofet tt
@@ -100,7 +100,7 @@ test sweep-2.5 {every column term is saved for every device} -body {
     set deck [bowstrip::sweep::deck $kit [bowstrip::sweep::plan $kit nfet tt]]
     regexp -line {^save (.*)$} $deck -> saved
     list [llength $saved] [lindex $saved 0]
-} -result {525 {@m.xm0_0.msky130_fd_pr__nfet_g5v0d10v5[capbd]}}
+} -result {735 {@m.xm0_0.msky130_fd_pr__nfet_g5v0d10v5[capbd]}}
 
 # RAW FILES
 

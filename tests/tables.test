@@ -19,7 +19,7 @@ foreach kit {sky130 sg13g2} {
             }
         }
         set found
-    } {47530 47530 47530 47530 47530 47530}
+    } {66542 66542 66542 66542 66542 66542}
 }
 
 # AGAINST A SECOND SIMULATION

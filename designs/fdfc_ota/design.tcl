@@ -20,6 +20,12 @@ dict set design margins {
     noise           {ratio 0.1}
 }
 
+# STRIP
+# The binding rows are sized in the kit's strip. The noise sizing may widen
+# it up to this factor, because only longer and wider sinks and pair bring
+# their flicker down.
+dict set design strip_growth 2.0
+
 # WAKE-UP AND COMMON-MODE BUDGETS
 # Every bias line settles within bias_settle of the en edge. Switch
 # injection and the replica error together stay within cm_error less

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 package provide bowstrip::design 0.1
 namespace eval ::bowstrip::design {
-    variable required {name load clock frequency vicm vcmref margins budgets branches roles devices}
+    variable required {name load clock frequency vicm vcmref strip_growth margins budgets branches roles devices}
     variable classes {saturation dummy startup timer switch resistor capacitor}
     variable types {nfet pfet resistor capacitor}
 }
@@ -31,7 +31,7 @@ proc ::bowstrip::design::check {design path} {
             error "design description $path: '$key' is missing"
         }
     }
-    foreach key {load clock frequency vicm vcmref} {
+    foreach key {load clock frequency vicm vcmref strip_growth} {
         set value [dict get $design $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "design description $path: $key '$value' is not a positive number"

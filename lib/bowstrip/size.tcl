@@ -143,7 +143,7 @@ proc ::bowstrip::size::synth {ctx knobs} {
     # which raises gm12 for the current and lowers its flicker
     set l12 [dict get $ls pair]
     set j12 [density $ctx pfet $l12 [dict get $gmid pair] 1.0 0]
-    set n12 [expr {max([steps [expr {$tail / 2.0 / ($j12 * $wp)}] 4], [row_capacity $ctx $l12 0] / 2 / 4 * 4)}]
+    set n12 [expr {max([steps [expr {$tail / 2.0 / ($j12 * $wp)}] 4], [row_capacity $ctx [dict get $knobs strip] $l12 0] / 2 / 4 * 4)}]
     foreach name {M12 M13} {
         set_device sizing $ctx $name $l12 $n12
     }
@@ -225,10 +225,9 @@ proc ::bowstrip::size::synth {ctx knobs} {
     return $sizing
 }
 
-# Fingers that fit the strip at a length, dummies at both ends included.
-proc ::bowstrip::size::row_capacity {ctx l extra} {
+# Fingers that fit a strip at a length, dummies at both ends included.
+proc ::bowstrip::size::row_capacity {ctx strip l extra} {
     set row [dict get $ctx kit row]
-    set strip [dict get $ctx kit strip]
     set sd [dict get $row sd]
     set side [dict get $row side]
     # (active + 2) l + (active + 3) sd + 2 side <= strip
@@ -432,7 +431,8 @@ proc ::bowstrip::size::row_use {ctx sizing} {
             }
             incr fingers $count
         }
-        dict set rows $row [dict create l $l fingers $fingers capacity [row_capacity $ctx $l 0]]
+        dict set rows $row [dict create l $l fingers $fingers \
+            capacity [row_capacity $ctx [dict get $sizing knobs strip] $l 0]]
     }
     return $rows
 }
@@ -474,7 +474,8 @@ proc ::bowstrip::size::start {ctx} {
     set gm12 [expr {2 * $::bowstrip::ota::pi * $need * [dict get $design load]}]
     return [dict create tail [expr {2.0 * $gm12 / [dict get $gmid pair]}] \
         out_share [dict get $design branches out_share] l $l gmid $gmid \
-        replica [lindex [dict get $design branches replica] end] core 1 feed 1 cs 2e-13]
+        replica [lindex [dict get $design branches replica] end] core 1 feed 1 cs 2e-13 \
+        strip [dict get $ctx kit strip] growth 1.0]
 }
 
 # The next swept length of a group, one step longer or shorter; empty at the end.
@@ -541,7 +542,7 @@ proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
         }
         set short [expr {$factor > 1.0}]
         set other [lmap row $failed {if {$row in {unity_gain_freq noise supply_current}} continue; set row}]
-        if {[llength $other] && $factor > 0.8 && $factor < 1.25} {
+        if {[llength $other] && ($with_noise || ($factor > 0.8 && $factor < 1.25))} {
             set mended [mend $ctx $knobs $last]
             if {$mended eq ""} {
                 break
@@ -551,13 +552,14 @@ proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
         }
         if {($short || $factor < 0.98) && !("supply_current" in $failed && $short)} {
             if {$with_noise && ![dict get $verdict noise ok]} {
-                set mended [flicker $ctx $knobs [dict get $last results]]
+                set mended [quieten $ctx $knobs $last]
                 if {$mended ne ""} {
                     set knobs $mended
                     continue
                 }
             }
-            dict set knobs tail [expr {[dict get $knobs tail] * min(3.0, $factor * 1.01)}]
+            set limit [expr {$with_noise ? 1.5 : 3.0}]
+            dict set knobs tail [expr {[dict get $knobs tail] * min($limit, $factor * 1.01)}]
             continue
         }
         if {![llength $failed]} {
@@ -624,9 +626,36 @@ proc ::bowstrip::size::size {ctx} {
         }
         no_solution [dict get $failed last] 0
     }
-    set noise [search $ctx 1 [dict get $binding best knobs]]
+    # The noise sizing starts from the binding one, and once more with the
+    # longest sinks in the widest strip, because their flicker leads on both
+    # kits; the start that ends with less supply current is kept.
+    set knobs [dict get $binding best knobs]
+    dict set knobs growth [dict get $design strip_growth]
+    set noise [search $ctx 1 $knobs]
+    dict set knobs strip [expr {[dict get $ctx kit strip] * [dict get $design strip_growth]}]
+    dict set knobs l sink [lindex [lengths $ctx nfet sink] end]
+    set other [search $ctx 1 $knobs]
+    if {[quieter $other $noise]} {
+        set noise $other
+    }
     return [dict create binding [dict get $binding best] noise [dict get $noise best] \
         closest [dict get $noise closest] stopped [lindex [dict get $noise stopped] 0]]
+}
+
+# Of two noise searches, one that met the row with less supply current, or
+# failing that the one that came closer.
+proc ::bowstrip::size::quieter {first second} {
+    set one [dict get $first best]
+    set two [dict get $second best]
+    if {$one ne "" || $two ne ""} {
+        return [expr {$two eq "" || ($one ne "" && [dict get $one supply] < [dict get $two supply])}]
+    }
+    set one [dict get $first closest]
+    set two [dict get $second closest]
+    if {$one eq ""} {
+        return 0
+    }
+    return [expr {$two eq "" || [dict get $one verdict noise value] < [dict get $two verdict noise value]}]
 }
 
 proc ::bowstrip::size::fits {ctx knobs} {
@@ -656,7 +685,7 @@ proc ::bowstrip::size::mend {ctx knobs last} {
                 return $shorter
             }
         }
-        return {}
+        return [apply_step $ctx $knobs wider {}]
     }
     if {"cm_error" in $failed} {
         set entry [dict get $verdict cm_error]
@@ -702,11 +731,9 @@ proc ::bowstrip::size::mend {ctx knobs last} {
     if {"swing" in $failed} {
         set figures [dict get $last results [dict get $verdict swing corner] figures]
         set vcm [expr {[dict get $last results [dict get $verdict swing corner] nodes vcm]}]
-        if {[dict get $figures out_high] - $vcm < $vcm - [dict get $figures out_low]} {
-            set roles {tail pcascode}
-        } else {
-            set roles {sink ncascode}
-        }
+        # a lower VDSAT for the current source and its cascode together
+        set side [expr {[dict get $figures out_high] - $vcm < $vcm - [dict get $figures out_low] ? "p" : "n"}]
+        set roles [expr {$side eq "p" ? {tail pcascode} : {sink ncascode}}]
         foreach role $roles step {1 2} {
             dict set knobs gmid $role [expr {[dict get $knobs gmid $role] + $step}]
         }
@@ -747,46 +774,72 @@ proc ::bowstrip::size::lengthen {ctx knobs last} {
     return [lindex $best 1]
 }
 
-# Longer sinks or sources where their flicker outweighs the pair.
-proc ::bowstrip::size::flicker {ctx knobs results} {
-    set worst {}
-    dict for {corner result} $results {
-        if {$worst eq "" || [dict get $result figures noise] > [dict get $results $worst figures noise]} {
-            set worst $corner
+# One step against the noise at its worst corner. Each candidate step (a
+# longer sink, pair or source mirror, the sinks deeper in strong inversion,
+# a wider strip) is tried at that corner, and the one that lowers the noise
+# most while the swing there still meets its need is taken. An empty answer
+# leaves the tail current to the search.
+proc ::bowstrip::size::quieten {ctx knobs last} {
+    set corner [dict get $last verdict noise corner]
+    set noise [dict get $last results $corner figures noise]
+    set swing [dict get $last verdict swing need]
+    set best {}
+    foreach step {{longer sink} {longer pair} {longer pmirror} {stronger sink}
+            {stronger tail} {wider sink} {wider pair}} {
+        set candidate [apply_step $ctx $knobs {*}$step]
+        if {$candidate eq ""} {
+            continue
+        }
+        if {[catch {::bowstrip::ota::analyse $ctx [synth $ctx $candidate] $corner} result]} {
+            continue
+        }
+        set figures [dict get $result figures]
+        if {[dict get $figures swing] < $swing} {
+            continue
+        }
+        set gain [expr {1.0 - [dict get $figures noise] / $noise}]
+        if {$gain > 0.02 && ($best eq "" || $gain > [lindex $best 0])} {
+            set best [list $gain $candidate]
         }
     }
-    set points [dict get $results $worst points]
-    foreach name {M12 M20 M14} {
-        set noise($name) [::bowstrip::ota::noise_current [dict get $points $name]]
-    }
-    set order {}
-    if {$noise(M20) >= $noise(M14)} {
-        lappend order sink pmirror
-    } else {
-        lappend order pmirror sink
-    }
-    foreach group $order name [expr {[lindex $order 0] eq "sink" ? {M20 M14} : {M14 M20}}] {
-        if {$noise($name) > 0.5 * $noise(M12)} {
-            set longer [fits $ctx [longer $ctx $knobs $group]]
-            if {$longer ne ""} {
-                return $longer
-            }
-        }
-    }
+    return [lindex $best 1]
+}
 
-    # sinks deeper in strong inversion, while the swing allows
-    if {$noise(M20) > 0.5 * $noise(M12) && [dict get $knobs gmid sink] > 3} {
-        dict set knobs gmid sink [expr {[dict get $knobs gmid sink] - 1}]
-        return [fits $ctx $knobs]
+proc ::bowstrip::size::apply_step {ctx knobs kind group} {
+    switch -- $kind {
+        longer {
+            return [fits $ctx [longer $ctx $knobs $group]]
+        }
+        wider {
+            set limit [expr {[dict get $ctx kit strip] * [dict get $knobs growth]}]
+            set strip [expr {[dict get $knobs strip] + 1e-5}]
+            if {$strip > $limit + 1e-12} {
+                return {}
+            }
+            dict set knobs strip $strip
+            if {$group ne ""} {
+                set longer [fits $ctx [longer $ctx $knobs $group]]
+                if {$longer ne ""} {
+                    return $longer
+                }
+            }
+            return [fits $ctx $knobs]
+        }
+        stronger {
+            if {[dict get $knobs gmid $group] <= 4} {
+                return {}
+            }
+            dict set knobs gmid $group [expr {[dict get $knobs gmid $group] - 1}]
+            return [fits $ctx $knobs]
+        }
     }
-    return {}
 }
 
 proc ::bowstrip::size::no_solution {last with_noise} {
     set verdict [dict get $last verdict]
     set order {supply_current unity_gain_freq noise dc_gain phase_margin swing cm_error bias_settle}
     foreach row $order {
-        if {![dict exists $verdict $row] || [dict get $verdict $row ok]} {
+        if {![dict exists $verdict $row] || [dict get $verdict $row ok] || ![dict get $verdict $row gates]} {
             continue
         }
         set entry [dict get $verdict $row]
@@ -853,7 +906,7 @@ proc ::bowstrip::size::pattern_sinks {units replica} {
 }
 
 proc ::bowstrip::size::row_params {ctx sizing} {
-    set strip [um [dict get $ctx kit strip]]
+    set strip [um [dict get $sizing knobs strip]]
     set devices [dict get $sizing devices]
     set rows {}
     set pair [dict get $devices M12]
@@ -889,7 +942,7 @@ proc ::bowstrip::size::sizes_text {ctx sizing} {
         dict set devices $name [dict merge $device [dict create w [expr {[dict get $device fingers] * [dict get $device wf]}]]]
     }
     set lines [list "# Written by bowstrip size --kit $kit from designs/fdfc_ota/design.tcl and kits/$kit.tcl; rerun it rather than edit this file." \
-        "dict create kit $kit design [dict get $ctx design name] strip [dict get $ctx kit strip] \\"]
+        "dict create kit $kit design [dict get $ctx design name] strip [dict get $sizing knobs strip] \\"]
     lappend lines "devices \{"
     dict for {name device} $devices {
         lappend lines "    $name [list $device]"
