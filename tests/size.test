@@ -185,6 +185,14 @@ test size-3.6 {the noise row gates only the noise sizing} {
         [::bowstrip::size::failures [::bowstrip::size::judge $ctx $results 1]]
 } {{} noise}
 
+test size-3.7 {the best figure over the passes, in both orders} {
+    set low {gbw {value 4e6 corner tt sense min} idd {value 50 corner fast_cold sense max}}
+    set high {gbw {value 5e6 corner slow_hot sense min} idd {value 40 corner tt sense max}}
+    set one [::bowstrip::size::reached [::bowstrip::size::reached {} $low] $high]
+    set two [::bowstrip::size::reached [::bowstrip::size::reached {} $high] $low]
+    list [dict get $one gbw] [dict get $one idd] [expr {$one eq $two}]
+} {{value 5e6 corner slow_hot} {value 40 corner tt} 1}
+
 # INPUT ERRORS
 
 test size-4.1 {unknown kit} -body {

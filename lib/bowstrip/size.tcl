@@ -510,6 +510,7 @@ proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
     set closest {}
     set last {}
     set stopped {}
+    set reached {}
     for {set pass 0} {$pass < $passes} {incr pass} {
         if {[catch {attempt $ctx $knobs $with_noise} outcome options]} {
             # A candidate whose look-ups leave the sweep ends this search;
@@ -522,6 +523,8 @@ proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
         }
         set last $outcome
         set verdict [dict get $last verdict]
+        set reached [reached $reached $verdict]
+        dict set last reached $reached
         set failed [dict get $last failed]
         set supply [dict get $verdict supply_current value]
         if {![llength $failed] && ($best eq "" || $supply < [dict get $best supply])} {
@@ -572,6 +575,22 @@ proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
         set knobs $mended
     }
     return [dict create best $best closest $closest last $last stopped $stopped]
+}
+
+# The best figure of each row over the passes so far, with its corner.
+proc ::bowstrip::size::reached {reached verdict} {
+    dict for {row entry} $verdict {
+        set value [dict get $entry value]
+        if {[dict exists $reached $row]} {
+            set held [dict get $reached $row value]
+            set better [expr {[dict get $entry sense] eq "min" ? $value > $held : $value < $held}]
+            if {!$better} {
+                continue
+            }
+        }
+        dict set reached $row [dict create value $value corner [dict get $entry corner]]
+    }
+    return $reached
 }
 
 proc ::bowstrip::size::attempt {ctx knobs with_noise} {
@@ -842,7 +861,7 @@ proc ::bowstrip::size::no_solution {last with_noise} {
         if {![dict exists $verdict $row] || [dict get $verdict $row ok] || ![dict get $verdict $row gates]} {
             continue
         }
-        set entry [dict get $verdict $row]
+        set entry [dict merge [dict get $verdict $row] [dict get $last reached $row]]
         set unit [dict get {supply_current uA unity_gain_freq MHz noise nV/rtHz dc_gain dB
             phase_margin deg swing Vpp cm_error mV bias_settle us} $row]
         set what $row
