@@ -184,7 +184,8 @@ proc ::bowstrip::ota::branches {ctx sizing corner core cascode} {
     set source [expr {$vdd - 0.4}]
     set fold 0.4
     set tail [expr {$vicm + 1.0}]
-    foreach pass {1 2 3 4} {
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set before [list $source $fold $tail]
         set m14 [mirror $ctx $sizing $corner M14 $vsg [inside {$vdd - $source}]]
         set out [dict get $m14 id]
         set m16 [op $ctx $sizing $corner M16 [inside {$source - $vcm}] [expr {$vdd - $source}] -id $out]
@@ -195,6 +196,9 @@ proc ::bowstrip::ota::branches {ctx sizing corner core cascode} {
         set half [expr {[dict get $m11 id] / 2.0}]
         set m12 [op $ctx $sizing $corner M12 [inside {$tail - $fold}] 0 -id $half]
         set tail [expr {min($vdd - 0.1, $vicm + [dict get $m12 vgs])}]
+        if {[settled $before [list $source $fold $tail]]} {
+            break
+        }
     }
 
     # the converged nodes, with no guard
@@ -207,6 +211,16 @@ proc ::bowstrip::ota::branches {ctx sizing corner core cascode} {
     set m20 [op $ctx $sizing $corner M20 $fold 0 -id [expr {[dict get $m11 id] / 2.0 + $out}]]
     return [dict create vcm $vcm tail $tail fold $fold source $source cmfb [dict get $m20 vgs] \
         M11 $m11 M12 $m12 M14 $m14 M16 $m16 M18 $m18 M20 $m20]
+}
+
+# Node voltages that moved by less than 0.1 mV in a pass.
+proc ::bowstrip::ota::settled {before after} {
+    foreach a $before b $after {
+        if {abs($a - $b) > 1e-4} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc ::bowstrip::ota::inside_body {expression} {
