@@ -16,7 +16,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - A bias cell with triode-MOS resistors moves the current by about 2.8 times between slow_hot and fast_cold. Sized at tt, the unity-gain frequency falls to about 4.1 MHz at slow_hot. Sized at slow_hot, the supply reaches about 142 uA at fast_cold.
      - serious
      - Constant-gm bias core with a kit poly resistor. The sizer solves the bias cell at every corner, sizes gm12 at the lowest-gm corner and checks the supply at the highest-current corner.
-     - ``bowstrip size`` solves the bias core at every corner with that corner's resistor value, and the tail moves by 10 % on SKY130 and 18 % on SG13G2 between corners (doc/sizing.rst, commit 382ebdd). gm12 is sized at slow_hot, its lowest corner, for a predicted 5.55 and 5.57 MHz, and the supply is highest at fast_cold, 37.4 and 32.6 uA. Test size-2.1 holds the core on a square-law table within 10 % of the constant-gm formula. Against ngspice (doc/bias_op.rst) the core currents are 18 % to 78 % off on both kits, so tests bias_op-1.sky130 and bias_op-1.sg13g2 are listed misses. Not built yet: ``bowstrip check`` at the three corners, the ac bench at slow_hot, the wake bench at every corner and at the fast-and-hot crossing.
+     - ``bowstrip size`` solves the bias core at every corner with that corner's resistor value. In the written sizings the tail moves by 7 % on SKY130 and 20 % on SG13G2 between corners (doc/sizing.rst, commit f13bc32), against 2.8 times for the triode bias. gm12 is sized at slow_hot, its lowest corner, and the supply current is checked at its highest. Test size-2.1 holds the core on a square-law table within 10 % of the constant-gm formula, and ``tclsh benches/bias_op.tcl KIT`` holds it within 1 % of ngspice at every corner on both kits (doc/bias_op.rst; tests bias_op-1.sky130 and bias_op-1.sg13g2 at tt). Not built yet: ``bowstrip check`` at the three corners, the ac bench at slow_hot, the wake bench at every corner and at the fast-and-hot crossing.
    * - R2
      - With ``en`` low the bias loop rests at zero current, and leakage alone takes milliseconds to start it. The timer never fires, the precharge holds the outputs at VCMREF, and the wake bench passes on a dead block.
      - serious
@@ -36,12 +36,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - An output range of 0.8 V to 2.2 V gives exactly 2.8 Vpp, and the servo held the common mode at VCMREF while the real loop sits a few millivolts off, so the swing in use is below the row.
      - serious
      - The servo obeys the loop's DC law with ``vbias`` labelled in the top cell. The swing budget is 3.0 Vpp at slow_hot, and the 60 dB edges are interpolated.
-     - The sizer takes the swing where the cascodes reach VDSAT and holds it to 3.0 Vpp at slow_hot: 3.55 Vpp on SKY130 and 3.10 Vpp on SG13G2 (doc/sizing.rst, commit 382ebdd; test size-1.6 for the relation). Not built yet: the swing bench at slow_hot and at the slow-and-cold 3.0 V crossing.
+     - The sizer takes the swing where the cascodes reach VDSAT and holds it to 3.0 Vpp at slow_hot: 3.33 Vpp on SKY130 and 3.11 Vpp on SG13G2 (doc/sizing.rst, commit f13bc32; test size-1.6 for the relation). Not built yet: the swing bench at slow_hot and at the slow-and-cold 3.0 V crossing.
    * - R6
      - The input pair sets a strip of about 50 um, while the sinks need only a few micrometres of gate. Filling the strip needs fingers below the kit minimum, and halving the tail leaves its row short.
      - moderate
      - Rows may end short, centred and padded with tied-off dummies. The sizer may lengthen L within the swept range, and the tables are swept at the finger widths the layout uses. The halved_tail patch turns fingers into dummies and rebuilds.
-     - Unit tests row-1.1 to row-1.7 and row-3.1 to row-3.3 (padding, centring, strip and finger limits). ota_pair and ota_sinks both fill the 50 um strip, the pair with two dummies a side and the sinks with one (DRC and LVS clean in ``signoff run``). The tables are swept at the finger widths of the layout, 2 um for the nfet and 2.5 um for the pfet on both kits, with one finger a device, because the narrow-width effects of both kits move ID/W by several percent between finger widths. On the SKY130 pfet at L = 1 um a single 7.3 um finger carries 31 % less current per um than the table (``tclsh benches/table_check.tcl sky130 7.3``). The sizer fits every row of the row cell into the strip and gives no finger below the kit minimum on either kit (tests size-5.sky130 and size-5.sg13g2), and the pair fills its row. ota_pair and ota_sinks are drawn from the sizer's sizes file and pass DRC and LVS in ``signoff run``. Not built yet: fault halved_tail.
+     - Unit tests row-1.1 to row-1.7 and row-3.1 to row-3.3 (padding, centring, strip and finger limits). ota_pair and ota_sinks both fill the 50 um strip, the pair with two dummies a side and the sinks with one (DRC and LVS clean in ``signoff run``). The tables are swept at the finger widths of the layout, 2 um for the nfet and 2.5 um for the pfet on both kits, with one finger a device, because the narrow-width effects of both kits move ID/W by several percent between finger widths. On the SKY130 pfet at L = 1 um a single 7.3 um finger carries 31 % less current per um than the table (``tclsh benches/table_check.tcl sky130 7.3``). The sizer fits every row of the row cell into the strip and gives no finger below the kit minimum on either kit (tests size-5.sky130 and size-5.sg13g2), and the pair fills its row. The noise sizing widens the strip to 100 um on both kits. ota_pair and ota_sinks are drawn from the sizer's sizes file and pass DRC and LVS in ``signoff run``. Not built yet: fault halved_tail.
    * - R7
      - Equation 4.1 of An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment (Section 4.3.1) as printed multiplies Rup by Rdown, which reads 253 dB where the gain is 79 dB.
      - moderate
@@ -51,7 +51,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - At 125 C the thermal noise alone reaches 25.3 nV/rtHz, the nfet_g5v0d10v5 flicker adds about 80 nV/rtHz for small loads, and such loads give about 5.6 mV of offset sigma. A fully-on nfet_g5v0d10v5 switch reads low in ``.noise``.
      - moderate
      - Noise budget at 125 C with the kit's flicker parameters. Load area and L follow the noise and offset rows, and the ``cmfb`` capacitance goes into the CMFB and wake-up budgets. Small-signal benches hold both phases low, and the table writer flags negative noise.
-     - The sweep flags points where a noise generator of the kit's model is negative, and the look-up refuses them (tests sweep-3.2, sweep-3.3 and table-4.15 to table-4.18). On SKY130 the nfet_g5v0d10v5 at fast_cold has 117 such points, all at VDS of 0.3 V or less with VGS of 2 V or more. SG13G2 has none. The sizer takes the noise at 100 kHz at every corner from the tables' thermal and flicker densities of the pair, the sinks and the output sources (test size-1.4 for the sum). The noise row is not met: 48.6 nV/rtHz on SKY130 and 44.9 nV/rtHz on SG13G2 at slow_hot (doc/sizing.rst, commit 382ebdd). Not built yet: the noise stage of the prediction check at slow_hot, the noise bench and the 40-sample offset run at every corner.
+     - The sweep flags points where a noise generator of the kit's model is negative, and the look-up refuses them (tests sweep-3.2, sweep-3.3 and table-4.15 to table-4.18). On SKY130 the nfet_g5v0d10v5 at fast_cold has 130 such points, all at VDS of 0.3 V or less with VGS of 2 V or more. SG13G2 has none. The sizer takes the noise at 100 kHz at every corner from the tables' thermal and flicker densities of the pair, the sinks and the output sources (test size-1.4 for the sum). A second sizing adds the noise row and meets it on both kits, 22.6 and 22.7 nV/rtHz at slow_hot, for 63.1 and 46.6 uA against 24.1 and 26.7 uA for the binding rows alone (doc/sizing.rst, commit f13bc32). Not built yet: the noise stage of the prediction check at slow_hot, the noise bench and the 40-sample offset run at every corner.
    * - R9
      - The two fault rebuilds and the long wake transient take the sign-off stage to 25 to 30 minutes a kit, above its 20-minute budget.
      - moderate
@@ -76,7 +76,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The servo runs read +1.2 to +1.8 mV, but the real loop adds switch injection and a replica error that moves with the tail's source-drain voltage. That voltage is 0.8 V at slow_hot and 1.4 V at fast_cold, which gives about 2 mV at a gm20 of 75 uS. With Cs of about 67 fF, one minimum 5 V switch injects about 0.45 fC, which is about 7 mV on its own.
      - moderate
      - The 5 mV rule stays. Cc and Cs are sized against switch injection and the replica error, the replica also copies the tail's source-drain voltage, and the load of Cc and Cs is carried in the output capacitance. The wake bench prints the common-mode error at every corner.
-     - The sizer holds switch injection (half the channel charge of a minimum NMOS switch over Cs) and the replica error within 4 mV at every corner. With Cs of 200 fF and Cc of 400 fF the sum is 3.06 mV on SKY130 and 2.17 mV on SG13G2 at fast_cold, and the replica copies the tail's source-drain voltage through MR12 (doc/sizing.rst, commit 382ebdd). Not built yet: the common-mode error of the wake bench at every corner.
+     - The sizer holds switch injection (half the channel charge of a minimum NMOS switch over Cs) and the replica error within 4 mV at every corner. With Cs of 200 fF and Cc of 400 fF the sum is 2.89 mV on SKY130 and 2.21 mV on SG13G2 at fast_cold, and the replica copies the tail's source-drain voltage through MR12 (doc/sizing.rst, commit f13bc32). Not built yet: the common-mode error of the wake bench at every corner.
    * - R14
      - For M12, M13 and M16 to M21 the current is set by the tail, the sources and KCL, so halving a width leaves ID unchanged and moves gm only through gm/ID. At slow_hot the pair is near weak inversion, where gm/ID is flat, so gm12 moves by a few percent and passes the 20 % bound.
      - moderate
@@ -91,7 +91,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - In the reference run the sink bias line is fed by about 0.34 uA into the gates of 32 um sinks, Cc and Cs, and the output-source line by 0.21 uA. Both lines need about 4 us. A release at 4 us left slow_hot settling in 45 us, a release at 3 us or less left every corner at 60 to 320 us, and only a release at 5 us settled at every corner. Since cm_settle_us is the later of ``ready`` and the common-mode settling, that release alone reads 5 us, which is at the limit.
      - serious
      - The sizer computes the settling time of each bias line and holds it to the wake-up budget, which has the bias settled in 1 us and the release by 3 us. The current in the diode branches is raised, or the start-up branch boosts the lines while the timer runs.
-     - The sizer computes the settling of each bias line, C V / I on its feed plus 3 C/gm of its diode after the line that feeds it, and holds every line within 1 us. The slowest, ``vbias`` with the sinks, Cc and Cs on it, settles in 0.82 us on SKY130 and 0.68 us on SG13G2 (doc/sizing.rst, commit 382ebdd). Not built yet: the wake bench at every corner with the release time and the settling of each line.
+     - The sizer computes the settling of each bias line, C V / I on its feed plus 3 C/gm of its diode after the line that feeds it, and holds every line within 1 us. The slowest, ``vbias`` with the sinks, Cc and Cs on it, settles in 0.59 us on SKY130 and 0.63 us on SG13G2 (doc/sizing.rst, commit f13bc32). Not built yet: the wake bench at every corner with the release time and the settling of each line.
    * - R17
      - In the reference run the bench's feedback asks for 1 V of differential output during precharge. A folding node rises to 2.37 V and falls to 0.31 V at release, which moves charge through the gate-drain capacitance of the sinks onto ``cmfb``. With Cc of 250 fF this moved the common mode by 56 mV. With the precharge alone, settling took 14.3, 5.8 and 75.3 us at tt, slow_hot and fast_cold.
      - serious

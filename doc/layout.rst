@@ -1,7 +1,7 @@
 Layout
 ======
 
-The OTA is drawn as a strip of fixed width (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 5, Figure 5-1), one row of matched devices a cell. Every row cell spans the full strip, 50 um on SKY130, so that the rows stack into the strip with their nets on horizontal metal2 buses that vertical tracks can reach anywhere along the row.
+The OTA is drawn as a strip of fixed width (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 5, Figure 5-1), one row of matched devices a cell. Every row cell spans the full strip, whose width the sizer chooses (50 um on SKY130 for the binding rows, 100 um for the written sizing with the noise row), so that the rows stack into the strip with their nets on horizontal metal2 buses that vertical tracks can reach anywhere along the row.
 
 Matched row
 -----------
@@ -48,9 +48,9 @@ Rows drawn
      - size (um)
    * - ota_pair
      - tail, inp, inn, foldp, foldn
-     - 50 x 7.23
+     - 100 x 7.23
    * - ota_sinks
      - vss, cmfb, vbias, foldp, foldn, replica
-     - 50 x 4.87
+     - 100 x 4.87
 
-The sizes are the areas that ``signoff run signoff/ota_sky130.toml`` reports (361.5 um2 and 243.5 um2) divided by the strip width.
+The sizes are the areas that ``signoff run signoff/ota_sky130.toml`` reports for the sizes of commit cb62a71 (723 um2 and 487 um2) divided by the strip width. Both cells pass DRC and LVS there.
