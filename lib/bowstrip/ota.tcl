@@ -93,9 +93,13 @@ proc ::bowstrip::ota::core {ctx sizing corner} {
     set a [expr {log($low)}]
     set b [expr {log($high)}]
     set side 0
-    for {set step 0} {$step < 30 && $b - $a > 1e-5} {incr step} {
+    set c $a
+    for {set step 0} {$step < 40} {incr step} {
         set c [expr {($a * $fhigh - $b * $flow) / ($fhigh - $flow)}]
         set fc [core_excess $ctx $sizing $corner [expr {exp($c)}] $r $vdd]
+        if {abs($fc) < 1e-5 * exp($c) || $b - $a < 1e-6} {
+            break
+        }
         if {$fc > 0} {
             set a $c
             set flow $fc
@@ -112,7 +116,7 @@ proc ::bowstrip::ota::core {ctx sizing corner} {
             set side 1
         }
     }
-    return [core_state $ctx $sizing $corner [expr {exp(($a + $b) / 2.0)}] $r $vdd]
+    return [core_state $ctx $sizing $corner [expr {exp($c)}] $r $vdd]
 }
 
 proc ::bowstrip::ota::well_on_source {ctx name} {
