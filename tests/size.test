@@ -258,6 +258,40 @@ test size-5.3 {a sizes file with a garbled finger count fails} -body {
     ::bowstrip::size::read_sizes $ctx $path
 } -returnCodes error -match glob -result {sizes file */garbled_sizes.tcl: fingers of M12 is '1o', not a positive number}
 
+# COMMAND LINE
+
+namespace eval ::sizetest {
+    variable bowstrip [file join $::top bin bowstrip]
+}
+
+proc ::sizetest::run {args} {
+    variable bowstrip
+    set code [catch {exec tclsh $bowstrip {*}$args 2>@1} output]
+    return [list $code [lindex [split $output \n] 0]]
+}
+
+test size-6.1 {size of an unknown kit fails with its name} {
+    sizetest::run size --kit nokit
+} {1 {unknown kit 'nokit': kits/nokit.tcl does not exist}}
+
+test size-6.2 {size with an unknown option} {
+    sizetest::run size --kit sky130 --width 5
+} {1 {bowstrip size: unknown option '--width'}}
+
+test size-6.3 {predict with no sizes file in its build folder} -body {
+    set build [file join $sizetest::top build test size predict]
+    file delete -force $build
+    file mkdir [file join $build sky130]
+    file link -symbolic [file join $build sky130 tables] [file join $sizetest::top build sky130 tables]
+    sizetest::run predict --kit sky130 --build $build
+} -match glob -result {1 {sizes file */build/test/size/predict/sky130/fdfc_ota/sizes.tcl does not exist; run bowstrip size first}}
+
+test size-6.4 {a kit descriptor without its strip} -body {
+    set kit [bowstrip::kit::load sky130]
+    dict unset kit strip
+    bowstrip::kit::check $kit sky130
+} -returnCodes error -result {kit sky130: 'strip' is missing from the descriptor}
+
 if {![info exists ::bowstrip_all]} {
     cleanupTests
 }
