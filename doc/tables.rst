@@ -108,7 +108,7 @@ Look-up
 
 ``::bowstrip::table::lookup TABLE QUANTITY -l L -vds VDS -vsb VSB (-vgs V | -gmid X)`` returns one value in SI units. The width-normalised quantities come back per metre, so that W is ID over the returned ID/W. The value is interpolated linearly in L, VDS and VSB between the swept values that bracket them, and linearly in VGS. For ``-gmid`` the gm/ID curve is formed at the requested L, VDS and VSB, and only its side above the VGS of the largest gm/ID is searched, where moderate and strong inversion lie. A request outside the swept range of any axis or of gm/ID is an error that names the table, the quantity, the axis and its range. A request whose bracketing points include a flagged point is an error too, for every quantity. The look-up never clamps or extrapolates.
 
-A load takes the parsed table from an image beside the text (``pfet_tt.tbl.cache``) when the size and CRC-32 of the text match those stored in the image, and otherwise parses the text and writes the image again.
+A load takes the parsed table from an image beside the text (``pfet_tt.tbl.cache``) when the size and CRC-32 of the text match those stored in the image, and otherwise parses the text and writes the image again. The sweep loads each table once after writing it, so the image is there before the sizer's first run.
 One load of the SKY130 ``pfet_tt.tbl`` from ``make tables`` at commit 4685466 (40,740 points) took 0.51 s with the code of that commit and 0.039 s from the image, each the median of seven runs of ``echo 'source lib/bowstrip/table.tcl; puts [time {bowstrip::table::load build/sky130/tables/pfet_tt.tbl}]' | tclsh``.
 
 Results

@@ -427,7 +427,12 @@ proc ::bowstrip::sweep::finish {kit job build} {
     set op [read_op $kit $plan [file join $dir op.raw]]
     set noise [read_noise $kit $plan [file join $dir noise.raw]]
     set rows [rows $kit $plan $op $noise]
-    write_table $kit $plan $rows [table_path $build $kit [dict get $plan device] [dict get $plan corner]]
+    set path [table_path $build $kit [dict get $plan device] [dict get $plan corner]]
+    write_table $kit $plan $rows $path
+
+    # A first load checks the table as the sizer reads it and leaves the
+    # image beside it, so the sizer's first run does not parse the text.
+    bowstrip::table::load $path
     set flagged 0
     foreach row $rows {
         incr flagged [lindex $row end]
