@@ -52,26 +52,28 @@ dict set design branches {
 # ROLES
 # gmid is the target at tt from which widths are first drawn, l the range
 # of lengths the sizer may take, current the branch each device carries.
-# The tail's gm/ID sets the density of every mirror on vbp, and with it how
-# finely the output branches divide the tail; the sizer tries each value.
+# The tail's gm/ID and L hold for every mirror on vbp (sources, core, feeds
+# and replica copies), and set how finely the output branches divide the
+# tail; the sizer tries each value. The NMOS mirrors on vbn follow
+# core_sink_diode in the same way.
 # The cascode bias diodes sit at the density of their cascodes on a resistor
 # that drops the headroom above VDSAT of the sinks or sources below them.
 dict set design roles {
     tail             {gmid {8 11 14} l {1e-6 4e-6} current tail}
     pair             {gmid 16 l {4e-7 1e-6}   current tail/2}
-    source           {gmid 8  l {1e-6 4e-6}   current out}
+    source           {current out}
     pcascode         {gmid 14 l {4e-7 2e-6}   current out}
     ncascode         {gmid 14 l {4e-7 2e-6}   current out}
     sink             {gmid 7  l {1e-6 4e-6}   current tail/2+out}
-    core_diode       {gmid 8  l {1e-6 4e-6}   current core}
-    core_wide        {gmid 8  l {1e-6 4e-6}   current core}
+    core_diode       {current core}
+    core_wide        {current core}
     core_resistor    {current core}
     core_sink_diode  {gmid 8  l {1e-6 4e-6}   current core}
-    core_mirror      {gmid 8  l {1e-6 4e-6}   current core}
-    ncascode_feed    {gmid 8  l {1e-6 4e-6}   current nbias}
+    core_mirror      {current core}
+    ncascode_feed    {current nbias}
     ncascode_diode   {current nbias}
     ncascode_shift   {headroom 0.1 current nbias}
-    pcascode_feed    {gmid 8  l {1e-6 4e-6}   current pbias}
+    pcascode_feed    {current pbias}
     pcascode_diode   {current pbias}
     pcascode_shift   {headroom 0.1 current pbias}
     replica_tail     {current replica_tail}

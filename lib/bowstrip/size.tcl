@@ -9,7 +9,7 @@ package provide bowstrip::size 0.1
 namespace eval ::bowstrip::size {
     variable corners {tt slow_hot fast_cold}
     variable passes 40                 ;# sizing steps before giving up
-    # length groups: roles that share one L, in the order the gain row lengthens them
+    # length groups: roles that share one L, the first giving its range
     variable groups {
         sink     {sink replica_sink}
         pmirror  {tail source core_diode core_wide ncascode_feed replica_tail replica_source}
@@ -252,31 +252,6 @@ proc ::bowstrip::size::diode_vgs {table l density} {
         set vgs [dict get [::bowstrip::device::at $table -l $l -vds $vgs -vsb 0 -id_w $density] vgs]
     }
     return $vgs
-}
-
-# One finger; its gate voltage rises with L at a fixed current.
-proc ::bowstrip::size::diode_length {ctx type role current target} {
-    set table [dict get $ctx tables tt $type]
-    set density [expr {$current / [finger $ctx $type]}]
-    set swept [lengths $ctx $type $role]
-    set low [lindex $swept 0]
-    set high [lindex $swept end]
-    set at_low [diode_vgs $table $low $density]
-    set at_high [diode_vgs $table $high $density]
-    if {$target < $at_low || $target > $at_high} {
-        fail "role $role: [format %.3f $target] V at [format %.3g $current] A needs a length\
-            outside $low to $high m ([format %.3f $at_low] to [format %.3f $at_high] V)"
-    }
-    for {set step 0} {$step < 30} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[diode_vgs $table $middle $density] < $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set grid [dict get $ctx kit grid]
-    return [expr {round($high / $grid) * $grid}]
 }
 
 # The longest start-up injector that still gives the kick at its weakest corner.
