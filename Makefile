@@ -3,14 +3,14 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES = build/$(KIT)/fdfc_ota/sizes.tcl
 CELLS = ota_pair ota_sinks
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
-SCHEMATICS = $(CELLS:%=build/$(KIT)/fdfc_ota/%.spice)
+NETLISTS = $(KITS:%=build/%/fdfc_ota/fdfc_ota.spice)
 LAYOUT_SOURCES = layout/build.tcl layout/row_plan.tcl $(wildcard layout/$(KIT)/*.tcl) $(SIZES)
 KITS = sky130 sg13g2
 JOBS ?= $(shell nproc)
 SWEEP_SOURCES = bin/bowstrip lib/bowstrip/kit.tcl lib/bowstrip/raw.tcl lib/bowstrip/sweep.tcl
 SIZER_SOURCES = bin/bowstrip $(wildcard lib/bowstrip/*.tcl) designs/fdfc_ota/design.tcl
 
-.PHONY: all lock size predict schematics layout tables test signoff check sweep-timing clean pdk
+.PHONY: all lock size predict netlist layout tables test signoff check sweep-timing clean pdk
 
 all: signoff
 
@@ -32,12 +32,14 @@ predict: size
 	bin/bowstrip predict --kit sky130
 	bin/bowstrip predict --kit sg13g2
 
-schematics: $(SCHEMATICS)
+# Every row cell, the top cell and the bench parameters of each kit; the
+# row cells are also the LVS schematics of the drawn rows.
+netlist: $(NETLISTS)
 
-build/$(KIT)/fdfc_ota/%.spice: layout/row_schematic.tcl layout/row_plan.tcl layout/$(KIT)/rules.tcl $(SIZES)
-	tclsh layout/row_schematic.tcl $(KIT) $(SIZES) $(@D) $*
+build/%/fdfc_ota/fdfc_ota.spice: build/%/fdfc_ota/sizes.tcl $(SIZER_SOURCES)
+	bin/bowstrip netlist --kit $*
 
-layout: $(GDS) schematics
+layout: $(GDS) netlist
 
 build/$(KIT)/gds/%.gds: $(LAYOUT_SOURCES) | pdk
 	@mkdir -p $(@D)
@@ -54,10 +56,10 @@ build/%/tables/stamp: kits/%.tcl $(SWEEP_SOURCES) | pdk
 	bin/bowstrip sweep --kit $* --jobs $(JOBS)
 	@touch $@
 
-test: tables size
+test: tables size netlist
 	tclsh tests/all.tcl
 
-signoff: layout schematics
+signoff: layout netlist
 	signoff run signoff/ota_$(KIT).toml
 
 check: test signoff

@@ -3,6 +3,7 @@ set auto_path [linsert $auto_path 0 [file join [file dirname [file dirname [file
 package require bowstrip::kit
 package require bowstrip::sweep
 package require bowstrip::size
+package require bowstrip::netlist
 
 namespace eval biasop {
     variable top [file dirname [file dirname [file normalize [info script]]]]
@@ -39,33 +40,15 @@ proc biasop::um {metres} {
 }
 
 proc biasop::fill {template values} {
-    set map {}
-    foreach {key value} $values {
-        lappend map "{$key}" $value
-    }
-    set line [string map $map $template]
-    if {[regexp {\{\w+\}} $line placeholder]} {
-        error "bias_op: $placeholder is left unfilled in '$line'"
+    if {[catch {bowstrip::netlist::fill $template $values} line]} {
+        error "bias_op: $line"
     }
     return $line
 }
 
 # One instance a finger, each at the finger width of the sizes file.
 proc biasop::transistor {kit device name nodes} {
-    set template [dict get $kit devices [dict get $device type] instance]
-    set w [dict get $device wf]
-    set values [list l_um [um [dict get $device l]] w_um [um $w]]
-    if {[dict exists $kit diffusion_length]} {
-        set side [dict get $kit diffusion_length]
-        lappend values area_um2 [format %.6g [expr {$w * $side * 1e12}]]
-        lappend values perimeter_um [um [expr {2 * ($w + $side)}]]
-    }
-    lassign $nodes d g s b
-    set lines {}
-    for {set finger 0} {$finger < [dict get $device fingers]} {incr finger} {
-        lappend lines [fill $template [list name x[string tolower $name]_$finger d $d g $g s $s b $b {*}$values]]
-    }
-    return $lines
+    bowstrip::netlist::fingers $kit $name $device $nodes
 }
 
 # The branch currents are read at the top, in RB and in the source of MB1.

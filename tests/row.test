@@ -210,12 +210,6 @@ proc rowtest::sizes {name args} {
     return [write $name.tcl [list dict create {*}$content]]
 }
 
-proc rowtest::schematic {args} {
-    variable top
-    set status [catch {exec tclsh [file join $top layout row_schematic.tcl] {*}$args 2>@1} output]
-    list $status [lindex [split $output \n] 0]
-}
-
 test sizes-1.1 {rows of the cells asked for, in the order asked} {
     dict keys [row::read_rows sky130 $rowtest::sizes {ota_sinks ota_pair}]
 } {ota_sinks ota_pair}
@@ -281,115 +275,6 @@ test sizes-1.15 {layout with no cell named} -body {
     source [file join $rowtest::top layout build.tcl]
     layout::build sky130 $rowtest::sizes [file join $rowtest::scratch gds]
 } -returnCodes error -result {no row cell named to draw}
-
-# LVS SCHEMATICS
-
-source [file join $rowtest::top layout row_schematic.tcl]
-
-test schematic-1.1 {both row cells written from the case file} {
-    set out [file join $rowtest::scratch first]
-    file delete -force $out
-    lassign [rowtest::schematic sky130 $rowtest::sizes $out] status
-    list $status [rowtest::read [file join $out ota_pair.spice]] [rowtest::read [file join $out ota_sinks.spice]]
-} [list 0 {* row cell ota_pair with M12 and M13, dummies left out
-.subckt ota_pair tail inp inn foldp foldn
-XM12 foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40
-XM13 foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40
-.ends ota_pair
-} {* row cell ota_sinks with M20, M21 and MR20, dummies left out
-.subckt ota_sinks vss cmfb vbias foldp foldn replica
-XM20 foldp cmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=16
-XM21 foldn cmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=16
-XMR20 replica vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4
-.ends ota_sinks
-}]
-
-test schematic-1.2 {only the cell asked for} {
-    set out [file join $rowtest::scratch one]
-    file delete -force $out
-    lassign [rowtest::schematic sky130 $rowtest::sizes $out ota_sinks] status
-    list $status [lsort [glob -tails -directory $out *]]
-} {0 ota_sinks.spice}
-
-test schematic-1.3 {ports follow the order of the devices} {
-    set params [dict get [case sizes_sky130] rows ota_pair]
-    dict set params devices [dict create B [dict get $params devices B] A [dict get $params devices A]]
-    lindex [split [row::schematic sky130 ota_pair $params] \n] 1
-} {.subckt ota_pair tail inn inp foldn foldp}
-
-test schematic-1.4 {width and length off the whole micron} {
-    set params [with [dict get [case sizes_sky130] rows ota_pair] wf 2.505 l 0.5 devices {
-        A {name M12 gate inp drain foldp}
-        B {name M13 gate inn drain foldn}
-    }]
-    lindex [split [row::schematic sky130 ota_pair $params] \n] 2
-} {XM12 foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40.08}
-
-test schematic-1.5 {gate tied to the drain is one port} {
-    set params [with [dict get [case sizes_sky130] rows ota_sinks] devices {
-        A {name M20 gate cmfb drain foldp}
-        B {name M21 gate cmfb drain foldn}
-        R {name MR20 gate vbias drain vbias}
-    }]
-    lrange [split [row::schematic sky130 ota_sinks $params] \n] 1 4
-} {{.subckt ota_sinks vss cmfb vbias foldp foldn} {XM20 foldp cmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=16} {XM21 foldn cmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=16} {XMR20 vbias vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4}}
-
-test schematic-2.1 {stated W that the fingers do not give} {
-    set out [file join $rowtest::scratch narrow]
-    file delete -force $out
-    set path [rowtest::sizes narrow {ota_pair pattern} ABBAABBAABBA]
-    lassign [rowtest::schematic sky130 $path $out] status output
-    list $status $output [file exists $out]
-} {1 {row_schematic: cell ota_pair: device M12 states W = 40 um, but its 12 fingers of 2.5 um give 30.0 um} 0}
-
-test schematic-2.2 {stated W just over what the fingers give} -body {
-    row::write_schematics sky130 [rowtest::sizes wide {ota_sinks devices R w} 4.005] \
-        [file join $rowtest::scratch wide]
-} -returnCodes error -result {cell ota_sinks: device MR20 states W = 4.005 um, but its 2 fingers of 2.0 um give 4.0 um}
-
-test schematic-2.3 {unknown kit} {
-    lassign [rowtest::schematic nokit $rowtest::sizes [file join $rowtest::scratch nokit]] status output
-    list $status $output
-} {1 {row_schematic: unknown kit 'nokit': layout/nokit/rules.tcl does not exist}}
-
-test schematic-2.4 {sizes file without rows} {
-    set path [rowtest::write no_rows.tcl "dict create kit sky130 design fdfc_ota"]
-    lassign [rowtest::schematic sky130 $path [file join $rowtest::scratch no_rows]] status output
-    list $status [string match {row_schematic: sizes file */no_rows.tcl has no rows} $output]
-} {1 1}
-
-test schematic-2.5 {garbled sizes file} {
-    set path [rowtest::write garbled.tcl "dict create kit sky130 rows \{ota_pair \{type pfet\n"]
-    lassign [rowtest::schematic sky130 $path [file join $rowtest::scratch garbled]] status output
-    list $status [string match {row_schematic: sizes file */garbled.tcl does not load: missing close-brace} $output]
-} {1 1}
-
-test schematic-2.6 {garbled row parameters} {
-    set path [rowtest::sizes odd_params {ota_sinks} {type nfet wf}]
-    lassign [rowtest::schematic sky130 $path [file join $rowtest::scratch odd_params]] status output
-    list $status $output
-} {1 {row_schematic: cell ota_sinks: row parameters are not a dict}}
-
-test schematic-2.7 {cell missing from the rows} {
-    lassign [rowtest::schematic sky130 $rowtest::sizes [file join $rowtest::scratch missing] ota_pair bias] status output
-    list $status [string match {row_schematic: cell bias is not in the rows of */sizes_sky130.tcl} $output]
-} {1 1}
-
-test schematic-2.8 {empty rows} -body {
-    row::write_schematics sky130 [rowtest::write empty_rows.tcl "dict create kit sky130 rows {}"] \
-        [file join $rowtest::scratch empty_rows]
-} -returnCodes error -match glob -result {sizes file */empty_rows.tcl holds no row cells}
-
-test schematic-2.9 {two devices of one name} -body {
-    row::schematic sky130 ota_pair [with [dict get [case sizes_sky130] rows ota_pair] devices {
-        A {name M12 gate inp drain foldp}
-        B {name M12 gate inn drain foldn}
-    }]
-} -returnCodes error -result {device name M12 is used twice}
-
-test schematic-2.10 {missing output folder} {
-    rowtest::schematic sky130 $rowtest::sizes
-} {1 {usage: tclsh layout/row_schematic.tcl KIT SIZES OUTDIR ?CELL ...?}}
 
 if {![info exists ::bowstrip_all]} {
     cleanupTests

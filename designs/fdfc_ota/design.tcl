@@ -8,6 +8,17 @@ dict set design frequency 1e5          ;# noise is read here
 dict set design vicm 1.1
 dict set design vcmref 0.5             ;# share of VDD
 
+# PINS AND LABELLED NETS
+# In the plan's order; cmfb is a test pin, left open in use. The labelled
+# nets are reached by the benches after extraction too.
+dict set design pins {vdd vss inp inn outp outn vcmref en ph1 ph2 cmfb}
+dict set design labelled {vbias}
+dict set design substrate vss          ;# body of the poly resistors
+
+# ROWS OF THE STRIP, TOP TO BOTTOM
+# Each row is a cell of its own; the wake-up row comes with the timer.
+dict set design rows {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb}
+
 # MARGINS AT THE WORST CORNER
 # Each row keeps this much beyond its limit. The noise row is a stretch
 # row and is sized for in a second sizing, beside the binding rows alone.

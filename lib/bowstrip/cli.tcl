@@ -2,6 +2,7 @@ package require Tcl 8.6
 package require bowstrip::kit
 package require bowstrip::sweep
 package require bowstrip::report
+package require bowstrip::netlist
 package provide bowstrip::cli 0.1
 
 namespace eval ::bowstrip::cli {
@@ -10,6 +11,7 @@ namespace eval ::bowstrip::cli {
         "       bowstrip deck --kit KIT --device DEVICE --corner CORNER \[--build DIR\]"
         "       bowstrip size --kit KIT \[--build DIR\] \[--design FILE\] \[--spec FILE\]"
         "       bowstrip predict --kit KIT \[--build DIR\] \[--design FILE\] \[--spec FILE\]"
+        "       bowstrip netlist --kit KIT \[--build DIR\] \[--design FILE\] \[--sizes FILE\]"
     } \n]
 }
 
@@ -134,6 +136,43 @@ proc ::bowstrip::cli::predict {words} {
     puts [join $lines \n]
 }
 
+# Every text is made before the first file is written, so a bad sizes file
+# leaves no partial set behind.
+proc ::bowstrip::cli::netlist {words} {
+    set root [bowstrip::kit::root]
+    set options [options netlist $words [list kit "" build build \
+        design [file join $root designs fdfc_ota design.tcl] sizes default]]
+    set kitname [dict get $options kit]
+    set kit [bowstrip::kit::load $kitname]
+    set design [bowstrip::design::load [dict get $options design]]
+    set folder [file join [dict get $options build] $kitname [dict get $design name]]
+    set sizes [dict get $options sizes]
+    if {$sizes eq "default"} {
+        set sizes [file join $folder sizes.tcl]
+    }
+    if {[catch {bowstrip::netlist::read_sizes $sizes $kit $design} parts]} {
+        error "bowstrip netlist: $parts"
+    }
+    if {[catch {bowstrip::netlist::texts $kit $design $parts} texts]} {
+        error "bowstrip netlist: $texts"
+    }
+    set files {}
+    dict for {name text} $texts {
+        dict set files $name.spice $text
+    }
+    dict set files bench_params.spice [bowstrip::netlist::bench_params $design $parts]
+    dict set files op_prints.ctl [bowstrip::netlist::op_prints $kit $design $parts xdut]
+    file mkdir $folder
+    dict for {name text} $files {
+        set path [file join $folder $name]
+        set out [open $path.part w]
+        puts -nonewline $out "* Written by bowstrip netlist --kit $kitname from [file tail $sizes]; rerun it rather than edit this file.\n$text"
+        close $out
+        file rename -force $path.part $path
+    }
+    puts "netlist: $kitname: [dict size $texts] cells, the bench parameters and the operating-point prints written into $folder"
+}
+
 proc ::bowstrip::cli::main {argv} {
     variable usage
     set words [lassign $argv command]
@@ -143,6 +182,7 @@ proc ::bowstrip::cli::main {argv} {
             deck {deck $words}
             size {size $words}
             predict {predict $words}
+            netlist {netlist $words}
             help - -h - --help {puts $usage}
             "" {error $usage}
             default {error "bowstrip: unknown command '$command'\n$usage"}

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 package provide bowstrip::design 0.1
 namespace eval ::bowstrip::design {
-    variable required {name load clock frequency vicm vcmref strip_growth margins budgets branches roles devices}
+    variable required {name load clock frequency vicm vcmref pins labelled substrate rows strip_growth margins budgets branches roles devices}
     variable classes {saturation dummy startup timer switch resistor capacitor}
     variable types {nfet pfet resistor capacitor}
 }
@@ -52,6 +52,9 @@ proc ::bowstrip::design::check {design path} {
         }
         if {$class ni $classes} {
             error "design description $path: device $name has class '$class', not one of [join $classes {, }]"
+        }
+        if {$row ni [dict get $design rows]} {
+            error "design description $path: device $name is in the row '$row', which the rows do not list"
         }
         if {![dict exists $design roles $role]} {
             error "design description $path: device $name has the role '$role', which the roles do not define"

@@ -866,13 +866,14 @@ proc ::bowstrip::size::passives {ctx sizing} {
         set resistor [dict get $sizing {*}[split $key .]]
         dict set passives $name [dict create type resistor model [dict get $resistor model] \
             w [dict get $resistor w] l [dict get $resistor l] value [dict get $resistor target] \
-            nets [dict get $design devices $name nets]]
+            row [dict get $design devices $name row] nets [dict get $design devices $name nets]]
     }
     foreach {role value} [list cc [dict get $sizing cc] cs [dict get $sizing cs]] {
         set side [capacitor_side $ctx $value]
         foreach name [::bowstrip::design::with_role $design $role] {
             dict set passives $name [dict create type capacitor model [dict get $kit capacitor model] \
-                w $side l $side value $value nets [dict get $design devices $name nets]]
+                w $side l $side value $value row [dict get $design devices $name row] \
+                nets [dict get $design devices $name nets]]
         }
     }
     return $passives
