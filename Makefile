@@ -1,7 +1,10 @@
 KIT ?= sky130
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES = build/$(KIT)/fdfc_ota/sizes.tcl
-CELLS = ota_pair ota_sinks
+# Drawn rows of each kit; SG13G2 has none yet.
+CELLS_sky130 = ota_pair ota_sinks
+CELLS_sg13g2 =
+CELLS = $(CELLS_$(KIT))
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 NETLISTS = $(KITS:%=build/%/fdfc_ota/fdfc_ota.spice)
 LAYOUT_SOURCES = layout/build.tcl layout/row_plan.tcl $(wildcard layout/$(KIT)/*.tcl) $(SIZES)

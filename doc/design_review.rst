@@ -36,7 +36,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - An output range of 0.8 V to 2.2 V gives exactly 2.8 Vpp, and the servo held the common mode at VCMREF while the real loop sits a few millivolts off, so the swing in use is below the row.
      - serious
      - The servo obeys the loop's DC law with ``vbias`` labelled in the top cell. The swing budget is 3.0 Vpp at slow_hot, and the 60 dB edges are interpolated.
-     - The sizer takes the swing where the cascodes reach VDSAT and holds it to 3.0 Vpp at slow_hot: 3.33 Vpp on SKY130 and 3.11 Vpp on SG13G2 (doc/sizing.rst, commit f13bc32; test size-1.6 for the relation). Not built yet: the swing bench at slow_hot and at the slow-and-cold 3.0 V crossing.
+     - The sizer takes the swing where the cascodes reach VDSAT and holds it to 3.0 Vpp at slow_hot: 3.33 Vpp on SKY130 and 3.11 Vpp on SG13G2 (doc/sizing.rst, commit f13bc32; test size-1.6 for the relation). The ac and noise benches drive ``cmfb`` through 1 GH from a servo with that law, ``vbias`` probed in the top cell; test bench-2.5 reverses its sign in a patched copy, and the gain at 1 Hz on SKY130 at tt falls from 75.9 to -14.5 dB with the common mode 1.62 V off (doc/fdfc_ota.rst, commit 134ea02). Not built yet: the swing bench at slow_hot and at the slow-and-cold 3.0 V crossing.
    * - R6
      - The input pair sets a strip of about 50 um, while the sinks need only a few micrometres of gate. Filling the strip needs fingers below the kit minimum, and halving the tail leaves its row short.
      - moderate
@@ -51,7 +51,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - At 125 C the thermal noise alone reaches 25.3 nV/rtHz, the nfet_g5v0d10v5 flicker adds about 80 nV/rtHz for small loads, and such loads give about 5.6 mV of offset sigma. A fully-on nfet_g5v0d10v5 switch reads low in ``.noise``.
      - moderate
      - Noise budget at 125 C with the kit's flicker parameters. Load area and L follow the noise and offset rows, and the ``cmfb`` capacitance goes into the CMFB and wake-up budgets. Small-signal benches hold both phases low, and the table writer flags negative noise.
-     - The sweep flags points where a noise generator of the kit's model is negative, and the look-up refuses them (tests sweep-3.2, sweep-3.3 and table-4.15 to table-4.18). On SKY130 the nfet_g5v0d10v5 at fast_cold has 130 such points, all at VDS of 0.3 V or less with VGS of 2 V or more. SG13G2 has none. The sizer takes the noise at 100 kHz at every corner from the tables' thermal and flicker densities of the pair, the sinks and the output sources (test size-1.4 for the sum). A second sizing adds the noise row and meets it on both kits, 22.6 and 22.7 nV/rtHz at slow_hot, for 63.1 and 46.6 uA against 24.1 and 26.7 uA for the binding rows alone (doc/sizing.rst, commit f13bc32). Not built yet: the noise stage of the prediction check at slow_hot, the noise bench and the 40-sample offset run at every corner.
+     - The sweep flags points where a noise generator of the kit's model is negative, and the look-up refuses them (tests sweep-3.2, sweep-3.3 and table-4.15 to table-4.18). On SKY130 the nfet_g5v0d10v5 at fast_cold has 130 such points, all at VDS of 0.3 V or less with VGS of 2 V or more. SG13G2 has none. The sizer takes the noise at 100 kHz at every corner from the tables' thermal and flicker densities of the pair, the sinks and the output sources (test size-1.4 for the sum). A second sizing adds the noise row and meets it on both kits, 22.6 and 22.7 nV/rtHz at slow_hot, for 63.1 and 46.6 uA against 24.1 and 26.7 uA for the binding rows alone (doc/sizing.rst, commit f13bc32). The noise bench holds both phases low and reads 22.88 nV/rtHz on SKY130 and 22.75 nV/rtHz on SG13G2 at slow_hot on the schematic, within 2 % of the sizer (``signoff run``, commit 134ea02). Not built yet: the noise stage of the prediction check at slow_hot, the noise after extraction and the 40-sample offset run at every corner.
    * - R9
      - The two fault rebuilds and the long wake transient take the sign-off stage to 25 to 30 minutes a kit, above its 20-minute budget.
      - moderate
@@ -61,7 +61,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The plan had the halved_tail fault caught by the unity-gain row. In a reference core on SKY130 sized for the noise stretch (gm12 of 125 uS, 9.39 MHz at tt, servo CMFB, bias held at its nominal currents), halving M11 takes the unity-gain frequency only to 5.28 MHz, above the 5 MHz row, and the swing loses about 60 mV of its 3.3 Vpp. In a sizing for the binding rows alone (5.69 MHz) the same fault reads 3.10 MHz and is caught. The fault is thus caught only when the design sits near its limit, and a design may not be weakened to keep it there.
      - serious
      - The halved tail also breaks the complementary biasing. The sinks carry a quarter of the tail less than the replica assumes, so the output common mode settles I_tail/(4 gm20) from VCMREF, at -42 mV and -57 mV in the two sizings against +1.2 to +1.8 mV without the fault. A wake run whose last-period mean lies more than 5 mV from VCMREF is void (case S2 below), so the fault's entry names spec:cm_settling, and unity_gain_freq only where that row fails as well. The small-signal benches print the output common-mode error as a figure.
-     - Not built yet: the halved_tail fault with ``fails = "spec:cm_settling"`` on both kits, added with the wake bench. Its closing note gives the common-mode error and the unity-gain frequency with and without the fault.
+     - The ac and noise benches print the output common-mode error as ``cm_error_mv``: -0.20 to -0.72 mV on SKY130 and -0.17 to -0.18 mV on SG13G2 over the three corners on the schematic (doc/fdfc_ota.rst, commit 134ea02). Not built yet: the halved_tail fault with ``fails = "spec:cm_settling"`` on both kits, added with the wake bench. Its closing note gives the common-mode error and the unity-gain frequency with and without the fault.
    * - R11
      - The wake deck takes its ``.op`` at t = 0 with ``en`` low, where M11 carries picoamps. A final tail current of 10 uA is then 10^4 times off, and every run on a correct design is void. A second ``.op`` with ``en`` high leaves ``cmfb`` without a DC path, and the extracted netlist has no M11 to probe.
      - serious
@@ -71,7 +71,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - A tied-off dummy is predicted at 0 A and reads about 1e-13 A. The timer's current copy reads picoamps in ``.op`` because its capacitor node sits at VDD, and the start-up injector is off. Each of these gives an error of 100 % or more, so a check that passed turns red when the wake-up circuits land, with no fault in the design.
      - serious
      - The sizes file gives each device a class. Devices that conduct in saturation are held to 20 % on ID and gm, and dummies, start-up devices and timer devices are held below 1 % of the tail current. The bench prints ID, gm and VGS of every device it compares.
-     - The sizes file gives every device its class: saturation, startup, switch, resistor or capacitor, and the row cell adds the dummies. Not built yet: the prediction check on the full netlist and the test with a dummy.
+     - The sizes file gives every device its class: saturation, startup, switch, resistor or capacitor, and the row cell adds the dummies. ``bowstrip netlist`` writes the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation, which the ac and noise benches take at their marker line (tests netlist-2.1 to netlist-2.3); test bench-2.2 compares M12's at tt with a single-device ``.op`` on both kits, within 0.01 %. Not built yet: the prediction check on the full netlist and the test with a dummy.
    * - R13
      - The servo runs read +1.2 to +1.8 mV, but the real loop adds switch injection and a replica error that moves with the tail's source-drain voltage. That voltage is 0.8 V at slow_hot and 1.4 V at fast_cold, which gives about 2 mV at a gm20 of 75 uS. With Cs of about 67 fF, one minimum 5 V switch injects about 0.45 fC, which is about 7 mV on its own.
      - moderate
@@ -116,4 +116,4 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The small-signal benches hold both phases low, so the switched Cs loads no output. The clocked load of 1/(f Cs), 122 Mohm for 0.25 pF at 32.768 kHz, takes a 66.5 dB reading to about 65.0 dB, and Cs during ph2 takes a 5.3 MHz unity-gain frequency to about 4.8 MHz.
      - serious
      - The ac and swing benches load each output with 1/(f Cs) to vcmref, the unity-gain frequency is taken with ph2 high, and the sizer carries both loads.
-     - The sizer carries Cc and Cs in the output capacitance of the unity-gain row and 1/(f Cs) across each output in the gain (tests size-1.3 and size-1.7). Not built yet: the ac and swing benches.
+     - The sizer carries Cc and Cs in the output capacitance of the unity-gain row and 1/(f Cs) across each output in the gain (tests size-1.3 and size-1.7). The ac bench loads each output with 1/(f Cs) to vcmref, takes the gain at 1 Hz with both phases low and the unity-gain frequency and phase margin with ph2 high; the schematic meets all three rows at every corner on both kits (doc/fdfc_ota.rst, commit 134ea02). Not built yet: the swing bench.

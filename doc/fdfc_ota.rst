@@ -34,7 +34,7 @@ Pins
      - test
      - common-mode control node, open in use
 
-The nets ``vbias`` and ``ready`` are labelled in the top cell.
+The net ``vbias`` is labelled in the top cell; ``ready`` comes with the wake-up timer.
 
 Input pair
 ----------
@@ -46,11 +46,354 @@ Common-mode feedback and wake-up
 
 Two capacitors Cc connect the outputs to ``cmfb``, which drives M20 and M21. Two capacitors Cs are charged to VCMREF minus VBIAS in ph1 and placed across Cc in ph2. While the wake-up timer runs, the precharge switches hold the outputs at VCMREF and ``cmfb`` at VBIAS. The ph2 switches are closed during precharge as well, whatever the clocks do, so that Cs is charged together with Cc. An empty Cs placed across Cc by a first ph2 after release would otherwise move the common mode by Cs/(Cs+Cc) of the Cc voltage, about 140 mV for a ratio of 0.2, and the refresh would take about a dozen periods to remove it.
 
+Netlist
+-------
+
+``bowstrip netlist --kit KIT`` writes the netlist from the sizes file into ``build/KIT/fdfc_ota/``: one subcircuit a row cell, which is also the LVS schematic of that row, and the top cell ``fdfc_ota`` with the pins above. The rows, top to bottom, are bias, p_sources, p_cascodes, ota_pair, n_cascodes, ota_sinks and cmfb; the wake-up row comes with the timer, and until then ``en`` gates the bias and the start-up branch only. A row's ports are the pins and labelled nets it reaches, in the order of the pin table, then the nets it shares with another row, in alphabetical order. Each transistor is written one instance a finger at the finger width the tables were swept at, because both kits bin or scale by the width of one instance; no instance carries m=. The poly resistors have their body on ``vss``. The writer names no kit: device lines come from the kit descriptor's instance templates.
+
+Beside the netlist it writes ``bench_params.spice`` (vicm, the VCMREF share of VDD, the 2 pF load, the clock and the sized Cs, which the benches read) and ``op_prints.ctl``, the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation.
+
+The devices of the sizes files at commit 134ea02, as W (um) / fingers / L (um) for transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - row
+     - type
+     - SKY130
+     - SG13G2
+   * - M11
+     - p_sources
+     - pfet
+     - 60 / 24 / 1
+     - 40 / 16 / 1.5
+   * - M14
+     - p_sources
+     - pfet
+     - 15 / 6 / 1
+     - 10 / 4 / 1.5
+   * - M15
+     - p_sources
+     - pfet
+     - 15 / 6 / 1
+     - 10 / 4 / 1.5
+   * - MB1
+     - bias
+     - pfet
+     - 2.5 / 1 / 1
+     - 2.5 / 1 / 1.5
+   * - MB2
+     - bias
+     - pfet
+     - 10 / 4 / 1
+     - 10 / 4 / 1.5
+   * - MB5
+     - bias
+     - pfet
+     - 2.5 / 1 / 1
+     - 2.5 / 1 / 1.5
+   * - MR11
+     - p_sources
+     - pfet
+     - 10 / 4 / 1
+     - 10 / 4 / 1.5
+   * - MR14
+     - p_sources
+     - pfet
+     - 5 / 2 / 1
+     - 5 / 2 / 1.5
+   * - MB3
+     - bias
+     - nfet
+     - 2 / 1 / 1
+     - 2 / 1 / 1
+   * - MB4
+     - bias
+     - nfet
+     - 2 / 1 / 1
+     - 2 / 1 / 1
+   * - MB7
+     - bias
+     - nfet
+     - 2 / 1 / 1
+     - 2 / 1 / 1
+   * - MS3
+     - bias
+     - nfet
+     - 2 / 1 / 1
+     - 2 / 1 / 1
+   * - M12
+     - ota_pair
+     - pfet
+     - 150 / 60 / 0.5
+     - 140 / 56 / 0.4
+   * - M13
+     - ota_pair
+     - pfet
+     - 150 / 60 / 0.5
+     - 140 / 56 / 0.4
+   * - MR12
+     - bias
+     - pfet
+     - 50 / 20 / 0.5
+     - 70 / 28 / 0.4
+   * - M20
+     - ota_sinks
+     - nfet
+     - 24 / 12 / 3
+     - 16 / 8 / 3
+   * - M21
+     - ota_sinks
+     - nfet
+     - 24 / 12 / 3
+     - 16 / 8 / 3
+   * - MR20
+     - ota_sinks
+     - nfet
+     - 8 / 4 / 3
+     - 8 / 4 / 3
+   * - M18
+     - n_cascodes
+     - nfet
+     - 10 / 5 / 1.5
+     - 6 / 3 / 0.75
+   * - M19
+     - n_cascodes
+     - nfet
+     - 10 / 5 / 1.5
+     - 6 / 3 / 0.75
+   * - M16
+     - p_cascodes
+     - pfet
+     - 17.5 / 7 / 1
+     - 5 / 2 / 0.4
+   * - M17
+     - p_cascodes
+     - pfet
+     - 17.5 / 7 / 1
+     - 5 / 2 / 0.4
+   * - MR18
+     - n_cascodes
+     - nfet
+     - 10 / 5 / 1.5
+     - 10 / 5 / 0.75
+   * - MR16
+     - p_cascodes
+     - pfet
+     - 5 / 2 / 1
+     - 2.5 / 1 / 0.4
+   * - MB6
+     - bias
+     - nfet
+     - 2 / 1 / 1.5
+     - 2 / 1 / 0.75
+   * - MB8
+     - bias
+     - pfet
+     - 2.5 / 1 / 1
+     - 2.5 / 1 / 0.4
+   * - MS1
+     - bias
+     - nfet
+     - 2 / 1 / 4
+     - 2 / 1 / 4
+   * - MS2
+     - bias
+     - nfet
+     - 4 / 2 / 0.5
+     - 4 / 2 / 0.45
+   * - MS4
+     - bias
+     - pfet
+     - 2.5 / 1 / 0.5
+     - 2.5 / 1 / 0.4
+   * - MG1
+     - bias
+     - pfet
+     - 2.5 / 1 / 0.5
+     - 2.5 / 1 / 0.4
+   * - MC1N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MC1P
+     - cmfb
+     - pfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.4
+   * - MC2N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MC3N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MC3P
+     - cmfb
+     - pfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.4
+   * - MC4N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MC5N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MC5P
+     - cmfb
+     - pfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.4
+   * - MC6N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MC7N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MC7P
+     - cmfb
+     - pfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.4
+   * - MC8N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MI1N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MI1P
+     - cmfb
+     - pfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.4
+   * - MI2N
+     - cmfb
+     - nfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.45
+   * - MI2P
+     - cmfb
+     - pfet
+     - 0.42 / 1 / 0.5
+     - 0.15 / 1 / 0.4
+   * - RB
+     - bias
+     - resistor
+     - 1.41 x 59.57 um, 88.0 kohm
+     - 1 x 107 um, 158.4 kohm
+   * - RBN
+     - bias
+     - resistor
+     - 1.41 x 205.7 um, 303.9 kohm
+     - 1 x 277 um, 409.7 kohm
+   * - RBP
+     - bias
+     - resistor
+     - 1.41 x 158.8 um, 234.6 kohm
+     - 1 x 254.3 um, 376.1 kohm
+   * - Cc1
+     - cmfb
+     - capacitor
+     - 14.01 x 14.01 um, 401 fF
+     - 16.29 x 16.29 um, 401 fF
+   * - Cc2
+     - cmfb
+     - capacitor
+     - 14.01 x 14.01 um, 401 fF
+     - 16.29 x 16.29 um, 401 fF
+   * - Cs1
+     - cmfb
+     - capacitor
+     - 9.85 x 9.85 um, 200 fF
+     - 11.5 x 11.5 um, 200 fF
+   * - Cs2
+     - cmfb
+     - capacitor
+     - 9.85 x 9.85 um, 200 fF
+     - 11.5 x 11.5 um, 200 fF
+
 Testbenches
 -----------
 
-The small-signal benches (ac, swing, noise) drive ``cmfb`` through a 1 GH inductor from a servo that obeys the loop's DC law. The clocked Cs loads each output with 1/(f Cs) for differential signals, so the ac and swing benches place that resistance from each output to vcmref, and the unity-gain frequency is taken with ph2 high so that Cs adds to the output capacitance. The sizer carries both loads. The noise bench holds both phases low, because a fully-on nfet_g5v0d10v5 switch reads low in ``.noise``.
+``benches/ac.spice`` and ``benches/noise.spice`` are plain ngspice decks. ``signoff run`` and ``signoff sim`` supply the models, temperature, vdd and cells, and ``[spice] include`` of each configuration adds the kit's ``bench_params.spice``; ``lib/bowstrip/bench.tcl`` assembles the same deck outside signoff for the tests and the prediction check.
 
-The wake bench runs at least 12 clock periods. Besides the void conditions of the plan, a run is void unless the mean common mode of the last period lies within 5 mV of VCMREF and the remaining drift, the change between the last two period means times Cc/Cs, is below 1 mV. Such a run is lengthened until it qualifies. A second wake run starts the clocks only after release, with ph2 first.
+- The differential loop is closed at DC through 1 GH inductors, each output to the opposite input at the input common mode of 1.1 V, and the stimulus enters through 1 F capacitors. Each output carries 2 pF to ground.
+- ``cmfb`` is driven through 1 GH by a servo that obeys the loop's DC law, V(cmfb) = V(vbias) + out_cm - V(vcmref), with ``vbias`` probed in the top cell. Test bench-2.5 applies ``tests/faults/broken_servo.patch``, which reverses the sign of out_cm, to a copy of the benches: on SKY130 at tt the output common mode then sits 1.62 V below VCMREF, the gain at 1 Hz reads -14.5 dB instead of 75.9 dB and the unity-gain measure finds no crossing.
+- The ac bench loads each output with the clocked load 1/(f Cs) to vcmref. It takes the operating point and the gain at 1 Hz with both phases low, then the unity-gain frequency and the phase margin with ph2 high, so that Cs sits across Cc.
+- The noise bench holds both phases low, because a fully-on nfet_g5v0d10v5 switch reads low in ``.noise``, and has no clocked load. Its input noise is referred to the differential stimulus at 100 kHz.
+- With both phases low the plates of Cs float. ``.option rshunt=1e12`` gives them a DC path; without it the SG13G2 ``.op`` fails to converge and ends in the bias loop's zero-current state, with the outputs near 0.1 V. The shunt loads each output about 7,000 times less than the clocked load.
+- Both benches print ``cm_error_mv``, the output common mode less VCMREF at the operating point. At the marker line ``* bowstrip: operating-point prints`` the tests and the prediction check put in ``op_prints.ctl``; signoff runs the benches without it, because the probes name schematic devices.
 
-These parts are not built yet. signoff/pending lists them.
+Schematic figures against the predictions
+-----------------------------------------
+
+Schematic: ``signoff run signoff/ota_KIT.toml`` at commit 134ea02 (the ROW/schematic items, ``spec/values.csv``; the common-mode error from ``signoff sim`` of the ac bench at the same commit). Prediction: ``bowstrip predict --kit KIT`` on the same sizes file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, corner
+     - gain dB, sim / predicted
+     - unity-gain MHz
+     - phase margin deg
+     - noise nV/rtHz
+     - common-mode error mV
+   * - SKY130 tt
+     - 75.87 / 77.1
+     - 15.61 / 16.70
+     - 83.9 / 83.0
+     - 19.44 / 19.6
+     - -0.36
+   * - SKY130 slow_hot
+     - 72.88 / 73.8
+     - 13.26 / 14.52
+     - 84.4 / 82.4
+     - 22.88 / 22.6
+     - -0.72
+   * - SKY130 fast_cold
+     - 78.62 / 79.0
+     - 19.26 / 20.26
+     - 83.3 / 83.1
+     - 17.23 / 17.1
+     - -0.20
+   * - SG13G2 tt
+     - 76.13 / 76.3
+     - 12.21 / 12.40
+     - 86.6 / 86.2
+     - 18.30 / 18.2
+     - -0.17
+   * - SG13G2 slow_hot
+     - 75.16 / 75.3
+     - 10.77 / 11.10
+     - 87.0 / 85.7
+     - 22.75 / 22.7
+     - -0.18
+   * - SG13G2 fast_cold
+     - 77.03 / 77.3
+     - 17.14 / 17.12
+     - 86.0 / 86.3
+     - 13.76 / 13.7
+     - -0.18
+
+Every binding row that the benches measure holds on the schematic at every corner on both kits, and the noise stretch row as well. The sizer predicts the unity-gain frequency up to 9.5 % high (SKY130 slow_hot) and the gain up to 1.2 dB high (SKY130 tt); its noise is within 2 % everywhere. The prediction check (signoff/pending) will hold these within its 20 % and 6 dB.
+
+Second simulation of the operating-point prints: test bench-2.2 takes M12's VGS, VDS and VSB as the ac bench prints them at tt and runs one finger alone at that bias. On SKY130 the bench gives 15.957 uA and 276.09 uS for M12, the single finger 0.265954 uA and 4.60145 uS times 60 fingers, the same to 0.01 %; on SG13G2 9.2114 uA and 203.03 uS against 56 fingers of 0.164489 uA and 3.62546 uS. Test bench-2.3 shows that half the finger count misses by far more than the 1 % bound.
+
+The swing, wake and offset benches are not built yet; signoff/pending lists them. The wake bench runs at least 12 clock periods. Besides the void conditions of the plan, a run is void unless the mean common mode of the last period lies within 5 mV of VCMREF and the remaining drift, the change between the last two period means times Cc/Cs, is below 1 mV. Such a run is lengthened until it qualifies. A second wake run starts the clocks only after release, with ph2 first.

@@ -35,7 +35,7 @@ Sizes and schematics
 
 The row parameters are read from the sizes file that ``bowstrip size`` writes for each kit (``build/sky130/fdfc_ota/sizes.tcl`` on SKY130, made by ``make size``). The file is Tcl and returns a dict when it is sourced. Its lengths are in metres, except under ``rows``, where every row cell has the parameters of the table above in um, because the Magic boundary works in um. The layout refuses a file that names another kit or lacks a cell it is asked to draw.
 
-The LVS schematics are written from the same parameters by ``layout/row_schematic.tcl`` (``make schematics``) into the folder of the sizes file. The widths and finger counts come from ``row::plan``, so the schematic and the layout agree by construction, and a device that states a W its fingers do not give is refused by both. Each subcircuit has the common source as its first port, then the gate nets and then the drain nets in the order of the devices, and one instance a device with its total W and L in um. Dummies are left out because LVS drops a device whose terminals are all on the source.
+The LVS schematics are the row cells of ``bowstrip netlist`` (``make netlist``), written into the folder of the sizes file from the sizer's device list rather than from the row parameters that the layout draws, so LVS compares two views that were made apart. Each finger is an instance of its own at the finger width; LVS merges them. Dummies are left out because LVS drops a device whose terminals are all on one net.
 
 Rows drawn
 ----------

@@ -224,6 +224,16 @@ test netlist-3.11 {a failed netlist writes no file} {
     list $status [glob -nocomplain -directory $out -types f */*/*]
 } {1 {}}
 
+test netlist-3.12 {a passive of another model than the kit's} {
+    set path [netlisttest::changed sky130 model {dict set sizes passives RB model nomodel; set sizes}]
+    netlisttest::bowstrip --kit sky130 --sizes $path --build [file join $netlisttest::scratch model_out]
+} [list 1 "bowstrip netlist: sizes file [file join $netlisttest::scratch model.tcl]: RB is a nomodel, the kit's resistor is sky130_fd_pr__res_xhigh_po_1p41"]
+
+test netlist-3.13 {devices that are not a dict} {
+    set path [netlisttest::changed sky130 odd {dict set sizes devices {M11}; set sizes}]
+    netlisttest::bowstrip --kit sky130 --sizes $path --build [file join $netlisttest::scratch odd_out]
+} [list 1 "bowstrip netlist: sizes file [file join $netlisttest::scratch odd.tcl]: its devices are not a dict"]
+
 # CLI AND NGSPICE
 
 test netlist-4.1 {the command writes every cell, the bench parameters and the prints} {

@@ -27,7 +27,15 @@ proc ::bowstrip::netlist::read_sizes {path kit design} {
     if {[dict get $sizes kit] ne [dict get $kit name]} {
         error "sizes file $path is for kit [dict get $sizes kit], not [dict get $kit name]"
     }
+    foreach key {devices passives} {
+        if {[catch {dict size [dict get $sizes $key]}]} {
+            error "sizes file $path: its $key are not a dict"
+        }
+    }
     set parts [dict merge [dict get $sizes devices] [dict get $sizes passives]]
+    if {[dict size $parts] != [dict size [dict get $sizes devices]] + [dict size [dict get $sizes passives]]} {
+        error "sizes file $path names a device both among the devices and the passives"
+    }
     dict for {name entry} [dict get $design devices] {
         if {![dict exists $parts $name]} {
             error "sizes file $path has no device $name, which the design lists"
@@ -38,6 +46,10 @@ proc ::bowstrip::netlist::read_sizes {path kit design} {
             error "sizes file $path has a device $name, which the design does not list"
         }
         check_part $path $name $entry [dict get $design devices $name]
+        set type [dict get $entry type]
+        if {$type in {resistor capacitor} && [dict get $entry model] ne [dict get $kit $type model]} {
+            error "sizes file $path: $name is a [dict get $entry model], the kit's $type is [dict get $kit $type model]"
+        }
     }
     return $parts
 }

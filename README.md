@@ -1,6 +1,6 @@
 # bowstrip-sizer
 
-bowstrip-sizer is a Tcl tool for sizing the amplifiers of a duty-cycled sensor front end from gm/ID tables built with ngspice, in the same way on SKY130 and IHP SG13G2. The tables and their look-up exist on both kits (doc/tables.rst), and the sizer sizes the OTA and predicts its figures on both (doc/sizing.rst); the netlist writer and the prediction check are not written yet. The first design is the fully differential folded-cascode OTA of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 4), with switched-capacitor common-mode feedback, complementary biasing and a fast wake-up after power gating. It is drawn as a fixed-width strip of our own Magic Tcl leaf cells, one row of matched devices a cell.
+bowstrip-sizer is a Tcl tool for sizing the amplifiers of a duty-cycled sensor front end from gm/ID tables built with ngspice, in the same way on SKY130 and IHP SG13G2. The tables and their look-up exist on both kits (doc/tables.rst), and the sizer sizes the OTA and predicts its figures on both (doc/sizing.rst), and the netlist writer writes what it sized, which the ac and noise benches simulate on both kits (doc/fdfc_ota.rst); the prediction check is not written yet. The first design is the fully differential folded-cascode OTA of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 4), with switched-capacitor common-mode feedback, complementary biasing and a fast wake-up after power gating. It is drawn as a fixed-width strip of our own Magic Tcl leaf cells, one row of matched devices a cell.
 
 What exists today on SKY130:
 
@@ -8,9 +8,9 @@ What exists today on SKY130:
 |---|---|---|---|
 | ota_pair | M12, M13 (pfet_g5v0d10v5) | yes | DRC, LVS and extraction pass in `signoff run` |
 | ota_sinks | M20, M21 and the replica sink MR20 (nfet_g5v0d10v5) | yes | DRC, LVS and extraction pass in `signoff run` |
-| fdfc_ota | the whole OTA | no | listed in the configuration without a layout |
+| fdfc_ota | the whole OTA | no | its schematic meets dc_gain, unity_gain_freq, phase_margin and the noise stretch row at every corner in `signoff run` |
 
-The two rows and their LVS schematics are built from the sizes file that `bin/bowstrip size` writes. Everything not built or not met is listed in `signoff/pending`.
+The two drawn rows are built from the sizes file that `bin/bowstrip size` writes, and `bin/bowstrip netlist` writes from it the netlist of every row and of the top cell, which is the rows' LVS schematic and what the ac and noise benches simulate. Everything not built or not met is listed in `signoff/pending`.
 
 ## gm/ID tables
 
@@ -20,17 +20,21 @@ The two rows and their LVS schematics are built from the sizes file that `bin/bo
 
 `bin/bowstrip size --kit KIT` sizes the OTA of `designs/fdfc_ota/design.tcl` against the locked specification and writes `build/KIT/fdfc_ota/sizes.tcl` and the report `size.txt`; `bin/bowstrip predict --kit KIT` writes every device's operating point and the figures at each corner to `predict.txt`. `make size` sizes both kits and `make predict` prints both predictions.
 
+## Netlist and benches
+
+`bin/bowstrip netlist --kit KIT` writes every row cell, the top cell `fdfc_ota`, the bench parameters and the operating-point prints into `build/KIT/fdfc_ota/`; `make netlist` writes both kits. `benches/ac.spice` and `benches/noise.spice` are plain ngspice decks that `signoff run` and `signoff sim signoff/ota_KIT.toml ac` run at every corner.
+
 ## Sign-off
 
 The project needs the `signoff` command. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of this design today.
 
 ## Commands
 
-Main job on the default design (builds the tables and the sizes of SKY130, draws the rows and runs sign-off on SKY130):
+Main job on the default design (builds the tables and the sizes, writes the netlists, draws the rows and runs sign-off on SKY130; `make signoff KIT=sg13g2` does the same for SG13G2, where no row is drawn yet):
 
     make signoff
 
-Tests (they build the tables and sizes of both kits first):
+Tests (they build the tables, sizes and netlists of both kits first):
 
     make test
 
@@ -44,7 +48,7 @@ Tests (they build the tables and sizes of both kits first):
 | Magic with the sky130A set-up under `$PDK_ROOT` | draws the leaf cells and writes GDS |
 | sky130A and ihp-sg13g2 ngspice models under `$PDK_ROOT` | the sweeps of both kits |
 | Netgen, KLayout | called by signoff for LVS and DRC |
-| ngspice 45 with OSDI | the sweeps, the table and bias-core checks, later the benches |
+| ngspice 45 with OSDI | the sweeps, the table and bias-core checks and the benches |
 | tclsh 8.6 with tcllib | the tool and its tests |
 
 `PDK_ROOT` must point at the folder that holds sky130A and ihp-sg13g2. `.ci/run` installs tcl, tcllib, rsync and make from Debian and checks that the rest is present. No package had to be replaced by another.
