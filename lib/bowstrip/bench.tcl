@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require bowstrip::kit
+package require bowstrip::netlist
 package provide bowstrip::bench 0.1
 
 # Runs a bench of benches/ outside signoff, as signoff sim does: the kit's
@@ -102,7 +103,6 @@ proc ::bowstrip::bench::figures {log} {
 # One finger of a sized device at a bias given as an NFET's, VGS, VDS and
 # VSB, with the source at ground; returns its ID and gm as magnitudes.
 proc ::bowstrip::bench::device_op {kit corner part bias folder} {
-    package require bowstrip::netlist
     set type [dict get $part type]
     set polarity [dict get $kit devices $type polarity]
     dict with bias {}

@@ -137,13 +137,16 @@ proc ::bowstrip::netlist::passive {kit name part substrate} {
 
 # CELLS
 
-# Nets of each row, and the nets that leave it: pins, labelled nets and nets
-# that another row also reaches.
+# Nets of each row; a poly resistor adds the substrate, where its body sits.
 proc ::bowstrip::netlist::row_nets {parts design} {
     set nets {}
     dict for {name part} $parts {
         set row [dict get $part row]
-        foreach net [lsort -unique [dict get $part nets]] {
+        set list [dict get $part nets]
+        if {[dict get $part type] eq "resistor"} {
+            lappend list [dict get $design substrate]
+        }
+        foreach net [lsort -unique $list] {
             dict lappend nets $row $net
         }
     }
@@ -154,6 +157,8 @@ proc ::bowstrip::netlist::row_nets {parts design} {
     return $rows
 }
 
+# The nets that leave a row: pins and labelled nets in the order of the
+# description, then nets that another row also reaches.
 proc ::bowstrip::netlist::ports {row rows design} {
     set named [concat [dict get $design pins] [dict get $design labelled]]
     set outer {}
