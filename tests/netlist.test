@@ -234,6 +234,12 @@ test netlist-3.13 {devices that are not a dict} {
     netlisttest::bowstrip --kit sky130 --sizes $path --build [file join $netlisttest::scratch odd_out]
 } [list 1 "bowstrip netlist: sizes file [file join $netlisttest::scratch odd.tcl]: its devices are not a dict"]
 
+test netlist-3.14 {a design whose device sits in a row that the rows do not list} -body {
+    set design $netlisttest::design
+    dict set design devices M12 row nowhere
+    ::bowstrip::design::check $design case
+} -returnCodes error -result {design description case: device M12 is in the row 'nowhere', which the rows do not list}
+
 # CLI AND NGSPICE
 
 test netlist-4.1 {the command writes every cell, the bench parameters and the prints} {
