@@ -35,10 +35,6 @@ proc biasop::predicted {ctx sizing corner} {
 
 # DECK
 
-proc biasop::um {metres} {
-    format %.6g [expr {$metres * 1e6}]
-}
-
 proc biasop::fill {template values} {
     if {[catch {bowstrip::netlist::fill $template $values} line]} {
         error "bias_op: $line"
@@ -76,7 +72,7 @@ proc biasop::deck {ctx sizing corner predicted} {
     # The substrate under the poly is the body of RB.
     set resistor [dict get $sizing resistor]
     lappend lines [fill [dict get $kit resistor instance] [list name xrb a rtop b rcore body 0 \
-        w_um [um [dict get $resistor w]] l_um [um [dict get $resistor l]]]]
+        w_um [bowstrip::netlist::um [dict get $resistor w]] l_um [bowstrip::netlist::um [dict get $resistor l]]]]
 
     # START-UP
     # The loop has a second stable state with no current in it. The nodeset

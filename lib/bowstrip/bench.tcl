@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require bowstrip::kit
 package require bowstrip::netlist
+package require bowstrip::sweep
 package provide bowstrip::bench 0.1
 
 # Runs a bench of benches/ outside signoff, as signoff sim does: the kit's
@@ -65,11 +66,15 @@ proc ::bowstrip::bench::run {kit folder text} {
     set failed [catch {::bowstrip::kit::ngspice $folder run.sp $environment} message]
     set log [read_text [file join $folder run.log] "ngspice log"]
     set errors [read_text [file join $folder run.err] "ngspice error log"]
+    set found [::bowstrip::sweep::log_errors $folder]
     # A vector that is not there is only a warning to ngspice, and fails here.
     foreach line [split $log\n$errors \n] {
-        if {[regexp -nocase {^\s*error\b|\merror:|is not available} $line]} {
-            error "ngspice failed in $folder: [string trim $line]"
+        if {[string match "*is not available*" $line]} {
+            lappend found [string trim $line]
         }
+    }
+    if {$found ne {}} {
+        error "ngspice failed in $folder: [lindex $found 0]"
     }
     if {$failed} {
         error "ngspice failed in $folder: [lindex [split [string trim $errors\n$message] \n] 0]"
