@@ -96,6 +96,25 @@ dict set kit noise separator .
 dict set kit noise thermal {id rd rs rg igs igd igb rbdb rbpb rbpd rbps rbsb}
 dict set kit noise flicker {1overf}
 
+# PREDICTION CHECK
+# Bias points of the table stage, as magnitudes: one in moderate inversion
+# at the density of the pair or the sinks, one near the sources and
+# cascodes, one in strong inversion with body effect. VGS and VDS lie
+# between swept values; L and VSB are swept values, because the look-up
+# interpolates those two linearly and is not yet held to 20 % between them.
+dict set kit check_points {
+    nfet {
+        {l 2e-6 vgs 0.7125 vds 0.45 vsb 0}
+        {l 1e-6 vgs 0.9375 vds 1.37 vsb 0.3}
+        {l 5e-7 vgs 1.4125 vds 2.23 vsb 0.9}
+    }
+    pfet {
+        {l 5e-7 vgs 0.8625 vds 1.43 vsb 0}
+        {l 1e-6 vgs 1.1125 vds 0.55 vsb 0}
+        {l 3e-6 vgs 1.3875 vds 2.23 vsb 0.6}
+    }
+}
+
 # STRIP
 # Width of the layout strip and the row cell's finger pitch beyond L, from
 # which the sizer fits its rows.

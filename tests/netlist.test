@@ -154,17 +154,17 @@ test netlist-2.2 {prints of a net inside a row reach into its cell} {
     lindex $lines [expr {$at - 3}]
 } {let op_vgs = -1*(v(xdut.vbp)-v(xdut.xbias.rcore))}
 
-test netlist-2.3 {only devices of class saturation are printed} {
+test netlist-2.3 {devices of class saturation, start-up, timer and dummy are printed, switches not} {
     set kit [::bowstrip::kit::load sky130]
     set sizes [netlisttest::load [netlisttest::sizes sky130]]
     set parts [dict merge [dict get $sizes devices] [dict get $sizes passives]]
     set text [::bowstrip::netlist::op_prints $kit $netlisttest::design $parts xdut]
     set printed [lsort [lmap {all name} [regexp -all -inline {echo "(\w+)_id =} $text] {set name}]]
-    set saturation [lsort [lmap {name device} [dict get $netlisttest::design devices] {
-        expr {[dict get $device class] eq "saturation" ? $name : [continue]}
+    set compared [lsort [lmap {name device} [dict get $netlisttest::design devices] {
+        expr {[dict get $device class] in {saturation dummy startup timer} ? $name : [continue]}
     }]]
-    list [expr {$printed eq $saturation}] [expr {"MS1" in $printed}] [expr {"MC1N" in $printed}]
-} {1 0 0}
+    list [expr {$printed eq $compared}] [expr {"MS1" in $printed}] [expr {"MG1" in $printed}] [expr {"MC1N" in $printed}]
+} {1 1 1 0}
 
 # ERRORS
 

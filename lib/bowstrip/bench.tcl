@@ -9,6 +9,7 @@ package provide bowstrip::bench 0.1
 # the cells ahead of the deck. The prediction check and the tests use it.
 namespace eval ::bowstrip::bench {
     variable marker "* bowstrip: operating-point prints"
+    variable state {}
 }
 
 # The deck with the prints put in at its marker line, which must be there
@@ -57,13 +58,23 @@ proc ::bowstrip::bench::deck {kit corner deck cells params {prints ""}} {
 # Runs the deck in its own folder with one ngspice thread and returns its
 # figures. A run that fails, prints an error or prints no figure fails.
 proc ::bowstrip::bench::run {kit folder text} {
+    set environment [prepare $kit $folder $text]
+    set failed [catch {::bowstrip::kit::ngspice $folder run.sp $environment} message]
+    results $folder $failed $message
+}
+
+# A fresh folder holding the deck as run.sp; returns the run's environment.
+proc ::bowstrip::bench::prepare {kit folder text} {
     file delete -force $folder
     file mkdir $folder
     set out [open [file join $folder run.sp] w]
     puts $out $text
     close $out
-    set environment [::bowstrip::kit::prepare_run $kit $folder]
-    set failed [catch {::bowstrip::kit::ngspice $folder run.sp $environment} message]
+    ::bowstrip::kit::prepare_run $kit $folder
+}
+
+# The figures of a finished run; failed and message are those of its exit.
+proc ::bowstrip::bench::results {folder failed message {need_figures 1}} {
     set log [read_text [file join $folder run.log] "ngspice log"]
     set errors [read_text [file join $folder run.err] "ngspice error log"]
     set found [::bowstrip::sweep::log_errors $folder]
@@ -80,10 +91,54 @@ proc ::bowstrip::bench::run {kit folder text} {
         error "ngspice failed in $folder: [lindex [split [string trim $errors\n$message] \n] 0]"
     }
     set figures [figures $log]
-    if {![dict size $figures]} {
+    if {$need_figures && ![dict size $figures]} {
         error "ngspice printed no figure in $folder"
     }
     return $figures
+}
+
+# PARALLEL RUNS
+# jobs: name -> {folder text}. Up to count ngspice runs at once, one thread
+# and one folder each. Returns name -> {failed 0|1 message text seconds s};
+# the caller reads each folder.
+proc ::bowstrip::bench::run_all {kit jobs count} {
+    variable state
+    set state [dict create queue [dict keys $jobs] running 0 done {}]
+    set environments {}
+    dict for {name job} $jobs {
+        lassign $job folder text
+        dict set environments $name [prepare $kit $folder $text]
+    }
+    while {[dict size [dict get $state done]] < [dict size $jobs]} {
+        while {[dict get $state running] < $count && [dict get $state queue] ne {}} {
+            set name [lindex [dict get $state queue] 0]
+            dict set state queue [lrange [dict get $state queue] 1 end]
+            launch $name [lindex [dict get $jobs $name] 0] [dict get $environments $name]
+        }
+        vwait ::bowstrip::bench::state
+    }
+    return [dict get $state done]
+}
+
+proc ::bowstrip::bench::launch {name folder environment} {
+    variable state
+    set pipe [open |[list {*}[::bowstrip::kit::ngspice_command $folder run.sp $environment] 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::bowstrip::bench::ended $pipe $name [clock milliseconds]]
+    dict incr state running
+}
+
+proc ::bowstrip::bench::ended {pipe name start} {
+    variable state
+    set output [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe} message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    dict set state done $name [dict create failed $failed message [string trim "$output $message"] seconds $seconds]
+    dict incr state running -1
 }
 
 # Lines "name = value"; a name printed twice or a value that is not a number fails.

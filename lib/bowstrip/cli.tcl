@@ -3,6 +3,7 @@ package require bowstrip::kit
 package require bowstrip::sweep
 package require bowstrip::report
 package require bowstrip::netlist
+package require bowstrip::check
 package provide bowstrip::cli 0.1
 
 namespace eval ::bowstrip::cli {
@@ -12,6 +13,7 @@ namespace eval ::bowstrip::cli {
         "       bowstrip size --kit KIT \[--build DIR\] \[--design FILE\] \[--spec FILE\]"
         "       bowstrip predict --kit KIT \[--build DIR\] \[--design FILE\] \[--spec FILE\]"
         "       bowstrip netlist --kit KIT \[--build DIR\] \[--design FILE\] \[--sizes FILE\]"
+        "       bowstrip check --kit KIT \[--build DIR\] \[--sizes FILE\] \[--jobs N\]"
     } \n]
 }
 
@@ -173,6 +175,41 @@ proc ::bowstrip::cli::netlist {words} {
     puts "netlist: $kitname: [dict size $texts] cells, the bench parameters and the operating-point prints written into $folder"
 }
 
+# PREDICTION CHECK
+# The predictions come from --sizes; the circuit simulated is always the
+# netlist that bowstrip netlist wrote into the build folder.
+proc ::bowstrip::cli::check {words} {
+    set start [clock milliseconds]
+    set options [options check $words [list kit "" build build sizes default jobs [processors]]]
+    set kit [dict get $options kit]
+    bowstrip::kit::load $kit
+    set jobs [dict get $options jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "bowstrip check: --jobs takes a whole number of at least 1, not '$jobs'"
+    }
+    if {[dict get $options sizes] eq "default"} {
+        dict set options sizes [file join [dict get $options build] $kit fdfc_ota sizes.tcl]
+    }
+    set failed [catch {bowstrip::check::check $options rows times} message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set lines [list "Prediction check of $kit, predictions from [dict get $options sizes]" ""]
+    lappend lines {*}[bowstrip::check::table_lines $rows] ""
+    lappend lines {*}[bowstrip::check::largest $rows]
+    if {[dict size $times]} {
+        lappend lines {*}[bowstrip::check::timing_lines $times $seconds]
+    }
+    set verdict [expr {$failed ? $message : "check: $kit: the table, device and figure stages pass"}]
+    lappend lines $verdict
+    bowstrip::report::write [file join [dict get $options build] $kit check check.txt] $lines
+    puts [join $lines \n]
+    if {$failed} {
+        if {![string match {BOWSTRIP CHECK *} $::errorCode]} {
+            return -code error "bowstrip check: $message"
+        }
+        exit 1
+    }
+}
+
 proc ::bowstrip::cli::main {argv} {
     variable usage
     set words [lassign $argv command]
@@ -183,6 +220,7 @@ proc ::bowstrip::cli::main {argv} {
             size {size $words}
             predict {predict $words}
             netlist {netlist $words}
+            check {check $words}
             help - -h - --help {puts $usage}
             "" {error $usage}
             default {error "bowstrip: unknown command '$command'\n$usage"}

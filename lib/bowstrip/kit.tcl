@@ -315,6 +315,10 @@ proc ::bowstrip::kit::environment_words {environment} {
 # Runs a deck in its folder with the environment of prepare_run; ngspice
 # writes run.log and run.err there, kept apart so stderr cannot split a line.
 proc ::bowstrip::kit::ngspice {dir deck environment} {
-    exec env {*}[environment_words $environment] \
+    exec {*}[ngspice_command $dir $deck $environment]
+}
+
+proc ::bowstrip::kit::ngspice_command {dir deck environment} {
+    list env {*}[environment_words $environment] \
         sh -c "cd '$dir' && exec ngspice -b $deck > run.log 2> run.err"
 }

@@ -235,17 +235,19 @@ proc ::bowstrip::netlist::texts {kit design parts} {
 
 # OPERATING-POINT PRINTS
 # Control lines for a bench that holds the top cell as instance: ID, gm,
-# VGS, VDS and VSB of every device that conducts in saturation, as
+# VGS, VDS and VSB of every device that the prediction check compares, as
 # "M12_id = value" in SI units, magnitudes for ID and gm and the source-
-# referred voltages signed as for an NFET. ID and gm are those of finger 1
-# times the finger count, as every finger sits at the same bias. A bench
-# takes them at its marker line; the probes need the schematic, whose
-# device names an extracted netlist does not keep.
+# referred voltages signed as for an NFET. Those are the devices of class
+# saturation, and the dummies, start-up and timer devices, which must carry
+# next to no current. ID and gm are those of finger 1 times the finger
+# count, as every finger sits at the same bias. A bench takes them at its
+# marker line; the probes need the schematic, whose device names an
+# extracted netlist does not keep.
 proc ::bowstrip::netlist::op_prints {kit design parts instance} {
     lassign [layout_rows $design $parts] rows order ports
-    set lines [list "* operating points of the devices of class saturation in $instance, written by bowstrip netlist"]
+    set lines [list "* operating points of the devices in $instance that the prediction check compares, written by bowstrip netlist"]
     dict for {name part} $parts {
-        if {[dict get $design devices $name class] ne "saturation"} {
+        if {[dict get $design devices $name class] ni {saturation dummy startup timer}} {
             continue
         }
         set row [dict get $part row]

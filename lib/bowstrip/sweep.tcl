@@ -368,6 +368,7 @@ proc ::bowstrip::sweep::write_table {kit plan rows path} {
         section [dict get $setting section] temp [dict get $setting temp] \
         vdd [dict get $setting vdd] width [dict get $plan width]]
     set out [open $path.part w]
+    fconfigure $out -encoding utf-8
     puts $out "# bowstrip gm/ID table, written by bowstrip sweep"
     puts $out "# meta $meta"
     puts $out "# magnitudes: for the pfet VGS, VDS and VSB are VSG, VSD and VBS"

@@ -81,10 +81,10 @@ proc ::bowstrip::table::read_bytes {path} {
     }
 }
 
-# The text is read as bytes for its CRC, and decoded here as a channel in
-# text mode would, with the system encoding and any line ending.
+# The text is read as bytes for its CRC and decoded as the UTF-8 that the
+# sweep writes, whatever the locale, with any line ending.
 proc ::bowstrip::table::decode {bytes} {
-    return [string map {\r\n \n \r \n} [encoding convertfrom $bytes]]
+    return [string map {\r\n \n \r \n} [encoding convertfrom utf-8 $bytes]]
 }
 
 proc ::bowstrip::table::parse {path text} {
