@@ -13,9 +13,39 @@ JOBS ?= $(shell nproc)
 SWEEP_SOURCES = bin/bowstrip lib/bowstrip/kit.tcl lib/bowstrip/raw.tcl lib/bowstrip/sweep.tcl
 SIZER_SOURCES = bin/bowstrip $(wildcard lib/bowstrip/*.tcl) designs/fdfc_ota/design.tcl
 
-.PHONY: all lock size predict netlist layout tables test signoff check sweep-timing clean pdk
+.PHONY: all main lock size predict netlist layout tables test signoff check sweep-timing clean pdk \
+	stage-tables stage-size stage-netlist stage-layout stage-check stage-signoff
 
-all: signoff
+all: main
+
+# MAIN JOB
+# The whole chain on one kit from a fresh clone, one line a stage; each
+# stage's output goes to build/KIT/main/STAGE.out, and the sign-off verdict
+# comes last.
+MAIN_STAGES = tables size netlist layout check signoff
+MAIN_LOGS = build/$(KIT)/main
+
+main: | pdk
+	@mkdir -p $(MAIN_LOGS)
+	@for stage in $(MAIN_STAGES); do \
+	    start=$$(date +%s); \
+	    if ! $(MAKE) --no-print-directory stage-$$stage > $(MAIN_LOGS)/$$stage.out 2>&1; then \
+	        echo "main: $(KIT): $$stage failed after $$(( $$(date +%s) - start )) s, its output is in $(MAIN_LOGS)/$$stage.out"; \
+	        tail -15 $(MAIN_LOGS)/$$stage.out; \
+	        exit 1; \
+	    fi; \
+	    echo "main: $(KIT): $$stage done in $$(( $$(date +%s) - start )) s"; \
+	done; \
+	tail -1 $(MAIN_LOGS)/signoff.out
+
+stage-tables: build/$(KIT)/tables/stamp
+stage-size: build/$(KIT)/fdfc_ota/sizes.tcl
+	bin/bowstrip predict --kit $(KIT)
+stage-netlist: build/$(KIT)/fdfc_ota/fdfc_ota.spice
+stage-layout: $(GDS)
+stage-check: check
+stage-signoff:
+	signoff run signoff/ota_$(KIT).toml
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -65,7 +95,9 @@ test: tables size netlist
 signoff: layout netlist
 	signoff run signoff/ota_$(KIT).toml
 
-check: test signoff
+# The prediction check of one kit against the netlist of its sizes.
+check: build/$(KIT)/fdfc_ota/fdfc_ota.spice
+	bin/bowstrip check --kit $(KIT) --jobs $(JOBS)
 
 sweep-timing: | pdk
 	tclsh benches/sweep_timing.tcl sky130 $(JOBS)

@@ -507,6 +507,24 @@ test table-7.4 {metadata outside ASCII kept by the image} {
     list [imagetest::cached $path] [expr {[dict get [::bowstrip::table::meta $table] unit] eq "\u00b5m"}]
 } {1 1}
 
+# The reader must not follow the locale: a child interpreter with a system
+# encoding of iso8859-1 stands for a machine with LANG unset.
+test table-7.8 {UTF-8 metadata read the same from text and image under iso8859-1} {
+    set path [imagetest::copy small]
+    imagetest::edit $path "width 2e-06" [encoding convertto utf-8 "width 2e-06 unit \u00b5m"]
+    set child [interp create]
+    $child eval [list encoding system iso8859-1]
+    $child eval [list source [file join [file dirname $::cases] .. lib bowstrip table.tcl]]
+    set units [$child eval [list apply {{path} {
+        set text [dict get [::bowstrip::table::meta [::bowstrip::table::load $path]] unit]
+        set image [dict get [::bowstrip::table::meta [::bowstrip::table::load $path]] unit]
+        list [encoding system] $text $image
+    }} $path]]
+    interp delete $child
+    list [lindex $units 0] [expr {[lindex $units 1] eq "\u00b5m"}] [expr {[lindex $units 2] eq "\u00b5m"}] \
+        [imagetest::cached $path]
+} {iso8859-1 1 1 1}
+
 test table-7.5 {value changed in the text at the same size} -body {
     set path [imagetest::copy small]
     ::bowstrip::table::load $path
