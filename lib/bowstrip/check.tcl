@@ -11,7 +11,7 @@ package provide bowstrip::check 0.1
 namespace eval ::bowstrip::check {
     variable corners {tt slow_hot fast_cold}
     variable columns {id_w gm_id gds_id gmb_id cgg cgs cgd cdd vth vdsat sth sfl}
-    variable fingers 3             ;# the tables hold one finger
+    variable fingers 3             ;# a bias point; the tables hold one finger a device
     variable bound 0.2             ;# relative, on every compared quantity but VGS and gain
     variable vgs_bound 0.025       ;# V
     variable gain_bound 6.0        ;# dB
@@ -252,8 +252,9 @@ proc ::bowstrip::check::table_rows {table corner type points simulated} {
         incr index
         dict with point {}
         foreach quantity $columns {
-            if {[catch {::bowstrip::table::lookup $table $quantity -l $l -vds $vds -vsb $vsb -vgs $vgs} value]} {
-                fail tables "table stage: look-up of $quantity for the $type at $corner, point $index: $value"
+            if {[catch {::bowstrip::table::lookup $table $quantity -l $l -vds $vds -vsb $vsb -vgs $vgs} value options]} {
+                set what [expr {[lindex [dict get $options -errorcode] 2] eq "RANGE" ? "is out of range" : "fails"}]
+                fail tables "table stage: the look-up of $quantity for the $type at $corner, point $index, $what: $value"
             }
             lappend rows [relative tables $corner "$type p$index" $quantity $value [dict get $fresh $quantity]]
         }
@@ -392,8 +393,11 @@ proc ::bowstrip::check::prediction {kit build sizes} {
     if {[catch {::bowstrip::size::read_sizes $ctx $sizes} sizing]} {
         fail devices "device stage: $sizing"
     }
-    if {[catch {::bowstrip::size::analyse_all $ctx $sizing} predicted]} {
-        fail devices "device stage: the prediction leaves the tables: $predicted"
+    if {[catch {::bowstrip::size::analyse_all $ctx $sizing} predicted options]} {
+        if {[lrange [dict get $options -errorcode] 0 2] eq {BOWSTRIP TABLE RANGE}} {
+            fail devices "device stage: a look-up of the prediction is out of range: $predicted"
+        }
+        fail devices "device stage: the prediction fails: $predicted"
     }
     dict create design [dict get $ctx design] predicted $predicted \
         classes [classes $sizes [dict get $ctx design]]

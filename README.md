@@ -1,6 +1,6 @@
 # bowstrip-sizer
 
-bowstrip-sizer is a Tcl tool for sizing the amplifiers of a duty-cycled sensor front end from gm/ID tables built with ngspice, in the same way on SKY130 and IHP SG13G2. The tables and their look-up exist on both kits (doc/tables.rst), and the sizer sizes the OTA and predicts its figures on both (doc/sizing.rst), and the netlist writer writes what it sized, which the ac and noise benches simulate on both kits (doc/fdfc_ota.rst); the prediction check is not written yet. The first design is the fully differential folded-cascode OTA of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 4), with switched-capacitor common-mode feedback, complementary biasing and a fast wake-up after power gating. It is drawn as a fixed-width strip of our own Magic Tcl leaf cells, one row of matched devices a cell.
+bowstrip-sizer is a Tcl tool for sizing the amplifiers of a duty-cycled sensor front end from gm/ID tables built with ngspice, in the same way on SKY130 and IHP SG13G2. The tables and their look-up exist on both kits (doc/tables.rst), and the sizer sizes the OTA and predicts its figures on both (doc/sizing.rst), and the netlist writer writes what it sized, which the ac and noise benches simulate on both kits (doc/fdfc_ota.rst), and the prediction check holds the tables, every device and the figures to ngspice on both kits (doc/sizing.rst). The first design is the fully differential folded-cascode OTA of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 4), with switched-capacitor common-mode feedback, complementary biasing and a fast wake-up after power gating. It is drawn as a fixed-width strip of our own Magic Tcl leaf cells, one row of matched devices a cell.
 
 What exists today on SKY130:
 
@@ -24,15 +24,19 @@ The two drawn rows are built from the sizes file that `bin/bowstrip size` writes
 
 `bin/bowstrip netlist --kit KIT` writes every row cell, the top cell `fdfc_ota`, the bench parameters and the operating-point prints into `build/KIT/fdfc_ota/`; `make netlist` writes both kits. `benches/ac.spice` and `benches/noise.spice` are plain ngspice decks that `signoff run` and `signoff sim signoff/ota_KIT.toml ac` run at every corner.
 
+## Prediction check
+
+`bin/bowstrip check --kit KIT` holds the sizer to ngspice in three stages and stops at the first that fails. The table stage compares every column the sizer reads with a fresh `.op` and `.noise` of three fingers at three bias points a device and corner. The device stage compares the predicted ID, gm and VGS of every device of class saturation with the `.op` of the ac bench, and holds the dummies, start-up and timer devices below 1 % of the tail current. The figure stage compares gm12, the unity-gain frequency and the noise with the ac and noise benches and prints both gains. The bounds are 20 %, 25 mV for VGS and 6 dB for the gain. The check prints every row and writes it to `build/KIT/check/check.txt`; `--sizes FILE` takes the predictions from another sizes file, while the circuit stays the netlist in `build/KIT/fdfc_ota/`. `make check` runs it on one kit.
+
 ## Sign-off
 
 The project needs the `signoff` command. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of this design today.
 
 ## Commands
 
-Main job on the default design (builds the tables and the sizes, writes the netlists, draws the rows and runs sign-off on SKY130; `make signoff KIT=sg13g2` does the same for SG13G2, where no row is drawn yet):
+Main job on the default design (builds the tables and the sizes, writes the netlists, draws the rows, runs the prediction check and then sign-off on SKY130, one line a stage and the sign-off verdict last; `make KIT=sg13g2` does the same for SG13G2, where no row is drawn yet):
 
-    make signoff
+    make
 
 Tests (they build the tables, sizes and netlists of both kits first):
 
