@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the OTA was read twice before design work. The first reading gave findings R1 to R9, each taken into the plan. The second gave three cases against the common-mode loop and its benches (S1 to S3), which are worked through by hand below and taken into the design notes (fdfc_ota.rst). R10 was found after the first landing, from a reference core on SKY130. After the first landing the plan was also read once more, by one reader who looked for faults between the parts, and this reading gave R11 to R15. A wake-up run at the three corners on a reference block outside the project gave R16 to R18. Findings R10 to R18 are taken into the plan. None of the readings was simulated, and the figures of R10 and R16 to R18 come from the reference runs, not from a run of this project. The last column names what shows the fault and the fix, and says "not built yet" where that test comes with a later part.
+The plan of the OTA was read twice before design work. The first reading gave findings R1 to R9, each taken into the plan. The second gave three cases against the common-mode loop and its benches (S1 to S3), which are worked through by hand below and taken into the design notes (fdfc_ota.rst). R10 was found after the first landing, from a reference core on SKY130. After the first landing the plan was also read once more, by one reader who looked for faults between the parts, and this reading gave R11 to R15. A wake-up run at the three corners on a reference block outside the project gave R16 to R18. A reading of the plan with the layout, wake-up and post-layout work, against the project at commit f87b890, gave R19 to R23. Findings R10 to R23 are taken into the plan. The first two readings were not simulated. The figures of R10 and R16 to R18 come from the reference runs, and those of R19 to R23 from the reading against f87b890, not from a run recorded in this project. The last column names what shows the fault and the fix, and says "not built yet" where that test comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - Predicted gm is gm/ID times ID by construction, so a swap of table columns either stops the sizer before any prediction or moves gm12 by less than 20 %.
      - serious
      - The prediction check first compares each table with a fresh single-device ``.op``, then every device's ID and gm, then gm12, GBW and noise. An out-of-range look-up fails the check with its own message.
-     - The tables are now compared with a second simulation at four bias points a kit on both kits. Tests tables-2.sky130 and tables-2.sg13g2 hold ID/W and gm/ID within 2 %, and gds/ID, gmb/ID, the four capacitances and both noise densities within 5 %. Test tables-2.3 shows that a factor of 2 in ID/W and a swap of gm and gds fall outside those bounds. Not built yet: the table stage of the prediction check, fault swapped_columns through the check, and the R4 case in tests/cases, which doubles one device's ID/W and must fail the device stage.
+     - The tables are now compared with a second simulation at four bias points a kit on both kits. Tests tables-2.sky130 and tables-2.sg13g2 hold ID/W and gm/ID within 2 %, and gds/ID, gmb/ID, the four capacitances and both noise densities within 5 %. Test tables-2.3 shows that a factor of 2 in ID/W and a swap of gm and gds fall outside those bounds. ``bowstrip check`` holds every table to a fresh ``.op`` and ``.noise`` of three fingers at three bias points a device and corner before it compares any device or figure, and an out-of-range look-up fails it with its own message. At those points a swap of any two of the twelve columns moves at least one compared value by 47.7 % or more on SKY130 and 69.6 % or more on SG13G2, twice the 20 % bound (tests check-8.1.sky130 and check-8.1.sg13g2). The fault swapped_columns swaps the gm/ID and gmb/ID columns in the table writer, and ``signoff run`` shows it caught by the table stage on both kits (gm/ID of the nfet at tt reads 8.11 against 18.2, -55.5 %). The R4 case, tests/cases/sizes_m12_half.tcl, halves M12 in the prediction and fails the device stage on VGS (test check-5.1, see R14).
    * - R5
      - An output range of 0.8 V to 2.2 V gives exactly 2.8 Vpp, and the servo held the common mode at VCMREF while the real loop sits a few millivolts off, so the swing in use is below the row.
      - serious
@@ -46,7 +46,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - Equation 4.1 of An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment (Section 4.3.1) as printed multiplies Rup by Rdown, which reads 253 dB where the gain is 79 dB.
      - moderate
      - Gain is gm12 times Rup in parallel with Rdown (same section, Figure 4-4). The prediction check prints both gains and fails beyond 6 dB.
-     - Test size-1.1 gives 9,338 for gm12 of 95 uS, Rdown of 140 Mohm and Rup of 330 Mohm, and size-1.2 the cascode resistance of Figure 4-2b. Not built yet: the tt prediction check with both gains printed.
+     - Test size-1.1 gives 9,338 for gm12 of 95 uS, Rdown of 140 Mohm and Rup of 330 Mohm, and size-1.2 the cascode resistance of Figure 4-2b. The figure stage of ``bowstrip check`` prints the predicted and simulated gain at every corner and fails beyond 6 dB (tests check-1.10 to check-1.13 for the bound, check-9.1 for a hand calculation). The largest difference is given in doc/sizing.rst.
    * - R8
      - At 125 C the thermal noise alone reaches 25.3 nV/rtHz, the nfet_g5v0d10v5 flicker adds about 80 nV/rtHz for small loads, and such loads give about 5.6 mV of offset sigma. A fully-on nfet_g5v0d10v5 switch reads low in ``.noise``.
      - moderate
@@ -71,7 +71,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - A tied-off dummy is predicted at 0 A and reads about 1e-13 A. The timer's current copy reads picoamps in ``.op`` because its capacitor node sits at VDD, and the start-up injector is off. Each of these gives an error of 100 % or more, so a check that passed turns red when the wake-up circuits land, with no fault in the design.
      - serious
      - The sizes file gives each device a class. Devices that conduct in saturation are held to 20 % on ID and gm, and dummies, start-up devices and timer devices are held below 1 % of the tail current. The bench prints ID, gm and VGS of every device it compares.
-     - The sizes file gives every device its class: saturation, startup, switch, resistor or capacitor, and the row cell adds the dummies. ``bowstrip netlist`` writes the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation, which the ac and noise benches take at their marker line (tests netlist-2.1 to netlist-2.3); test bench-2.2 compares M12's at tt with a single-device ``.op`` on both kits, within 0.01 %. Not built yet: the prediction check on the full netlist and the test with a dummy.
+     - The sizes file gives every device its class: saturation, startup, switch, resistor or capacitor, and the row cell adds the dummies. ``bowstrip netlist`` writes the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation, dummy, startup and timer, which the ac bench takes at its marker line in the check (tests netlist-2.1 to netlist-2.3); test bench-2.2 compares M12's at tt with a single-device ``.op`` on both kits, within 0.01 %. The device stage of ``bowstrip check`` holds devices of class saturation to 20 % on ID and gm and 25 mV on VGS, and the dummy, startup and timer classes below 1 % of the predicted tail current. On today's netlist the start-up devices MS1 to MS4 and MG1 read at most 2.2e-4 % of the tail. A dummy in a sizes file passes at 2 pA (tests check-6.1 and check-6.2), and the bound is tested at 0.99 % and 1.01 % of the tail in both signs (check-1.14 to check-1.17). Not built yet: the check with the timer devices, which come with the wake-up row.
    * - R13
      - The servo runs read +1.2 to +1.8 mV, but the real loop adds switch injection and a replica error that moves with the tail's source-drain voltage. That voltage is 0.8 V at slow_hot and 1.4 V at fast_cold, which gives about 2 mV at a gm20 of 75 uS. With Cs of about 67 fF, one minimum 5 V switch injects about 0.45 fC, which is about 7 mV on its own.
      - moderate
@@ -81,12 +81,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - For M12, M13 and M16 to M21 the current is set by the tail, the sources and KCL, so halving a width leaves ID unchanged and moves gm only through gm/ID. At slow_hot the pair is near weak inversion, where gm/ID is flat, so gm12 moves by a few percent and passes the 20 % bound.
      - moderate
      - The device stage also compares VGS with the table's VGS at the predicted current density and fails beyond 25 mV. A width error of 2 moves VGS by about n UT ln 2, which is 46 mV at 125 C.
-     - Not built yet: the R4 case in tests/cases, written on M12, which must fail the device stage on VGS.
+     - The R4 case, tests/cases/sizes_m12_half.tcl, predicts M12 at half its fingers against the built circuit. Its gm stays within 20 %, and the device stage fails on VGS at tt, 0.892 V predicted against 0.854 V simulated (+37.9 mV, test check-5.1). The build's own sizes pass the device and figure stages on the same runs (check-5.2). The 25 mV bound is tested at 24.9 and 25.1 mV in both signs (check-1.5 to check-1.9).
    * - R15
      - A swap of cgs and cgd changes no compared column, no device current and no compared figure, while the folding-node capacitance and the phase margin that the sizer computes come out optimistic.
      - moderate
      - The table stage compares every column the sizer reads, including the capacitances, VTH, VDSAT and the noise densities, from the same single-device ``.op`` and one ``.noise`` point.
-     - Not built yet: a test that swaps cgs and cgd in a small table and must fail the table stage.
+     - The table stage compares all twelve columns the sizer reads (ID/W, gm/ID, gds/ID, gmb/ID, cgg, cgs, cgd, cdd, VTH, VDSAT and both noise densities). A small table of 324 points cut from the SKY130 nfet table at tt passes the table stage, and the same table with cgs and cgd swapped fails it (tests check-7.1 and check-7.2).
    * - R16
      - In the reference run the sink bias line is fed by about 0.34 uA into the gates of 32 um sinks, Cc and Cs, and the output-source line by 0.21 uA. Both lines need about 4 us. A release at 4 us left slow_hot settling in 45 us, a release at 3 us or less left every corner at 60 to 320 us, and only a release at 5 us settled at every corner. Since cm_settle_us is the later of ``ready`` and the common-mode settling, that release alone reads 5 us, which is at the limit.
      - serious
@@ -102,6 +102,31 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - moderate
      - The replica includes the cascode, as the plan says, so that its drain sits at the drain voltage of the sinks. Cc adds to the differential output load, and 1 pF took the unity-gain frequency from 5.7 to 3.8 MHz, so the sizer carries Cc and Cs in the output capacitance.
      - Not built yet: the common-mode error of the wake bench at every corner on both kits, within 5 mV.
+   * - R19
+     - On SKY130 the sizer writes M14, M15 and MR14 with odd unit counts, M16 and M17 with 7 fingers and M18, M19 and MR18 with 5, and on SG13G2 M18 and M19 with 3, which no row mirrored about its axis can draw. p_sources also needs 2.74 um of source and drain buses over a 2.5 um finger.
+     - serious
+     - ``bowstrip size`` plans every row through the row plan on both kits. Every matched device gets an even number of two-finger units, only one device of a row (a replica at the centre) may have an odd count, and a row whose buses do not fit over its finger is split.
+     - Not built yet: the row plan of every row on both kits, and a sizes file with two odd counts in a row, which must be refused.
+   * - R20
+     - The wake bench drove its feedback through voltage-controlled sources, which demand the full 1 V target at the inputs while precharge holds the outputs. The input short inside the block cannot pull two ideal sources together, so the pair stays steered and the overdrive of R17 returns.
+     - serious
+     - Each input is driven through resistor and capacitor arms from ideal sources, the impedance it sees in use, and the bench prints V(inp) - V(inn) at release.
+     - Not built yet: the wake bench with the input difference at release printed at every corner.
+   * - R21
+     - One 12-period wake transient of the schematic takes 45 to 160 s, and about twice that with the padding dummies of the strip in the extracted netlist. The spec rows and the three wake faults at three corners, with a late-clock run, come to about 50 minutes on SKY130 alone before parasitics.
+     - serious
+     - Rows are centred with one dummy at each end of each matched group and padded with empty space. The late-clock run is a row of the project's own configuration, which the faults do not rerun. The sign-off budget is set from one measured extracted wake run.
+     - Not built yet: the time of one extracted wake run and the projection of the sign-off stage to 2 cores, with the top cell.
+   * - R22
+     - The wake bench reads the settling of vbp, vbn, vbnc and vbpc, but only vbias and ready were labelled in the top cell. Under a fault that rebuilds the layout only top-cell labels can be probed, so the missing vectors turn the three wake faults into ngspice errors, which catch nothing.
+     - serious
+     - Every bias line and the timer node that the bench reads are labelled in the top cell, and a test holds each deck to the block's pins and the top cell's labels.
+     - Not built yet: the test of the decks' probes, and the three wake faults caught after extraction.
+   * - R23
+     - With Cc of 400 fF a side, 5 fC onto ``cmfb`` moves the common mode by about 6.2 mV, inside the 10 mV window, so the injected-charge case of R3 reads on time on a correct bench.
+     - moderate
+     - The case takes its charge from the sizes file: 1.5 x 10 mV x (Cc1 + Cc2) must read late and 0.5 x 10 mV x (Cc1 + Cc2) on time.
+     - Not built yet: both cases in tests/cases, with the wake bench.
    * - S1
      - The precharge sets Cc but not Cs. After a long off time Cs sits near 0 V, and if the first ph2 comes after release, the empty Cs shares charge with Cc. With Cs/(Cs+Cc) = 0.2 and 0.7 V across Cc the common mode drops by 140 mV and needs about 12 periods (366 us) to come back within 10 mV. A long non-overlap gap does the same with running clocks, and the wake bench, with its clocks already running, does not see it.
      - serious

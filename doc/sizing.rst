@@ -224,6 +224,93 @@ Figures from ``bin/bowstrip size`` and ``bin/bowstrip predict`` for each kit at 
 
 The noise row is what sets the current. The sinks' flicker leads on both kits, so the noise sizing takes them to L = 3 um in a strip of 100 um, and gm12 then has to reach about 240 uS (SKY130) and 180 uS (SG13G2) at slow_hot, which raises the unity-gain frequency well above its row. The binding rows alone need 24.1 and 26.7 uA, near the mark of 20 uA for this core with its bias, replica and start-up. In both sizings the finger quantisation of the mirrors on ``vbp`` keeps the output branches above the 0.3 of the tail that the description asks for.
 
+Prediction check
+----------------
+
+``bin/bowstrip check --kit KIT`` holds the sizer to ngspice in three stages and stops at the first that fails. Every run has its own folder and one ngspice thread, and the runs of a stage go in parallel.
+
+- The table stage runs three fingers of each device type at three bias points a corner (``check_points`` in the kit descriptor), with a fresh ``.op`` and one ``.noise`` point at 100 kHz, and compares all twelve columns the sizer reads within 20 %. VGS and VDS lie between swept values. L and VSB are swept values, because the look-up interpolates both linearly and is not yet held to 20 % between them. At these points a swap of any two columns moves at least one compared value by 47.7 % on SKY130 (cgg against cgs of the nfet at slow_hot) and 69.6 % on SG13G2, more than twice the bound.
+- The device stage predicts every device from the sizes file and compares ID and gm within 20 % and VGS within 25 mV with the ``.op`` of the ac bench on the netlist in the build folder. Devices of class dummy, startup and timer must carry less than 1 % of the predicted tail current.
+- The figure stage compares gm12 with the ``.op``, GBW with the unity-gain frequency of the ac bench and the noise with the noise bench, within 20 %, and the two gains within 6 dB.
+
+The check of both kits in CI on a fresh clone of main at 8d626b1 (empty HOME, LANG unset) passed every stage. Its largest errors are below, the table error first without the noise columns and then over all twelve. Errors are the prediction less the simulation, relative to the simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, corner
+     - tables, largest
+     - tables, noise
+     - devices, ID and gm
+     - devices, VGS
+     - gm12
+     - GBW
+     - noise
+     - gain dB, predicted / simulated
+   * - SKY130 tt
+     - +3.0 % (pfet ID/W)
+     - +9.3 % (pfet sfl)
+     - +5.4 % (MR18 gm)
+     - -11.4 mV (M18)
+     - -0.6 %
+     - +6.9 %
+     - +0.6 %
+     - 77.08 / 75.87
+   * - SKY130 slow_hot
+     - +2.7 % (nfet gds/ID)
+     - +3.1 % (nfet sfl)
+     - +3.7 % (MR18 gm)
+     - -8.1 mV (M18)
+     - -0.2 %
+     - +9.5 %
+     - -1.0 %
+     - 73.82 / 72.88
+   * - SKY130 fast_cold
+     - +4.7 % (pfet ID/W)
+     - +18.6 % (pfet sfl)
+     - +4.6 % (MR18 gm)
+     - -10.6 mV (M18)
+     - -0.8 %
+     - +5.2 %
+     - -1.0 %
+     - 79.03 / 78.62
+   * - SG13G2 tt
+     - +3.5 % (nfet ID/W)
+     - +9.7 % (nfet sfl)
+     - +10.8 % (MB8 gm)
+     - -14.6 mV (MB8)
+     - +0.0 %
+     - +1.6 %
+     - -0.3 %
+     - 76.33 / 76.13
+   * - SG13G2 slow_hot
+     - +4.5 % (pfet gds/ID)
+     - +4.5 % (pfet gds/ID)
+     - +7.6 % (MB8 gm)
+     - -14.3 mV (MB8)
+     - +0.1 %
+     - +3.1 %
+     - -0.3 %
+     - 75.31 / 75.16
+   * - SG13G2 fast_cold
+     - +6.4 % (nfet ID/W)
+     - +18.3 % (nfet sfl)
+     - +14.8 % (MB8 gm)
+     - -13.8 mV (MB8)
+     - +0.3 %
+     - -0.1 %
+     - -0.6 %
+     - 77.29 / 77.03
+
+The start-up devices MS1 to MS4 and MG1 carried at most 2.2e-4 % of the tail (MS3, SG13G2, slow_hot). The flicker density at the moderate-inversion point of fast_cold is the closest row to its bound on both kits, at 18.6 % and 18.3 %. That point lies halfway between two swept VGS values 25 mV apart, and the density grows nearly exponentially with VGS there. On the SKY130 pfet the table holds 7.83e-22 and 2.32e-21 A²/Hz/m at the two neighbours, and the linear look-up reads 1.55e-21 against 1.31e-21 simulated; the geometric mean of the two neighbours, 1.35e-21, would lie 2.9 % above the simulation. The sizer's GBW reads high on SKY130 by 5.2 to 9.5 %, within the bound.
+
+The whole table, 468 rows a kit, is printed by CI and written to ``build/KIT/check/check.txt``.
+
+Check time
+~~~~~~~~~~
+
+In the same CI run both kits were checked at once with four ngspice runs each on the 8-core machine. The SKY130 check took 5.1 s. Its 12 runs took 12.1 s of ngspice in all, of which about 3.2 s was model loading and 8.9 s simulation. The SG13G2 check took 7.3 s, with 19.5 s of ngspice, about 3.1 s of loading and 16.4 s of simulation. Model loading is measured by one deck a corner that holds the models and one finger of each type and nothing else, and it is counted once for every other run at that corner. The model decks alone took 0.27 s a run on both kits, so simulation takes most of the time.
+
 Run time
 --------
 
@@ -232,4 +319,4 @@ With the tables built and their caches written, ``bin/bowstrip size`` took 5.26 
 Tests
 -----
 
-``tests/size.test`` holds the relations against hand calculations (the R7 gain of 9,340, the cascode resistance, GBW, noise, phase margin, swing and the clocked load of Cs), the bias core on a square-law table against the constant-gm formula, the worst-corner picks and the best figure over passes with unequal values in both orders, margins just met and just missed, the errors of an unknown kit, a garbled design, a missing role, a garbled or missing specification, 500 MHz of unity-gain frequency and a garbled sizes file, look-ups by ID/W, and the finger and strip limits of the written sizes on both kits. ``tests/bias_op.test`` compares the bias core with a second simulation in ngspice (doc/bias_op.rst).
+``tests/size.test`` holds the relations against hand calculations (the R7 gain of 9,340, the cascode resistance, GBW, noise, phase margin, swing and the clocked load of Cs), the bias core on a square-law table against the constant-gm formula, the worst-corner picks and the best figure over passes with unequal values in both orders, margins just met and just missed, the errors of an unknown kit, a garbled design, a missing role, a garbled or missing specification, 500 MHz of unity-gain frequency and a garbled sizes file, look-ups by ID/W, and the finger and strip limits of the written sizes on both kits. ``tests/bias_op.test`` compares the bias core with a second simulation in ngspice (doc/bias_op.rst). ``tests/check.test`` holds the prediction check to its bounds just inside and just outside, in both orders of unequal values, with a device or figure missing from the output, a garbled log line, M12 predicted at half its fingers (which fails the device stage on VGS by 37.9 mV while its gm stays within 20 %), a dummy at leakage, a small table with cgs and cgd swapped, and hand calculations of each kind of compared figure.
