@@ -193,7 +193,8 @@ proc ::bowstrip::check::simulated_points {kit type folder} {
     for {set i 1} {$i <= [llength $points]} {incr i} {
         lappend names {*}[finger_names $i]
     }
-    set plan [dict create device $type names $names vds {0} vgs [lrange {1 2 3} 0 [llength $points]-1]]
+    # read_noise counts the noise runs, one a point, from the plan's VGS list
+    set plan [dict create device $type names $names vds {0} vgs {1 2 3}]
     if {[catch {
         set noise [::bowstrip::sweep::read_noise $kit $plan [file join $folder noise.raw]]
         set op [lindex [::bowstrip::raw::read_file [file join $folder op.raw]] 0]
