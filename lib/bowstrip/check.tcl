@@ -138,8 +138,9 @@ proc ::bowstrip::check::part {kit type l} {
 
 # Each point has sources of its own and a sensed drain. The noise runs come
 # before the save of the operating-point values, because the noise summary
-# lists every generator only while nothing is saved.
-proc ::bowstrip::check::table_deck {kit corner type} {
+# lists every generator only while nothing is saved. The points are the
+# kit's check points unless others are given.
+proc ::bowstrip::check::table_deck {kit corner type {points {}}} {
     variable fingers
     set polarity [dict get $kit devices $type polarity]
     set frequency $::bowstrip::sweep::frequency
@@ -148,8 +149,11 @@ proc ::bowstrip::check::table_deck {kit corner type} {
     lappend lines ".temp [dict get $kit corners $corner temp]"
     set probes {}
     set template [dict get $kit devices $type probe]
+    if {$points eq {}} {
+        set points [points $kit $type]
+    }
     set index 0
-    foreach point [points $kit $type] {
+    foreach point $points {
         incr index
         dict with point {}
         lappend lines [format "vg%d g%d 0 dc %.6g ac 1" $index $index [expr {$polarity * $vgs}]]
@@ -182,19 +186,23 @@ proc ::bowstrip::check::finger_names {index} {
 
 # What the fresh simulation gives at each point, per metre of width as the
 # look-up answers: a list of dicts over the columns.
-proc ::bowstrip::check::simulated_points {kit type folder} {
+proc ::bowstrip::check::simulated_points {kit type folder {points {}}} {
     variable fingers
     set errors [::bowstrip::sweep::log_errors $folder]
     if {$errors ne {}} {
         fail tables "table stage: ngspice failed in $folder: [lindex $errors 0]"
     }
-    set points [points $kit $type]
+    if {$points eq {}} {
+        set points [points $kit $type]
+    }
     set names {}
+    set runs {}
     for {set i 1} {$i <= [llength $points]} {incr i} {
         lappend names {*}[finger_names $i]
+        lappend runs $i
     }
     # read_noise counts the noise runs, one a point, from the plan's VGS list
-    set plan [dict create device $type names $names vds {0} vgs {1 2 3}]
+    set plan [dict create device $type names $names vds {0} vgs $runs]
     if {[catch {
         set noise [::bowstrip::sweep::read_noise $kit $plan [file join $folder noise.raw]]
         set op [lindex [::bowstrip::raw::read_file [file join $folder op.raw]] 0]
