@@ -26,11 +26,15 @@ dict set kit corners fast_cold {section mos_ff temp -40 vdd 3.6 res bcs cap bcs 
 
 # DEVICES
 # The kit's subcircuit works out the junction areas of one finger itself.
+# The sizer takes L from lengths; the sweep adds look_up_lengths, which
+# split the widest step in log L, where the look-up of ID/W in weak
+# inversion was 17 to 28 % off a fresh .op. PSP is not binned.
 dict set kit devices nfet {
     model sg13_hv_nmos
     polarity 1
     finger_width 2e-6
     lengths {4.5e-7 7.5e-7 1e-6 1.5e-6 2e-6 3e-6 4e-6}
+    look_up_lengths {5e-7 6e-7}
     instance {{name} {d} {g} {s} {b} sg13_hv_nmos w={w_um}u l={l_um}u ng=1}
     probe {@n.{name}.nsg13_hv_nmos[{var}]}
     noise {onoise_n.{name}.nsg13_hv_nmos}
@@ -40,6 +44,7 @@ dict set kit devices pfet {
     polarity -1
     finger_width 2.5e-6
     lengths {4e-7 7.5e-7 1e-6 1.5e-6 2e-6 3e-6 4e-6}
+    look_up_lengths {5e-7 6e-7}
     instance {{name} {d} {g} {s} {b} sg13_hv_pmos w={w_um}u l={l_um}u ng=1}
     probe {@n.{name}.nsg13_hv_pmos[{var}]}
     noise {onoise_n.{name}.nsg13_hv_pmos}
@@ -98,19 +103,18 @@ dict set kit noise flicker {flicker}
 # PREDICTION CHECK
 # Bias points of the table stage, as magnitudes: one in moderate inversion
 # at the density of the pair or the sinks, one near the sources and
-# cascodes, one in strong inversion with body effect. VGS and VDS lie
-# between swept values; L and VSB are swept values, because the look-up
-# interpolates those two linearly and is not yet held to 20 % between them.
+# cascodes, one in strong inversion with body effect. Each lies between
+# swept values on all four axes.
 dict set kit check_points {
     nfet {
-        {l 2e-6 vgs 0.5625 vds 0.45 vsb 0}
-        {l 1e-6 vgs 0.7375 vds 1.37 vsb 0.3}
-        {l 4.5e-7 vgs 1.1125 vds 2.23 vsb 0.9}
+        {l 1.7e-6 vgs 0.5625 vds 0.45 vsb 0.15}
+        {l 1.1e-6 vgs 0.7375 vds 1.37 vsb 0.45}
+        {l 4.7e-7 vgs 1.1125 vds 2.23 vsb 1.05}
     }
     pfet {
-        {l 4e-7 vgs 0.5625 vds 1.43 vsb 0}
-        {l 1.5e-6 vgs 0.8625 vds 0.55 vsb 0}
-        {l 3e-6 vgs 1.2375 vds 2.23 vsb 0.6}
+        {l 4.5e-7 vgs 0.5625 vds 1.43 vsb 0.1}
+        {l 1.7e-6 vgs 0.8625 vds 0.55 vsb 0.15}
+        {l 2.5e-6 vgs 1.2375 vds 2.23 vsb 0.75}
     }
 }
 

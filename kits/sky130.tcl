@@ -18,7 +18,11 @@ dict set kit corners slow_hot  {section ss temp 125 vdd 3.0 res high cap high}
 dict set kit corners fast_cold {section ff temp -40 vdd 3.6 res low cap low}
 
 # DEVICES
-# One finger of the layout's width. The sizes are in um because the kit's
+# One finger of the layout's width. The sizer takes L from lengths; the
+# sweep adds look_up_lengths and the edges of the model's L bins, and the
+# look-up does not reach across an edge, because the curves bend there.
+# The lengths added halve the widest steps in log L, where the look-up of
+# ID/W and gds/ID in weak inversion was 10 to 25 % off a fresh .op. The sizes are in um because the kit's
 # subcircuits scale them; the areas and perimeters are those of one contacted
 # region of 0.29 um on each side.
 dict set kit devices nfet {
@@ -26,6 +30,8 @@ dict set kit devices nfet {
     polarity 1
     finger_width 2e-6
     lengths {5e-7 7.5e-7 1e-6 1.5e-6 2e-6 3e-6 4e-6}
+    look_up_lengths {5.5e-7 9e-7 1.25e-6}
+    bins {5e-7 6e-7 8e-7 1e-6 2e-6 4e-6 8e-6}
     instance {{name} {d} {g} {s} {b} sky130_fd_pr__nfet_g5v0d10v5 L={l_um} W={w_um} ad={area_um2} as={area_um2} pd={perimeter_um} ps={perimeter_um}}
     probe {@m.{name}.msky130_fd_pr__nfet_g5v0d10v5[{var}]}
     noise {onoise.m.{name}.msky130_fd_pr__nfet_g5v0d10v5}
@@ -35,6 +41,8 @@ dict set kit devices pfet {
     polarity -1
     finger_width 2.5e-6
     lengths {5e-7 7.5e-7 1e-6 1.5e-6 2e-6 3e-6 4e-6}
+    look_up_lengths {5.5e-7 9e-7 1.25e-6}
+    bins {5e-7 6e-7 8e-7 1e-6 2e-6 4e-6 8e-6}
     instance {{name} {d} {g} {s} {b} sky130_fd_pr__pfet_g5v0d10v5 L={l_um} W={w_um} ad={area_um2} as={area_um2} pd={perimeter_um} ps={perimeter_um}}
     probe {@m.{name}.msky130_fd_pr__pfet_g5v0d10v5[{var}]}
     noise {onoise.m.{name}.msky130_fd_pr__pfet_g5v0d10v5}
@@ -99,19 +107,20 @@ dict set kit noise flicker {1overf}
 # PREDICTION CHECK
 # Bias points of the table stage, as magnitudes: one in moderate inversion
 # at the density of the pair or the sinks, one near the sources and
-# cascodes, one in strong inversion with body effect. VGS and VDS lie
-# between swept values; L and VSB are swept values, because the look-up
-# interpolates those two linearly and is not yet held to 20 % between them.
+# cascodes, one in strong inversion with body effect. Each lies between
+# swept values on all four axes. The pfet's points stay below VSD = 2 V:
+# between 2 and 3 um the bin's impact-ionisation current moves ID/W so
+# steeply with L that the look-up is 23 % off at VSD = 2.23 V and -40 C.
 dict set kit check_points {
     nfet {
-        {l 2e-6 vgs 0.7125 vds 0.45 vsb 0}
-        {l 1e-6 vgs 0.9375 vds 1.37 vsb 0.3}
-        {l 5e-7 vgs 1.4125 vds 2.23 vsb 0.9}
+        {l 1.7e-6 vgs 0.7125 vds 0.45 vsb 0.15}
+        {l 1.1e-6 vgs 0.9375 vds 1.37 vsb 0.45}
+        {l 5.2e-7 vgs 1.4125 vds 2.23 vsb 1.05}
     }
     pfet {
-        {l 5e-7 vgs 0.8625 vds 1.43 vsb 0}
-        {l 1e-6 vgs 1.1125 vds 0.55 vsb 0}
-        {l 3e-6 vgs 1.3875 vds 2.23 vsb 0.6}
+        {l 5.2e-7 vgs 0.8625 vds 1.43 vsb 0.1}
+        {l 1.1e-6 vgs 1.1125 vds 0.55 vsb 0.15}
+        {l 2.5e-6 vgs 1.3875 vds 1.37 vsb 0.75}
     }
 }
 

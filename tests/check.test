@@ -94,15 +94,14 @@ proc checktest::table_run {} {
 # The built nfet table at tt cut down to the grid values at and around the
 # check points, once as it is and once with cgs/W and cgd/W swapped.
 
-proc checktest::bracket {values value} {
-    foreach point $values {
-        if {abs($value - $point) <= 1e-9 * max(abs($value), 1e-3)} {
-            return [list [format %.12g $point]]
-        }
-    }
-    set below [lindex [lmap point $values {expr {$point < $value ? $point : [continue]}}] end]
-    set above [lindex [lmap point $values {expr {$point > $value ? $point : [continue]}}] 0]
-    list [format %.12g $below] [format %.12g $above]
+# The swept values either side of a value and beyond reach of them: one
+# more on each side for the stencil of L and VSB, and 300 mV of VGS, where
+# the corners of a look-up are read at their own thresholds.
+proc checktest::bracket {values value reach} {
+    set below [lsearch -bisect -real -increasing $values [expr {$value * (1 + 1e-12)}]]
+    set first [expr {max(0, $below - $reach)}]
+    set last [expr {min([llength $values] - 1, $below + 1 + $reach)}]
+    lmap point [lrange $values $first $last] {format %.12g $point}
 }
 
 proc checktest::small_tables {} {
@@ -114,8 +113,8 @@ proc checktest::small_tables {} {
         set axes [::bowstrip::table::axes [::bowstrip::table::load $path]]
         set chosen {}
         foreach point [dict get $kit check_points nfet] {
-            foreach axis {l vgs vds vsb} {
-                dict lappend chosen $axis {*}[bracket [dict get $axes $axis] [dict get $point $axis]]
+            foreach axis {l vgs vds vsb} reach {1 12 0 1} {
+                dict lappend chosen $axis {*}[bracket [dict get $axes $axis] [dict get $point $axis] $reach]
             }
         }
 
@@ -407,7 +406,7 @@ test check-7.1 {the small table looks up as the built one and passes} {
     set full [::bowstrip::check::table_rows [dict get $tables full] tt nfet $points $simulated]
     list [llength [dict get $tables small points]] [::bowstrip::check::judge tables $small] \
         [lsort -unique [lmap a $small b $full {checktest::near [dict get $a predicted] [dict get $b predicted] 1e-12}]]
-} {324 {} 1}
+} {17496 {} 1}
 
 test check-7.2 {the small table with cgs and cgd swapped fails} -body {
     set kit [::bowstrip::kit::load sky130]

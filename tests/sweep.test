@@ -58,7 +58,25 @@ test sweep-1.2 {a device a length and body voltage} {
     set plan [bowstrip::sweep::plan [sweeptest::kit sky130] pfet slow_hot]
     list [llength [dict get $plan names]] [lindex [dict get $plan names] 8] [dict get $plan polarity] \
         [dict get $plan width]
-} {49 xm1_1 -1 2.5e-6}
+} {84 xm1_1 -1 2.5e-6}
+
+test sweep-1.5 {the sizer's lengths, the look-up's and the bin edges between them} {
+    list [dict get [bowstrip::sweep::plan [sweeptest::kit sky130] nfet tt] lengths] \
+        [dict get [bowstrip::sweep::plan [sweeptest::kit sg13g2] pfet tt] lengths]
+} {{5e-07 5.5e-07 6e-07 7.5e-07 8e-07 9e-07 1e-06 1.25e-06 1.5e-06 2e-06 3e-06 4e-06} {4e-07 5e-07 6e-07 7.5e-07 1e-06 1.5e-06 2e-06 3e-06 4e-06}}
+
+test sweep-1.6 {a bin edge outside the lengths is not swept} {
+    set kit [sweeptest::kit sky130]
+    dict set kit devices nfet lengths {1e-6 3e-6}
+    dict unset kit devices nfet look_up_lengths
+    dict get [bowstrip::sweep::plan $kit nfet tt] lengths
+} {1e-06 2e-06 3e-06}
+
+test sweep-1.7 {bins that do not rise} -body {
+    set kit [sweeptest::kit sky130]
+    dict set kit devices nfet bins {6e-7 5e-7}
+    bowstrip::kit::check $kit sky130
+} -returnCodes error -result {kit sky130: device nfet has bins that do not rise}
 
 test sweep-1.3 {unknown device} -body {
     bowstrip::sweep::plan [sweeptest::kit sky130] nofet tt
@@ -95,12 +113,14 @@ test sweep-2.4 {noise runs before the save, which would hide the generators} -bo
         [regexp -line {^\.temp -40$} $deck]
 } -result {1 1 1}
 
+# ngspice refuses a save line of too many words, so no line holds more than 64.
 test sweep-2.5 {every column term is saved for every device} -body {
     set kit [sweeptest::kit sky130]
     set deck [bowstrip::sweep::deck $kit [bowstrip::sweep::plan $kit nfet tt]]
-    regexp -line {^save (.*)$} $deck -> saved
-    list [llength $saved] [lindex $saved 0]
-} -result {735 {@m.xm0_0.msky130_fd_pr__nfet_g5v0d10v5[capbd]}}
+    set lines [regexp -all -inline -line {^save .*$} $deck]
+    set saved [concat {*}[lmap line $lines {lrange $line 1 end}]]
+    list [llength $saved] [lindex $saved 0] [tcl::mathfunc::max {*}[lmap line $lines {expr {[llength $line] - 1}}]]
+} -result {1260 {@m.xm0_0.msky130_fd_pr__nfet_g5v0d10v5[capbd]} 64}
 
 # RAW FILES
 
@@ -396,6 +416,7 @@ test sweep-5.4 {a small deck end to end} -body {
     set kit [sweeptest::kit sg13g2]
     set kit [dict replace $kit sweep [dict create vgs {0.5 0.7 0.1} vds {0.5 1.0} vsb {0 0.5}]]
     dict set kit devices nfet lengths {1e-6 2e-6}
+    dict unset kit devices nfet look_up_lengths
     lassign [bowstrip::sweep::one $kit nfet tt $build] points flagged
     set table [bowstrip::table::load [bowstrip::sweep::table_path $build $kit nfet tt]]
     list $points $flagged [bowstrip::table::axes $table] [dict get [bowstrip::table::meta $table] corner]

@@ -85,14 +85,24 @@ test table-1.7 {one value on the L, VDS and VSB axes} {
 } {l 1e-06 vgs {0.2 0.4} vds 0.5 vsb 0}
 
 test table-1.8 {L sorted by value, not by text} -body {
-    # ID/W at VGS = 0.2 V: 2, 1, 0.5 uA/um; at 0.4 V: 4, 3, 1 uA/um.
+    # ID/W at VGS = 0.2 V: 2, 1, 0.5 uA/um; at 0.4 V: 4, 3, 1 uA/um. The
+    # look-up takes Lagrange weights in log L over all three lengths, on
+    # log ID/W: at 0.75 um they are 0.44117, 0.60313 and -0.04430, which give
+    # 2^0.44117 x 0.5^-0.04430 = 1.2975.
     set table [table exponents]
     concat [dict get [::bowstrip::table::axes $table] l] \
         [::bowstrip::table::lookup $table id_w -l 7.5e-7 -vgs 0.2 -vds 0.5 -vsb 0] \
         [::bowstrip::table::lookup $table id_w -l 3.25e-6 -vgs 0.4 -vds 0.5 -vsb 0]
-} -match near -result {5e-07 1e-06 1e-05 1.5 2.5}
+} -match near -result {5e-07 1e-06 1e-05 1.29753489174147 1.7571701474327646}
 
 # VGS LOOK-UP
+# Between grid points the weights are linear in VDS and VGS, in log L for
+# the length, and Lagrange over the bracketing pair and one value beyond on
+# each side where the axis has it (on table_small only the pair). Each
+# corner of L, VDS and VSB is read at VGS less the difference of the site's
+# VTH from its own, and ID/W, gds/ID and the noise densities are blended in
+# log space. The values below follow from the formulas in the header of
+# table_small.tbl in that way.
 
 test table-2.1 {every quantity at a grid point} -body {
     # L = 2 um, VGS = 0.6 V, VDS = 1 V, VSB = 0.5 V, from the formulas in the
@@ -103,24 +113,27 @@ test table-2.1 {every quantity at a grid point} -body {
 } -match near -result {6.0 14 1.1 0.8 2.6e-9 2.1e-9 5e-10 1e-9 0.6 0.35 1.6e-18 1.9e-16 0.6}
 
 test table-2.2 {a quarter of the way from the shorter L} -body {
-    # ID/W falls and cgg/W rises with L; gm/ID 0.75 x 12 + 0.25 x 14.
+    # L = 1.25 um takes 0.678 of 1 um and 0.322 of 2 um (log L). VTH is 0.5
+    # and 0.55 V there, 0.5161 V at the site, so 1 um is read at 0.5839 V and
+    # 2 um at 0.6339 V. ID/W 7 and 6 uA/um at 0.6 V on the grid.
     lmap quantity {id_w cgg gm_id} {
         look small $quantity -l 1.25e-6 -vgs 0.6 -vds 0.5 -vsb 0
     }
-} -match near -result {6.75 2.35e-9 12.5}
+} -match near -result {6.643388225726358 2.4219280948873608e-9 12.916719185536667}
 
 test table-2.3 {a quarter of the way from the longer L} -body {
     lmap quantity {id_w cgg gm_id} {
         look small $quantity -l 1.75e-6 -vgs 0.6 -vds 0.5 -vsb 0
     }
-} -match near -result {6.25 2.85e-9 13.5}
+} -match near -result {6.169135529277906 2.907354922057604e-9 13.809126033973913}
 
 test table-2.4 {between two VDS} -body {
-    # VDS = 0.625 V: gm/ID 0.75 x 12 + 0.25 x 14.
+    # VDS = 0.625 V: VTH 0.5 and 0.45 V at the two VDS, 0.4875 V at the
+    # site, so VDS = 0.5 V is read at 0.6125 V and VDS = 1 V at 0.5625 V.
     lmap quantity {gds_id sth gm_id} {
         look small $quantity -l 1e-6 -vgs 0.6 -vds 0.625 -vsb 0
     }
-} -match near -result {1.475 1.225e-18 12.5}
+} -match near -result {1.451278522860477 1.2099208186727537e-18 12.6875}
 
 test table-2.5 {between two VSB} -body {
     lmap quantity {vth gmb_id gm_id} {
@@ -129,7 +142,8 @@ test table-2.5 {between two VSB} -body {
 } -match near -result {0.575 2.05 11.25}
 
 test table-2.6 {a quarter of the way from either VGS} -body {
-    # gm/ID from 16 at 0.4 V to 12 at 0.6 V.
+    # gm/ID from 16 at 0.4 V to 12 at 0.6 V; ID/W from 5 to 7 uA/um in log
+    # space, 5^0.75 x 7^0.25 = 5.4388 and 5^0.25 x 7^0.75 = 6.4353.
     set low [lmap quantity {id_w gmb_id gm_id} {
         look small $quantity -l 1e-6 -vgs 0.45 -vds 0.5 -vsb 0
     }]
@@ -137,16 +151,15 @@ test table-2.6 {a quarter of the way from either VGS} -body {
         look small $quantity -l 1e-6 -vgs 0.55 -vds 0.5 -vsb 0
     }]
     concat $low $high
-} -match near -result {5.5 3.1 15 6.5 2.9 13}
+} -match near -result {5.438786529686383 3.1 15 6.435259006574435 2.9 13}
 
 test table-2.7 {between grid points on all four axes} -body {
-    # L = 1.75 um, VDS = 0.875 V, VSB = 0.125 V, VGS = 0.85 V. gm/ID at
-    # 0.8 V: 0.0625 x 8 + 0.1875 x 15 + 0.1875 x 10 + 0.5625 x 16 = 14.1875,
-    # at 1 V: 6.25; a quarter of the way is 12.203125, less 2 x 0.125.
+    # L = 1.75 um, VDS = 0.875 V, VSB = 0.125 V, VGS = 0.85 V, each of the
+    # eight corners read at its own shifted VGS.
     lmap quantity {id_w cdd vdsat gm_id} {
         look small $quantity -l 1.75e-6 -vgs 0.85 -vds 0.875 -vsb 0.125
     }
-} -match near -result {9.25 6.875e-10 0.5 11.953125}
+} -match near -result {9.155730093258526 6.875e-10 0.5028677461028802 12.079330991984781}
 
 test table-2.8 {a value within round-off of a grid point is that point} {
     set near [look small id_w -l 1.0000000001e-6 -vgs 0.6 -vds 0.5 -vsb -1e-12]
@@ -163,25 +176,70 @@ test table-2.10 {options in any order} {
         == [look small cgs -l 1.3e-6 -vds 0.7 -vsb 0.1 -vgs 0.55]}
 } 1
 
+# WEIGHTS OFF THE GRID
+# Steps as index weight pairs, the weights rounded for comparison.
+proc weights {steps} {
+    lmap step $steps {list [lindex $step 0] [format %.6f [lindex $step 1]]}
+}
+
+test table-2.11 {a parabola at the first interval of VSB} {
+    # Lagrange over 0, 0.3 and 0.6 V at 0.2 V: 0.04/0.18, 0.08/0.09, -0.02/0.18.
+    weights [::bowstrip::table::curved {0 0.3 0.6 0.9} 0.2 0 0]
+} {{0 0.222222} {1 0.888889} {2 -0.111111}}
+
+test table-2.12 {a cubic inside the axis} {
+    weights [::bowstrip::table::curved {0 0.3 0.6 0.9} 0.4 1 0]
+} {{0 -0.061728} {1 0.740741} {2 0.370370} {3 -0.049383}}
+
+test table-2.13 {no value beyond a bin edge at the end of the interval} {
+    # 0.5 to 0.6 um ends on the edge at 0.6 um: ln 1.1 / ln 1.2 of the way.
+    weights [::bowstrip::table::curved {5e-7 6e-7 7.5e-7 8e-7 1e-6} 5.5e-7 0 1 {5e-7 6e-7 8e-7 1e-6}]
+} {{0 0.477241} {1 0.522759}}
+
+test table-2.14 {an edge at a swept value belongs to the bin above it} {
+    # 0.6 to 0.75 um leaves out 0.5 um below the edge at 0.6 um and keeps
+    # the edge at 0.8 um itself.
+    weights [::bowstrip::table::curved {5e-7 6e-7 7.5e-7 8e-7 1e-6} 7e-7 1 1 {5e-7 6e-7 8e-7 1e-6}]
+} {{1 0.143513} {2 1.429307} {3 -0.572820}}
+
+test table-2.15 {continuous either side of a swept L} -body {
+    set table [table exponents]
+    set below [::bowstrip::table::lookup $table id_w -l [expr {1e-6 * (1 - 1e-7)}] -vgs 0.3 -vds 0.5 -vsb 0]
+    set on [::bowstrip::table::lookup $table id_w -l 1e-6 -vgs 0.3 -vds 0.5 -vsb 0]
+    set above [::bowstrip::table::lookup $table id_w -l [expr {1e-6 * (1 + 1e-7)}] -vgs 0.3 -vds 0.5 -vsb 0]
+    list [expr {abs($below / $on - 1) < 1e-6}] [expr {abs($above / $on - 1) < 1e-6}]
+} -result {1 1}
+
+test table-2.16 {a corner shifted past the end of the sweep is held there} -body {
+    # L = 1.25 um at VGS = 1 V: 2 um is read at 1.0339 V, held at 1 V, where
+    # ID/W is 10 uA/um; 1 um at 0.9839 V, 0.9195 of the way from 9 to 11
+    # uA/um. The log blend of the three rows gives 10.5514.
+    look small id_w -l 1.25e-6 -vgs 1 -vds 0.5 -vsb 0
+} -match near -result [apply {{} {
+    # s of the way to 2 um in log L; 1 um is read 0.05 s V below 1 V
+    set s [expr {log(1.25) / log(2.0)}]
+    expr {exp((1 - $s) * (0.25 * $s * log(9.0) + (1 - 0.25 * $s) * log(11.0)) + $s * log(10.0))}
+}}]
+
 # GM/ID LOOK-UP
 
 test table-3.1 {largest gm/ID at the lowest VGS} -body {
     # L = 1 um, VDS = 0.5 V: 20 16 12 8 4. 19 is a quarter from 20 to 16,
-    # 15 a quarter from 16 to 12.
+    # 15 a quarter from 16 to 12; ID/W is 3^0.75 x 5^0.25 and 5^0.75 x 7^0.25.
     concat {*}[lmap target {19 15} {
         list [look small vgs -l 1e-6 -vds 0.5 -vsb 0 -gmid $target] \
             [look small id_w -l 1e-6 -vds 0.5 -vsb 0 -gmid $target]
     }]
-} -match near -result {0.25 3.5 0.45 5.5}
+} -match near -result {0.25 3.408658099402502 0.45 5.438786529686383}
 
 test table-3.2 {largest gm/ID inside: the rising side is not searched} -body {
     # L = 2 um, VDS = 0.5 V: 18 22 14 15 6. 20 is on the way up at 0.3 V and
     # a quarter from 22 to 14 at 0.45 V; 18 is the grid point at 0.2 V and
-    # halfway from 22 to 14.
+    # halfway from 22 to 14. gds/ID is 0.9^0.75 x 1.1^0.25.
     list [look small vgs -l 2e-6 -vds 0.5 -vsb 0 -gmid 20] \
         [look small gds_id -l 2e-6 -vds 0.5 -vsb 0 -gmid 20] \
         [look small vgs -l 2e-6 -vds 0.5 -vsb 0 -gmid 18]
-} -match near -result {0.45 0.95 0.5}
+} -match near -result {0.45 0.9463026436589713 0.5}
 
 test table-3.3 {first crossing past the largest gm/ID} -body {
     # 14.5 and 15 are crossed from 22 to 14 before 15 at 0.8 V.
@@ -190,18 +248,26 @@ test table-3.3 {first crossing past the largest gm/ID} -body {
     }
 } -match near -result {0.5875 0.575}
 
-test table-3.4 {tie for the largest gm/ID takes the lower VGS} {
-    # L = 1 um, VDS = 0.75 V: halfway between 20 16 12 8 4 and 18 22 14 10 5
-    # is 19 19 13 9 4.5.
+test table-3.4 {halfway between two VDS the curves are read at their own VTH} -body {
+    # L = 1 um, VDS = 0.75 V: 20 16 12 8 4 at VDS = 0.5 V is read 25 mV up
+    # and 18 22 14 10 5 at 1 V 25 mV down, held at 0.2 V, which gives 18.75
+    # at 0.2 V and 18.5 at 0.4 V; linear weights alone gave a tie of 19.
     look small vgs -l 1e-6 -vds 0.75 -vsb 0 -gmid 19
+} -returnCodes error -result {table_small.tbl: vgs at gm/ID = 19 1/V: gm/ID is outside the range 4.8125 to 18.75 1/V at L = 1e-6 m, VDS = 0.75 V, VSB = 0 V}
+
+test table-3.8 {tie for the largest gm/ID takes the lower VGS} {
+    # table_flat has one VTH everywhere, so nothing is shifted. L = 1 um,
+    # VDS = 0.75 V: halfway between 20 16 12 8 4 and 18 22 14 10 5 is
+    # 19 19 13 9 4.5.
+    look flat vgs -l 1e-6 -vds 0.75 -vsb 0 -gmid 19
 } 0.2
 
 test table-3.5 {curve interpolated on L, VDS and VSB} -body {
-    # L = 1.25 um, VDS = 0.75 V, VSB = 0.25 V: 18.375 19.375 12.875 10.125
-    # 4.5; 17.75 is a quarter from 19.375 to 12.875.
+    # L = 1.25 um, VDS = 0.75 V, VSB = 0.25 V: 18.454 18.562 13.713 10.147
+    # 5.318 with the corners shifted; 17.75 lies between 18.562 and 13.713.
     list [look small vgs -l 1.25e-6 -vds 0.75 -vsb 0.25 -gmid 17.75] \
         [look small gds_id -l 1.25e-6 -vds 0.75 -vsb 0.25 -gmid 17.75]
-} -match near -result {0.45 1.325}
+} -match near -result {0.4438460407042364 1.1823965998149697}
 
 test table-3.6 {largest and last gm/ID are in range} -body {
     lmap {l target} {1e-6 20 1e-6 4 2e-6 22 2e-6 6} {
@@ -287,10 +353,11 @@ test table-4.16 {flagged point as a corner in VGS, L, VDS and VSB} -body {
 } -result {{BOWSTRIP TABLE FLAG} {BOWSTRIP TABLE FLAG} {BOWSTRIP TABLE FLAG}}
 
 test table-4.17 {look-ups next to the flagged point} -body {
+    # ID/W at VGS = 0.5 V, VDS = 1 V: 6 and 8 uA/um either side, sqrt(48).
     list [look flag id_w -l 1e-6 -vgs 0.8 -vds 0.5 -vsb 0] \
         [look flag id_w -l 1e-6 -vgs 0.5 -vds 1 -vsb 0] \
         [look flag id_w -l 2e-6 -vgs 0.6 -vds 0.5 -vsb 0]
-} -match near -result {9.0 7.0 6.0}
+} -match near -result {9.0 6.928203230275505 6.0}
 
 test table-4.18 {flagged point bracketing the gm/ID} -body {
     # L = 1 um, VDS = 0.5 V: 12 at the flagged 0.6 V, 10 between 12 and 8.

@@ -171,7 +171,7 @@ proc ::bowstrip::check::table_deck {kit corner type {points {}}} {
     for {set i 1} {$i <= $index} {incr i} {
         lappend lines "noise v(s$i) vg$i dec 1 $frequency $frequency 1" "write noise.raw" "destroy all"
     }
-    lappend lines "save [join $probes { }]" op "write op.raw" quit .endc .end
+    lappend lines {*}[::bowstrip::sweep::save_lines $probes] op "write op.raw" quit .endc .end
     join $lines \n
 }
 

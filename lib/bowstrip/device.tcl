@@ -29,39 +29,31 @@ proc ::bowstrip::device::compute {table args} {
     set request [options $args]
     set axes [dict get $table axes]
     set what "[dict get $table name]: operating point"
-    set corners [::bowstrip::table::corners $what $axes $request]
+    set corners [::bowstrip::table::corners $what $axes $request [::bowstrip::table::bins $table]]
     if {[dict exists $request vgs]} {
-        set steps [::bowstrip::table::locate $what vgs [dict get $axes vgs] [dict get $request vgs]]
+        set vgs [expr {double([dict get $request vgs])}]
+        ::bowstrip::table::locate $what vgs [dict get $axes vgs] $vgs
     } elseif {[dict exists $request gmid]} {
-        set steps [::bowstrip::table::solve $what $table $corners $request]
+        set vgs [::bowstrip::table::solve $what $table $corners $request]
     } else {
-        set steps [invert $what $table $corners $request]
+        set vgs [invert $what $table $corners $request]
     }
-    ::bowstrip::table::check_flags $what $table $corners $steps
+    set reads [::bowstrip::table::reads $table $corners $vgs]
+    ::bowstrip::table::check_flags $what $table $reads
 
+    # rows read once for all columns
     set points [dict get $table points]
-    set swept [dict get $axes vgs]
-    set vgs 0.0
-    foreach step $steps {
-        lassign $step i share
-        set vgs [expr {$vgs + $share * [lindex $swept $i]}]
-    }
-
-    # weighted rows, read once for all columns
-    set weighted {}
-    foreach corner $corners {
-        lassign $corner base weight
-        foreach step $steps {
-            lassign $step i share
-            lappend weighted [expr {$weight * $share}] [lindex $points [expr {$base + $i}]]
-        }
+    set rows {}
+    foreach {weight position} $reads {
+        lappend rows $weight [lindex $points $position]
     }
     set result [dict create vgs $vgs]
     foreach {name column} $columns {
-        set value 0.0
-        foreach {weight row} $weighted {
-            set value [expr {$value + $weight * [lindex $row $column]}]
+        set pairs {}
+        foreach {weight row} $rows {
+            lappend pairs $weight [lindex $row $column]
         }
+        set value [::bowstrip::table::blend $pairs [expr {$column in $::bowstrip::table::log_columns}]]
         if {$name in {id_w cgg cgs cgd cdd sth sfl}} {
             set value [expr {$value * 1e6}]
         }
@@ -96,15 +88,17 @@ proc ::bowstrip::device::options {arguments} {
     return $request
 }
 
-# ID/W rises with VGS, so the bracket is found by bisection on the VGS axis.
+# ID/W rises with VGS, so the bracket is found by bisection on the VGS axis
+# and the VGS within it by bisection as well.
 proc ::bowstrip::device::invert {what table corners request} {
     set points [dict get $table points]
+    set swept [dict get $table axes vgs]
     set target [expr {[dict get $request id_w] / 1e6}]
-    set last [expr {[llength [dict get $table axes vgs]] - 1}]
+    set last [expr {[llength $swept] - 1}]
     set low 0
     set high $last
-    set at_low [::bowstrip::table::interpolate $points $corners {{0 1.0}} 4]
-    set at_high [::bowstrip::table::interpolate $points $corners [list [list $last 1.0]] 4]
+    set at_low [id_w $table $corners [lindex $swept 0]]
+    set at_high [id_w $table $corners [lindex $swept end]]
     if {$target <= 0 || $target < $at_low || $target > $at_high} {
         dict with request {}
         ::bowstrip::table::fail RANGE "$what at ID/W = [format %.4g [expr {$target * 1e6}]] A/m:\
@@ -113,18 +107,15 @@ proc ::bowstrip::device::invert {what table corners request} {
     }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        set value [::bowstrip::table::interpolate $points $corners [list [list $middle 1.0]] 4]
-        if {$value <= $target} {
+        if {[id_w $table $corners [lindex $swept $middle]] <= $target} {
             set low $middle
-            set at_low $value
         } else {
             set high $middle
-            set at_high $value
         }
     }
-    if {$at_high == $at_low} {
-        return [list [list $low 1.0]]
-    }
-    set share [expr {($target - $at_low) / ($at_high - $at_low)}]
-    return [list [list $low [expr {1.0 - $share}]] [list $high $share]]
+    ::bowstrip::table::root $table $corners 4 $target [lindex $swept $low] [lindex $swept $high]
+}
+
+proc ::bowstrip::device::id_w {table corners vgs} {
+    ::bowstrip::table::value [dict get $table points] [::bowstrip::table::reads $table $corners $vgs] 4
 }

@@ -68,8 +68,13 @@ proc ::bowstrip::kit::check {kit name} {
                 error "kit $name: device $device has no $key"
             }
         }
-        foreach length [list [dict get $entry finger_width] {*}[dict get $entry lengths]] {
+        set bins [expr {[dict exists $entry bins] ? [dict get $entry bins] : {}}]
+        set extra [expr {[dict exists $entry look_up_lengths] ? [dict get $entry look_up_lengths] : {}}]
+        foreach length [list [dict get $entry finger_width] {*}[dict get $entry lengths] {*}$bins {*}$extra] {
             on_grid $length [dict get $kit grid] "kit $name: device $device"
+        }
+        if {$bins ne [lsort -real -unique $bins]} {
+            error "kit $name: device $device has bins that do not rise"
         }
         if {[dict get $entry finger_width] < [dict get $kit min_finger_width]} {
             error "kit $name: device $device has a finger of [dict get $entry finger_width] m,\

@@ -24,6 +24,27 @@ proc ::bowstrip::sweep::decimal {values} {
     lmap value $values {format %.6g $value}
 }
 
+# The lengths that the sizer takes, those swept for the look-up alone, and
+# the bin edges between them.
+proc ::bowstrip::sweep::lengths {entry} {
+    set lengths [dict get $entry lengths]
+    if {[dict exists $entry look_up_lengths]} {
+        lappend lengths {*}[dict get $entry look_up_lengths]
+    }
+    set low [tcl::mathfunc::min {*}$lengths]
+    set high [tcl::mathfunc::max {*}$lengths]
+    foreach edge [bins $entry] {
+        if {$edge > $low && $edge < $high} {
+            lappend lengths $edge
+        }
+    }
+    lsort -real -unique $lengths
+}
+
+proc ::bowstrip::sweep::bins {entry} {
+    expr {[dict exists $entry bins] ? [dict get $entry bins] : {}}
+}
+
 proc ::bowstrip::sweep::plan {kit device corner} {
     if {![dict exists $kit devices $device]} {
         error "kit [dict get $kit name]: unknown device '$device'"
@@ -33,7 +54,7 @@ proc ::bowstrip::sweep::plan {kit device corner} {
     }
     set entry [dict get $kit devices $device]
     set names {}
-    set lengths [dict get $entry lengths]
+    set lengths [lengths $entry]
     set vsb [dict get $kit sweep vsb]
     for {set l 0} {$l < [llength $lengths]} {incr l} {
         for {set b 0} {$b < [llength $vsb]} {incr b} {
@@ -122,11 +143,21 @@ proc ::bowstrip::sweep::deck {kit plan} {
     lappend lines .control "set sqrnoise" "set appendwrite"
     lappend lines "foreach vds $vds" "alter vd dc = \$vds" "foreach vgs $vgs" "alter vg dc = \$vgs"
     lappend lines "noise v(sense) vg dec 1 $frequency $frequency 1" "write noise.raw" "destroy all" end end
-    lappend lines "save [join [probes $kit $plan] { }]"
+    lappend lines {*}[save_lines [probes $kit $plan]]
     lappend lines "foreach vds $vds" "alter vd dc = \$vds"
     lappend lines "dc vg [lindex $vgs 0] [lindex $vgs end] [format %.6g [expr {[lindex $vgs 1] - [lindex $vgs 0]}]]"
     lappend lines "write op.raw" "destroy all" end .endc .end
     return [join $lines \n]\n
+}
+
+# ngspice refuses a save line of too many words, so the probes are saved a
+# few at a time; each save adds to the list.
+proc ::bowstrip::sweep::save_lines {probes} {
+    set lines {}
+    for {set first 0} {$first < [llength $probes]} {incr first 64} {
+        lappend lines "save [join [lrange $probes $first [expr {$first + 63}]] { }]"
+    }
+    return $lines
 }
 
 # TABLE
@@ -366,7 +397,8 @@ proc ::bowstrip::sweep::write_table {kit plan rows path} {
     set meta [list kit [dict get $kit name] device [dict get $plan device] \
         model [dict get $kit devices [dict get $plan device] model] corner $corner \
         section [dict get $setting section] temp [dict get $setting temp] \
-        vdd [dict get $setting vdd] width [dict get $plan width]]
+        vdd [dict get $setting vdd] width [dict get $plan width] \
+        bins [decimal [bins [dict get $kit devices [dict get $plan device]]]]]
     set out [open $path.part w]
     fconfigure $out -encoding utf-8
     puts $out "# bowstrip gm/ID table, written by bowstrip sweep"

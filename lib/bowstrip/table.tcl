@@ -29,6 +29,12 @@ namespace eval ::bowstrip::table {
 
     variable labels {l {L m} vgs {VGS V} vds {VDS V} vsb {VSB V}}
 
+    # ID/W and the noise densities move exponentially with VGS and VSB in
+    # weak inversion and as a power of L, so they are interpolated in log
+    # space, and every column is interpolated in log L.
+    variable log_columns {4 6 14 15}
+    variable reach 1           ;# swept values beyond the bracketing pair, each side
+
     # Raise the number whenever the parse changes, so that images written by
     # the old parse are rebuilt rather than read.
     variable image_tag "bowstrip table image 1\n"
@@ -369,6 +375,11 @@ proc ::bowstrip::table::describe {point} {
 
 # ACCESS
 
+proc ::bowstrip::table::bins {table} {
+    set meta [dict get $table meta]
+    expr {[dict exists $meta bins] ? [dict get $meta bins] : {}}
+}
+
 proc ::bowstrip::table::axes {table} {
     return [dict get $table axes]
 }
@@ -378,6 +389,11 @@ proc ::bowstrip::table::meta {table} {
 }
 
 # LOOK-UP
+# A request falls between grid rows in L, VDS and VSB, the corners of its
+# site, each with a weight. Every corner is read at the requested VGS less
+# the difference between the site's threshold and its own, so that each is
+# read at the overdrive of the request: ID/W moves nearly exponentially with
+# VSB and L in weak inversion, while at one overdrive it hardly does.
 
 proc ::bowstrip::table::lookup {table quantity args} {
     variable quantities
@@ -388,22 +404,20 @@ proc ::bowstrip::table::lookup {table quantity args} {
     set request [options $args]
     set what "[dict get $table name]: $quantity"
     set axes [dict get $table axes]
-
-    # corners in L, VDS and VSB, steps in VGS
-    set corners [corners $what $axes $request]
+    set corners [corners $what $axes $request [bins $table]]
     if {[dict exists $request vgs]} {
-        set steps [locate $what vgs [dict get $axes vgs] [dict get $request vgs]]
+        set vgs [expr {double([dict get $request vgs])}]
+        locate $what vgs [dict get $axes vgs] $vgs
     } else {
-        set steps [solve $what $table $corners $request]
+        set vgs [solve $what $table $corners $request]
     }
-    check_flags $what $table $corners $steps
-
-    if {$quantity eq "vgs" && [dict exists $request vgs]} {
-        return [expr {double([dict get $request vgs])}]
+    set reads [reads $table $corners $vgs]
+    check_flags $what $table $reads
+    if {$quantity eq "vgs"} {
+        return $vgs
     }
     lassign [dict get $quantities $quantity] column scale
-    set value [interpolate [dict get $table points] $corners $steps $column]
-    return [expr {$value * $scale}]
+    return [expr {[value [dict get $table points] $reads $column] * $scale}]
 }
 
 proc ::bowstrip::table::options {arguments} {
@@ -474,9 +488,16 @@ proc ::bowstrip::table::outside {what axis values value} {
         [lindex $values end] $unit"
 }
 
-proc ::bowstrip::table::corners {what axes request} {
+# bins: the L bin edges of the model, from the table's metadata.
+proc ::bowstrip::table::corners {what axes request {bins {}}} {
     foreach axis {l vds vsb} {
         set steps($axis) [locate $what $axis [dict get $axes $axis] [dict get $request $axis]]
+    }
+    foreach axis {l vsb} edges [list $bins {}] {
+        if {[llength $steps($axis)] == 2} {
+            set steps($axis) [curved [dict get $axes $axis] [dict get $request $axis] \
+                [lindex $steps($axis) 0 0] [expr {$axis eq "l"}] $edges]
+        }
     }
 
     # grid position and weight of each corner
@@ -498,43 +519,181 @@ proc ::bowstrip::table::corners {what axes request} {
     return $corners
 }
 
-proc ::bowstrip::table::interpolate {points corners steps column} {
-    set sum 0.0
+# L and VSB between swept values: Lagrange weights over the bracketing pair
+# and one more value on each side where the axis has it, in log L for the
+# length, because the threshold and with it log ID/W and gds/ID bend over
+# both axes. A value beyond a bin edge is left out, because the model's
+# curves bend at the edge. The stencil is fixed for each interval, so the
+# look-up stays continuous at the swept values. Returns steps of index and
+# weight; the weights may be negative and add up to one.
+proc ::bowstrip::table::curved {values value low logarithmic {edges {}}} {
+    variable reach
+    set count [llength $values]
+    set coordinates [expr {$logarithmic ? [lmap v $values {expr {log($v)}}] : $values}]
+    set x [expr {$logarithmic ? log($value) : $value}]
+    set first [expr {max(0, $low - $reach)}]
+    set last [expr {min($count - 1, $low + 1 + $reach)}]
+    # An edge at a swept value belongs to the bin above it.
+    foreach edge $edges {
+        if {$edge > [lindex $values $first] * (1 + 1e-9) && $edge <= [lindex $values $low] * (1 + 1e-9)} {
+            set first $low
+        }
+        if {$edge >= [lindex $values $low+1] * (1 - 1e-9) && $edge < [lindex $values $last] * (1 - 1e-9)} {
+            set last [expr {$low + 1}]
+        }
+    }
+    set steps {}
+    for {set j $first} {$j <= $last} {incr j} {
+        set weight 1.0
+        for {set k $first} {$k <= $last} {incr k} {
+            if {$k != $j} {
+                set weight [expr {$weight * ($x - [lindex $coordinates $k]) / ([lindex $coordinates $j] - [lindex $coordinates $k])}]
+            }
+        }
+        lappend steps [list $j $weight]
+    }
+    return $steps
+}
+
+# Weight and grid position of every row read at VGS. A corner's VGS is kept
+# inside the sweep, where the shift would take it past an end.
+proc ::bowstrip::table::reads {table corners vgs} {
+    set points [dict get $table points]
+    set swept [dict get $table axes vgs]
+    set here [bracket $swept $vgs]
+    set thresholds {}
+    set site 0.0
     foreach corner $corners {
         lassign $corner base weight
-        foreach step $steps {
+        set threshold 0.0
+        foreach step $here {
             lassign $step i share
-            set sum [expr {$sum + $weight * $share * [lindex $points $base+$i $column]}]
+            set threshold [expr {$threshold + $share * [lindex $points $base+$i 12]}]
         }
+        lappend thresholds $threshold
+        set site [expr {$site + $weight * $threshold}]
+    }
+    set reads {}
+    foreach corner $corners threshold $thresholds {
+        lassign $corner base weight
+        foreach step [bracket $swept [expr {$vgs - $site + $threshold}]] {
+            lassign $step i share
+            lappend reads [expr {$weight * $share}] [expr {$base + $i}]
+        }
+    }
+    return $reads
+}
+
+# Steps of index and share on the VGS axis, the value held to the sweep.
+proc ::bowstrip::table::bracket {swept value} {
+    set last [expr {[llength $swept] - 1}]
+    set value [expr {min(max($value, [lindex $swept 0]), [lindex $swept end])}]
+    set i [lsearch -bisect -real -increasing $swept $value]
+    if {$i >= $last} {
+        return [list [list $last 1.0]]
+    }
+    set share [expr {($value - [lindex $swept $i]) / ([lindex $swept $i+1] - [lindex $swept $i])}]
+    if {$share < 1e-12} {
+        return [list [list $i 1.0]]
+    }
+    return [list [list $i [expr {1.0 - $share}]] [list [expr {$i + 1}] $share]]
+}
+
+proc ::bowstrip::table::value {points reads column} {
+    variable log_columns
+    set weighted {}
+    foreach {weight position} $reads {
+        lappend weighted $weight [lindex $points $position $column]
+    }
+    return [blend $weighted [expr {$column in $log_columns}]]
+}
+
+# Weighted sum of weight value pairs; in log space when asked and every
+# value with a weight is positive, linear otherwise.
+proc ::bowstrip::table::blend {weighted logarithmic} {
+    if {$logarithmic} {
+        set sum 0.0
+        foreach {weight value} $weighted {
+            if {$weight == 0} {
+                continue
+            }
+            if {$value <= 0} {
+                set sum ""
+                break
+            }
+            set sum [expr {$sum + $weight * log($value)}]
+        }
+        if {$sum ne ""} {
+            return [expr {exp($sum)}]
+        }
+    }
+    set sum 0.0
+    foreach {weight value} $weighted {
+        set sum [expr {$sum + $weight * $value}]
     }
     return $sum
 }
 
-proc ::bowstrip::table::check_flags {what table corners steps} {
+proc ::bowstrip::table::check_flags {what table reads} {
     set points [dict get $table points]
-    foreach corner $corners {
-        foreach step $steps {
-            set position [expr {[lindex $corner 0] + [lindex $step 0]}]
-            if {[lindex $points $position 16] != 0} {
-                set point [point [dict get $table axes] $position]
-                fail FLAG "$what uses the point [describe $point],\
-                    flagged for a negative noise density"
-            }
+    foreach {weight position} $reads {
+        if {[lindex $points $position 16] != 0} {
+            set point [point [dict get $table axes] $position]
+            fail FLAG "$what uses the point [describe $point],\
+                flagged for a negative noise density"
         }
     }
+}
+
+# ROOTS
+# VGS where a column reaches a target between two VGS values, the column
+# monotonic in between. The shifted corners make the curve piecewise linear
+# there, so regula falsi in its Illinois form ends on a piece exactly.
+proc ::bowstrip::table::root {table corners column target low high} {
+    set points [dict get $table points]
+    set flow [expr {[value $points [reads $table $corners $low] $column] - $target}]
+    set fhigh [expr {[value $points [reads $table $corners $high] $column] - $target}]
+    if {$flow == 0} {
+        return $low
+    } elseif {$fhigh == 0 || $flow * $fhigh > 0} {
+        return $high
+    }
+    set side 0
+    set x $low
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set x [expr {($low * $fhigh - $high * $flow) / ($fhigh - $flow)}]
+        set fx [expr {[value $points [reads $table $corners $x] $column] - $target}]
+        if {abs($fx) <= 1e-12 * abs($target) || $high - $low < 1e-13} {
+            break
+        }
+        if {$fx * $flow > 0} {
+            set low $x
+            set flow $fx
+            if {$side == -1} {
+                set fhigh [expr {$fhigh / 2.0}]
+            }
+            set side -1
+        } else {
+            set high $x
+            set fhigh $fx
+            if {$side == 1} {
+                set flow [expr {$flow / 2.0}]
+            }
+            set side 1
+        }
+    }
+    return $x
 }
 
 # GM/ID SEARCH
 
 proc ::bowstrip::table::solve {what table corners request} {
     set points [dict get $table points]
-    set count [llength [dict get $table axes vgs]]
+    set swept [dict get $table axes vgs]
+    set count [llength $swept]
 
     # gm/ID at each swept VGS
-    set curve {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend curve [interpolate $points $corners [list [list $i 1.0]] 5]
-    }
+    set curve [lmap vgs $swept {value $points [reads $table $corners $vgs] 5}]
 
     # largest gm/ID, the first of a tie
     set peak 0
@@ -551,7 +710,11 @@ proc ::bowstrip::table::solve {what table corners request} {
             [format %.6g [lindex $curve end]] to [format %.6g [lindex $curve $peak]] 1/V\
             at L = $l m, VDS = $vds V, VSB = $vsb V"
     }
-    return $steps
+    if {[llength $steps] == 1} {
+        return [lindex $swept [lindex $steps 0 0]]
+    }
+    set i [lindex $steps 0 0]
+    return [root $table $corners 5 $target [lindex $swept $i] [lindex $swept $i+1]]
 }
 
 # Only VGS above the peak is searched: below it gm/ID rises through weak
