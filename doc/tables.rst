@@ -39,14 +39,17 @@ Kit descriptors
    * - narrowest finger
      - 0.42 um in the kit, 1.36 um or 1.82 um in the row cell with three or four buses
      - 0.15 um in the kit, no row cell yet
-   * - L swept (um)
+   * - L the sizer takes (um)
      - 0.5, 0.75, 1, 1.5, 2, 3, 4
      - nfet from 0.45, pfet from 0.40, then 0.75 to 4 as on SKY130
+   * - L swept as well, for the look-up (um)
+     - 0.55, 0.9, 1.25, and the bin edges 0.6 and 0.8
+     - 0.5, 0.6
    * - grid
      - 5 nm
      - 5 nm
 
-Both kits are swept over VGS from 0 to 2.4 V in 25 mV steps, VDS at 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.65, 2.0, 2.5, 3.0 and 3.6 V, and VSB at 0, 0.3, 0.6, 0.9, 1.2, 1.5 and 1.8 V, which gives 66,542 points a table. VDS reaches 3.6 V because a mirror on the supply sees nearly all of it at fast_cold, and VSB 1.8 V because the sinks' gate sits above 1.2 V in a sizing for the noise row. The SKY130 devices get the drain and source areas of one contacted region of 0.29 um each side. The SG13G2 subcircuit works them out for its single finger itself.
+Both kits are swept over VGS from 0 to 2.4 V in 25 mV steps, VDS at 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.65, 2.0, 2.5, 3.0 and 3.6 V, and VSB at 0, 0.3, 0.6, 0.9, 1.2, 1.5 and 1.8 V, which gives 114,072 points a table on SKY130 (12 lengths) and 85,554 on SG13G2 (9 lengths). VDS reaches 3.6 V because a mirror on the supply sees nearly all of it at fast_cold, and VSB 1.8 V because the sinks' gate sits above 1.2 V in a sizing for the noise row. The SKY130 devices get the drain and source areas of one contacted region of 0.29 um each side. The SG13G2 subcircuit works them out for its single finger itself.
 
 The tables are swept at one finger of the layout's width because both kits change ID/W with the finger width by more than the look-up may miss. The SKY130 models also pick their bin by the total width, so ``nf`` on one instance does not give the current of separate fingers. The netlists must therefore draw devices as separate fingers of the table's width. ``tclsh benches/table_check.tcl KIT 7.3`` compares a single finger of 7.3 um with the tables.
 
@@ -106,7 +109,17 @@ The capacitances are signed sums of the model's operating-point values, written 
 Look-up
 -------
 
-``::bowstrip::table::lookup TABLE QUANTITY -l L -vds VDS -vsb VSB (-vgs V | -gmid X)`` returns one value in SI units. The width-normalised quantities come back per metre, so that W is ID over the returned ID/W. The value is interpolated linearly in L, VDS and VSB between the swept values that bracket them, and linearly in VGS. For ``-gmid`` the gm/ID curve is formed at the requested L, VDS and VSB, and only its side above the VGS of the largest gm/ID is searched, where moderate and strong inversion lie. A request outside the swept range of any axis or of gm/ID is an error that names the table, the quantity, the axis and its range. A request whose bracketing points include a flagged point is an error too, for every quantity. The look-up never clamps or extrapolates.
+``::bowstrip::table::lookup TABLE QUANTITY -l L -vds VDS -vsb VSB (-vgs V | -gmid X)`` returns one value in SI units. The width-normalised quantities come back per metre, so that W is ID over the returned ID/W. ``::bowstrip::device::at`` returns every quantity at once and also takes ``-id_w``.
+
+Between swept values the look-up is built for the way a MOSFET moves, because ID/W changes nearly exponentially with VSB and L in weak and moderate inversion:
+
+- The rows around the request in L, VDS and VSB are the corners of its site. The weights are linear in VDS, and Lagrange weights over the bracketing pair and one more swept value on each side where the axis has it, in VSB and in log L. The stencil is fixed for each interval, so the look-up is continuous at the swept values.
+- The SKY130 models are binned in L (edges at 0.5, 0.6, 0.8, 1, 2, 4 and 8 um), and their curves bend at an edge. The sweep adds the edges to the lengths, the table's metadata names them, and the stencil does not reach past an edge. An edge at a swept value belongs to the bin above it, as in the model. The SG13G2 PSP models are not binned.
+- Each corner is read at the requested VGS less the difference between the site's threshold (its weighted VTH) and its own, so every corner is read at the same overdrive. Where the shift would take a corner past an end of the VGS sweep it is read at that end.
+- ID/W, gds/ID and both noise densities are blended in log space over all the rows read, and every other column linearly.
+- For ``-gmid`` the gm/ID curve is formed at the requested L, VDS and VSB, and only its side above the VGS of the largest gm/ID is searched, where moderate and strong inversion lie. For ``-id_w`` the search runs over the whole VGS axis. Between two swept VGS values both end on regula falsi, because the shifted corners make the curve piecewise linear there.
+
+A request outside the swept range of any axis or of gm/ID is an error that names the table, the quantity, the axis and its range. A request whose rows include a flagged point is an error too, for every quantity. Apart from the shifted corners held at an end of the VGS sweep, the look-up never clamps or extrapolates.
 
 A load takes the parsed table from an image beside the text (``pfet_tt.tbl.cache``) when the size and CRC-32 of the text match those stored in the image, and otherwise parses the text and writes the image again. The sweep loads each table once after writing it, so the image is there before the sizer's first run.
 One load of the SKY130 ``pfet_tt.tbl`` from ``make tables`` at commit 4685466 (40,740 points) took 0.51 s with the code of that commit and 0.039 s from the image, each the median of seven runs of ``echo 'source lib/bowstrip/table.tcl; puts [time {bowstrip::table::load build/sky130/tables/pfet_tt.tbl}]' | tclsh``.
@@ -170,6 +183,76 @@ The points are nfet at L = 1 um, VGS = 0.9 V (0.7 V on SG13G2), VDS = 1.65 V, VS
 
 Test tables-4.1 runs two single devices of the SKY130 nfet at fast_cold in a noise run of their own. The one at a flagged point (L = 0.5 um, VGS = 2.2 V, VDS = 0.1 V) has a negative generator and the look-up refuses it, and the one at VGS = 1.5 V has none and is read.
 
+Between grid points
+~~~~~~~~~~~~~~~~~~~
+
+Tests tables-5 hold the look-up to a fresh ``.op`` of three fingers of its own at points between the swept L and VSB on both kits, with ID/W, gm/ID and gds/ID within 5 %. The points are those of the look-up repair: the SKY130 pfet at VSG = 0.93 V and the SG13G2 pfet at 0.75 V, VSD = 1.3 V, at L = 0.75 and 0.70 um and VBS = 0 and 0.2 V, at slow_hot and fast_cold, and one nfet a kit in weak inversion at fast_cold (SKY130 at L = 1.4 um, VGS = 0.8 V, gm/ID = 23.7; SG13G2 at L = 0.85 um, VGS = 0.55 V, gm/ID = 40.3; VSB = 0.45 V). The table gives the error of the look-up of f87b890 on the grid of that commit and of the look-up and grid of c4f3d8e, both against the same fresh runs.
+
+.. list-table:: Look-up against a fresh ``.op``, ID/W, gm/ID and gds/ID in %, before (f87b890) and after (c4f3d8e)
+   :header-rows: 1
+
+   * - point
+     - before
+     - after
+   * - SKY130 slow_hot, 0.75 um, VBS 0
+     - +0.5, 0.0, +1.0
+     - -0.2, 0.0, +0.7
+   * - SKY130 slow_hot, 0.75 um, VBS 0.2 V
+     - +15.4, -0.8, +1.3
+     - -0.1, -0.2, +0.6
+   * - SKY130 slow_hot, 0.70 um, VBS 0
+     - +17.5, -1.0, +1.2
+     - -0.2, 0.0, 0.0
+   * - SKY130 slow_hot, 0.70 um, VBS 0.2 V
+     - +39.0, -1.5, +0.8
+     - 0.0, -0.1, -0.2
+   * - SKY130 fast_cold, 0.75 um, VBS 0
+     - +3.4, 0.0, +0.4
+     - -0.3, 0.0, +0.2
+   * - SKY130 fast_cold, 0.75 um, VBS 0.2 V
+     - +122.3, -0.5, -0.3
+     - +0.4, -0.1, +0.3
+   * - SKY130 fast_cold, 0.70 um, VBS 0
+     - +139.2, -2.1, -0.7
+     - +0.7, -0.1, +4.4
+   * - SKY130 fast_cold, 0.70 um, VBS 0.2 V
+     - +456.6, -3.0, +1.8
+     - +1.7, -0.2, +4.7
+   * - SKY130 nfet, weak inversion
+     - +103.2, +0.1, +12.7
+     - -0.3, 0.0, +0.8
+   * - SG13G2 slow_hot, 0.75 um, VBS 0
+     - 0.0, 0.0, +0.9
+     - 0.0, 0.0, +0.8
+   * - SG13G2 slow_hot, 0.75 um, VBS 0.2 V
+     - +23.9, +2.7, +4.6
+     - +0.2, -0.1, +0.3
+   * - SG13G2 slow_hot, 0.70 um, VBS 0
+     - +10.2, -0.2, +22.8
+     - -0.1, 0.0, +0.8
+   * - SG13G2 slow_hot, 0.70 um, VBS 0.2 V
+     - +38.9, +2.1, +28.5
+     - +0.2, -0.1, +0.3
+   * - SG13G2 fast_cold, 0.75 um, VBS 0
+     - 0.0, 0.0, +0.5
+     - 0.0, 0.0, +0.4
+   * - SG13G2 fast_cold, 0.75 um, VBS 0.2 V
+     - +69.1, +4.7, +7.4
+     - -0.5, +0.1, 0.0
+   * - SG13G2 fast_cold, 0.70 um, VBS 0
+     - +25.6, -1.6, +16.4
+     - -0.4, +0.2, +0.5
+   * - SG13G2 fast_cold, 0.70 um, VBS 0.2 V
+     - +123.3, +2.3, +21.1
+     - -0.2, 0.0, 0.0
+   * - SG13G2 nfet, weak inversion
+     - +146.0, 0.0, +4.2
+     - -0.9, +0.2, +0.2
+
+The threshold shift took the points off in VSB alone below 1 %. The L errors fell below 5 % only with the lengths added to the sweep. With the shift, the stencil and the SKY130 bin edges but without the added lengths, ID/W at the midpoints of the shortest steps in log L was still 17 to 28 % off at fast_cold in weak inversion, and before the stencil stopped at bin edges the SKY130 pfet's gds/ID read 14 % high at 0.55 um. ``tclsh benches/lookup_scan.tcl`` scans both kits at the midpoint in log L of every step of the grid, at VSB = 0.15 and 0.45 V, two VGS values in weak and moderate inversion, VDS = 1.3 V, slow_hot and fast_cold. Its run at commit c4f3d8e found the look-up within 4.1 % on ID/W, 2.8 % on gm/ID and 6.0 % on gds/ID. The 6.0 % is the SKY130 pfet at L = 0.67 um, VBS = 0.45 V, gm/ID = 29.8 at fast_cold. The scan is not part of the tests.
+
+The SKY130 pfet between 2 and 3 um at VSD above 2 V is the one place known to miss the bound. There the bin's impact-ionisation current, which the ID column holds, falls steeply with L above the bin edge at 2 um: 0.44 uA/um at 2.0 um, 0.26 at 2.1 um and 0.17 at 2.5 um at fast_cold, VSG = 1.3875 V, VSD = 2.23 V, VBS = 0.75 V. The look-up reads 22.8 % high on ID/W at 2.5 um (92 % before), and test tables-5.sky130.impact is a listed miss. Two more swept lengths at 2.1 and 2.25 um left it 7 to 11 % off, so they were not kept. The sizer takes L only at swept lengths, and the table stage of the prediction check keeps its pfet points below VSD = 2 V.
+
 Sweep time
 ----------
 
@@ -205,6 +288,39 @@ Sweep time
      - 1.26
 
 With every deck started at once nothing overlaps the table stage. A run of the same kind at commit 9b47758 gave 1.18 on SKY130 and 1.40 on SG13G2, so the goal of 1.2 is missed there, and the load of the machine moves the ratio by about 0.2 between runs. A SKY130 deck spends about 3 s of its 8 s loading the models. CI runs the two kits at once with half the cores each, so on a 2-core machine each kit has one job.
+
+The lengths added for the look-up between grid points make every deck longer. ``make sweep-timing JOBS=1`` gave the figures below at f87b890 and at c4f3d8e, each run while other work shared the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - lengths
+     - sweep
+     - ngspice alone
+     - ratio
+   * - SKY130 at f87b890
+     - 7
+     - 35.4 s
+     - 32.3 s
+     - 1.10
+   * - SKY130 at c4f3d8e
+     - 12
+     - 64.2 s
+     - 61.3 s
+     - 1.05
+   * - SG13G2 at f87b890
+     - 7
+     - 43.1 s
+     - 41.1 s
+     - 1.05
+   * - SG13G2 at c4f3d8e
+     - 9
+     - 61.5 s
+     - 60.6 s
+     - 1.02
+
+The sweep costs 1.8 times as much on SKY130 and 1.4 times on SG13G2, close to the ratio of the lengths (12/7 and 9/7), and its overhead over ngspice alone did not grow.
 
 Passives
 --------

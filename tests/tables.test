@@ -165,20 +165,20 @@ foreach kit {sky130 sg13g2} {
     foreach type {pfet nfet} {
         lassign [dict get $offgrid::cases $kit $type] corners points
         foreach corner $corners {
-            test tables-3.$kit.$type.$corner "$kit $type at $corner between swept L and VSB" -body {
+            test tables-5.$kit.$type.$corner "$kit $type at $corner between swept L and VSB" -body {
                 set simulated [dict get [offgrid::simulated $kit] ${type}_$corner]
                 offgrid::outside $kit $type $corner $points $simulated
             } -result {}
         }
     }
-    test tables-3.$kit.weak "the point of $kit in weak inversion has gm/ID above 20" {
+    test tables-5.$kit.weak "the point of $kit in weak inversion has gm/ID above 20" {
         expr {[dict get [lindex [dict get [offgrid::simulated $kit] nfet_fast_cold] 0] gm_id] > 20}
     } 1
 }
 
 # Between 2 and 3 um the SKY130 pfet bin's impact-ionisation current, which
 # the ID column holds, moves ID/W steeply with L above VSD = 2 V.
-test tables-3.sky130.impact {SKY130 pfet at fast_cold between 2 and 3 um at VSD = 2.23 V} -body {
+test tables-5.sky130.impact {SKY130 pfet at fast_cold between 2 and 3 um at VSD = 2.23 V} -body {
     set kit [bowstrip::kit::load sky130]
     set point {l 2.5e-6 vgs 1.3875 vds 2.23 vsb 0.75}
     set folder [file join $tabletest::build test offgrid sky130 impact]

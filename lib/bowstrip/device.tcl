@@ -88,32 +88,45 @@ proc ::bowstrip::device::options {arguments} {
     return $request
 }
 
-# ID/W rises with VGS, so the bracket is found by bisection on the VGS axis
-# and the VGS within it by bisection as well.
+# ID/W rises with VGS. The bracket on the VGS axis is found by steps that
+# alternate between the index where log ID/W would reach the target on a
+# straight line and the middle, and the VGS within it by the root search.
 proc ::bowstrip::device::invert {what table corners request} {
-    set points [dict get $table points]
     set swept [dict get $table axes vgs]
     set target [expr {[dict get $request id_w] / 1e6}]
-    set last [expr {[llength $swept] - 1}]
     set low 0
-    set high $last
-    set at_low [id_w $table $corners [lindex $swept 0]]
-    set at_high [id_w $table $corners [lindex $swept end]]
+    set high [expr {[llength $swept] - 1}]
+    set at_low [id_w $table $corners [lindex $swept $low]]
+    set at_high [id_w $table $corners [lindex $swept $high]]
     if {$target <= 0 || $target < $at_low || $target > $at_high} {
         dict with request {}
         ::bowstrip::table::fail RANGE "$what at ID/W = [format %.4g [expr {$target * 1e6}]] A/m:\
             ID/W is outside the range [format %.4g [expr {$at_low * 1e6}]] to\
             [format %.4g [expr {$at_high * 1e6}]] A/m at L = $l m, VDS = $vds V, VSB = $vsb V"
     }
+    set goal [expr {log($target)}]
+    set flow [expr {log($at_low) - $goal}]
+    set fhigh [expr {log($at_high) - $goal}]
+    set pass 0
     while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[id_w $table $corners [lindex $swept $middle]] <= $target} {
-            set low $middle
+        if {[incr pass] % 2 && $fhigh > $flow} {
+            set next [expr {$low + int(round(-$flow / ($fhigh - $flow) * ($high - $low)))}]
+            set next [expr {min($high - 1, max($low + 1, $next))}]
         } else {
-            set high $middle
+            set next [expr {($low + $high) / 2}]
+        }
+        set value [id_w $table $corners [lindex $swept $next]]
+        set fnext [expr {$value > 0 ? log($value) - $goal : -1e300}]
+        if {$fnext <= 0} {
+            set low $next
+            set flow $fnext
+        } else {
+            set high $next
+            set fhigh $fnext
         }
     }
-    ::bowstrip::table::root $table $corners 4 $target [lindex $swept $low] [lindex $swept $high]
+    ::bowstrip::table::root $table $corners 4 $target [lindex $swept $low] [lindex $swept $high] \
+        [list $flow $fhigh]
 }
 
 proc ::bowstrip::device::id_w {table corners vgs} {

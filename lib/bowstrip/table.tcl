@@ -560,52 +560,78 @@ proc ::bowstrip::table::curved {values value low logarithmic {edges {}}} {
 proc ::bowstrip::table::reads {table corners vgs} {
     set points [dict get $table points]
     set swept [dict get $table axes vgs]
-    set here [bracket $swept $vgs]
+    set first [lindex $swept 0]
+    set end [lindex $swept end]
+    set last [expr {[llength $swept] - 1}]
+    lassign [bracket $swept $vgs] low high share
     set thresholds {}
     set site 0.0
-    foreach corner $corners {
-        lassign $corner base weight
-        set threshold 0.0
-        foreach step $here {
-            lassign $step i share
-            set threshold [expr {$threshold + $share * [lindex $points $base+$i 12]}]
+    foreach {base weight} [concat {*}$corners] {
+        set threshold [lindex $points $base+$low 12]
+        if {$share > 0} {
+            set threshold [expr {$threshold + $share * ([lindex $points $base+$high 12] - $threshold)}]
         }
         lappend thresholds $threshold
         set site [expr {$site + $weight * $threshold}]
     }
+
+    # the bracket of each corner's own VGS, as in bracket
     set reads {}
-    foreach corner $corners threshold $thresholds {
-        lassign $corner base weight
-        foreach step [bracket $swept [expr {$vgs - $site + $threshold}]] {
-            lassign $step i share
-            lappend reads [expr {$weight * $share}] [expr {$base + $i}]
+    foreach {base weight} [concat {*}$corners] threshold $thresholds {
+        set own [expr {min(max($vgs - $site + $threshold, $first), $end)}]
+        set i [lsearch -bisect -real -increasing $swept $own]
+        if {$i >= $last} {
+            lappend reads $weight [expr {$base + $last}]
+            continue
+        }
+        set share [expr {($own - [lindex $swept $i]) / ([lindex $swept $i+1] - [lindex $swept $i])}]
+        if {$share < 1e-12} {
+            lappend reads $weight [expr {$base + $i}]
+        } else {
+            lappend reads [expr {$weight * (1.0 - $share)}] [expr {$base + $i}] \
+                [expr {$weight * $share}] [expr {$base + $i + 1}]
         }
     }
     return $reads
 }
 
-# Steps of index and share on the VGS axis, the value held to the sweep.
+# The bracketing indices on the VGS axis and the share of the upper one,
+# the value held to the sweep; the share is 0 on a swept value.
 proc ::bowstrip::table::bracket {swept value} {
     set last [expr {[llength $swept] - 1}]
     set value [expr {min(max($value, [lindex $swept 0]), [lindex $swept end])}]
     set i [lsearch -bisect -real -increasing $swept $value]
     if {$i >= $last} {
-        return [list [list $last 1.0]]
+        return [list $last $last 0.0]
     }
     set share [expr {($value - [lindex $swept $i]) / ([lindex $swept $i+1] - [lindex $swept $i])}]
     if {$share < 1e-12} {
-        return [list [list $i 1.0]]
+        set share 0.0
     }
-    return [list [list $i [expr {1.0 - $share}]] [list [expr {$i + 1}] $share]]
+    return [list $i [expr {$i + 1}] $share]
 }
 
 proc ::bowstrip::table::value {points reads column} {
     variable log_columns
-    set weighted {}
-    foreach {weight position} $reads {
-        lappend weighted $weight [lindex $points $position $column]
+    if {$column in $log_columns} {
+        set sum 0.0
+        foreach {weight position} $reads {
+            set value [lindex $points $position $column]
+            if {$value <= 0} {
+                set sum ""
+                break
+            }
+            set sum [expr {$sum + $weight * log($value)}]
+        }
+        if {$sum ne ""} {
+            return [expr {exp($sum)}]
+        }
     }
-    return [blend $weighted [expr {$column in $log_columns}]]
+    set sum 0.0
+    foreach {weight position} $reads {
+        set sum [expr {$sum + $weight * [lindex $points $position $column]}]
+    }
+    return $sum
 }
 
 # Weighted sum of weight value pairs; in log space when asked and every
@@ -648,11 +674,21 @@ proc ::bowstrip::table::check_flags {what table reads} {
 # ROOTS
 # VGS where a column reaches a target between two VGS values, the column
 # monotonic in between. The shifted corners make the curve piecewise linear
-# there, so regula falsi in its Illinois form ends on a piece exactly.
-proc ::bowstrip::table::root {table corners column target low high} {
+# there, in log space for the columns blended so, and regula falsi in its
+# Illinois form ends on a piece exactly.
+# known: the differences from the target at low and high where the caller
+# has them, in log space for a column blended so.
+proc ::bowstrip::table::root {table corners column target low high {known {}}} {
+    variable log_columns
     set points [dict get $table points]
-    set flow [expr {[value $points [reads $table $corners $low] $column] - $target}]
-    set fhigh [expr {[value $points [reads $table $corners $high] $column] - $target}]
+    set logarithmic [expr {$column in $log_columns && $target > 0}]
+    set goal [expr {$logarithmic ? log($target) : $target}]
+    if {[llength $known] == 2} {
+        lassign $known flow fhigh
+    } else {
+        set flow [expr {[measure $points [reads $table $corners $low] $column $logarithmic] - $goal}]
+        set fhigh [expr {[measure $points [reads $table $corners $high] $column $logarithmic] - $goal}]
+    }
     if {$flow == 0} {
         return $low
     } elseif {$fhigh == 0 || $flow * $fhigh > 0} {
@@ -662,8 +698,8 @@ proc ::bowstrip::table::root {table corners column target low high} {
     set x $low
     for {set pass 0} {$pass < 60} {incr pass} {
         set x [expr {($low * $fhigh - $high * $flow) / ($fhigh - $flow)}]
-        set fx [expr {[value $points [reads $table $corners $x] $column] - $target}]
-        if {abs($fx) <= 1e-12 * abs($target) || $high - $low < 1e-13} {
+        set fx [expr {[measure $points [reads $table $corners $x] $column $logarithmic] - $goal}]
+        if {abs($fx) <= 1e-12 * max(1.0, abs($goal)) || $high - $low < 1e-13} {
             break
         }
         if {$fx * $flow > 0} {
@@ -683,6 +719,16 @@ proc ::bowstrip::table::root {table corners column target low high} {
         }
     }
     return $x
+}
+
+# A value at or below zero, which only a linear blend with negative weights
+# can give, ranks below every positive one.
+proc ::bowstrip::table::measure {points reads column logarithmic} {
+    set value [value $points $reads $column]
+    if {!$logarithmic} {
+        return $value
+    }
+    expr {$value > 0 ? log($value) : -1e300}
 }
 
 # GM/ID SEARCH

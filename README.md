@@ -14,7 +14,7 @@ The two drawn rows are built from the sizes file that `bin/bowstrip size` writes
 
 ## gm/ID tables
 
-`bin/bowstrip sweep --kit sky130` (or `--kit sg13g2`) sweeps the 3.3 V nfet and pfet of the kit at tt, slow_hot and fast_cold and writes one table a device and corner under `build/KIT/tables/`. The kit descriptors are in `kits/`, the package in `lib/bowstrip/`. `::bowstrip::table::lookup` reads a table at a given L, VDS and VSB from gm/ID or VGS. Tables are build products and are not committed.
+`bin/bowstrip sweep --kit sky130` (or `--kit sg13g2`) sweeps the 3.3 V nfet and pfet of the kit at tt, slow_hot and fast_cold and writes one table a device and corner under `build/KIT/tables/`. The kit descriptors are in `kits/`, the package in `lib/bowstrip/`. `::bowstrip::table::lookup` reads a table at a given L, VDS and VSB from gm/ID or VGS; between swept values it reads each neighbouring row at the request's overdrive and blends ID/W and the noise in log space, so that it holds to 5 % of a fresh `.op` off the grid. Tables are build products and are not committed.
 
 ## Sizing
 
@@ -42,7 +42,7 @@ Tests (they build the tables, sizes and netlists of both kits first):
 
     make test
 
-`make tables` builds the tables of both kits (`make -j2 tables JOBS=N` runs the kits at once with N ngspice runs each). `make sweep-timing` times the sweep against the same decks run by ngspice alone, and `tclsh benches/table_check.tcl KIT` compares the tables with a second simulation. `tclsh benches/bias_op.tcl KIT` compares the sizer's bias core with ngspice at the three corners. `make lock` copies the locked specification from the shared folder; CI never does.
+`make tables` builds the tables of both kits (`make -j2 tables JOBS=N` runs the kits at once with N ngspice runs each). `make sweep-timing` times the sweep against the same decks run by ngspice alone, and `tclsh benches/table_check.tcl KIT` compares the tables with a second simulation. `tclsh benches/lookup_scan.tcl` holds the look-up between swept lengths to fresh runs on both kits (doc/tables.rst). `tclsh benches/bias_op.tcl KIT` compares the sizer's bias core with ngspice at the three corners. `make lock` copies the locked specification from the shared folder; CI never does.
 
 ## Requirements
 
