@@ -31,7 +31,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - Predicted gm is gm/ID times ID by construction, so a swap of table columns either stops the sizer before any prediction or moves gm12 by less than 20 %.
      - serious
      - The prediction check first compares each table with a fresh single-device ``.op``, then every device's ID and gm, then gm12, GBW and noise. An out-of-range look-up fails the check with its own message.
-     - The tables are now compared with a second simulation at four bias points a kit on both kits. Tests tables-2.sky130 and tables-2.sg13g2 hold ID/W and gm/ID within 2 %, and gds/ID, gmb/ID, the four capacitances and both noise densities within 5 %. Test tables-2.3 shows that a factor of 2 in ID/W and a swap of gm and gds fall outside those bounds. ``bowstrip check`` holds every table to a fresh ``.op`` and ``.noise`` of three fingers at three bias points a device and corner before it compares any device or figure, and an out-of-range look-up fails it with its own message. At those points a swap of any two of the twelve columns moves at least one compared value by 47.7 % or more on SKY130 and 69.6 % or more on SG13G2, twice the 20 % bound (tests check-8.1.sky130 and check-8.1.sg13g2). The fault swapped_columns swaps the gm/ID and gmb/ID columns in the table writer, and ``signoff run`` shows it caught by the table stage on both kits (gm/ID of the nfet at tt reads 8.11 against 18.2, -55.5 %). The R4 case, tests/cases/sizes_m12_half.tcl, halves M12 in the prediction and fails the device stage on VGS (test check-5.1, see R14).
+     - The tables are now compared with a second simulation at four bias points a kit on both kits. Tests tables-2.sky130 and tables-2.sg13g2 hold ID/W and gm/ID within 2 %, and gds/ID, gmb/ID, the four capacitances and both noise densities within 5 %. Test tables-2.3 shows that a factor of 2 in ID/W and a swap of gm and gds fall outside those bounds. ``bowstrip check`` holds every table to a fresh ``.op`` and ``.noise`` of three fingers at three bias points a device and corner before it compares any device or figure, and an out-of-range look-up fails it with its own message. At those points a swap of any two of the twelve columns moves at least one compared value by 45.5 % or more on SKY130 and 53.1 % or more on SG13G2, twice the 20 % bound (tests check-8.1.sky130 and check-8.1.sg13g2, CI run at c67211d, with every point between swept values on all four axes). The fault swapped_columns swaps the gm/ID and gmb/ID columns in the table writer, and ``signoff run`` in that CI run shows it caught by the table stage on both kits (gm/ID of the nfet at tt reads 8.30 against 27.6 on SKY130 and 7.44 against 18.1 on SG13G2). The R4 case, tests/cases/sizes_m12_half.tcl, halves M12 in the prediction and fails the device stage on VGS (test check-5.1, see R14).
    * - R5
      - An output range of 0.8 V to 2.2 V gives exactly 2.8 Vpp, and the servo held the common mode at VCMREF while the real loop sits a few millivolts off, so the swing in use is below the row.
      - serious
@@ -81,12 +81,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - For M12, M13 and M16 to M21 the current is set by the tail, the sources and KCL, so halving a width leaves ID unchanged and moves gm only through gm/ID. At slow_hot the pair is near weak inversion, where gm/ID is flat, so gm12 moves by a few percent and passes the 20 % bound.
      - moderate
      - The device stage also compares VGS with the table's VGS at the predicted current density and fails beyond 25 mV. A width error of 2 moves VGS by about n UT ln 2, which is 46 mV at 125 C.
-     - The R4 case, tests/cases/sizes_m12_half.tcl, predicts M12 at half its fingers against the built circuit. Its gm stays within 20 %, and the device stage fails on VGS at tt, 0.892 V predicted against 0.854 V simulated (+37.9 mV, test check-5.1). The build's own sizes pass the device and figure stages on the same runs (check-5.2). The 25 mV bound is tested at 24.9 and 25.1 mV in both signs (check-1.5 to check-1.9).
+     - The R4 case, tests/cases/sizes_m12_half.tcl, predicts M12 at half its fingers against the built circuit. Its gm stays within 20 %, and the device stage fails on VGS at tt, 0.894 V predicted against 0.854 V simulated (+39.4 mV, test check-5.1, run at c67211d). The build's own sizes pass the device and figure stages on the same runs (check-5.2). The 25 mV bound is tested at 24.9 and 25.1 mV in both signs (check-1.5 to check-1.9).
    * - R15
      - A swap of cgs and cgd changes no compared column, no device current and no compared figure, while the folding-node capacitance and the phase margin that the sizer computes come out optimistic.
      - moderate
      - The table stage compares every column the sizer reads, including the capacitances, VTH, VDSAT and the noise densities, from the same single-device ``.op`` and one ``.noise`` point.
-     - The table stage compares all twelve columns the sizer reads (ID/W, gm/ID, gds/ID, gmb/ID, cgg, cgs, cgd, cdd, VTH, VDSAT and both noise densities). A small table of 324 points cut from the SKY130 nfet table at tt passes the table stage, and the same table with cgs and cgd swapped fails it (tests check-7.1 and check-7.2).
+     - The table stage compares all twelve columns the sizer reads (ID/W, gm/ID, gds/ID, gmb/ID, cgg, cgs, cgd, cdd, VTH, VDSAT and both noise densities). A table of 17,496 points cut from the SKY130 nfet table at tt around the check points passes the table stage, and the same table with cgs and cgd swapped fails it (tests check-7.1 and check-7.2).
    * - R16
      - In the reference run the sink bias line is fed by about 0.34 uA into the gates of 32 um sinks, Cc and Cs, and the output-source line by 0.21 uA. Both lines need about 4 us. A release at 4 us left slow_hot settling in 45 us, a release at 3 us or less left every corner at 60 to 320 us, and only a release at 5 us settled at every corner. Since cm_settle_us is the later of ``ready`` and the common-mode settling, that release alone reads 5 us, which is at the limit.
      - serious

@@ -57,6 +57,8 @@ Results
 
 Figures from ``bin/bowstrip size`` and ``bin/bowstrip predict`` for each kit at commit f13bc32. Both kits meet every binding row and the noise row with their margins.
 
+The look-up between grid points (commit c4f3d8e, doc/tables.rst) moved the written sizes, and the tables of this section are not rerun. In the CI run at c67211d, M18, M19 and MR18 of SKY130 have 6 fingers where they had 5, and the supply current at slow_hot is 62.9 uA against 63.1 uA. On SG13G2 the sinks and their replica are 4 um long where they were 3 um, M18 and M19 have 2 fingers (3) and MR18 3 (5), the tail at slow_hot carries 19.5 uA (22.1 uA) and the supply current at slow_hot is 41.1 uA (46.6 uA), because the cascodes' VSB, which lies between swept values, now reads a lower ID/W.
+
 .. list-table:: Supply current at its highest corner
    :header-rows: 1
 
@@ -229,17 +231,17 @@ Prediction check
 
 ``bin/bowstrip check --kit KIT`` holds the sizer to ngspice in three stages and stops at the first that fails. Every run has its own folder and one ngspice thread, and the runs of a stage go in parallel.
 
-- The table stage runs three fingers of each device type at three bias points a corner (``check_points`` in the kit descriptor), with a fresh ``.op`` and one ``.noise`` point at 100 kHz, and compares all twelve columns the sizer reads within 20 %. VGS and VDS lie between swept values. L and VSB are swept values, because the look-up interpolates both linearly and is not yet held to 20 % between them. At these points a swap of any two columns moves at least one compared value by 47.7 % on SKY130 (cgg against cgs of the nfet at slow_hot) and 69.6 % on SG13G2, more than twice the bound.
+- The table stage runs three fingers of each device type at three bias points a corner (``check_points`` in the kit descriptor), with a fresh ``.op`` and one ``.noise`` point at 100 kHz, and compares all twelve columns the sizer reads within 20 %. Each point lies between swept values on all four axes. At these points a swap of any two columns moves at least one compared value by 45.5 % on SKY130 (cgg against cgs of the nfet at slow_hot) and 53.1 % on SG13G2, more than twice the bound (tests check-8.1).
 - The device stage predicts every device from the sizes file and compares ID and gm within 20 % and VGS within 25 mV with the ``.op`` of the ac bench on the netlist in the build folder. Devices of class dummy, startup and timer must carry less than 1 % of the predicted tail current.
 - The figure stage compares gm12 with the ``.op``, GBW with the unity-gain frequency of the ac bench and the noise with the noise bench, within 20 %, and the two gains within 6 dB.
 
-The check of both kits in CI on a fresh clone of main at 8d626b1 (empty HOME, LANG unset) passed every stage. Its largest errors are below, the table error first without the noise columns and then over all twelve. Errors are the prediction less the simulation, relative to the simulation.
+The check of both kits in CI on a fresh clone of main at c67211d (empty HOME, LANG unset) passed every stage. Its largest errors are below, the table error first without the noise columns and then of the noise columns. Errors are the prediction less the simulation, relative to the simulation.
 
 .. list-table::
    :header-rows: 1
 
    * - kit, corner
-     - tables, largest
+     - tables
      - tables, noise
      - devices, ID and gm
      - devices, VGS
@@ -248,75 +250,77 @@ The check of both kits in CI on a fresh clone of main at 8d626b1 (empty HOME, LA
      - noise
      - gain dB, predicted / simulated
    * - SKY130 tt
-     - +3.0 % (pfet ID/W)
-     - +9.3 % (pfet sfl)
-     - +5.4 % (MR18 gm)
-     - -11.4 mV (M18)
-     - -0.6 %
-     - +6.9 %
-     - +0.6 %
-     - 77.08 / 75.87
+     - -2.2 % (pfet gds/ID)
+     - +1.6 % (nfet sfl)
+     - -0.3 % (M12 gm)
+     - +0.6 mV (MR16)
+     - -0.3 %
+     - +6.6 %
+     - +0.5 %
+     - 77.22 / 76.24
    * - SKY130 slow_hot
-     - +2.7 % (nfet gds/ID)
-     - +3.1 % (nfet sfl)
-     - +3.7 % (MR18 gm)
-     - -8.1 mV (M18)
+     - +1.7 % (nfet gds/ID)
+     - +0.9 % (nfet sfl)
+     - -0.2 % (MR14 gm)
+     - +0.3 mV (M11)
      - -0.2 %
-     - +9.5 %
+     - +8.6 %
      - -1.0 %
-     - 73.82 / 72.88
+     - 73.98 / 73.30
    * - SKY130 fast_cold
-     - +4.7 % (pfet ID/W)
-     - +18.6 % (pfet sfl)
-     - +4.6 % (MR18 gm)
-     - -10.6 mV (M18)
-     - -0.8 %
-     - +5.2 %
-     - -1.0 %
-     - 79.03 / 78.62
+     - +2.2 % (pfet ID/W)
+     - +2.4 % (nfet sfl)
+     - +0.3 % (MB1 ID)
+     - +0.9 mV (M16)
+     - +0.2 %
+     - +5.7 %
+     - -1.3 %
+     - 79.39 / 78.92
    * - SG13G2 tt
-     - +3.5 % (nfet ID/W)
-     - +9.7 % (nfet sfl)
-     - +10.8 % (MB8 gm)
-     - -14.6 mV (MB8)
-     - +0.0 %
-     - +1.6 %
-     - -0.3 %
-     - 76.33 / 76.13
-   * - SG13G2 slow_hot
-     - +4.5 % (pfet gds/ID)
-     - +4.5 % (pfet gds/ID)
-     - +7.6 % (MB8 gm)
-     - -14.3 mV (MB8)
-     - +0.1 %
-     - +3.1 %
-     - -0.3 %
-     - 75.31 / 75.16
-   * - SG13G2 fast_cold
-     - +6.4 % (nfet ID/W)
-     - +18.3 % (nfet sfl)
-     - +14.8 % (MB8 gm)
-     - -13.8 mV (MB8)
-     - +0.3 %
+     - +1.6 % (pfet ID/W)
+     - +2.7 % (pfet sfl)
+     - -0.4 % (M12 gm)
+     - +0.3 mV (MB3)
+     - -0.4 %
+     - +1.8 %
      - -0.1 %
-     - -0.6 %
-     - 77.29 / 77.03
+     - 76.62 / 76.46
+   * - SG13G2 slow_hot
+     - +1.7 % (pfet gds/ID)
+     - +1.8 % (pfet sfl)
+     - -0.2 % (MR12 gm)
+     - -0.2 mV (M20)
+     - -0.2 %
+     - +2.9 %
+     - -0.2 %
+     - 75.49 / 75.34
+   * - SG13G2 fast_cold
+     - +2.3 % (pfet ID/W)
+     - +4.0 % (pfet sfl)
+     - -1.0 % (MR12 gm)
+     - -1.2 mV (M16)
+     - -0.9 %
+     - -0.8 %
+     - 0.0 %
+     - 77.63 / 77.46
 
-The start-up devices MS1 to MS4 and MG1 carried at most 2.2e-4 % of the tail (MS3, SG13G2, slow_hot). The flicker density at the moderate-inversion point of fast_cold is the closest row to its bound on both kits, at 18.6 % and 18.3 %. That point lies halfway between two swept VGS values 25 mV apart, and the density grows nearly exponentially with VGS there. On the SKY130 pfet the table holds 7.83e-22 and 2.32e-21 A²/Hz/m at the two neighbours, and the linear look-up reads 1.55e-21 against 1.31e-21 simulated; the geometric mean of the two neighbours, 1.35e-21, would lie 2.9 % above the simulation. The sizer's GBW reads high on SKY130 by 5.2 to 9.5 %, within the bound.
+The start-up devices MS1 to MS4 and MG1 carried at most 2.5e-4 % of the tail (MS3, SG13G2, slow_hot). The sizer's GBW reads high on SKY130 by 5.7 to 8.6 %, within the bound.
+
+Before the look-up between grid points was repaired (doc/tables.rst), the same check at 8d626b1, with its points on the swept L and VSB, passed as well, with larger errors: 18.6 % on the SKY130 pfet's flicker density and 18.3 % on the SG13G2 nfet's at fast_cold, 14.8 % on gm of MB8 and 14.6 mV on VGS of MB8 on SG13G2, 11.4 mV on VGS of M18 on SKY130, and 9.5 % on the SKY130 GBW at slow_hot. The flicker density then read linearly between two swept VGS values, where it grows nearly exponentially; it is now blended in log space.
 
 The whole table, 468 rows a kit, is printed by CI and written to ``build/KIT/check/check.txt``.
 
 Check time
 ~~~~~~~~~~
 
-In the same CI run both kits were checked at once with four ngspice runs each on the 8-core machine. The SKY130 check took 5.1 s. Its 12 runs took 12.1 s of ngspice in all, of which about 3.2 s was model loading and 8.9 s simulation. The SG13G2 check took 7.3 s, with 19.5 s of ngspice, about 3.1 s of loading and 16.4 s of simulation. Model loading is measured by one deck a corner that holds the models and one finger of each type and nothing else, and it is counted once for every other run at that corner. The model decks alone took 0.27 s a run on both kits, so simulation takes most of the time.
+In the CI run at c67211d both kits were checked at once with four ngspice runs each on the 8-core machine. The SKY130 check took 4.3 s. Its 12 runs took 8.6 s of ngspice in all, of which about 2.9 s was model loading and 5.7 s simulation. The SG13G2 check took 7.6 s, with 20.9 s of ngspice, about 2.5 s of loading and 18.4 s of simulation. Model loading is measured by one deck a corner that holds the models and one finger of each type and nothing else, and it is counted once for every other run at that corner. The model decks alone took 0.2 to 0.25 s a run, so simulation takes most of the time.
 
 Run time
 --------
 
-With the tables built and their caches written, ``bin/bowstrip size`` took 5.26 s on SKY130 and 4.47 s on SG13G2, and ``bin/bowstrip predict`` 0.39 s and 0.45 s, at commit f13bc32 on this 8-core machine with a load average of 1.0 (times printed in ``size.txt`` and ``predict.txt``). The goal of under 1 s is met by ``predict`` and missed by ``size``. Each pass analyses three corners in about 13 ms each, but the sizer runs nine binding searches of about eight passes and two noise searches of up to forty, and tries several steps ahead at one corner before each gain or noise step.
+With the tables built and their caches written, ``bin/bowstrip size`` took 5.26 s on SKY130 and 4.47 s on SG13G2, and ``bin/bowstrip predict`` 0.39 s and 0.45 s, at commit f13bc32 on this 8-core machine with a load average of 1.0 (times printed in ``size.txt`` and ``predict.txt``). The goal of under 1 s is met by ``predict`` and missed by ``size``. With the look-up between grid points, which reads every neighbouring row at its own threshold and searches ID/W to the exact VGS, the CI run at c67211d took 15.9 s and 12.8 s to size and 0.86 s and 0.75 s to predict, in the same order of kits; nearly all of the sizing time is spent in look-ups by ID/W. Each pass analyses three corners in about 13 ms each, but the sizer runs nine binding searches of about eight passes and two noise searches of up to forty, and tries several steps ahead at one corner before each gain or noise step.
 
 Tests
 -----
 
-``tests/size.test`` holds the relations against hand calculations (the R7 gain of 9,340, the cascode resistance, GBW, noise, phase margin, swing and the clocked load of Cs), the bias core on a square-law table against the constant-gm formula, the worst-corner picks and the best figure over passes with unequal values in both orders, margins just met and just missed, the errors of an unknown kit, a garbled design, a missing role, a garbled or missing specification, 500 MHz of unity-gain frequency and a garbled sizes file, look-ups by ID/W, and the finger and strip limits of the written sizes on both kits. ``tests/bias_op.test`` compares the bias core with a second simulation in ngspice (doc/bias_op.rst). ``tests/check.test`` holds the prediction check to its bounds just inside and just outside, in both orders of unequal values, with a device or figure missing from the output, a garbled log line, M12 predicted at half its fingers (which fails the device stage on VGS by 37.9 mV while its gm stays within 20 %), a dummy at leakage, a small table with cgs and cgd swapped, and hand calculations of each kind of compared figure.
+``tests/size.test`` holds the relations against hand calculations (the R7 gain of 9,340, the cascode resistance, GBW, noise, phase margin, swing and the clocked load of Cs), the bias core on a square-law table against the constant-gm formula, the worst-corner picks and the best figure over passes with unequal values in both orders, margins just met and just missed, the errors of an unknown kit, a garbled design, a missing role, a garbled or missing specification, 500 MHz of unity-gain frequency and a garbled sizes file, look-ups by ID/W, and the finger and strip limits of the written sizes on both kits. ``tests/bias_op.test`` compares the bias core with a second simulation in ngspice (doc/bias_op.rst). ``tests/check.test`` holds the prediction check to its bounds just inside and just outside, in both orders of unequal values, with a device or figure missing from the output, a garbled log line, M12 predicted at half its fingers (which fails the device stage on VGS by 39.4 mV at c67211d while its gm stays within 20 %), a dummy at leakage, a small table with cgs and cgd swapped, and hand calculations of each kind of compared figure.

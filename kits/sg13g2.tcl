@@ -28,7 +28,7 @@ dict set kit corners fast_cold {section mos_ff temp -40 vdd 3.6 res bcs cap bcs 
 # The kit's subcircuit works out the junction areas of one finger itself.
 # The sizer takes L from lengths; the sweep adds look_up_lengths, which
 # split the widest step in log L, where the look-up of ID/W in weak
-# inversion was 17 to 28 % off a fresh .op. PSP is not binned.
+# inversion was furthest off a fresh .op (doc/tables.rst). PSP is not binned.
 dict set kit devices nfet {
     model sg13_hv_nmos
     polarity 1

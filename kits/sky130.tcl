@@ -21,8 +21,8 @@ dict set kit corners fast_cold {section ff temp -40 vdd 3.6 res low cap low}
 # One finger of the layout's width. The sizer takes L from lengths; the
 # sweep adds look_up_lengths and the edges of the model's L bins, and the
 # look-up does not reach across an edge, because the curves bend there.
-# The lengths added halve the widest steps in log L, where the look-up of
-# ID/W and gds/ID in weak inversion was 10 to 25 % off a fresh .op. The sizes are in um because the kit's
+# The lengths added split the steps in log L where the look-up of ID/W and
+# gds/ID in weak inversion was furthest off a fresh .op (doc/tables.rst). The sizes are in um because the kit's
 # subcircuits scale them; the areas and perimeters are those of one contacted
 # region of 0.29 um on each side.
 dict set kit devices nfet {
@@ -110,7 +110,7 @@ dict set kit noise flicker {1overf}
 # cascodes, one in strong inversion with body effect. Each lies between
 # swept values on all four axes. The pfet's points stay below VSD = 2 V:
 # between 2 and 3 um the bin's impact-ionisation current moves ID/W so
-# steeply with L that the look-up is 23 % off at VSD = 2.23 V and -40 C.
+# steeply with L that the look-up misses there (test tables-5.sky130.impact).
 dict set kit check_points {
     nfet {
         {l 1.7e-6 vgs 0.7125 vds 0.45 vsb 0.15}
