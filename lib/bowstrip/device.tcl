@@ -41,19 +41,10 @@ proc ::bowstrip::device::compute {table args} {
     set reads [::bowstrip::table::reads $table $corners $vgs]
     ::bowstrip::table::check_flags $what $table $reads
 
-    # rows read once for all columns
     set points [dict get $table points]
-    set rows {}
-    foreach {weight position} $reads {
-        lappend rows $weight [lindex $points $position]
-    }
     set result [dict create vgs $vgs]
     foreach {name column} $columns {
-        set pairs {}
-        foreach {weight row} $rows {
-            lappend pairs $weight [lindex $row $column]
-        }
-        set value [::bowstrip::table::blend $pairs [expr {$column in $::bowstrip::table::log_columns}]]
+        set value [::bowstrip::table::value $points $reads $column]
         if {$name in {id_w cgg cgs cgd cdd sth sfl}} {
             set value [expr {$value * 1e6}]
         }

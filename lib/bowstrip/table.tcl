@@ -611,11 +611,16 @@ proc ::bowstrip::table::bracket {swept value} {
     return [list $i [expr {$i + 1}] $share]
 }
 
+# The column blended over the rows read: in log space for a log column
+# where every row with a weight is positive, linearly otherwise.
 proc ::bowstrip::table::value {points reads column} {
     variable log_columns
     if {$column in $log_columns} {
         set sum 0.0
         foreach {weight position} $reads {
+            if {$weight == 0} {
+                continue
+            }
             set value [lindex $points $position $column]
             if {$value <= 0} {
                 set sum ""
@@ -630,32 +635,6 @@ proc ::bowstrip::table::value {points reads column} {
     set sum 0.0
     foreach {weight position} $reads {
         set sum [expr {$sum + $weight * [lindex $points $position $column]}]
-    }
-    return $sum
-}
-
-# Weighted sum of weight value pairs; in log space when asked and every
-# value with a weight is positive, linear otherwise.
-proc ::bowstrip::table::blend {weighted logarithmic} {
-    if {$logarithmic} {
-        set sum 0.0
-        foreach {weight value} $weighted {
-            if {$weight == 0} {
-                continue
-            }
-            if {$value <= 0} {
-                set sum ""
-                break
-            }
-            set sum [expr {$sum + $weight * log($value)}]
-        }
-        if {$sum ne ""} {
-            return [expr {exp($sum)}]
-        }
-    }
-    set sum 0.0
-    foreach {weight value} $weighted {
-        set sum [expr {$sum + $weight * $value}]
     }
     return $sum
 }
