@@ -29,9 +29,9 @@ namespace eval ::bowstrip::table {
 
     variable labels {l {L m} vgs {VGS V} vds {VDS V} vsb {VSB V}}
 
-    # ID/W and the noise densities move exponentially with VGS and VSB in
-    # weak inversion and as a power of L, so they are interpolated in log
-    # space, and every column is interpolated in log L.
+    # ID/W, gds/ID and the noise densities move exponentially with VGS and
+    # VSB in weak inversion and as a power of L, so they are interpolated in
+    # log space, and every column is interpolated in log L.
     variable log_columns {4 6 14 15}
     variable reach 1           ;# swept values beyond the bracketing pair, each side
 
@@ -560,9 +560,6 @@ proc ::bowstrip::table::curved {values value low logarithmic {edges {}}} {
 proc ::bowstrip::table::reads {table corners vgs} {
     set points [dict get $table points]
     set swept [dict get $table axes vgs]
-    set first [lindex $swept 0]
-    set end [lindex $swept end]
-    set last [expr {[llength $swept] - 1}]
     lassign [bracket $swept $vgs] low high share
     set thresholds {}
     set site 0.0
@@ -575,21 +572,14 @@ proc ::bowstrip::table::reads {table corners vgs} {
         set site [expr {$site + $weight * $threshold}]
     }
 
-    # the bracket of each corner's own VGS, as in bracket
     set reads {}
     foreach {base weight} [concat {*}$corners] threshold $thresholds {
-        set own [expr {min(max($vgs - $site + $threshold, $first), $end)}]
-        set i [lsearch -bisect -real -increasing $swept $own]
-        if {$i >= $last} {
-            lappend reads $weight [expr {$base + $last}]
-            continue
-        }
-        set share [expr {($own - [lindex $swept $i]) / ([lindex $swept $i+1] - [lindex $swept $i])}]
-        if {$share < 1e-12} {
-            lappend reads $weight [expr {$base + $i}]
+        lassign [bracket $swept [expr {$vgs - $site + $threshold}]] low high share
+        if {$share > 0} {
+            lappend reads [expr {$weight * (1.0 - $share)}] [expr {$base + $low}] \
+                [expr {$weight * $share}] [expr {$base + $high}]
         } else {
-            lappend reads [expr {$weight * (1.0 - $share)}] [expr {$base + $i}] \
-                [expr {$weight * $share}] [expr {$base + $i + 1}]
+            lappend reads $weight [expr {$base + $low}]
         }
     }
     return $reads
