@@ -11,7 +11,7 @@ namespace eval netlisttest {
     variable top $::top
     variable scratch [file join $::top build test netlist]
     variable design [::bowstrip::design::load [file join $::top designs fdfc_ota design.tcl]]
-    variable cells {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb fdfc_ota}
+    variable cells {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota}
     file delete -force $scratch
     file mkdir $scratch
 }
@@ -103,7 +103,7 @@ foreach kit {sky130 sg13g2} {
 test netlist-1.3 {top cell pins in the plan's order and one instance a row} {
     set lines [split [dict get [netlisttest::texts sky130] fdfc_ota] \n]
     list [lindex $lines 1] [lmap line [lrange $lines 2 end-2] {lindex $line end}]
-} {{.subckt fdfc_ota vdd vss inp inn outp outn vcmref en ph1 ph2 cmfb} {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb}}
+} {{.subckt fdfc_ota vdd vss inp inn outp outn vcmref en ph1 ph2 cmfb} {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake}}
 
 test netlist-1.4 {drawn rows keep the ports of their layouts} {
     set texts [netlisttest::texts sky130]
@@ -123,13 +123,31 @@ test netlist-1.6 {the poly resistor's body on the substrate net} {
     lrange $line 0 3
 } {xrb vdd rcore vss}
 
-test netlist-1.7 {bench parameters carry the Cs of the sizes file} {
+test netlist-1.7 {bench parameters carry the Cs and Cc and the predicted supply of the sizes file} {
     set sizes [netlisttest::load [netlisttest::sizes sky130]]
     set parts [dict merge [dict get $sizes devices] [dict get $sizes passives]]
-    set text [::bowstrip::netlist::bench_params $netlisttest::design $parts]
-    regexp {cs=(\S+)} $text -> cs
-    list [expr {abs($cs - [dict get $sizes passives Cs1 value]) < 1e-18}] [regexp {vicm=1.1 } $text] [regexp {fclk=32768 } $text]
-} {1 1 1}
+    set text [::bowstrip::netlist::bench_params $netlisttest::design $parts \
+        [::bowstrip::netlist::predicted [netlisttest::sizes sky130]]]
+    regexp { cs=(\S+)} $text -> cs
+    regexp { cc=(\S+)} $text -> cc
+    regexp {idd_slow_hot=(\S+)} $text -> idd
+    list [expr {abs($cs - [dict get $sizes passives Cs1 value]) < 1e-18}] \
+        [expr {abs($cc - [dict get $sizes passives Cc1 value]) < 1e-18}] \
+        [expr {abs($idd - [dict get $sizes predicted supply slow_hot]) < 1e-10}] [regexp {vicm=1.1 } $text] [regexp {fclk=32768 } $text]
+} {1 1 1 1 1}
+
+test netlist-1.8 {a sizes file without a predicted supply, or with a garbled one, is refused} {
+    set path [file join $netlisttest::scratch no_predicted.tcl]
+    set out [open $path w]
+    puts $out {dict create kit sky130 devices {} passives {}}
+    close $out
+    set garbled [file join $netlisttest::scratch garbled_predicted.tcl]
+    set out [open $garbled w]
+    puts $out {dict create kit sky130 predicted {supply {tt -5e-5}}}
+    close $out
+    list [catch {::bowstrip::netlist::predicted $path} one] $one [catch {::bowstrip::netlist::predicted $garbled} two] $two
+} [list 1 "sizes file [file join $netlisttest::scratch no_predicted.tcl] has no predicted supply current; run bowstrip size" \
+    1 "sizes file [file join $netlisttest::scratch garbled_predicted.tcl]: predicted supply 'tt -5e-5' is not a corner and a positive current"]
 
 # PRINTS
 
@@ -246,7 +264,7 @@ test netlist-4.1 {the command writes every cell, the bench parameters and the pr
     set out [file join $netlisttest::scratch cli_out]
     lassign [netlisttest::bowstrip --kit sky130 --sizes [netlisttest::sizes sky130] --build $out] status
     list $status [lsort [lmap path [glob -directory [file join $out sky130 fdfc_ota] *] {file tail $path}]]
-} {0 {bench_params.spice bias.spice cmfb.spice fdfc_ota.spice n_cascodes.spice op_prints.ctl ota_pair.spice ota_sinks.spice p_cascodes.spice p_sources.spice}}
+} {0 {bench_params.spice bias.spice cmfb.spice fdfc_ota.spice n_cascodes.spice op_prints.ctl ota_pair.spice ota_sinks.spice p_cascodes.spice p_sources.spice wake.spice}}
 
 # ngspice expands the netlist with the kit's models; each instance path of a
 # row is counted once, whatever elements the kit's subcircuit holds.

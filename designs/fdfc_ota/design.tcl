@@ -10,14 +10,15 @@ dict set design vcmref 0.5             ;# share of VDD
 
 # PINS AND LABELLED NETS
 # In the plan's order; cmfb is a test pin, left open in use. The labelled
-# nets are reached by the benches after extraction too.
+# nets are reached by the benches after extraction too: the replica output,
+# the timer's output and capacitor node, and the four bias lines.
 dict set design pins {vdd vss inp inn outp outn vcmref en ph1 ph2 cmfb}
-dict set design labelled {vbias}
+dict set design labelled {vbias ready tcap vbp vbn vbpc vbnc}
 dict set design substrate vss          ;# body of the poly resistors
 
 # ROWS OF THE STRIP, TOP TO BOTTOM
-# Each row is a cell of its own; the wake-up row comes with the timer.
-dict set design rows {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb}
+# Each row is a cell of its own.
+dict set design rows {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake}
 
 # MARGINS AT THE WORST CORNER
 # Each row keeps this much beyond its limit. The noise row is a stretch
@@ -40,12 +41,18 @@ dict set design strip_growth 2.0
 # WAKE-UP AND COMMON-MODE BUDGETS
 # Every bias line settles within bias_settle of the en edge. Switch
 # injection and the replica error together stay within cm_error less
-# cm_reserve. The start-up branch injects at least kick at its weakest corner.
+# cm_reserve. The start-up branch injects at least kick at its weakest
+# corner, and at half the loop's current at most kick_half of the core
+# current. The timer capacitor is sized so that the latest corner releases
+# at release_target; every corner must release within release.
 dict set design budgets {
-    bias_settle 1e-6
-    cm_error    5e-3
-    cm_reserve  1e-3
-    kick        2e-6
+    bias_settle    1e-6
+    cm_error       5e-3
+    cm_reserve     1e-3
+    kick           2e-6
+    kick_half      0.1
+    release_target 1.2e-6
+    release        1.5e-6
 }
 
 # BRANCHES
@@ -94,14 +101,19 @@ dict set design roles {
     replica_ncascode {current replica}
     replica_sink     {current replica}
     kick             {l {4e-7 4e-6}   current 0}
+    kick_diode       {current 0}
     kick_enable      {current 0}
-    kick_sense       {current 0}
-    kick_precharge   {current 0}
     power_gate       {current 0}
     cmfb_switch      {current 0}
     clock_inverter   {current 0}
+    timer_source     {current 0}
+    timer_reset      {current 0}
+    timer_inverter   {current 0}
+    logic            {current 0}
+    precharge_switch {current 0}
     cc               {}
     cs               {}
+    timer_cap        {}
 }
 
 # DEVICES
@@ -142,11 +154,11 @@ dict set design devices {
     MR18 {type nfet role replica_ncascode class saturation row n_cascodes nets {vbias vbnc replica vss}}
     MR20 {type nfet role replica_sink     class saturation row ota_sinks  nets {replica vbias vss vss}}
 
-    MS1  {type nfet role kick           class startup row bias nets {vbp kick kicks vss}}
-    MS2  {type nfet role kick_enable    class startup row bias nets {kicks en vss vss}}
-    MS3  {type nfet role kick_sense     class startup row bias nets {kick vbn vss vss}}
-    MS4  {type pfet role kick_precharge class startup row bias nets {kick en vdd vdd}}
+    MS3  {type pfet role kick_diode     class startup row bias nets {kickd kickd vbp vdd}}
+    MS1  {type pfet role kick           class startup row bias nets {kicks vbnc kickd vdd}}
+    MS2  {type nfet role kick_enable    class startup row bias nets {kicks en vbn vss}}
     MG1  {type pfet role power_gate     class startup row bias nets {vbp en vdd vdd}}
+    MG2  {type nfet role power_gate     class startup row bias nets {vbnc enb vss vss}}
 
     Cc1  {type capacitor role cc class capacitor row cmfb nets {outp cmfb}}
     Cc2  {type capacitor role cc class capacitor row cmfb nets {outn cmfb}}
@@ -155,18 +167,38 @@ dict set design devices {
     MC1N {type nfet role cmfb_switch class switch row cmfb nets {cstp ph1 vcmref vss}}
     MC1P {type pfet role cmfb_switch class switch row cmfb nets {cstp ph1b vcmref vdd}}
     MC2N {type nfet role cmfb_switch class switch row cmfb nets {csbp ph1 vbias vss}}
-    MC3N {type nfet role cmfb_switch class switch row cmfb nets {cstp ph2 outp vss}}
-    MC3P {type pfet role cmfb_switch class switch row cmfb nets {cstp ph2b outp vdd}}
-    MC4N {type nfet role cmfb_switch class switch row cmfb nets {csbp ph2 cmfb vss}}
+    MC3N {type nfet role cmfb_switch class switch row cmfb nets {cstp ph2e outp vss}}
+    MC3P {type pfet role cmfb_switch class switch row cmfb nets {cstp ph2n outp vdd}}
+    MC4N {type nfet role cmfb_switch class switch row cmfb nets {csbp ph2e cmfb vss}}
     MC5N {type nfet role cmfb_switch class switch row cmfb nets {cstn ph1 vcmref vss}}
     MC5P {type pfet role cmfb_switch class switch row cmfb nets {cstn ph1b vcmref vdd}}
     MC6N {type nfet role cmfb_switch class switch row cmfb nets {csbn ph1 vbias vss}}
-    MC7N {type nfet role cmfb_switch class switch row cmfb nets {cstn ph2 outn vss}}
-    MC7P {type pfet role cmfb_switch class switch row cmfb nets {cstn ph2b outn vdd}}
-    MC8N {type nfet role cmfb_switch class switch row cmfb nets {csbn ph2 cmfb vss}}
+    MC7N {type nfet role cmfb_switch class switch row cmfb nets {cstn ph2e outn vss}}
+    MC7P {type pfet role cmfb_switch class switch row cmfb nets {cstn ph2n outn vdd}}
+    MC8N {type nfet role cmfb_switch class switch row cmfb nets {csbn ph2e cmfb vss}}
     MI1N {type nfet role clock_inverter class switch row cmfb nets {ph1b ph1 vss vss}}
     MI1P {type pfet role clock_inverter class switch row cmfb nets {ph1b ph1 vdd vdd}}
-    MI2N {type nfet role clock_inverter class switch row cmfb nets {ph2b ph2 vss vss}}
-    MI2P {type pfet role clock_inverter class switch row cmfb nets {ph2b ph2 vdd vdd}}
+    MI2N {type nfet role clock_inverter class switch row cmfb nets {ph2e ph2n vss vss}}
+    MI2P {type pfet role clock_inverter class switch row cmfb nets {ph2e ph2n vdd vdd}}
+
+    MT1  {type pfet role timer_source   class timer  row wake nets {tcap vbp vdd vdd}}
+    MT2  {type nfet role timer_reset    class timer  row wake nets {tcap enb vss vss}}
+    CT   {type capacitor role timer_cap class capacitor row wake nets {tcap vss}}
+    MW1N {type nfet role timer_inverter class switch row wake nets {readyb tcap vss vss}}
+    MW1P {type pfet role timer_inverter class switch row wake nets {readyb tcap vdd vdd}}
+    MW2N {type nfet role logic class switch row wake nets {ready readyb vss vss}}
+    MW2P {type pfet role logic class switch row wake nets {ready readyb vdd vdd}}
+    MW3N {type nfet role logic class switch row wake nets {enb en vss vss}}
+    MW3P {type pfet role logic class switch row wake nets {enb en vdd vdd}}
+    MW4N {type nfet role logic class switch row wake nets {ph2n ph2 vss vss}}
+    MW5N {type nfet role logic class switch row wake nets {ph2n readyb vss vss}}
+    MW4P {type pfet role logic class switch row wake nets {nor ph2 vdd vdd}}
+    MW5P {type pfet role logic class switch row wake nets {ph2n readyb nor vdd}}
+    MP1N {type nfet role precharge_switch class switch row wake nets {outp readyb vcmref vss}}
+    MP1P {type pfet role precharge_switch class switch row wake nets {outp ready vcmref vdd}}
+    MP2N {type nfet role precharge_switch class switch row wake nets {outn readyb vcmref vss}}
+    MP2P {type pfet role precharge_switch class switch row wake nets {outn ready vcmref vdd}}
+    MP3N {type nfet role precharge_switch class switch row wake nets {cmfb readyb vbias vss}}
+    MP4N {type nfet role precharge_switch class switch row wake nets {inp readyb inn vss}}
 }
 set design

@@ -4,6 +4,7 @@ package require bowstrip::sweep
 package require bowstrip::report
 package require bowstrip::netlist
 package require bowstrip::check
+package require bowstrip::wake
 package provide bowstrip::cli 0.1
 
 namespace eval ::bowstrip::cli {
@@ -14,6 +15,7 @@ namespace eval ::bowstrip::cli {
         "       bowstrip predict --kit KIT \[--build DIR\] \[--design FILE\] \[--spec FILE\]"
         "       bowstrip netlist --kit KIT \[--build DIR\] \[--design FILE\] \[--sizes FILE\]"
         "       bowstrip check --kit KIT \[--build DIR\] \[--sizes FILE\] \[--jobs N\]"
+        "       bowstrip measure-wake --kit KIT \[--dir DIR\] \[--corner CORNER\] \[--build DIR\] \[--target V\]"
     } \n]
 }
 
@@ -107,7 +109,7 @@ proc ::bowstrip::cli::size {words} {
     file mkdir $folder
     set sizes [file join $folder sizes.tcl]
     set out [open $sizes.part w]
-    puts -nonewline $out [bowstrip::size::sizes_text $ctx [dict get $chosen sizing]]
+    puts -nonewline $out [bowstrip::size::sizes_text $ctx [dict get $chosen sizing] [dict get $chosen results]]
     close $out
     file rename -force $sizes.part $sizes
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -162,7 +164,10 @@ proc ::bowstrip::cli::netlist {words} {
     dict for {name text} $texts {
         dict set files $name.spice $text
     }
-    dict set files bench_params.spice [bowstrip::netlist::bench_params $design $parts]
+    if {[catch {bowstrip::netlist::predicted $sizes} predicted]} {
+        error "bowstrip netlist: $predicted"
+    }
+    dict set files bench_params.spice [bowstrip::netlist::bench_params $design $parts $predicted]
     dict set files op_prints.ctl [bowstrip::netlist::op_prints $kit $design $parts xdut]
     file mkdir $folder
     dict for {name text} $files {
@@ -210,6 +215,35 @@ proc ::bowstrip::cli::check {words} {
     }
 }
 
+# WAKE BENCH
+# The post script of the wake bench: reads wake.txt in the run folder
+# ($SIGNOFF_DIR by default) and the bench parameters of the kit, prints every
+# figure as "name = value", and prints cm_settle_us and idd_ua only when the
+# run stands. A void run prints its reasons and exits with 1. The target is
+# the deck's differential target (benches/wake.spice, .param target).
+proc ::bowstrip::cli::measure_wake {words} {
+    set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    set options [options measure-wake $words [list kit "" build build dir $dir corner $corner target 1]]
+    set kit [dict get $options kit]
+    bowstrip::kit::load $kit
+    set corner [dict get $options corner]
+    set params [bowstrip::wake::read_params [file join [dict get $options build] $kit fdfc_ota bench_params.spice]]
+    foreach name [list fclk cc cs idd_$corner] {
+        if {![dict exists $params $name]} {
+            error "bowstrip measure-wake: the bench parameters of $kit have no $name"
+        }
+    }
+    set wave [bowstrip::wake::read_waveform [file join [dict get $options dir] wake.txt]]
+    lassign [bowstrip::wake::measure $wave [dict create period [expr {1.0 / [dict get $params fclk]}] \
+        target [dict get $options target] idd [dict get $params idd_$corner] \
+        cc [dict get $params cc] cs [dict get $params cs]]] figures void
+    puts [join [bowstrip::wake::lines $figures $void] \n]
+    if {[llength $void]} {
+        exit 1
+    }
+}
+
 proc ::bowstrip::cli::main {argv} {
     variable usage
     set words [lassign $argv command]
@@ -221,6 +255,7 @@ proc ::bowstrip::cli::main {argv} {
             predict {predict $words}
             netlist {netlist $words}
             check {check $words}
+            measure-wake {measure_wake $words}
             help - -h - --help {puts $usage}
             "" {error $usage}
             default {error "bowstrip: unknown command '$command'\n$usage"}

@@ -281,11 +281,39 @@ proc ::bowstrip::netlist::node {net row design ports instance} {
 
 # BENCH PARAMETERS
 # What the benches need of the design and the sizing: the clocked load
-# 1/(fclk cs) takes the value of one Cs as sized.
-proc ::bowstrip::netlist::bench_params {design parts} {
+# 1/(fclk cs) takes the value of one Cs as sized, the wake bench's drift rule
+# Cc/Cs, and its supply rule the supply current that the sizer predicts at
+# each corner, as idd_CORNER.
+proc ::bowstrip::netlist::bench_params {design parts predicted} {
     set cs [lindex [::bowstrip::design::with_role $design cs] 0]
+    set cc [lindex [::bowstrip::design::with_role $design cc] 0]
     set values [list vicm [dict get $design vicm] vcmref_share [dict get $design vcmref] \
-        cload [dict get $design load] fclk [dict get $design clock] cs [dict get $parts $cs value]]
+        cload [dict get $design load] fclk [dict get $design clock] cs [dict get $parts $cs value] \
+        cc [dict get $parts $cc value]]
+    dict for {corner current} [dict get $predicted supply] {
+        lappend values idd_$corner $current
+    }
     set cards [lmap {name value} $values {format %s=%.6g $name $value}]
     return "* bench parameters of [dict get $design name]\n.param [join $cards]\n"
+}
+
+# The predicted figures of a sizes file, which bowstrip size writes beside
+# the sizes: the supply current at each corner, in amperes.
+proc ::bowstrip::netlist::predicted {path} {
+    if {[catch {apply {{file} {source $file}} $path} sizes] || [catch {dict size $sizes}]} {
+        error "sizes file $path cannot be read"
+    }
+    if {![dict exists $sizes predicted supply]} {
+        error "sizes file $path has no predicted supply current; run bowstrip size"
+    }
+    set supply [dict get $sizes predicted supply]
+    if {[catch {dict size $supply}] || ![dict size $supply]} {
+        error "sizes file $path: its predicted supply is not a corner and current list"
+    }
+    dict for {corner current} $supply {
+        if {![regexp {^[a-z_][a-z0-9_]*$} $corner] || ![::bowstrip::kit::is_number $current] || $current <= 0} {
+            error "sizes file $path: predicted supply '$corner $current' is not a corner and a positive current"
+        }
+    }
+    return [dict get $sizes predicted]
 }

@@ -300,6 +300,7 @@ proc ::bowstrip::ota::analyse {ctx sizing corner} {
     set result [dict create corner $corner points $points nodes $nodes \
         core_current [dict get $core current] replica_current [dict get $replica current]]
     dict set result figures [figures $ctx $sizing $corner $result]
+    dict set result figures [dict merge [dict get $result figures] [wake $ctx $sizing $corner $result]]
     return $result
 }
 
@@ -405,6 +406,8 @@ proc ::bowstrip::ota::injection {ctx sizing corner nodes} {
 
 # Each bias line slews from its rail on the current that feeds it, then
 # settles on its diode: t = C V / I + 3 C / gm, after the line that feeds it.
+# The start-up injector's current at zero loop current feeds both vbp and
+# vbn, since it runs from the one into the other.
 proc ::bowstrip::ota::settling {ctx sizing corner result} {
     set points [dict get $result points]
     set nodes [dict get $result nodes]
@@ -418,9 +421,10 @@ proc ::bowstrip::ota::settling {ctx sizing corner result} {
         vbias {MR20 MR12 M20 M21}
     }
     set drains {vbp {MB1 MB4} vbn {MB3 MB2} vbnc {MB5 MB6} vbpc {MB7 MB8} vbias {MR12 MR16 MR18}}
+    set kick [kick_at $ctx $sizing $corner $result 0]
     set feeds [dict create \
-        vbp  [list [expr {[dict get $points MB4 id] + [dict get $design budgets kick]}] MB1 [expr {$vdd - [dict get $nodes vbp]}] {}] \
-        vbn  [list [dict get $points MB2 id] MB3 [dict get $nodes vbn] vbp] \
+        vbp  [list [expr {[dict get $points MB4 id] + $kick}] MB1 [expr {$vdd - [dict get $nodes vbp]}] {}] \
+        vbn  [list [expr {[dict get $points MB2 id] + $kick}] MB3 [dict get $nodes vbn] vbp] \
         vbnc [list [dict get $points MB5 id] MB6 [dict get $nodes vbnc] vbp] \
         vbpc [list [dict get $points MB7 id] MB8 [expr {$vdd - [dict get $nodes vbpc]}] vbn] \
         vbias [list [dict get $result replica_current] MR20 [dict get $nodes vbias] {vbnc vbpc}]]
@@ -445,4 +449,112 @@ proc ::bowstrip::ota::settling {ctx sizing corner result} {
         dict set times $line [expr {$start + $c * $swing / $current + 3.0 * $c / $gm}]
     }
     return $times
+}
+
+# WAKE-UP
+# The start-up injector runs from vbp through the diode MS3 and MS1 into vbn
+# (through MS2, on while en is high), with MS1's gate on vbnc, which MG2
+# holds at ground while en is low. With the loop at zero current vbp sits
+# near VDD and vbnc near ground, so the stack is on; as the loop comes up vbp
+# falls and vbnc rises until the two thresholds of the stack hold it off.
+# It is read on the en edge (vbp at VDD, vbnc and vbn at ground), at half
+# the loop's current and at the full current. Since it pulls its own source
+# down, the current on the edge is the most it gives.
+
+# Current of two equal PMOS in series, the upper diode-connected with its
+# source at vtop, the lower with its gate at vgate and its drain at vdrain,
+# both bodies at vdd: bisection on the node between them. Gate voltages are
+# clamped to the sweep.
+proc ::bowstrip::ota::stack {table l w vdd vtop vgate vdrain} {
+    set axes [::bowstrip::table::axes $table]
+    set top [lindex [dict get $axes vgs] end]
+    set floor [lindex [dict get $axes vds] 0]
+    set deep [lindex [dict get $axes vsb] end]
+    set low [expr {max($vgate, $vdrain)}]
+    set high $vtop
+    if {$high - $low < 0.01} {
+        return 0.0
+    }
+    set upper 0.0
+    for {set step 0} {$step < 40} {incr step} {
+        set x [expr {($low + $high) / 2.0}]
+        set vsg [expr {min($top, $vtop - $x)}]
+        set upper [expr {[dict get [::bowstrip::device::at $table -l $l -vds [expr {max($floor, $vtop - $x)}] \
+            -vsb [expr {min($deep, $vdd - $vtop)}] -vgs $vsg] id_w] * $w}]
+        set lower [expr {[dict get [::bowstrip::device::at $table -l $l -vds [expr {max($floor, $x - $vdrain)}] \
+            -vsb [expr {min($deep, $vdd - $x)}] -vgs [expr {max(0.0, min($top, $x - $vgate))}]] id_w] * $w}]
+        if {$upper > $lower} {
+            set low $x
+        } else {
+            set high $x
+        }
+    }
+    return $upper
+}
+
+proc ::bowstrip::ota::kick_at {ctx sizing corner result share} {
+    set vdd [dict get $ctx corners $corner vdd]
+    set table [table $ctx $corner MS1 $sizing]
+    set l [dict get $sizing devices MS1 l]
+    set w [width $sizing MS1]
+    set points [dict get $result points]
+    if {$share == 0} {
+        return [stack $table $l $w $vdd $vdd 0.0 0.0]
+    }
+    set mb1 [diode $ctx $sizing $corner MB1 [expr {$share * [dict get $points MB1 id]}] 0]
+    set mb3 [diode $ctx $sizing $corner MB3 [expr {$share * [dict get $points MB3 id]}] 0]
+    set feed [expr {$share * [dict get $points MB5 id]}]
+    set drop [expr {$feed * [dict get $sizing shift_n $corner]}]
+    set mb6 [diode $ctx $sizing $corner MB6 $feed $drop]
+    set vbp [expr {$vdd - [dict get $mb1 vgs]}]
+    set vbnc [expr {$drop + [dict get $mb6 vgs]}]
+    return [stack $table $l $w $vdd $vbp $vbnc [dict get $mb3 vgs]]
+}
+
+# Input level at which the timer's first inverter switches: its NMOS and
+# PMOS carry the same current with the input at VIN and the output at VIN.
+proc ::bowstrip::ota::threshold {ctx sizing corner} {
+    set vdd [dict get $ctx corners $corner vdd]
+    set top [lindex [dict get [::bowstrip::table::axes [table $ctx $corner MW1N $sizing]] vgs] end]
+    set low [expr {max(0.2, $vdd - $top)}]
+    set high [expr {min($vdd - 0.2, $top)}]
+    for {set step 0} {$step < 40} {incr step} {
+        set vin [expr {($low + $high) / 2.0}]
+        set n [dict get [op $ctx $sizing $corner MW1N $vin 0 -vgs $vin] id]
+        set p [dict get [op $ctx $sizing $corner MW1P [expr {$vdd - $vin}] 0 -vgs [expr {$vdd - $vin}]] id]
+        if {$n > $p} {
+            set high $vin
+        } else {
+            set low $vin
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# The timer: MT1, a copy of the bias current, charges CT from ground to the
+# inverter's threshold once vbp has settled. The release time counts from
+# the en edge.
+proc ::bowstrip::ota::timer {ctx sizing corner result} {
+    set vdd [dict get $ctx corners $corner vdd]
+    set vm [threshold $ctx $sizing $corner]
+    set vsg [expr {$vdd - [dict get $result nodes vbp]}]
+    set current [dict get [op $ctx $sizing $corner MT1 [expr {$vdd - $vm / 2.0}] 0 -vgs $vsg] id]
+    set start [dict get $result figures settle vbp]
+    set figures [dict create threshold $vm timer_current $current timer_start $start]
+    set timer [dict get $sizing timer]
+    if {$timer ne ""} {
+        set c [::bowstrip::kit::capacitance [dict get $ctx kit] $corner [dict get $timer w] [dict get $timer l]]
+        dict set figures timer_c $c
+        dict set figures release [expr {$start + $c * $vm / $current}]
+    }
+    return $figures
+}
+
+proc ::bowstrip::ota::wake {ctx sizing corner result} {
+    set core [dict get $result core_current]
+    set figures [timer $ctx $sizing $corner $result]
+    dict set figures kick_start [kick_at $ctx $sizing $corner $result 0]
+    dict set figures kick_half [expr {[kick_at $ctx $sizing $corner $result 0.5] / (0.5 * $core)}]
+    dict set figures kick_final [kick_at $ctx $sizing $corner $result 1.0]
+    return $figures
 }

@@ -18,6 +18,13 @@ namespace eval ::bowstrip::report {
         noise     {{noise} nV/rtHz 1e9 %.1f}
         replica_error {{replica error} mV 1e3 %.2f}
         injection {{injection} mV 1e3 %.2f}
+        kick_start {{kick on the en edge} uA 1e6 %.2f}
+        kick_half {{kick at half current / core} {} 1 %.4f}
+        kick_final {{kick at full current} nA 1e9 %.4f}
+        threshold {{timer threshold} V 1 %.3f}
+        timer_current {{timer current} uA 1e6 %.3f}
+        timer_c   {{timer capacitor} pF 1e12 %.3f}
+        release   {{release from en} us 1e6 %.3f}
     }
     variable corners {tt slow_hot fast_cold}
 }
@@ -36,7 +43,8 @@ proc ::bowstrip::report::figures {results} {
         set cells [lmap c $corners {
             format %12s [format $form [expr {[dict get $results $c figures $key] * $scale}]]
         }]
-        lappend lines "[pad "$name ($unit)" 28][join $cells {}]"
+        set label [expr {$unit eq "" ? $name : "$name ($unit)"}]
+        lappend lines "[pad $label 28][join $cells {}]"
     }
     foreach line {vbp vbn vbnc vbpc vbias} {
         set cells [lmap c $corners {format %12.3f [expr {[dict get $results $c figures settle $line] * 1e6}]}]

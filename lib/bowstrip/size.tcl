@@ -16,13 +16,14 @@ namespace eval ::bowstrip::size {
         ncascode {ncascode replica_ncascode}
         pcascode {pcascode replica_pcascode}
         pair     {pair replica_pair}
-        nmirror  {core_sink_diode core_mirror pcascode_feed kick_sense}
+        nmirror  {core_sink_diode core_mirror pcascode_feed}
     }
     variable needed_roles {tail pair source pcascode ncascode sink core_diode core_wide
         core_resistor core_sink_diode core_mirror ncascode_feed ncascode_diode ncascode_shift
         pcascode_feed pcascode_diode pcascode_shift replica_tail replica_pair replica_source replica_pcascode
-        replica_ncascode replica_sink kick kick_enable kick_sense kick_precharge power_gate
-        cmfb_switch cc cs}
+        replica_ncascode replica_sink kick kick_diode kick_enable power_gate
+        cmfb_switch clock_inverter timer_source timer_reset timer_inverter logic precharge_switch
+        cc cs timer_cap}
 }
 
 proc ::bowstrip::size::fail {message} {
@@ -137,7 +138,6 @@ proc ::bowstrip::size::synth {ctx knobs} {
         set_device sizing $ctx $name $ln $n3
     }
     set_device sizing $ctx MB7 $ln [expr {max(1, round($n3 * [dict get $knobs feed] / double($core)))}]
-    set_device sizing $ctx MS3 $ln 1
 
     # input pair: at least its gm/ID target, and as wide as its row allows,
     # which raises gm12 for the current and lowers its flicker
@@ -190,24 +190,41 @@ proc ::bowstrip::size::synth {ctx knobs} {
     dict set sizing shift_resistors [dict create \
         RBN [resistor_for $ctx [expr {$fold / $feed}]] RBP [resistor_for $ctx [expr {$drop / $pfeed}]]]
 
-    # start-up, power gate and switches at the kit's shortest length
+    # start-up, power gate and switches at the kit's shortest length; the
+    # timer's current copy is one finger of the mirrors on vbp, and its first
+    # inverter one finger of each type at the longest length, so that the
+    # tables give its threshold and its current while the ramp crosses it
+    # stays low
     set shortest_n [lindex [dict get $kit devices nfet lengths] 0]
     set shortest_p [lindex [dict get $kit devices pfet lengths] 0]
-    set_device sizing $ctx MS1 [kick_length $ctx] 1
-    set_device sizing $ctx MS2 $shortest_n 2
-    foreach name {MS4 MG1} {
-        set_device sizing $ctx $name $shortest_p 1
+    lassign [kick_size $ctx $lp $unit $ln] lkick nkick
+    set_device sizing $ctx MS1 $lkick $nkick
+    set_device sizing $ctx MS3 $lkick $nkick
+    set_device sizing $ctx MS2 $shortest_n 1
+    foreach name [::bowstrip::design::with_role $design power_gate] {
+        set type [dict get $design devices $name type]
+        set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1
     }
+    set_device sizing $ctx MT1 $lp 1
+    set_device sizing $ctx MW1N [lindex [dict get $kit devices nfet lengths] end] 1
+    set_device sizing $ctx MW1P [lindex [dict get $kit devices pfet lengths] end] 1
     set narrow [dict get $kit min_finger_width]
-    foreach name [::bowstrip::design::with_role $design cmfb_switch] {
-        set type [dict get $design devices $name type]
-        set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1 $narrow
-    }
-    foreach name [::bowstrip::design::with_role $design clock_inverter] {
-        set type [dict get $design devices $name type]
-        set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1 $narrow
+    foreach role {cmfb_switch clock_inverter logic precharge_switch timer_reset} {
+        foreach name [::bowstrip::design::with_role $design $role] {
+            set type [dict get $design devices $name type]
+            set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1 $narrow
+        }
     }
     dict set sizing switch [dict create w $narrow l $shortest_n]
+
+    # the timer capacitor, once the sizer has set it
+    set timer [expr {[dict exists $knobs timer] ? [dict get $knobs timer] : 0}]
+    if {$timer > 0} {
+        set side [capacitor_side $ctx $timer]
+        dict set sizing timer [dict create w $side l $side value $timer]
+    } else {
+        dict set sizing timer {}
+    }
 
     # resistors and the CMFB capacitors
     dict set sizing resistor [resistor $ctx $lp $unit $core $design]
@@ -254,22 +271,33 @@ proc ::bowstrip::size::diode_vgs {table l density} {
     return $vgs
 }
 
-# The longest start-up injector that still gives the kick at its weakest corner.
-proc ::bowstrip::size::kick_length {ctx} {
+# The start-up injector (MS3 and MS1, equal) at the kit's shortest length,
+# with as few fingers as give the kick at every corner on the en edge: vbp at
+# VDD, vbnc and vbn at ground.
+proc ::bowstrip::size::kick_size {ctx lp unit ln} {
     set need [dict get $ctx design budgets kick]
-    set vdd [dict get $ctx corners slow_hot vdd]
-    set table [dict get $ctx tables slow_hot nfet]
-    set axes [::bowstrip::table::axes $table]
-    set vgs [expr {min($vdd, [lindex [dict get $axes vgs] end])}]
-    set vds [expr {min($vdd - 1.2, [lindex [dict get $axes vds] end])}]
-    set wn [finger $ctx nfet]
-    foreach l [lreverse [lengths $ctx nfet kick]] {
-        set current [expr {[dict get [::bowstrip::device::at $table -l $l -vds $vds -vsb 0 -vgs $vgs] id_w] * $wn}]
-        if {$current >= $need} {
-            return $l
+    set wp [finger $ctx pfet]
+    set l [lindex [lengths $ctx pfet kick] 0]
+    set points {}
+    dict for {corner entry} [dict get $ctx corners] {
+        set vdd [dict get $entry vdd]
+        set ptable [dict get $ctx tables $corner pfet]
+        lappend points $corner $ptable $vdd $vdd 0.0
+    }
+    for {set fingers 1} {$fingers <= 16} {incr fingers} {
+        set weakest {}
+        foreach {corner ptable vdd vbp vbn} $points {
+            set current [::bowstrip::ota::stack $ptable $l [expr {$fingers * $wp}] $vdd $vbp 0.0 $vbn]
+            if {$weakest eq "" || $current < [lindex $weakest 1]} {
+                set weakest [list $corner $current]
+            }
+        }
+        if {[lindex $weakest 1] >= $need} {
+            return [list $l $fingers]
         }
     }
-    fail "role kick: no length gives [format %.3g $need] A at slow_hot"
+    lassign $weakest corner current
+    fail "role kick: 16 fingers give [format %.3g $current] A at $corner, short of [format %.3g $need] A"
 }
 
 # R of the constant-gm loop at tt: VSG1 = VSG2 + I R, MB2 K times wider.
@@ -362,7 +390,69 @@ proc ::bowstrip::size::judge {ctx results with_noise} {
     lassign $worst_line corner line value
     dict set verdict bias_settle [dict create corner $corner line $line value [expr {$value * 1e6}] \
         need [expr {$settle * 1e6}] sense max ok [expr {$value <= $settle}] gates 1]
+
+    # start-up and timer: the kick at its weakest corner, the kick's share
+    # of the loop at half current, and the release at its latest corner
+    set budgets [dict get $design budgets]
+    set wake [list kick_start min 1e6 [dict get $budgets kick] kick_half max 1 [dict get $budgets kick_half]]
+    if {[dict get $results [lindex [dict keys $results] 0] figures] ne "" &&
+        [dict exists [dict get $results [lindex [dict keys $results] 0] figures] release]} {
+        lappend wake release max 1e6 [dict get $budgets release]
+    }
+    foreach {row sense scale budget} $wake {
+        set worst {}
+        dict for {corner result} $results {
+            set value [expr {[dict get $result figures $row] * $scale}]
+            if {$worst eq "" || ($sense eq "min" ? $value < [lindex $worst 1] : $value > [lindex $worst 1])} {
+                set worst [list $corner $value]
+            }
+        }
+        lassign $worst corner value
+        set need [expr {$budget * $scale}]
+        dict set verdict $row [dict create corner $corner value $value need $need sense $sense \
+            ok [expr {$sense eq "min" ? $value >= $need : $value <= $need}] gates 1]
+    }
     return $verdict
+}
+
+# The timer capacitor that makes the latest corner release at the design's
+# release target. The release is the settling of vbp plus C Vm / I, and C
+# moves with the corner, so three passes rescale it on the latest corner.
+proc ::bowstrip::size::with_timer {ctx best with_noise} {
+    if {$best eq ""} {
+        return {}
+    }
+    set target [dict get $ctx design budgets release_target]
+    set knobs [dict get $best knobs]
+    set c {}
+    dict for {corner result} [dict get $best results] {
+        set figures [dict get $result figures]
+        set room [expr {$target - [dict get $figures timer_start]}]
+        if {$room <= 0} {
+            fail "timer: vbp settles at [format %.3g [dict get $figures timer_start]] s at $corner, after the release target"
+        }
+        set value [expr {$room * [dict get $figures timer_current] / [dict get $figures threshold]}]
+        if {$c eq "" || $value < $c} {
+            set c $value
+        }
+    }
+    for {set pass 0} {$pass < 3} {incr pass} {
+        dict set knobs timer $c
+        set last [attempt $ctx $knobs $with_noise]
+        set latest {}
+        dict for {corner result} [dict get $last results] {
+            set figures [dict get $result figures]
+            if {$latest eq "" || [dict get $figures release] > [dict get $latest release]} {
+                set latest $figures
+            }
+        }
+        set start [dict get $latest timer_start]
+        set c [expr {$c * ($target - $start) / ([dict get $latest release] - $start)}]
+    }
+    dict set knobs timer $c
+    set last [attempt $ctx $knobs $with_noise]
+    return [dict merge $best [dict create knobs $knobs sizing [dict get $last sizing] \
+        results [dict get $last results] verdict [dict get $last verdict]]]
 }
 
 proc ::bowstrip::size::need {sense limit margin} {
@@ -385,12 +475,12 @@ proc ::bowstrip::size::failures {verdict} {
 
 # STRIP
 # Rows of the row cell, each one length; the bias and CMFB rows are other
-# leaf cells and are not fitted here.
+# leaf cells, as is the wake-up row, and are not fitted here.
 proc ::bowstrip::size::row_use {ctx sizing} {
     set use {}
     dict for {name device} [dict get $sizing devices] {
         set row [dict get $device row]
-        if {$row in {bias cmfb}} {
+        if {$row in {bias cmfb wake}} {
             continue
         }
         dict lappend use $row [list $name [dict get $device l] [dict get $device fingers]]
@@ -632,7 +722,8 @@ proc ::bowstrip::size::size {ctx} {
     if {[quieter $other $noise]} {
         set noise $other
     }
-    return [dict create binding [dict get $binding best] noise [dict get $noise best] \
+    return [dict create binding [with_timer $ctx [dict get $binding best] 0] \
+        noise [with_timer $ctx [dict get $noise best] 1] \
         closest [dict get $noise closest] stopped [lindex [dict get $noise stopped] 0]]
 }
 
@@ -876,6 +967,14 @@ proc ::bowstrip::size::passives {ctx sizing} {
                 nets [dict get $design devices $name nets]]
         }
     }
+    set timer [dict get $sizing timer]
+    if {$timer ne ""} {
+        foreach name [::bowstrip::design::with_role $design timer_cap] {
+            dict set passives $name [dict create type capacitor model [dict get $kit capacitor model] \
+                w [dict get $timer w] l [dict get $timer l] value [dict get $timer value] \
+                row [dict get $design devices $name row] nets [dict get $design devices $name nets]]
+        }
+    }
     return $passives
 }
 
@@ -930,7 +1029,9 @@ proc ::bowstrip::size::row_params {ctx sizing} {
     return $rows
 }
 
-proc ::bowstrip::size::sizes_text {ctx sizing} {
+# The sizes file; with the results, it also carries the supply current the
+# sizer predicts at each corner, which the wake bench holds its run to.
+proc ::bowstrip::size::sizes_text {ctx sizing {results {}}} {
     set kit [dict get $ctx kit name]
     set devices {}
     dict for {name device} [dict get $sizing devices] {
@@ -950,7 +1051,16 @@ proc ::bowstrip::size::sizes_text {ctx sizing} {
     dict for {name row} [row_params $ctx $sizing] {
         lappend lines "    $name [list $row]"
     }
-    lappend lines "\} knobs [list [dict get $sizing knobs]]"
+    if {[dict size $results]} {
+        set supply {}
+        dict for {corner result} $results {
+            lappend supply $corner [format %.6g [dict get $result figures supply]]
+        }
+        lappend lines "\} predicted [list [dict create supply $supply]] \\"
+    } else {
+        lappend lines "\} \\"
+    }
+    lappend lines "knobs [list [dict get $sizing knobs]]"
     return [join $lines \n]\n
 }
 

@@ -1,0 +1,257 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set top [file dirname [file dirname [file normalize [info script]]]]
+set auto_path [linsert $auto_path 0 [file join $top lib]]
+package require bowstrip::wake
+package require bowstrip::bench
+package require bowstrip::netlist
+source [file join $top tests cases wake_waves.tcl]
+
+# The simulations use the netlists of make netlist, which the test target
+# runs first; every run has its own folder under build/test/wake.
+namespace eval waketest {
+    variable top $::top
+    variable scratch [file join $::top build test wake]
+    variable design [::bowstrip::design::load [file join $::top designs fdfc_ota design.tcl]]
+    variable params {period 1e-5 target 1.0 idd 5e-5 cc 4e-13 cs 2e-13}
+    file delete -force $scratch
+    file mkdir $scratch
+}
+
+proc waketest::measure {name args} {
+    variable scratch
+    variable params
+    set path [wakewaves::write [file join $scratch $name.txt] {*}$args]
+    ::bowstrip::wake::measure [::bowstrip::wake::read_waveform $path] $params
+}
+
+proc waketest::figure {result name} {
+    format %.3f [dict get [lindex $result 0] $name]
+}
+
+proc waketest::void {result} {
+    expr {[llength [lindex $result 1]] ? "void" : "stands"}
+}
+
+# MEASUREMENT ON SMALL WAVEFORMS
+# en rises at 1 us, ready at 1.5 us unless told; a common-mode error holds
+# until 3 us. Times are in us from the en edge.
+test wake-1.1 {an error just inside 10 mV does not count; cm_settle_us is the ready edge} -body {
+    set result [waketest::measure inside error 0.0099 settle 3e-6]
+    list [waketest::figure $result cm_settle_us] [waketest::figure $result release_us] [waketest::void $result]
+} -result {0.500 0.500 stands}
+
+test wake-1.2 {an error just outside 10 mV counts until it ends} -body {
+    set result [waketest::measure outside error 0.0101 settle 3e-6]
+    list [waketest::figure $result cm_settle_us] [waketest::figure $result cm_window_us]
+} -result {1.950 1.950}
+
+test wake-1.3 {a negative error just outside 10 mV counts as well} -body {
+    waketest::figure [waketest::measure outside_low error -0.0101 settle 3e-6] cm_settle_us
+} -result {1.950}
+
+test wake-1.4 {the later of the two times: settling after ready} -body {
+    # the error of twice the band is crossed halfway into the last 50 ns step
+    waketest::figure [waketest::measure later_settle error 0.02 settle 3e-6 ready 1.5e-6] cm_settle_us
+} -result {1.975}
+
+test wake-1.5 {the later of the two times: ready after settling} -body {
+    waketest::figure [waketest::measure later_ready error 0.02 settle 3e-6 ready 4e-6] cm_settle_us
+} -result {3.000}
+
+test wake-1.6 {a remaining drift just inside 1 mV stands} -body {
+    # Cc/Cs is 2, so a last step of 0.49 mV leaves 0.98 mV
+    set result [waketest::measure drift_in step 0.00049]
+    list [format %.2f [dict get [lindex $result 0] drift_mv]] [waketest::void $result]
+} -result {0.98 stands}
+
+test wake-1.7 {a remaining drift just outside 1 mV voids the run and prints no row figure} -body {
+    set result [waketest::measure drift_out step 0.00051]
+    set lines [::bowstrip::wake::lines {*}$result]
+    list [format %.2f [dict get [lindex $result 0] drift_mv]] [waketest::void $result] \
+        [llength [lsearch -all -regexp $lines {^(cm_settle_us|idd_ua) =}]] [llength [lsearch -all -glob $lines {void:*}]]
+} -result {1.02 void 0 1}
+
+test wake-1.8 {a step between the last two periods just over 1 mV voids the run} -body {
+    # the trapezoid over the step's 50 ns edge takes 0.3 % off the step
+    set result [waketest::measure step_out step 0.00102]
+    list [format %.2f [dict get [lindex $result 0] period_step_mv]] [lindex $result 1 0]
+} -result {1.02 {the last two period means differ by 1.017 mV}}
+
+test wake-1.9 {a final mean 4.9 mV from VCMREF stands, 5.1 mV is void, in both signs} -body {
+    lmap offset {0.0049 0.0051 -0.0049 -0.0051} {waketest::void [waketest::measure offset offset $offset]}
+} -result {stands void stands void}
+
+test wake-1.10 {a differential output 0.9 % off its target stands, 1.1 % is void, both ways} -body {
+    lmap diff {0.991 0.989 1.009 1.011} {waketest::void [waketest::measure diff diff $diff]}
+} -result {stands void stands void}
+
+test wake-1.11 {the supply current just inside and outside 0.5 and 1.5 times the prediction} -body {
+    lmap idd {2.51e-5 2.49e-5 7.49e-5 7.51e-5} {waketest::void [waketest::measure idd idd $idd]}
+} -result {stands void stands void}
+
+test wake-1.12 {supply current over the last period, off-state current before the edge} -body {
+    set result [waketest::measure supply idd 4.2e-5]
+    list [waketest::figure $result idd_ua] [format %.5f [dict get [lindex $result 0] idd_off_ua]]
+} -result {42.000 0.00001}
+
+test wake-1.13 {a ready that never rises voids the run} -body {
+    lindex [waketest::measure never ready 1] 1
+} -result {{ready never rises}}
+
+test wake-1.14 {a missing waveform file fails} -body {
+    ::bowstrip::wake::read_waveform [file join $waketest::scratch absent.txt]
+} -returnCodes error -match glob -result {waveform file * does not exist}
+
+test wake-1.15 {a waveform file without a vector the measurement reads fails} -body {
+    ::bowstrip::wake::read_waveform [wakewaves::write [file join $waketest::scratch no_ready.txt] drop v(xdut.ready)]
+} -returnCodes error -match glob -result {waveform file * has no vector v(xdut.ready)}
+
+test wake-1.16 {a garbled value in a waveform file fails} -body {
+    set path [wakewaves::write [file join $waketest::scratch garbled.txt]]
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    lset lines 40 [string map {e- x-} [lindex $lines 40]]
+    set out [open $path w]
+    puts -nonewline $out [join $lines \n]
+    close $out
+    ::bowstrip::wake::read_waveform $path
+} -returnCodes error -match glob -result {waveform file *: line 41 holds '*x-*', which is not a number}
+
+test wake-1.17 {a short line in a waveform file fails} -body {
+    set path [wakewaves::write [file join $waketest::scratch short.txt]]
+    set out [open $path a]
+    puts $out "1e-3 1.0"
+    close $out
+    ::bowstrip::wake::read_waveform $path
+} -returnCodes error -match glob -result {waveform file *: line * has 2 values, the header 16}
+
+test wake-1.18 {a run shorter than two periods after the edge fails} -body {
+    waketest::measure short_run stop 1.5e-5
+} -returnCodes error -match glob -result {wake measurement: the run ends * less than two periods}
+
+test wake-1.19 {a missing parameter fails} -body {
+    ::bowstrip::wake::measure [::bowstrip::wake::read_waveform [file join $waketest::scratch supply.txt]] {period 1e-5}
+} -returnCodes error -result {wake measurement: parameter target is missing or not a positive number}
+
+test wake-1.20 {bench parameters: a card that is not name=number fails} -body {
+    set path [file join $waketest::scratch params.spice]
+    set out [open $path w]
+    puts $out ".param fclk=32768 cc=4e-13 cs=oops"
+    close $out
+    ::bowstrip::wake::read_params $path
+} -returnCodes error -match glob -result {bench parameter file *: 'cs=oops' is not a name=number card}
+
+test wake-1.21 {the measurement's target is the deck's} -body {
+    set found {}
+    foreach deck {wake.spice wake_late.spice} {
+        set in [open [file join $waketest::top benches $deck]]
+        regexp -line {^\.param target=(\S+)} [read $in] -> target
+        close $in
+        lappend found $target
+    }
+    set found
+} -result {1 1}
+
+# DECK PROBES (R22)
+# Every deck reaches into the block only through its pins and the nets
+# labelled in its top cell.
+test wake-2.1 {every bench deck probes only pins and labelled nets of the block} -body {
+    set labelled [dict get $waketest::design labelled]
+    set bad {}
+    foreach deck [glob [file join $waketest::top benches *.spice]] {
+        set in [open $deck]
+        set text [read $in]
+        close $in
+        foreach {match net} [regexp -all -inline {xdut\.([A-Za-z0-9_.]+)} $text] {
+            if {$net ni $labelled} {
+                lappend bad "[file tail $deck]: $match"
+            }
+        }
+        if {[regexp {@[a-z]} $text]} {
+            lappend bad "[file tail $deck]: a device probe"
+        }
+    }
+    set bad
+} -result {}
+
+test wake-2.2 {the probe rule catches an inner net} -body {
+    regexp -all -inline {xdut\.([A-Za-z0-9_.]+)} "v(xdut.xbias.kick)"
+} -result {xdut.xbias.kick xbias.kick}
+
+# START-UP FROM ZERO CURRENT
+# An .op with en high, its initial guess at the loop's zero state (vbp and
+# vbpc at VDD, vbn, vbnc and vbias at ground) through .nodeset, at every
+# corner of both kits: the supply current ends within 10 % of the sizer's.
+# The same .op with the injector's lines taken out of the bias row is the
+# control.
+proc waketest::startup_jobs {kit corners {without_kick 0}} {
+    variable top
+    variable scratch
+    set kitdict [::bowstrip::kit::load $kit]
+    set folder [file join $top build $kit fdfc_ota]
+    set cells [lmap cell {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota} {
+        file join $folder $cell.spice
+    }]
+    if {$without_kick} {
+        set in [open [lindex $cells 0]]
+        set text [read $in]
+        close $in
+        set kept [lmap line [split $text \n] {expr {[regexp {^x(ms1|ms2|ms3)_} $line] ? [continue] : $line}}]
+        set copy [file join $scratch no_kick_$kit.spice]
+        set out [open $copy w]
+        puts -nonewline $out [join $kept \n]
+        close $out
+        lset cells 0 $copy
+    }
+    set deck [file join $top tests cases startup_op.spice]
+    set jobs {}
+    foreach corner $corners {
+        set name startup_${kit}_${corner}_$without_kick
+        dict set jobs $name [list [file join $scratch $name] \
+            [::bowstrip::bench::deck $kitdict $corner $deck $cells [file join $folder bench_params.spice]]]
+    }
+    return $jobs
+}
+
+proc waketest::run_jobs {kit jobs} {
+    set done [::bowstrip::bench::run_all [::bowstrip::kit::load $kit] $jobs 6]
+    set figures {}
+    dict for {name job} $jobs {
+        set entry [dict get $done $name]
+        dict set figures $name [::bowstrip::bench::results [lindex $job 0] [dict get $entry failed] [dict get $entry message]]
+    }
+    return $figures
+}
+
+proc waketest::predicted {kit corner} {
+    variable top
+    set params [::bowstrip::wake::read_params [file join $top build $kit fdfc_ota bench_params.spice]]
+    dict get $params idd_$corner
+}
+
+foreach kit {sky130 sg13g2} {
+    test wake-3.1.$kit "an .op with en high from zero current ends at the sized current at every corner on $kit" -body {
+        set figures [waketest::run_jobs $kit [waketest::startup_jobs $kit {tt slow_hot fast_cold}]]
+        set off {}
+        foreach corner {tt slow_hot fast_cold} {
+            set idd [dict get $figures startup_${kit}_${corner}_0 idd_ua]
+            set ratio [expr {$idd * 1e-6 / [waketest::predicted $kit $corner]}]
+            if {abs($ratio - 1.0) > 0.1} {
+                lappend off "$corner [format %.3f $ratio]"
+            }
+        }
+        set off
+    } -result {}
+
+    test wake-3.2.$kit "without the injector the same .op rests at zero current on $kit" -body {
+        set figures [waketest::run_jobs $kit [waketest::startup_jobs $kit {tt} 1]]
+        set idd [dict get $figures startup_${kit}_tt_1 idd_ua]
+        expr {$idd * 1e-6 < 0.01 * [waketest::predicted $kit tt]}
+    } -result 1
+}
+
+::tcltest::cleanupTests
+namespace delete waketest
