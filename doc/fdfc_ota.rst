@@ -46,12 +46,95 @@ Common-mode feedback and wake-up
 
 Two capacitors Cc connect the outputs to ``cmfb``, which drives M20 and M21. Two capacitors Cs are charged to VCMREF minus VBIAS in ph1 and placed across Cc in ph2. While the wake-up timer runs, the precharge switches hold the outputs at VCMREF and ``cmfb`` at VBIAS. The ph2 switches are closed during precharge as well, whatever the clocks do, so that Cs is charged together with Cc. An empty Cs placed across Cc by a first ph2 after release would otherwise move the common mode by Cs/(Cs+Cc) of the Cc voltage, about 140 mV for a ratio of 0.2, and the refresh would take about a dozen periods to remove it.
 
+Wake-up
+-------
+
+The block is power-gated by ``en``. The wake-up circuits are in the netlists of both kits, sized by ``bowstrip size``; the bias row holds the start-up branch and the power gates, and the row ``wake`` the timer, its logic and the precharge switches. The sequence after ``en`` rises:
+
+1. MG1 (vbp to VDD) and MG2 (vbnc to ground) release. The start-up injector, the diode MS3 and MS1 in series from vbp, with MS1's gate on vbnc, runs through MS2 (gate ``en``) into vbn. It pulls vbp down and vbn up. It is on whenever the loop sits at zero current, where vbp is near VDD and vbnc near ground, and it turns itself off as the loop comes up: at the full current vbp - vbnc lies below the two thresholds of the stack. The sizer reads it on the ``en`` edge (at least the 2 uA of the design's budget at every corner), and as a share of the core current at half the loop's current (at most 0.1). No static current is spent on it.
+2. The timer: MT1, one finger of the mirrors on vbp, charges the MIM capacitor CT on ``tcap``; MT2 holds ``tcap`` at ground while ``en`` is low. An inverter of table-width fingers at the longest length (its threshold comes from the tables) and a second inverter give ``readyb`` and ``ready``. The sizer sets CT so that the latest corner releases 1.2 us after the edge (the settling of vbp plus CT Vm / I) and holds every corner within 1.5 us.
+3. While ``readyb`` is high, transmission gates hold both outputs at VCMREF, an NMOS switch holds ``cmfb`` at ``vbias``, and another shorts ``inp`` to ``inn`` (R17). A NOR of ph2 and ``readyb`` drives the ph2 switches, so they are closed during precharge whatever the clocks do (S1).
+4. At release all the precharge switches open together. The labelled nets of the top cell are ``vbias``, ``ready``, ``tcap``, ``vbp``, ``vbn``, ``vbpc`` and ``vbnc`` (R22).
+
+The first start-up tried, a single PMOS from vbp into vbn with its gate on vbnc, did not turn off on SG13G2 (3.1 uA left at fast_cold at the full current, as the sizer read it). A stack of two with its source on vbp but without MG2 started SKY130 in 9.2 us at tt, because the injector pulls its own source down; MG2 brings vbnc to ground before the edge, and the sizer then took the shortest length.
+
+The wake bench
+~~~~~~~~~~~~~~
+
+``benches/wake.spice`` starts the block discharged (``uic``), with the clocks running from 0.25 us and ``en`` rising at 1 us, and runs 12 clock periods after the edge. Each input sits between an ideal source and the opposite output through equal arms of 10 Mohm and 0.5 pF; the sources step by the 1 V differential target at the ``en`` edge and put the inputs at vicm (R20). The deck writes its waveforms, and ``bowstrip measure-wake --kit KIT``, the bench's post script, reads them with the kit's ``bench_params.spice`` and prints:
+
+- ``cm_settle_us``: the later of the ``ready`` edge and the moment after which the output common mode stays within 10 mV of its mean over the last period, from the ``en`` edge;
+- ``idd_ua``: the supply current over the last period; ``idd_off_ua`` over 0.5 to 0.95 us, with ``en`` low;
+- ``release_us``, ``cm_release_mv`` and ``vid_release_mv`` at the ``ready`` edge; ``cm_error_mv``, the last-period mean less VCMREF; ``period_step_mv`` and ``drift_mv`` (the step times Cc/Cs); ``diff_v``;
+- ``settle_LINE_us`` for vbp, vbn, vbpc, vbnc and vbias: within 5 % of the line's distance from its rail, read over the 5 us after the edge, before the clock edges reach the lines.
+
+The run is void when the last two period means differ by more than 1 mV, the differential output misses 1 V by more than 1 %, the supply lies outside 0.5 to 1.5 times ``idd_CORNER``, the final mean lies more than 5 mV from VCMREF, the remaining drift is 1 mV or more, or ``ready`` never rises. A void run prints its reasons instead of ``cm_settle_us`` and ``idd_ua`` and exits with 1, so both rows fail. ``benches/wake_late.spice`` is the same bench with the clocks held low until 3 us after the edge, ph2 first, for the project's row ``cm_settling_late_clocks``, which the faults do not rerun. One wake run takes about 31 s on one thread on SKY130 at tt.
+
+Schematic runs (``signoff sim CONFIG wake --schematic``, each corner, at commit 81ce552):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, corner
+     - cm_settle_us
+     - release_us
+     - cm error at release, mV
+     - cm_error_mv
+     - idd_ua (predicted)
+     - idd_off_ua
+   * - SKY130 tt
+     - 1.32
+     - 1.32
+     - -2.39
+     - +0.61
+     - 58.47 (58.48)
+     - 0.0044
+   * - SKY130 slow_hot
+     - 350.24 (missed)
+     - 1.26
+     - -5.86
+     - +0.64
+     - 62.92 (62.90)
+     - 0.0090
+   * - SKY130 fast_cold
+     - 1.19
+     - 1.19
+     - -1.24
+     - +3.31
+     - 59.90 (60.01)
+     - 0.0036
+   * - SG13G2 tt
+     - 1.19
+     - 1.19
+     - -1.28
+     - -0.58
+     - 36.66 (36.61)
+     - 0.0034
+   * - SG13G2 slow_hot
+     - 1.02
+     - 1.02
+     - -2.34
+     - -0.54
+     - 45.17 (45.16)
+     - 0.0050
+   * - SG13G2 fast_cold
+     - 0.99
+     - 0.99
+     - -0.92
+     - -0.04
+     - 40.88 (40.62)
+     - 0.0031
+
+SKY130 at slow_hot misses the row. Each ph2 edge places Cs, charged to VCMREF less VBIAS, across outputs that stand 0.5 V either side of the common mode, and the differential charge it moves (about 45 mV of differential output for 60 ns) carries the common mode up to 11.7 mV from its mean. That excursion returns every period, so the output never stays within the 10 mV window; between edges the common mode lies within 2 mV of its final value from 0.5 us after the edge. The late-clock run misses at slow_hot on both kits for the same reason (339 us on SKY130, 64 us on SG13G2). This is one design attempt; the row stays pending.
+
+Tests: ``tests/wake.test`` holds the measurement to small waveform files written by ``tests/cases/wake_waves.tcl`` (settling just inside and outside 10 mV in both signs, the later of ready and settling in both orders, a drift just inside and outside 1 mV, each void rule just inside and outside its limit, missing, garbled and short files), every deck to the block's pins and labelled nets (R22), and an ``.op`` with ``en`` high from the loop's zero state (``.nodeset``, ``tests/cases/startup_op.spice``) to the sized supply current within 10 % at every corner on both kits. Its control, the same ``.op`` without the injector, also ends at the sized current, so it does not show that the injector is what starts the loop; it is a listed miss, and the fault no_startup_kick is the injector's test.
+
 Netlist
 -------
 
-``bowstrip netlist --kit KIT`` writes the netlist from the sizes file into ``build/KIT/fdfc_ota/``: one subcircuit a row cell, which is also the LVS schematic of that row, and the top cell ``fdfc_ota`` with the pins above. The rows, top to bottom, are bias, p_sources, p_cascodes, ota_pair, n_cascodes, ota_sinks and cmfb; the wake-up row comes with the timer, and until then ``en`` gates the bias and the start-up branch only. A row's ports are the pins and labelled nets it reaches, in the order of the pin table, then the nets it shares with another row, in alphabetical order. Each transistor is written one instance a finger at the finger width the tables were swept at, because both kits bin or scale by the width of one instance; no instance carries m=. The poly resistors have their body on ``vss``. The writer names no kit: device lines come from the kit descriptor's instance templates.
+``bowstrip netlist --kit KIT`` writes the netlist from the sizes file into ``build/KIT/fdfc_ota/``: one subcircuit a row cell, which is also the LVS schematic of that row, and the top cell ``fdfc_ota`` with the pins above. The rows, top to bottom, are bias, p_sources, p_cascodes, ota_pair, n_cascodes, ota_sinks, cmfb and wake. A row's ports are the pins and labelled nets it reaches, in the order of the pin table, then the nets it shares with another row, in alphabetical order. Each transistor is written one instance a finger at the finger width the tables were swept at, because both kits bin or scale by the width of one instance; no instance carries m=. The poly resistors have their body on ``vss``. The writer names no kit: device lines come from the kit descriptor's instance templates.
 
-Beside the netlist it writes ``bench_params.spice`` (vicm, the VCMREF share of VDD, the 2 pF load, the clock and the sized Cs, which the benches read) and ``op_prints.ctl``, the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation.
+Beside the netlist it writes ``bench_params.spice`` (vicm, the VCMREF share of VDD, the 2 pF load, the clock, the sized Cs and Cc, and the supply current that the sizer predicts at each corner as ``idd_CORNER``, which the benches and the wake measurement read) and ``op_prints.ctl``, the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation.
 
 The devices of the sizes files at commit 134ea02, as W (um) / fingers / L (um) for transistors:
 
