@@ -21,12 +21,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - With ``en`` low the bias loop rests at zero current, and leakage alone takes milliseconds to start it. The timer never fires, the precharge holds the outputs at VCMREF, and the wake bench passes on a dead block.
      - serious
      - Start-up branch that injects at least 2 uA on the ``en`` edge and turns off once the loop carries half its current. The wake bench voids a run whose final tail current is more than 10 % from its ``.op`` value.
-     - Not built yet: fault no_startup_kick must fail spec:cm_settling, and the wake bench at the slow-and-cold 3.0 V crossing.
+     - The start-up stack (MS3 and MS1 from vbp into vbn, gate on vbnc) is on whenever the loop sits at zero current. An ``.op`` with ``en`` high from the zero state ends within 10 % of the sized supply at every corner on both kits (test wake-3.1); the same ``.op`` without the injector also ends at the sized current, a listed miss (wake-3.2). The wake bench voids a run whose supply lies outside 0.5 to 1.5 times the sizer's prediction (R11, test wake-1.11). The fault no_startup_kick is a ``[[fault]]`` on both kits; with it the SKY130 wake run at tt draws 0.003 uA and is void (a run outside signoff at 81ce552). Not run yet: the slow-and-cold 3.0 V crossing.
    * - R3
      - The precharge itself holds the common mode inside 10 mV, and a 100 us run ends with 37 % of the release error left, so a late release or an unsettled loop reads as a few microseconds.
      - serious
      - cm_settle_us is the later of the ``ready`` edge and the common-mode settling. The run lasts at least 12 clock periods and is void when the last two period means differ by more than 1 mV or the 1 V differential target is missed. The release error is budgeted at 5 mV.
-     - Not built yet: fault slow_timer must fail spec:cm_settling, and a case that injects 5 fC into ``cmfb`` after release must read more than 5 us.
+     - The wake bench measures cm_settle_us as the later of ``ready`` and the settling, over 12 periods, with the void rules of S2 (tests wake-1.1 to wake-1.13). The fault slow_timer is a ``[[fault]]`` on both kits; with it the SKY130 wake run at tt releases at 11.69 us and reads 11.69 us (a run outside signoff at 81ce552). Not built yet: the injected-charge cases of R23.
    * - R4
      - Predicted gm is gm/ID times ID by construction, so a swap of table columns either stops the sizer before any prediction or moves gm12 by less than 20 %.
      - serious
@@ -66,12 +66,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The wake deck takes its ``.op`` at t = 0 with ``en`` low, where M11 carries picoamps. A final tail current of 10 uA is then 10^4 times off, and every run on a correct design is void. A second ``.op`` with ``en`` high leaves ``cmfb`` without a DC path, and the extracted netlist has no M11 to probe.
      - serious
      - The run is void when the supply current over the last period lies outside 0.5 to 1.5 times the supply current the sizer predicts at that corner. The netlist writer hands that prediction to the bench in a parameter file.
-     - Not built yet: the wake bench at every corner on both kits, on the schematic and on the extracted netlist, and the fault no_startup_kick, which must read void or late.
+     - ``bowstrip netlist`` writes the sizer's supply current at each corner into ``bench_params.spice`` as ``idd_CORNER``, and ``bowstrip measure-wake`` voids a run outside 0.5 to 1.5 times it (test wake-1.11 at 0.49, 0.51, 1.49 and 1.51 times). On the schematic the wake bench reads 0.99 to 1.01 times the prediction at every corner on both kits (doc/fdfc_ota.rst, 81ce552). Not run yet: the extracted netlist.
    * - R12
      - A tied-off dummy is predicted at 0 A and reads about 1e-13 A. The timer's current copy reads picoamps in ``.op`` because its capacitor node sits at VDD, and the start-up injector is off. Each of these gives an error of 100 % or more, so a check that passed turns red when the wake-up circuits land, with no fault in the design.
      - serious
      - The sizes file gives each device a class. Devices that conduct in saturation are held to 20 % on ID and gm, and dummies, start-up devices and timer devices are held below 1 % of the tail current. The bench prints ID, gm and VGS of every device it compares.
-     - The sizes file gives every device its class: saturation, startup, switch, resistor or capacitor, and the row cell adds the dummies. ``bowstrip netlist`` writes the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation, dummy, startup and timer, which the ac bench takes at its marker line in the check (tests netlist-2.1 to netlist-2.3); test bench-2.2 compares M12's at tt with a single-device ``.op`` on both kits, within 0.01 %. The device stage of ``bowstrip check`` holds devices of class saturation to 20 % on ID and gm and 25 mV on VGS, and the dummy, startup and timer classes below 1 % of the predicted tail current. On today's netlist the start-up devices MS1 to MS4 and MG1 read at most 2.2e-4 % of the tail. A dummy in a sizes file passes at 2 pA (tests check-6.1 and check-6.2), and the bound is tested at 0.99 % and 1.01 % of the tail in both signs (check-1.14 to check-1.17). Not built yet: the check with the timer devices, which come with the wake-up row.
+     - The sizes file gives every device its class: saturation, startup, switch, resistor or capacitor, and the row cell adds the dummies. ``bowstrip netlist`` writes the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation, dummy, startup and timer, which the ac bench takes at its marker line in the check (tests netlist-2.1 to netlist-2.3); test bench-2.2 compares M12's at tt with a single-device ``.op`` on both kits, within 0.01 %. The device stage of ``bowstrip check`` holds devices of class saturation to 20 % on ID and gm and 25 mV on VGS, and the dummy, startup and timer classes below 1 % of the predicted tail current. On today's netlist the start-up devices MS1 to MS4 and MG1 read at most 2.2e-4 % of the tail. A dummy in a sizes file passes at 2 pA (tests check-6.1 and check-6.2), and the bound is tested at 0.99 % and 1.01 % of the tail in both signs (check-1.14 to check-1.17). With the wake-up row the device stage also holds the timer's MT1 and MT2 and the start-up devices MS1, MS2, MS3, MG1 and MG2 below 1 % of the tail, and both kits pass (``bowstrip check`` at 81ce552).
    * - R13
      - The servo runs read +1.2 to +1.8 mV, but the real loop adds switch injection and a replica error that moves with the tail's source-drain voltage. That voltage is 0.8 V at slow_hot and 1.4 V at fast_cold, which gives about 2 mV at a gm20 of 75 uS. With Cs of about 67 fF, one minimum 5 V switch injects about 0.45 fC, which is about 7 mV on its own.
      - moderate
@@ -91,12 +91,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - In the reference run the sink bias line is fed by about 0.34 uA into the gates of 32 um sinks, Cc and Cs, and the output-source line by 0.21 uA. Both lines need about 4 us. A release at 4 us left slow_hot settling in 45 us, a release at 3 us or less left every corner at 60 to 320 us, and only a release at 5 us settled at every corner. Since cm_settle_us is the later of ``ready`` and the common-mode settling, that release alone reads 5 us, which is at the limit.
      - serious
      - The sizer computes the settling time of each bias line and holds it to the wake-up budget, which has the bias settled in 1 us and the release by 3 us. The current in the diode branches is raised, or the start-up branch boosts the lines while the timer runs.
-     - The sizer computes the settling of each bias line, C V / I on its feed plus 3 C/gm of its diode after the line that feeds it, and holds every line within 1 us. The slowest, ``vbias`` with the sinks, Cc and Cs on it, settles in 0.59 us on SKY130 and 0.63 us on SG13G2 (doc/sizing.rst, commit f13bc32). Not built yet: the wake bench at every corner with the release time and the settling of each line.
+     - The sizer computes the settling of each bias line, C V / I on its feed (the injector's current on the ``en`` edge feeds vbp and vbn) plus 3 C/gm of its diode after the line that feeds it, and holds every line within 1 us; the timer releases at 1.2 us at the latest corner. The wake bench prints the release and each line's settling at every corner on both kits: releases from 0.99 to 1.32 us, and ``vbias`` within 5 % in 0.12 to 0.29 us (doc/fdfc_ota.rst, 81ce552).
    * - R17
      - In the reference run the bench's feedback asks for 1 V of differential output during precharge. A folding node rises to 2.37 V and falls to 0.31 V at release, which moves charge through the gate-drain capacitance of the sinks onto ``cmfb``. With Cc of 250 fF this moved the common mode by 56 mV. With the precharge alone, settling took 14.3, 5.8 and 75.3 us at tt, slow_hot and fast_cold.
      - serious
      - A switch shorts ``inp`` to ``inn`` during precharge. With it the reference block settled in 0.93, 1.06 and 1.31 us after the outputs reached VCMREF, whether the clocks ran freely or started at release with ph2 first.
-     - Not built yet: the wake bench with the 1 V target at every corner, and the wake run of S1 with late clocks.
+     - MP4N shorts ``inp`` to ``inn`` while ``readyb`` is high. The wake bench with the 1 V target prints the input difference at release, 1.2 to 3.5 mV at every corner on both kits (81ce552), and the late-clock bench is the project's row cm_settling_late_clocks.
    * - R18
      - In the reference run the replica's drain sits at VBIAS while the drains of the sinks sit near 0.3 V. This alone leaves +5.5 mV at fast_cold and -3.1 mV at slow_hot. Injection adds 0.3 to 1.2 mV with Cs of 250 fF, and the total at fast_cold was +6.7 mV.
      - moderate
@@ -111,7 +111,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The wake bench drove its feedback through voltage-controlled sources, which demand the full 1 V target at the inputs while precharge holds the outputs. The input short inside the block cannot pull two ideal sources together, so the pair stays steered and the overdrive of R17 returns.
      - serious
      - Each input is driven through resistor and capacitor arms from ideal sources, the impedance it sees in use, and the bench prints V(inp) - V(inn) at release.
-     - Not built yet: the wake bench with the input difference at release printed at every corner.
+     - The wake bench drives each input through arms of 10 Mohm and 0.5 pF from ideal sources and prints ``vid_release_mv`` at every corner (doc/fdfc_ota.rst).
    * - R21
      - One 12-period wake transient of the schematic takes 45 to 160 s, and about twice that with the padding dummies of the strip in the extracted netlist. The spec rows and the three wake faults at three corners, with a late-clock run, come to about 50 minutes on SKY130 alone before parasitics.
      - serious
@@ -131,12 +131,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The precharge sets Cc but not Cs. After a long off time Cs sits near 0 V, and if the first ph2 comes after release, the empty Cs shares charge with Cc. With Cs/(Cs+Cc) = 0.2 and 0.7 V across Cc the common mode drops by 140 mV and needs about 12 periods (366 us) to come back within 10 mV. A long non-overlap gap does the same with running clocks, and the wake bench, with its clocks already running, does not see it.
      - serious
      - During precharge the ph2 switches are closed whatever the clocks do, so Cs charges together with Cc. A wake run starts the clocks after release, ph2 first.
-     - Not built yet: the CMFB and wake-up rows and that wake run.
+     - A NOR of ph2 and ``readyb`` closes the ph2 switches during precharge. ``benches/wake_late.spice`` starts the clocks 3 us after the edge, ph2 first; it reads 1.2 to 1.3 us at tt and fast_cold, and misses at slow_hot on both kits through the ph2-edge excursion of the common mode, not through Cs (signoff run at 81ce552). Not drawn yet: the CMFB and wake-up rows.
    * - S2
      - The wake bench compares the common mode with its own last-period mean. With Cs/(Cs+Cc) = 0.1 and a true final value 13 mV from VCMREF, twelve periods move the common mode by only 9 mV, the last two means differ by 0.4 mV, and the bench reads about 3 us while the output at 5 us is still 13 mV from final.
      - serious
      - The wake run is void unless the last-period mean lies within 5 mV of VCMREF and the remaining drift, the last period-to-period change times Cc/Cs, is below 1 mV. The run is lengthened as needed.
-     - Not built yet: the wake bench.
+     - ``bowstrip measure-wake`` voids a run whose last-period mean lies more than 5 mV from VCMREF or whose remaining drift is 1 mV or more (tests wake-1.6, wake-1.7 and wake-1.9, each just inside and outside). Not built yet: the simulated case with a final common mode 13 mV from VCMREF.
    * - S3
      - The small-signal benches hold both phases low, so the switched Cs loads no output. The clocked load of 1/(f Cs), 122 Mohm for 0.25 pF at 32.768 kHz, takes a 66.5 dB reading to about 65.0 dB, and Cs during ph2 takes a 5.3 MHz unity-gain frequency to about 4.8 MHz.
      - serious
