@@ -68,7 +68,7 @@ The wake bench
 - ``release_us``, ``cm_release_mv`` and ``vid_release_mv`` at the ``ready`` edge; ``cm_error_mv``, the last-period mean less VCMREF; ``period_step_mv`` and ``drift_mv`` (the step times Cc/Cs); ``diff_v``;
 - ``settle_LINE_us`` for vbp, vbn, vbpc, vbnc and vbias: within 5 % of the line's distance from its rail, read over the 5 us after the edge, before the clock edges reach the lines.
 
-The run is void when the last two period means differ by more than 1 mV, the differential output misses 1 V by more than 1 %, the supply lies outside 0.5 to 1.5 times ``idd_CORNER``, the final mean lies more than 5 mV from VCMREF, the remaining drift is 1 mV or more, or ``ready`` never rises. A void run prints its reasons instead of ``cm_settle_us`` and ``idd_ua`` and exits with 1, so both rows fail. ``benches/wake_late.spice`` is the same bench with the clocks held low until 3 us after the edge, ph2 first, for the project's row ``cm_settling_late_clocks``, which the faults do not rerun. One wake run takes about 31 s on one thread on SKY130 at tt.
+The run is void when the last two period means differ by more than 1 mV, the differential output misses 1 V by more than 1 %, the supply lies outside 0.5 to 1.5 times ``idd_CORNER``, the final mean lies more than 5 mV from VCMREF, the remaining drift is 1 mV or more, or ``ready`` never rises. A void run prints its reasons, reads ``cm_settle_us`` as the whole run from the edge (it has not shown its settling), which fails the row, and prints no ``idd_ua``, so that a dead block cannot meet the supply row. signoff takes a missing figure as an error, which catches no fault, and a post that exits with 1 loses every figure (seen with no_startup_kick on SG13G2 in the signoff run at 81ce552). ``benches/wake_late.spice`` is the same bench with the clocks held low until 3 us after the edge, ph2 first, for the project's row ``cm_settling_late_clocks``, which the faults do not rerun. One wake run takes about 31 s on one thread on SKY130 at tt.
 
 Schematic runs (``signoff sim CONFIG wake --schematic``, each corner, at commit 81ce552):
 

@@ -66,12 +66,12 @@ test wake-1.6 {a remaining drift just inside 1 mV stands} -body {
     list [format %.2f [dict get [lindex $result 0] drift_mv]] [waketest::void $result]
 } -result {0.98 stands}
 
-test wake-1.7 {a remaining drift just outside 1 mV voids the run and prints no row figure} -body {
+test wake-1.7 {a remaining drift just outside 1 mV voids the run: the whole run as cm_settle_us, no idd_ua} -body {
     set result [waketest::measure drift_out step 0.00051]
     set lines [::bowstrip::wake::lines {*}$result]
     list [format %.2f [dict get [lindex $result 0] drift_mv]] [waketest::void $result] \
-        [llength [lsearch -all -regexp $lines {^(cm_settle_us|idd_ua) =}]] [llength [lsearch -all -glob $lines {void:*}]]
-} -result {1.02 void 0 1}
+        [lsearch -all -inline -regexp $lines {^(cm_settle_us|idd_ua) =}] [llength [lsearch -all -glob $lines {void:*}]]
+} -result {1.02 void {{cm_settle_us = 30}} 1}
 
 test wake-1.8 {a step between the last two periods just over 1 mV voids the run} -body {
     # the trapezoid over the step's 50 ns edge takes 0.3 % off the step

@@ -218,8 +218,8 @@ proc ::bowstrip::cli::check {words} {
 # WAKE BENCH
 # The post script of the wake bench: reads wake.txt in the run folder
 # ($SIGNOFF_DIR by default) and the bench parameters of the kit, prints every
-# figure as "name = value", and prints cm_settle_us and idd_ua only when the
-# run stands. A void run prints its reasons and exits with 1. The target is
+# figure as "name = value". A void run prints its reasons, the whole run as
+# cm_settle_us and no idd_ua (bowstrip::wake::lines). The target is
 # the deck's differential target (benches/wake.spice, .param target).
 proc ::bowstrip::cli::measure_wake {words} {
     set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
@@ -239,9 +239,6 @@ proc ::bowstrip::cli::measure_wake {words} {
         target [dict get $options target] idd [dict get $params idd_$corner] \
         cc [dict get $params cc] cs [dict get $params cs]]] figures void
     puts [join [bowstrip::wake::lines $figures $void] \n]
-    if {[llength $void]} {
-        exit 1
-    }
 }
 
 proc ::bowstrip::cli::main {argv} {

@@ -226,7 +226,7 @@ proc ::bowstrip::wake::measure {wave params} {
     set off [expr {-[mean $times [dict get $wave idd] [expr {0.5 * $edge}] [expr {0.95 * $edge}]]}]
     set out_diff [mean $times $diff [expr {$stop - $period}] $stop]
 
-    set figures [dict create idd_ua [expr {$idd * 1e6}] idd_off_ua [expr {$off * 1e6}] \
+    set figures [dict create run_us [expr {($stop - $edge) * 1e6}] idd_ua [expr {$idd * 1e6}] idd_off_ua [expr {$off * 1e6}] \
         cm_error_mv [expr {($last - $vcmref) * 1e3}] period_step_mv [expr {($last - $before) * 1e3}] \
         drift_mv [expr {abs($last - $before) * [dict get $params cc] / [dict get $params cs] * 1e3}] \
         diff_v $out_diff]
@@ -302,7 +302,9 @@ proc ::bowstrip::wake::read_params {path} {
 }
 
 # The printed lines: every figure, then either the two rows' figures or the
-# reasons that void the run.
+# reasons that void the run. A void run has not shown its settling, so it
+# reads cm_settle_us as the whole run from the en edge, which fails the row;
+# it prints no idd_ua, so that a dead block cannot meet the supply row.
 proc ::bowstrip::wake::lines {figures void} {
     set lines {}
     set rows {cm_settle_us idd_ua}
@@ -315,6 +317,7 @@ proc ::bowstrip::wake::lines {figures void} {
         foreach reason $void {
             lappend lines "void: $reason"
         }
+        lappend lines [format "cm_settle_us = %.6g" [dict get $figures run_us]]
         return $lines
     }
     foreach name $rows {

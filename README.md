@@ -28,7 +28,7 @@ The two drawn rows are built from the sizes file that `bin/bowstrip size` writes
 
 `bin/bowstrip check --kit KIT` holds the sizer to ngspice in three stages and stops at the first that fails. The table stage compares every column the sizer reads with a fresh `.op` and `.noise` of three fingers at three bias points a device and corner. The device stage compares the predicted ID, gm and VGS of every device of class saturation with the `.op` of the ac bench, and holds the dummies, start-up and timer devices below 1 % of the tail current. The figure stage compares gm12, the unity-gain frequency and the noise with the ac and noise benches and prints both gains. The bounds are 20 %, 25 mV for VGS and 6 dB for the gain. The check prints every row and writes it to `build/KIT/check/check.txt`; `--sizes FILE` takes the predictions from another sizes file, while the circuit stays the netlist in `build/KIT/fdfc_ota/`. `make check` runs it on one kit.
 
-`bin/bowstrip measure-wake --kit KIT` is the post script of the wake benches (`benches/wake.spice`, `benches/wake_late.spice`): it reads the waveforms a run wrote (`wake.txt` in `$SIGNOFF_DIR`) and the kit's `bench_params.spice`, prints the settling of the output common mode, the supply current, the release and the settling of each bias line, and leaves out `cm_settle_us` and `idd_ua` of a run that a rule of the plan voids. doc/fdfc_ota.rst (Wake-up) gives the circuits, the rules and the figures.
+`bin/bowstrip measure-wake --kit KIT` is the post script of the wake benches (`benches/wake.spice`, `benches/wake_late.spice`): it reads the waveforms a run wrote (`wake.txt` in `$SIGNOFF_DIR`) and the kit's `bench_params.spice`, prints the settling of the output common mode, the supply current, the release and the settling of each bias line, and for a run that a rule of the plan voids prints its reasons, the whole run as `cm_settle_us` and no `idd_ua`. doc/fdfc_ota.rst (Wake-up) gives the circuits, the rules and the figures.
 
 ## Sign-off
 
