@@ -253,5 +253,6 @@ foreach kit {sky130 sg13g2} {
     } -result 1
 }
 
-::tcltest::cleanupTests
-namespace delete waketest
+if {![info exists ::bowstrip_all]} {
+    cleanupTests
+}
