@@ -354,14 +354,7 @@ proc ::bowstrip::size::judge {ctx results with_noise} {
         lassign [::bowstrip::spec::limit $spec $row] sense limit
         set margin [dict get $margins $row]
         set need [need $sense $limit $margin]
-        set worst {}
-        dict for {corner result} $results {
-            set value [expr {[dict get $result figures $figure] * $scale}]
-            if {$worst eq "" || ($sense eq "min" ? $value < [lindex $worst 1] : $value > [lindex $worst 1])} {
-                set worst [list $corner $value]
-            }
-        }
-        lassign $worst corner value
+        lassign [worst $results $figure $scale $sense] corner value
         set ok [expr {$sense eq "min" ? $value >= $need : $value <= $need}]
         set gates [expr {$row ne "noise" || $with_noise}]
         dict set verdict $row [dict create corner $corner value $value need $need limit $limit sense $sense \
@@ -395,19 +388,11 @@ proc ::bowstrip::size::judge {ctx results with_noise} {
     # of the loop at half current, and the release at its latest corner
     set budgets [dict get $design budgets]
     set wake [list kick_start min 1e6 [dict get $budgets kick] kick_half max 1 [dict get $budgets kick_half]]
-    if {[dict get $results [lindex [dict keys $results] 0] figures] ne "" &&
-        [dict exists [dict get $results [lindex [dict keys $results] 0] figures] release]} {
+    if {[dict exists [lindex [dict values $results] 0] figures release]} {
         lappend wake release max 1e6 [dict get $budgets release]
     }
     foreach {row sense scale budget} $wake {
-        set worst {}
-        dict for {corner result} $results {
-            set value [expr {[dict get $result figures $row] * $scale}]
-            if {$worst eq "" || ($sense eq "min" ? $value < [lindex $worst 1] : $value > [lindex $worst 1])} {
-                set worst [list $corner $value]
-            }
-        }
-        lassign $worst corner value
+        lassign [worst $results $row $scale $sense] corner value
         set need [expr {$budget * $scale}]
         dict set verdict $row [dict create corner $corner value $value need $need sense $sense \
             ok [expr {$sense eq "min" ? $value >= $need : $value <= $need}] gates 1]
@@ -453,6 +438,19 @@ proc ::bowstrip::size::with_timer {ctx best with_noise} {
     set last [attempt $ctx $knobs $with_noise]
     return [dict merge $best [dict create knobs $knobs sizing [dict get $last sizing] \
         results [dict get $last results] verdict [dict get $last verdict]]]
+}
+
+# The corner and scaled value of a figure at its worst: the least for a
+# row with a minimum, the greatest for one with a maximum.
+proc ::bowstrip::size::worst {results figure scale sense} {
+    set worst {}
+    dict for {corner result} $results {
+        set value [expr {[dict get $result figures $figure] * $scale}]
+        if {$worst eq "" || ($sense eq "min" ? $value < [lindex $worst 1] : $value > [lindex $worst 1])} {
+            set worst [list $corner $value]
+        }
+    }
+    return $worst
 }
 
 proc ::bowstrip::size::need {sense limit margin} {
