@@ -46,7 +46,10 @@ cfp outn inp {carm}
 rfn outp inn {rarm}
 cfn outp inn {carm}
 
-.options method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
+* The void rules read period means to 1 mV, about 4 fC on the loads; the
+* default charge tolerance of 10 fC let the SG13G2 means wander by 0.5 mV
+* from period to period and once stopped the run, so it is set to 0.1 fC.
+.options method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-16
 * the block starts fully discharged: no initial operating point
 .tran 5n {tstop} 0 20n uic
 

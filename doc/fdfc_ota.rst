@@ -53,7 +53,7 @@ The block is power-gated by ``en``. The wake-up circuits are in the netlists of 
 
 1. MG1 (vbp to VDD) and MG2 (vbnc to ground) release. The start-up injector, the diode MS3 and MS1 in series from vbp, with MS1's gate on vbnc, runs through MS2 (gate ``en``) into vbn. It pulls vbp down and vbn up. It is on whenever the loop sits at zero current, where vbp is near VDD and vbnc near ground, and it turns itself off as the loop comes up: at the full current vbp - vbnc lies below the two thresholds of the stack. The sizer reads it on the ``en`` edge (at least the 2 uA of the design's budget at every corner), and as a share of the core current at half the loop's current (at most 0.1). No static current is spent on it.
 2. The timer: MT1, one finger of the mirrors on vbp, charges the MIM capacitor CT on ``tcap``; MT2 holds ``tcap`` at ground while ``en`` is low. An inverter of table-width fingers at the longest length (its threshold comes from the tables) and a second inverter give ``readyb`` and ``ready``. The sizer sets CT so that the latest corner releases 1.2 us after the edge (the settling of vbp plus CT Vm / I) and holds every corner within 1.5 us.
-3. While ``readyb`` is high, transmission gates hold both outputs at VCMREF, an NMOS switch holds ``cmfb`` at ``vbias``, and another shorts ``inp`` to ``inn`` (R17). A NOR of ph2 and ``readyb`` drives the ph2 switches, so they are closed during precharge whatever the clocks do (S1).
+3. While ``readyb`` is high, transmission gates hold both outputs at VCMREF, an NMOS switch holds ``cmfb`` at ``vbias``, and another shorts ``inp`` to ``inn`` (R17). These precharge switches are four narrowest fingers wide (the role's ``width``). A NOR of ph2 and ``readyb`` drives the ph2 switches, so they are closed during precharge whatever the clocks do (S1). The PMOS of each ph2 switch on an output is as wide as gives it, at VCMREF + 0.5 V, the conductance of its NMOS at VCMREF - 0.5 V. The sizer reads both from the tables at slow_hot, at VDS = 0.1 V. This gives 1.355 um against 0.42 um on SKY130, and 0.505 um against 0.15 um on SG13G2.
 4. At release all the precharge switches open together. The labelled nets of the top cell are ``vbias``, ``ready``, ``tcap``, ``vbp``, ``vbn``, ``vbpc`` and ``vbnc`` (R22).
 
 The first start-up tried, a single PMOS from vbp into vbn with its gate on vbnc, did not turn off on SG13G2 (3.1 uA left at fast_cold at the full current, as the sizer read it). A stack of two with its source on vbp but without MG2 started SKY130 in 9.2 us at tt, because the injector pulls its own source down; MG2 brings vbnc to ground before the edge, and the sizer then took the shortest length.
@@ -70,7 +70,7 @@ The wake bench
 
 The run is void when the last two period means differ by more than 1 mV, the differential output misses 1 V by more than 1 %, the supply lies outside 0.5 to 1.5 times ``idd_CORNER``, the final mean lies more than 5 mV from VCMREF, the remaining drift is 1 mV or more, or ``ready`` never rises. A void run prints its reasons, reads ``cm_settle_us`` as the whole run from the edge (it has not shown its settling), which fails the row, and prints no ``idd_ua``, so that a dead block cannot meet the supply row. signoff takes a missing figure as an error, which catches no fault, and a post that exits with 1 loses every figure (seen with no_startup_kick on SG13G2 in the signoff run at 81ce552). ``benches/wake_late.spice`` is the same bench with the clocks held low until 3 us after the edge, ph2 first, for the project's row ``cm_settling_late_clocks``, which the faults do not rerun. One wake run takes about 31 s on one thread on SKY130 at tt.
 
-Schematic runs (``signoff sim CONFIG wake --schematic``, each corner, at commit 81ce552):
+Schematic runs (``signoff sim CONFIG wake --schematic`` and ``wake_late``, each corner, at commit COMMIT):
 
 .. list-table::
    :header-rows: 1
@@ -82,50 +82,67 @@ Schematic runs (``signoff sim CONFIG wake --schematic``, each corner, at commit 
      - cm_error_mv
      - idd_ua (predicted)
      - idd_off_ua
+     - late clocks, cm_settle_us
    * - SKY130 tt
-     - 1.32
-     - 1.32
-     - -2.39
-     - +0.61
+     - 1.33
+     - 1.33
+     - -0.65
+     - -1.17
      - 58.47 (58.48)
      - 0.0044
+     - 1.33
    * - SKY130 slow_hot
-     - 350.24 (missed)
-     - 1.26
-     - -5.86
-     - +0.64
-     - 62.92 (62.90)
-     - 0.0090
+     - 1.27
+     - 1.27
+     - -2.00
+     - -0.50
+     - 62.93 (62.90)
+     - 0.0092
+     - 1.27
    * - SKY130 fast_cold
-     - 1.19
-     - 1.19
-     - -1.24
-     - +3.31
+     - 1.20
+     - 1.20
+     - +0.10
+     - +0.47
      - 59.90 (60.01)
      - 0.0036
+     - 1.20
    * - SG13G2 tt
      - 1.19
      - 1.19
-     - -1.28
      - -0.58
+     - -1.00
      - 36.66 (36.61)
-     - 0.0034
+     - 0.0035
+     - 1.19
    * - SG13G2 slow_hot
-     - 1.02
-     - 1.02
-     - -2.34
-     - -0.54
+     - 1.03
+     - 1.03
+     - -0.86
+     - -1.33
      - 45.17 (45.16)
      - 0.0050
+     - 1.03
    * - SG13G2 fast_cold
      - 0.99
      - 0.99
-     - -0.92
-     - -0.04
+     - -0.34
+     - -0.22
      - 40.88 (40.62)
      - 0.0031
+     - 1.00
 
-SKY130 at slow_hot misses the row. Each ph2 edge places Cs, charged to VCMREF less VBIAS, across outputs that stand 0.5 V either side of the common mode, and the differential charge it moves (about 45 mV of differential output for 60 ns) carries the common mode up to 11.7 mV from its mean. That excursion returns every period, so the output never stays within the 10 mV window; between edges the common mode lies within 2 mV of its final value from 0.5 us after the edge. The late-clock run misses at slow_hot on both kits for the same reason (339 us on SKY130, 64 us on SG13G2). This is one design attempt; the row stays pending.
+Every corner of both kits meets cm_settling and the late-clock row, within the design target of 2 us. The common mode over the whole SKY130 run at slow_hot, drawn by ``doc/plots/wake.gp`` from the run above:
+
+.. image:: plots/wake_sky130_slow_hot.png
+
+Design attempts on the common-mode settling:
+
+1. At 81ce552 every switch was one finger of the kit's narrowest width. SKY130 at slow_hot read 350 us. Each ph2 edge moved the common mode up to 11.7 mV from its mean for about 60 ns, and that came back every period. The cause was the ph2 switches. With the outputs at VCMREF +- 0.5 V, the NMOS passes the low output and the PMOS the high one, and a PMOS of the NMOS's width conducts about a third as well. Cs2 therefore joined its output before Cs1, ``cmfb`` fell 12 mV for about 10 ns, and the sinks carried that into the common mode. The late-clock run missed at slow_hot on both kits (339 us and 64 us). In a run outside signoff (SKY130 slow_hot, four periods), MC3P and MC7P three times wider took the excursion to +0.3 and -1.2 mV.
+2. The sizer now balances the ph2 switches (step 3 above). In the runs with it, cm_settling met at every corner. The late-clock run still missed at slow_hot (78 us on SKY130, 34 us on SG13G2). Held by one narrow finger against the loop's own currents, the outputs stood 25 mV from VCMREF at release. In the run with the clocks running, the ph1 and ph2 switches, closed together during precharge, gave a second path to VCMREF. With the precharge switches four fingers wide, the error at release is -2.7 mV and the row meets at every corner (the table above). Ten fingers gave a larger final error (+2.2 mV, from their charge), in a run outside signoff.
+3. In the same runs the SG13G2 period means wandered by up to 0.5 mV from period to period at fast_cold, which voided the run, and at tt one run stopped at 107 us with a time step too small on vbp. With ngspice's charge tolerance at 0.1 fC instead of 10 fC, the means settle smoothly (-0.25 mV and -1.02 mV at the end) and the tt run ends. Both wake benches set ``chgtol=1e-16``.
+
+The sizer's balance is read from tables swept at a wider finger. In single-device runs at the balance points (test bench-2.5), the sized SKY130 PMOS carries 1.07 times its NMOS's current. The SG13G2 PMOS carries only 0.695 times, because the 0.15 um NMOS conducts more per width than the table gives. That case is a listed miss; the wake bench still meets the row on SG13G2.
 
 Tests: ``tests/wake.test`` holds the measurement to small waveform files written by ``tests/cases/wake_waves.tcl`` (settling just inside and outside 10 mV in both signs, the later of ready and settling in both orders, a drift just inside and outside 1 mV, each void rule just inside and outside its limit, missing, garbled and short files), every deck to the block's pins and labelled nets (R22), and an ``.op`` with ``en`` high from the loop's zero state (``.nodeset``, ``tests/cases/startup_op.spice``) to the sized supply current within 10 % at every corner on both kits. Its control, the same ``.op`` without the injector, also ends at the sized current, so it does not show that the injector is what starts the loop; it is a listed miss, and the fault no_startup_kick is the injector's test.
 

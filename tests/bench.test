@@ -150,6 +150,33 @@ test bench-2.3 {the single-device comparison misses a wrong finger count} {
     benchtest::near [dict get $figures M12_id] [expr {$half * [dict get $one id]}] 0.01
 } 0
 
+# The ph2 switches' balance: the sizer reads the conductance of each half
+# from the tables, swept at a wider finger; single-device .op runs of the
+# sized NMOS and PMOS at VDS = 0.1 V, the NMOS at VCMREF - 0.5 V and the
+# PMOS at VCMREF + 0.5 V at slow_hot, must carry currents within 10 % of each
+# other. A PMOS of the NMOS's width, or one sized by the inverse ratio,
+# misses by a factor of about 3.
+foreach kit {sky130 sg13g2} {
+    test bench-2.5.$kit "the ph2 switch's PMOS conducts as its NMOS at the balance points, single-device runs on $kit" {
+        set kitdict [::bowstrip::kit::load $kit]
+        set sizes [apply {{file} {source $file}} [file join [benchtest::folder $kit] sizes.tcl]]
+        set n [dict get $sizes devices MC3N]
+        set p [dict get $sizes devices MC3P]
+        set role [dict get $benchtest::design roles output_switch]
+        set corner [dict get $role corner]
+        set vdd [dict get $kitdict corners $corner vdd]
+        set vcm [expr {[dict get $benchtest::design vcmref] * $vdd}]
+        set low [expr {$vcm - [dict get $role balance]}]
+        set high [expr {$vcm + [dict get $role balance]}]
+        set in [::bowstrip::bench::device_op $kitdict $corner $n \
+            [dict create vgs [expr {$vdd - $low}] vds 0.1 vsb $low] [file join $benchtest::scratch balance_n_$kit]]
+        set ip [::bowstrip::bench::device_op $kitdict $corner $p \
+            [dict create vgs $high vds 0.1 vsb [expr {$vdd - $high}]] [file join $benchtest::scratch balance_p_$kit]]
+        set ratio [expr {[dict get $ip id] / [dict get $in id]}]
+        list [expr {abs($ratio - 1) <= 0.10}] [expr {[dict get $p wf] > 2 * [dict get $n wf]}]
+    } {1 1}
+}
+
 test bench-2.4 {the noise bench on sky130 against the sizer's noise at tt} {
     set figures [benchtest::run sky130 [file join $benchtest::top benches noise.spice] tt noise_sky130]
     set ctx [::bowstrip::size::context sky130 -tables [file join $benchtest::top build sky130 tables]]

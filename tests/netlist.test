@@ -258,6 +258,37 @@ test netlist-3.14 {a design whose device sits in a row that the rows do not list
     ::bowstrip::design::check $design case
 } -returnCodes error -result {design description case: device M12 is in the row 'nowhere', which the rows do not list}
 
+test netlist-3.15 {dummies of a device: the last fingers, tied to its body, and left out of its prints} {
+    set kit [::bowstrip::kit::load sky130]
+    set sizes [netlisttest::load [netlisttest::sizes sky130]]
+    set parts [dict merge [dict get $sizes devices] [dict get $sizes passives]]
+    set fingers [dict get $parts M11 fingers]
+    dict set parts M11 dummies 3
+    set lines [::bowstrip::netlist::fingers $kit M11 [dict get $parts M11] [dict get $parts M11 nets]]
+    set active [llength [lsearch -all -regexp $lines {^xm11_\d+ tail vbp vdd vdd }]]
+    set tied [lsearch -all -inline -regexp $lines {^xm11_d\d+ }]
+    set prints [::bowstrip::netlist::op_prints $kit $netlisttest::design $parts xdut]
+    regexp {let op_id = abs\(@m\.xdut\.xp_sources\.xm11_1\.[^\n]*\)\*(\d+)\n} $prints -> counted
+    list [expr {$active == $fingers - 3}] [llength $tied] [lindex [lindex $tied 0] 1 4] [lsort -unique [lrange [lindex $tied 0] 1 4]] \
+        [expr {$counted == $fingers - 3}]
+} {1 3 {} vdd 1}
+
+test netlist-3.16 {dummies one short of the fingers are taken; as many as the fingers, or garbled, refused} {
+    set fingers [dict get [netlisttest::load [netlisttest::sizes sky130]] devices M11 fingers]
+    set results {}
+    foreach {name value} [list last [expr {$fingers - 1}] all $fingers negative -1 garbled 2x] {
+        set path [netlisttest::changed sky130 dummies_$name [list dict set sizes devices M11 dummies $value]\n[list set sizes]]
+        lappend results [netlisttest::bowstrip --kit sky130 --sizes $path --build [file join $netlisttest::scratch dummies_${name}_out]]
+    }
+    lmap result $results {lindex $result 0}
+} {0 1 1 1}
+
+test netlist-3.17 {refused dummies are named with the rule} {
+    set fingers [dict get [netlisttest::load [netlisttest::sizes sky130]] devices M11 fingers]
+    set path [netlisttest::changed sky130 dummies_msg [list dict set sizes devices M11 dummies $fingers]\n[list set sizes]]
+    netlisttest::bowstrip --kit sky130 --sizes $path --build [file join $netlisttest::scratch dummies_msg_out]
+} [list 1 "bowstrip netlist: sizes file [file join $netlisttest::scratch dummies_msg.tcl]: dummies of M11 is '[dict get [netlisttest::load [netlisttest::sizes sky130]] devices M11 fingers]', not a whole number from 0 to one less than its fingers"]
+
 # CLI AND NGSPICE
 
 test netlist-4.1 {the command writes every cell, the bench parameters and the prints} {

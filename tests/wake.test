@@ -232,6 +232,41 @@ proc waketest::predicted {kit corner} {
     dict get $params idd_$corner
 }
 
+# The supply's branches in the .op of wake-3.1 at tt, from the operating-
+# point prints of bowstrip netlist: the mirrors and diodes on VDD (MB2
+# through RB, MB8 through RBP), in A as uA.
+proc waketest::branch_sum {kit} {
+    variable top
+    set jobs [startup_jobs $kit {tt}]
+    set name [lindex [dict keys $jobs] 0]
+    lassign [dict get $jobs $name] folder
+    set prints [::bowstrip::bench::read_text [file join $top build $kit fdfc_ota op_prints.ctl] "prints"]
+    set kitdict [::bowstrip::kit::load $kit]
+    set folder_in [file join $top build $kit fdfc_ota]
+    set cells [lmap cell {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota} {
+        file join $folder_in $cell.spice
+    }]
+    set text [::bowstrip::bench::deck $kitdict tt [file join $top tests cases startup_op.spice] $cells \
+        [file join $folder_in bench_params.spice] $prints]
+    set figures [::bowstrip::bench::run $kitdict ${folder}_branches $text]
+    set sum 0.0
+    foreach device {M11 M14 M15 MB1 MB2 MB5 MB8 MR11 MR14} {
+        set sum [expr {$sum + [dict get $figures ${device}_id]}]
+    }
+    expr {$sum * 1e6}
+}
+
+# The sizer's settling time of each bias line at tt, in s, from the sizes
+# that the netlists were written from.
+proc waketest::predicted_settling {kit} {
+    variable top
+    package require bowstrip::size
+    set ctx [::bowstrip::size::context $kit]
+    set sizing [::bowstrip::size::read_sizes $ctx [file join $top build $kit fdfc_ota sizes.tcl]]
+    set results [::bowstrip::size::analyse_all $ctx $sizing]
+    dict get $results tt figures settle
+}
+
 foreach kit {sky130 sg13g2} {
     test wake-3.1.$kit "an .op with en high from zero current ends at the sized current at every corner on $kit" -body {
         set figures [waketest::run_jobs $kit [waketest::startup_jobs $kit {tt slow_hot fast_cold}]]
@@ -251,6 +286,166 @@ foreach kit {sky130 sg13g2} {
         set idd [dict get $figures startup_${kit}_tt_1 idd_ua]
         expr {$idd * 1e-6 < 0.01 * [waketest::predicted $kit tt]}
     } -result 1
+}
+
+# CASES ON THE WAKE BENCH
+# The wake bench at tt, as it is and with the lines of a case from
+# tests/cases spliced in ahead of its .options card, read by bowstrip
+# measure-wake as signoff reads it. A charge of 1.5 x 10 mV x (Cc1 + Cc2)
+# onto cmfb after release must read more than 5 us, 0.5 x that on time
+# (R3 and R23); a steady current that holds the final common mode 13 mV
+# from VCMREF must void the run (S2). The runs of a kit are made once, in
+# parallel, for all the tests that read them.
+proc waketest::case_job {kit name case params} {
+    variable top
+    variable scratch
+    set kitdict [::bowstrip::kit::load $kit]
+    set folder [file join $top build $kit fdfc_ota]
+    set bench [split [::bowstrip::bench::read_text [file join $top benches wake.spice] "bench deck"] \n]
+    set lines {}
+    if {$case ne ""} {
+        set lines [split [string trimright [::bowstrip::bench::read_text [file join $top tests cases $case] "case"] \n] \n]
+    }
+    if {$params ne ""} {
+        lappend lines ".param $params"
+    }
+    set at [lsearch -glob $bench {.options *}]
+    if {$at < 0} {
+        error "benches/wake.spice has no .options card"
+    }
+    set deck [file join $scratch $kit.$name.spice]
+    set out [open $deck w]
+    puts $out [join [linsert $bench $at {*}$lines] \n]
+    close $out
+    set cells [lmap cell {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota} {
+        file join $folder $cell.spice
+    }]
+    list [file join $scratch $kit.$name] \
+        [::bowstrip::bench::deck $kitdict tt $deck $cells [file join $folder bench_params.spice]]
+}
+
+# name -> {figures void-reasons folder} of each run of the kit.
+proc waketest::cases {kit} {
+    variable top
+    variable case_results
+    if {[info exists case_results($kit)]} {
+        return $case_results($kit)
+    }
+    set jobs [dict create \
+        plain [case_job $kit plain "" ""] \
+        late [case_job $kit charge_late cmfb_charge.spice qscale=1.5] \
+        on_time [case_job $kit charge_on_time cmfb_charge.spice qscale=0.5] \
+        leak [case_job $kit leak cmfb_leak.spice ""]]
+    set done [::bowstrip::bench::run_all [::bowstrip::kit::load $kit] $jobs 6]
+    set results {}
+    dict for {name job} $jobs {
+        set folder [lindex $job 0]
+        set entry [dict get $done $name]
+        ::bowstrip::bench::results $folder [dict get $entry failed] [dict get $entry message] 0
+        set output [exec tclsh [file join $top bin bowstrip] measure-wake --kit $kit --dir $folder --corner tt --build [file join $top build]]
+        set figures {}
+        set void {}
+        foreach line [split $output \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+                dict set figures $key $value
+            } elseif {[regexp {^void: (.*)$} $line -> reason]} {
+                lappend void $reason
+            }
+        }
+        dict set results $name [list $figures $void $folder]
+    }
+    set case_results($kit) $results
+}
+
+proc waketest::case_figures {kit name} {
+    lindex [dict get [cases $kit] $name] 0
+}
+
+# The second read of cm_settle_us (tests/second/cm_settle.awk).
+proc waketest::second_read {path period} {
+    variable top
+    set output [exec awk -v period=$period -f [file join $top tests second cm_settle.awk] $path]
+    if {![regexp {^cm_settle_us = (\S+)$} [string trim $output] -> value]} {
+        error "cm_settle.awk printed '$output'"
+    }
+    return $value
+}
+
+test wake-4.0 {the second read of cm_settle_us agrees with measure-wake on small waveforms, both orders, in and out} -body {
+    set off {}
+    foreach {name options} {
+        inside {error 0.0099 settle 3e-6} outside {error 0.0101 settle 3e-6}
+        later_settle {error 0.02 settle 3e-6 ready 1.5e-6} later_ready {error 0.02 settle 3e-6 ready 4e-6}
+    } {
+        set mine [waketest::figure [waketest::measure second_$name {*}$options] cm_settle_us]
+        set second [format %.3f [waketest::second_read [file join $waketest::scratch second_$name.txt] 1e-5]]
+        if {$mine ne $second} {
+            lappend off "$name $mine $second"
+        }
+    }
+    set off
+} -result {}
+
+test wake-4.0.1 {the second read fails on a garbled file and on a file without ready} -body {
+    set garbled [file join $waketest::scratch second_garbled.txt]
+    wakewaves::write $garbled
+    set in [open $garbled]
+    set lines [split [read $in] \n]
+    close $in
+    lset lines 5 [string map {e- x-} [lindex $lines 5]]
+    set out [open $garbled w]
+    puts -nonewline $out [join $lines \n]
+    close $out
+    set flat [file join $waketest::scratch second_flat.txt]
+    wakewaves::write $flat ready 1
+    list [catch {waketest::second_read $garbled 1e-5}] [catch {waketest::second_read $flat 1e-5}]
+} -result {1 1}
+
+foreach kit {sky130 sg13g2} {
+    test wake-4.1.$kit "charge onto cmfb after release: 1.5 x 10 mV x (Cc1 + Cc2) reads late, 0.5 x on time, on $kit" -body {
+        set late [dict get [waketest::cases $kit] late]
+        set on_time [dict get [waketest::cases $kit] on_time]
+        list [expr {[dict get [lindex $late 0] cm_settle_us] > 5}] \
+            [expr {[dict get [lindex $on_time 0] cm_settle_us] <= 5}] \
+            [llength [lindex $late 1]] [llength [lindex $on_time 1]]
+    } -result {1 1 0 0}
+
+    test wake-4.2.$kit "a final common mode about 13 mV from VCMREF voids the run on $kit" -body {
+        lassign [dict get [waketest::cases $kit] leak] figures void
+        set error [expr {abs([dict get $figures cm_error_mv])}]
+        list [expr {$error > 10 && $error < 16}] [llength [lsearch -all -glob $void {*from VCMREF*}]] \
+            [dict exists $figures idd_ua] [expr {[dict get $figures cm_settle_us] == [dict get $figures run_us]}]
+    } -result {1 1 0 1}
+
+    # SECOND SIMULATION
+    test wake-5.1.$kit "cm_settle_us at tt against the second read of the same waveform on $kit" -body {
+        lassign [dict get [waketest::cases $kit] plain] figures void folder
+        set params [::bowstrip::wake::read_params [file join $waketest::top build $kit fdfc_ota bench_params.spice]]
+        set second [waketest::second_read [file join $folder wake.txt] [expr {1.0 / [dict get $params fclk]}]]
+        set mine [dict get $figures cm_settle_us]
+        list [llength $void] [expr {abs($mine - $second) <= 0.01 * $second}]
+    } -result {0 1}
+
+    test wake-5.2.$kit "idd_ua at tt against the sum of the supply's branch currents in an .op with en high on $kit" -body {
+        set figures [waketest::case_figures $kit plain]
+        set branches [waketest::branch_sum $kit]
+        list [expr {abs([dict get $figures idd_ua] - $branches) <= 0.03 * $branches}]
+    } -result 1
+
+    test wake-5.3.$kit "the sizer's settling of each bias line at tt within 1.5 times the bench's on $kit" -body {
+        set figures [waketest::case_figures $kit plain]
+        set predicted [waketest::predicted_settling $kit]
+        set off {}
+        foreach line {vbp vbn vbpc vbnc vbias} {
+            set bench [dict get $figures settle_${line}_us]
+            set sizer [expr {[dict get $predicted $line] * 1e6}]
+            set ratio [expr {$sizer / $bench}]
+            if {$ratio > 1.5 || $ratio < 1 / 1.5} {
+                lappend off "$line [format %.3f $sizer] [format %.3f $bench]"
+            }
+        }
+        set off
+    } -result {}
 }
 
 if {![info exists ::bowstrip_all]} {

@@ -76,6 +76,13 @@ dict set design branches {
 # core_sink_diode in the same way.
 # The cascode bias diodes sit at the density of their cascodes on a resistor
 # that drops the headroom above VDSAT of the sinks or sources below them.
+# Switches are one finger of the kit's narrowest width at the shortest
+# length; the precharge switches are width times that, because with one
+# narrow finger the outputs stood 25 mV from VCMREF at release when the
+# clocks start late (SKY130 at slow_hot, benches/wake_late.spice), and with
+# four 2.6 mV. The ph2 switches join Cs to outputs that stand either side of VCMREF; each
+# PMOS is as wide as gives it, at VCMREF + balance, the conductance of its
+# NMOS at VCMREF - balance, at the corner named.
 dict set design roles {
     tail             {gmid {8 11 14} l {1e-6 4e-6} current tail}
     pair             {gmid 16 l {4e-7 1e-6}   current tail/2}
@@ -105,12 +112,13 @@ dict set design roles {
     kick_enable      {current 0}
     power_gate       {current 0}
     cmfb_switch      {current 0}
+    output_switch    {balance 0.5 corner slow_hot current 0}
     clock_inverter   {current 0}
     timer_source     {current 0}
     timer_reset      {current 0}
     timer_inverter   {current 0}
     logic            {current 0}
-    precharge_switch {current 0}
+    precharge_switch {width 4 current 0}
     cc               {}
     cs               {}
     timer_cap        {}
@@ -167,14 +175,14 @@ dict set design devices {
     MC1N {type nfet role cmfb_switch class switch row cmfb nets {cstp ph1 vcmref vss}}
     MC1P {type pfet role cmfb_switch class switch row cmfb nets {cstp ph1b vcmref vdd}}
     MC2N {type nfet role cmfb_switch class switch row cmfb nets {csbp ph1 vbias vss}}
-    MC3N {type nfet role cmfb_switch class switch row cmfb nets {cstp ph2e outp vss}}
-    MC3P {type pfet role cmfb_switch class switch row cmfb nets {cstp ph2n outp vdd}}
+    MC3N {type nfet role output_switch class switch row cmfb nets {cstp ph2e outp vss}}
+    MC3P {type pfet role output_switch class switch row cmfb nets {cstp ph2n outp vdd}}
     MC4N {type nfet role cmfb_switch class switch row cmfb nets {csbp ph2e cmfb vss}}
     MC5N {type nfet role cmfb_switch class switch row cmfb nets {cstn ph1 vcmref vss}}
     MC5P {type pfet role cmfb_switch class switch row cmfb nets {cstn ph1b vcmref vdd}}
     MC6N {type nfet role cmfb_switch class switch row cmfb nets {csbn ph1 vbias vss}}
-    MC7N {type nfet role cmfb_switch class switch row cmfb nets {cstn ph2e outn vss}}
-    MC7P {type pfet role cmfb_switch class switch row cmfb nets {cstn ph2n outn vdd}}
+    MC7N {type nfet role output_switch class switch row cmfb nets {cstn ph2e outn vss}}
+    MC7P {type pfet role output_switch class switch row cmfb nets {cstn ph2n outn vdd}}
     MC8N {type nfet role cmfb_switch class switch row cmfb nets {csbn ph2e cmfb vss}}
     MI1N {type nfet role clock_inverter class switch row cmfb nets {ph1b ph1 vss vss}}
     MI1P {type pfet role clock_inverter class switch row cmfb nets {ph1b ph1 vdd vdd}}

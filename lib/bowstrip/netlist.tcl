@@ -80,6 +80,19 @@ proc ::bowstrip::netlist::check_part {path name entry described} {
     if {"fingers" in $keys && (![string is integer -strict [dict get $entry fingers]] || [dict get $entry fingers] < 1)} {
         error "sizes file $path: fingers of $name is '[dict get $entry fingers]', not a whole number of at least 1"
     }
+    if {[dict exists $entry dummies]} {
+        set dummies [dict get $entry dummies]
+        if {"fingers" ni $keys || ![string is integer -strict $dummies] || $dummies < 0
+                || $dummies >= [dict get $entry fingers]} {
+            error "sizes file $path: dummies of $name is '$dummies', not a whole number from 0 to one less than its fingers"
+        }
+    }
+}
+
+# The fingers of a transistor that conduct: all but its dummies.
+proc ::bowstrip::netlist::active {device} {
+    set dummies [expr {[dict exists $device dummies] ? [dict get $device dummies] : 0}]
+    return [expr {[dict get $device fingers] - $dummies}]
 }
 
 # INSTANCES
@@ -101,7 +114,9 @@ proc ::bowstrip::netlist::fill {template values} {
 }
 
 # One instance a finger, each at the finger width that the tables were swept
-# at, because the kits bin and scale by the width of one instance.
+# at, because the kits bin and scale by the width of one instance. A device
+# whose entry has dummies gives that many of its fingers, the last ones, to
+# tied-off dummies: drain, gate and source on its body, named _d1, _d2 and on.
 proc ::bowstrip::netlist::fingers {kit name device nodes} {
     set template [dict get $kit devices [dict get $device type] instance]
     set w [dict get $device wf]
@@ -113,8 +128,12 @@ proc ::bowstrip::netlist::fingers {kit name device nodes} {
     }
     lassign $nodes d g s b
     set lines {}
-    for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
+    set active [active $device]
+    for {set finger 1} {$finger <= $active} {incr finger} {
         lappend lines [fill $template [list name [finger_name $name $finger] d $d g $g s $s b $b {*}$values]]
+    }
+    for {set finger 1} {$finger <= [dict get $device fingers] - $active} {incr finger} {
+        lappend lines [fill $template [list name [finger_name $name d$finger] d $b g $b s $b b $b {*}$values]]
     }
     return $lines
 }
@@ -242,7 +261,7 @@ proc ::bowstrip::netlist::texts {kit design parts} {
 # next to no current. ID and gm are those of finger 1 times the finger
 # count, as every finger sits at the same bias. A bench takes them at its
 # marker line; the probes need the schematic, whose device names an
-# extracted netlist does not keep.
+# extracted netlist does not keep. Tied-off dummy fingers do not count.
 proc ::bowstrip::netlist::op_prints {kit design parts instance} {
     lassign [layout_rows $design $parts] rows order ports
     set lines [list "* operating points of the devices in $instance that the prediction check compares, written by bowstrip netlist"]
@@ -257,7 +276,7 @@ proc ::bowstrip::netlist::op_prints {kit design parts instance} {
         set terms [lmap var [dict get $kit columns id] {string map [list "{name}" $path "{var}" $var] $template}]
         set gm [string map [list "{name}" $path "{var}" gm] $template]
         lassign [lmap net [dict get $part nets] {node $net $row $design $ports $instance}] d g s b
-        set fingers [dict get $part fingers]
+        set fingers [active $part]
         lappend lines "let op_id = abs([join $terms +])*$fingers" "let op_gm = abs($gm)*$fingers" \
             "let op_vgs = $polarity*($g-$s)" "let op_vds = $polarity*($d-$s)" "let op_vsb = $polarity*($s-$b)"
         foreach quantity {id gm vgs vds vsb} {

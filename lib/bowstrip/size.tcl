@@ -22,7 +22,7 @@ namespace eval ::bowstrip::size {
         core_resistor core_sink_diode core_mirror ncascode_feed ncascode_diode ncascode_shift
         pcascode_feed pcascode_diode pcascode_shift replica_tail replica_pair replica_source replica_pcascode
         replica_ncascode replica_sink kick kick_diode kick_enable power_gate
-        cmfb_switch clock_inverter timer_source timer_reset timer_inverter logic precharge_switch
+        cmfb_switch output_switch clock_inverter timer_source timer_reset timer_inverter logic precharge_switch
         cc cs timer_cap}
 }
 
@@ -210,12 +210,24 @@ proc ::bowstrip::size::synth {ctx knobs} {
     set_device sizing $ctx MW1P [lindex [dict get $kit devices pfet lengths] end] 1
     set narrow [dict get $kit min_finger_width]
     foreach role {cmfb_switch clock_inverter logic precharge_switch timer_reset} {
+        set wf $narrow
+        if {[dict exists $design roles $role width]} {
+            set wf [expr {$narrow * [role $ctx $role width]}]
+        }
         foreach name [::bowstrip::design::with_role $design $role] {
             set type [dict get $design devices $name type]
-            set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1 $narrow
+            set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1 $wf
         }
     }
     dict set sizing switch [dict create w $narrow l $shortest_n]
+    set wide [balanced_width $ctx $narrow $shortest_n $shortest_p]
+    foreach name [::bowstrip::design::with_role $design output_switch] {
+        if {[dict get $design devices $name type] eq "nfet"} {
+            set_device sizing $ctx $name $shortest_n 1 $narrow
+        } else {
+            set_device sizing $ctx $name $shortest_p 1 $wide
+        }
+    }
 
     # the timer capacitor, once the sizer has set it
     set timer [expr {[dict exists $knobs timer] ? [dict get $knobs timer] : 0}]
@@ -269,6 +281,31 @@ proc ::bowstrip::size::diode_vgs {table l density} {
         set vgs [dict get [::bowstrip::device::at $table -l $l -vds $vgs -vsb 0 -id_w $density] vgs]
     }
     return $vgs
+}
+
+# The PMOS of a ph2 switch, as wide as gives it at VCMREF + balance the
+# conductance that the NMOS of width narrow has at VCMREF - balance, both
+# read at VDS = 0.1 V (the lowest of the sweep) at the role's corner, and
+# rounded up to the kit's grid. When the two halves of the switches conduct
+# unequally, Cs moves cmfb for some nanoseconds at each ph2 edge and the
+# sinks carry that into the common mode.
+proc ::bowstrip::size::balanced_width {ctx narrow ln lp} {
+    set corner [role $ctx output_switch corner]
+    if {![dict exists $ctx corners $corner]} {
+        fail "role output_switch: corner '$corner' is not one of [join [dict keys [dict get $ctx corners]] {, }]"
+    }
+    set swing [role $ctx output_switch balance]
+    set vdd [dict get $ctx corners $corner vdd]
+    set vcm [expr {[dict get $ctx design vcmref] * $vdd}]
+    set low [expr {$vcm - $swing}]
+    set high [expr {$vcm + $swing}]
+    set n [::bowstrip::device::at [dict get $ctx tables $corner nfet] \
+        -l $ln -vds 0.1 -vsb $low -vgs [expr {$vdd - $low}]]
+    set p [::bowstrip::device::at [dict get $ctx tables $corner pfet] \
+        -l $lp -vds 0.1 -vsb [expr {$vdd - $high}] -vgs $high]
+    set grid [dict get $ctx kit grid]
+    set ratio [expr {[dict get $n id_w] / [dict get $p id_w]}]
+    return [expr {$grid * ceil($narrow * $ratio / $grid - 1e-6)}]
 }
 
 # The start-up injector (MS3 and MS1, equal) at the kit's shortest length,
