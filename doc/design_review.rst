@@ -26,7 +26,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The precharge itself holds the common mode inside 10 mV, and a 100 us run ends with 37 % of the release error left, so a late release or an unsettled loop reads as a few microseconds.
      - serious
      - cm_settle_us is the later of the ``ready`` edge and the common-mode settling. The run lasts at least 12 clock periods and is void when the last two period means differ by more than 1 mV or the 1 V differential target is missed. The release error is budgeted at 5 mV.
-     - The wake bench measures cm_settle_us as the later of ``ready`` and the settling, over 12 periods, with the void rules of S2 (tests wake-1.1 to wake-1.13). The fault slow_timer is a ``[[fault]]`` on both kits; with it the SKY130 wake run at tt releases at 11.69 us and reads 11.69 us (a run outside signoff at 81ce552). Not built yet: the injected-charge cases of R23.
+     - The wake bench measures cm_settle_us as the later of ``ready`` and the settling, over 12 periods, with the void rules of S2 (tests wake-1.1 to wake-1.13). The fault slow_timer is a ``[[fault]]`` on both kits; with it the SKY130 wake run at tt releases at 11.69 us and reads 11.69 us (a run outside signoff at 81ce552). The injected-charge cases of R23 run as tests wake-4.1.sky130 and wake-4.1.sg13g2 at tt: 1.5 x 10 mV x (Cc1 + Cc2) onto ``cmfb`` 2 us after the edge reads 14.52 us on SKY130 and 14.58 us on SG13G2, and 0.5 x reads 1.33 us and 1.19 us, the same as without the charge (tests at 202d9f4).
    * - R4
      - Predicted gm is gm/ID times ID by construction, so a swap of table columns either stops the sizer before any prediction or moves gm12 by less than 20 %.
      - serious
@@ -61,7 +61,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The plan had the halved_tail fault caught by the unity-gain row. In a reference core on SKY130 sized for the noise stretch (gm12 of 125 uS, 9.39 MHz at tt, servo CMFB, bias held at its nominal currents), halving M11 takes the unity-gain frequency only to 5.28 MHz, above the 5 MHz row, and the swing loses about 60 mV of its 3.3 Vpp. In a sizing for the binding rows alone (5.69 MHz) the same fault reads 3.10 MHz and is caught. The fault is thus caught only when the design sits near its limit, and a design may not be weakened to keep it there.
      - serious
      - The halved tail also breaks the complementary biasing. The sinks carry a quarter of the tail less than the replica assumes, so the output common mode settles I_tail/(4 gm20) from VCMREF, at -42 mV and -57 mV in the two sizings against +1.2 to +1.8 mV without the fault. A wake run whose last-period mean lies more than 5 mV from VCMREF is void (case S2 below), so the fault's entry names spec:cm_settling, and unity_gain_freq only where that row fails as well. The small-signal benches print the output common-mode error as a figure.
-     - The ac and noise benches print the output common-mode error as ``cm_error_mv``: -0.20 to -0.72 mV on SKY130 and -0.17 to -0.18 mV on SG13G2 over the three corners on the schematic (doc/fdfc_ota.rst, commit 134ea02). Not built yet: the halved_tail fault with ``fails = "spec:cm_settling"`` on both kits, added with the wake bench. Its closing note gives the common-mode error and the unity-gain frequency with and without the fault.
+     - The ac and noise benches print the output common-mode error as ``cm_error_mv``: -0.20 to -0.72 mV on SKY130 and -0.17 to -0.18 mV on SG13G2 over the three corners on the schematic (doc/fdfc_ota.rst, commit 134ea02). The halved_tail fault (``tests/faults/halved_tail.patch``: the sizes file gives half of M11's fingers as tied-off dummies, which ``bowstrip netlist`` writes with drain, gate and source on VDD, tests netlist-3.15 to netlist-3.17) has ``fails = "spec:cm_settling"`` on both kits, and both catch it (signoff run at 202d9f4). With it the wake runs are void, with the common mode at -53.7, -69.4 and -42.6 mV on SKY130 (tt, slow_hot, fast_cold) and -54.5, -73.0 and -48.9 mV on SG13G2. Without it the figures are -1.17 to +0.47 mV and -1.33 to -0.22 mV. The ac bench under the fault, run outside signoff on a patched copy of 202d9f4, still meets unity_gain_freq: 8.53, 6.98 and 10.62 MHz on SKY130 against 15.6, 13.3 and 19.3 without it, and 5.70, 5.00 and 8.19 MHz on SG13G2 against 12.2, 10.8 and 17.1. So the fault has no second entry.
    * - R11
      - The wake deck takes its ``.op`` at t = 0 with ``en`` low, where M11 carries picoamps. A final tail current of 10 uA is then 10^4 times off, and every run on a correct design is void. A second ``.op`` with ``en`` high leaves ``cmfb`` without a DC path, and the extracted netlist has no M11 to probe.
      - serious
@@ -101,7 +101,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - In the reference run the replica's drain sits at VBIAS while the drains of the sinks sit near 0.3 V. This alone leaves +5.5 mV at fast_cold and -3.1 mV at slow_hot. Injection adds 0.3 to 1.2 mV with Cs of 250 fF, and the total at fast_cold was +6.7 mV.
      - moderate
      - The replica includes the cascode, as the plan says, so that its drain sits at the drain voltage of the sinks. Cc adds to the differential output load, and 1 pF took the unity-gain frequency from 5.7 to 3.8 MHz, so the sizer carries Cc and Cs in the output capacitance.
-     - Not built yet: the common-mode error of the wake bench at every corner on both kits, within 5 mV.
+     - The wake bench's last-period common-mode error lies within 5 mV at every corner of both kits, -1.17 to +0.47 mV on SKY130 and -1.33 to -0.22 mV on SG13G2 (signoff sim of the schematic at 202d9f4, doc/fdfc_ota.rst).
    * - R19
      - On SKY130 the sizer writes M14, M15 and MR14 with odd unit counts, M16 and M17 with 7 fingers and M18, M19 and MR18 with 5, and on SG13G2 M18 and M19 with 3, which no row mirrored about its axis can draw. p_sources also needs 2.74 um of source and drain buses over a 2.5 um finger.
      - serious
@@ -121,12 +121,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The wake bench reads the settling of vbp, vbn, vbnc and vbpc, but only vbias and ready were labelled in the top cell. Under a fault that rebuilds the layout only top-cell labels can be probed, so the missing vectors turn the three wake faults into ngspice errors, which catch nothing.
      - serious
      - Every bias line and the timer node that the bench reads are labelled in the top cell, and a test holds each deck to the block's pins and the top cell's labels.
-     - Not built yet: the test of the decks' probes, and the three wake faults caught after extraction.
+     - Test wake-2.1 holds every bench deck to the block's pins and the top cell's labels, and wake-2.2 shows that it catches an inner net. The three wake faults are caught on the schematic on both kits. Under each, spec:cm_settling reads more than 5 us at tt (signoff run at 202d9f4): halved_tail and no_startup_kick void the run, and slow_timer releases at 11.71 us on SKY130 and 11.43 us on SG13G2. Not built yet: the same faults caught after extraction, with the top cell.
    * - R23
      - With Cc of 400 fF a side, 5 fC onto ``cmfb`` moves the common mode by about 6.2 mV, inside the 10 mV window, so the injected-charge case of R3 reads on time on a correct bench.
      - moderate
      - The case takes its charge from the sizes file: 1.5 x 10 mV x (Cc1 + Cc2) must read late and 0.5 x 10 mV x (Cc1 + Cc2) on time.
-     - Not built yet: both cases in tests/cases, with the wake bench.
+     - tests/cases/cmfb_charge.spice, spliced into the wake bench by tests wake-4.1.sky130 and wake-4.1.sg13g2 with qscale 1.5 and 0.5. The charge is a 10 ns current pulse scaled by Cc from ``bench_params.spice``. It reads 14.52 and 14.58 us for 1.5, and 1.33 and 1.19 us for 0.5 (tests at 202d9f4).
    * - S1
      - The precharge sets Cc but not Cs. After a long off time Cs sits near 0 V, and if the first ph2 comes after release, the empty Cs shares charge with Cc. With Cs/(Cs+Cc) = 0.2 and 0.7 V across Cc the common mode drops by 140 mV and needs about 12 periods (366 us) to come back within 10 mV. A long non-overlap gap does the same with running clocks, and the wake bench, with its clocks already running, does not see it.
      - serious
@@ -136,7 +136,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The wake bench compares the common mode with its own last-period mean. With Cs/(Cs+Cc) = 0.1 and a true final value 13 mV from VCMREF, twelve periods move the common mode by only 9 mV, the last two means differ by 0.4 mV, and the bench reads about 3 us while the output at 5 us is still 13 mV from final.
      - serious
      - The wake run is void unless the last-period mean lies within 5 mV of VCMREF and the remaining drift, the last period-to-period change times Cc/Cs, is below 1 mV. The run is lengthened as needed.
-     - ``bowstrip measure-wake`` voids a run whose last-period mean lies more than 5 mV from VCMREF or whose remaining drift is 1 mV or more (tests wake-1.6, wake-1.7 and wake-1.9, each just inside and outside). Not built yet: the simulated case with a final common mode 13 mV from VCMREF.
+     - ``bowstrip measure-wake`` voids a run whose last-period mean lies more than 5 mV from VCMREF or whose remaining drift is 1 mV or more (tests wake-1.6, wake-1.7 and wake-1.9, each just inside and outside). The simulated case is tests/cases/cmfb_leak.spice, a steady current of 2 Cs x 13 mV x fclk into ``cmfb``. On the wake bench at tt it holds the final common mode at -14.4 mV on SKY130 and -14.3 mV on SG13G2, and measure-wake voids both runs (tests wake-4.2.sky130 and wake-4.2.sg13g2 at 202d9f4).
    * - S3
      - The small-signal benches hold both phases low, so the switched Cs loads no output. The clocked load of 1/(f Cs), 122 Mohm for 0.25 pF at 32.768 kHz, takes a 66.5 dB reading to about 65.0 dB, and Cs during ph2 takes a 5.3 MHz unity-gain frequency to about 4.8 MHz.
      - serious

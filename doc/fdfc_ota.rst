@@ -68,9 +68,9 @@ The wake bench
 - ``release_us``, ``cm_release_mv`` and ``vid_release_mv`` at the ``ready`` edge; ``cm_error_mv``, the last-period mean less VCMREF; ``period_step_mv`` and ``drift_mv`` (the step times Cc/Cs); ``diff_v``;
 - ``settle_LINE_us`` for vbp, vbn, vbpc, vbnc and vbias: within 5 % of the line's distance from its rail, read over the 5 us after the edge, before the clock edges reach the lines.
 
-The run is void when the last two period means differ by more than 1 mV, the differential output misses 1 V by more than 1 %, the supply lies outside 0.5 to 1.5 times ``idd_CORNER``, the final mean lies more than 5 mV from VCMREF, the remaining drift is 1 mV or more, or ``ready`` never rises. A void run prints its reasons, reads ``cm_settle_us`` as the whole run from the edge (it has not shown its settling), which fails the row, and prints no ``idd_ua``, so that a dead block cannot meet the supply row. signoff takes a missing figure as an error, which catches no fault, and a post that exits with 1 loses every figure (seen with no_startup_kick on SG13G2 in the signoff run at 81ce552). ``benches/wake_late.spice`` is the same bench with the clocks held low until 3 us after the edge, ph2 first, for the project's row ``cm_settling_late_clocks``, which the faults do not rerun. One wake run takes about 31 s on one thread on SKY130 at tt.
+The run is void when the last two period means differ by more than 1 mV, the differential output misses 1 V by more than 1 %, the supply lies outside 0.5 to 1.5 times ``idd_CORNER``, the final mean lies more than 5 mV from VCMREF, the remaining drift is 1 mV or more, or ``ready`` never rises. A void run prints its reasons, reads ``cm_settle_us`` as the whole run from the edge (it has not shown its settling), which fails the row, and prints no ``idd_ua``, so that a dead block cannot meet the supply row. signoff takes a missing figure as an error, which catches no fault, and a post that exits with 1 loses every figure (seen with no_startup_kick on SG13G2 in the signoff run at 81ce552). ``benches/wake_late.spice`` is the same bench with the clocks held low until 3 us after the edge, ph2 first, for the project's row ``cm_settling_late_clocks``, which the faults do not rerun. One wake run at tt takes 42 s on one thread on SKY130 and 64 s on SG13G2, four runs at once (tests wake-4 and wake-5 at 202d9f4); before the charge tolerance was tightened, SKY130 took about 31 s.
 
-Schematic runs (``signoff sim CONFIG wake --schematic`` and ``wake_late``, each corner, at commit COMMIT):
+Schematic runs (``signoff sim CONFIG wake --schematic`` and ``wake_late``, each corner, at commit 202d9f4):
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +143,17 @@ Design attempts on the common-mode settling:
 3. In the same runs the SG13G2 period means wandered by up to 0.5 mV from period to period at fast_cold, which voided the run, and at tt one run stopped at 107 us with a time step too small on vbp. With ngspice's charge tolerance at 0.1 fC instead of 10 fC, the means settle smoothly (-0.25 mV and -1.02 mV at the end) and the tt run ends. Both wake benches set ``chgtol=1e-16``.
 
 The sizer's balance is read from tables swept at a wider finger. In single-device runs at the balance points (test bench-2.5), the sized SKY130 PMOS carries 1.07 times its NMOS's current. The SG13G2 PMOS carries only 0.695 times, because the 0.15 um NMOS conducts more per width than the table gives. That case is a listed miss; the wake bench still meets the row on SG13G2.
+
+Cases and second simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/wake.test runs the wake bench at tt on both kits, as it is and with the lines of a case from tests/cases spliced in ahead of its ``.options`` card, and reads each run with ``bowstrip measure-wake``. Figures of the tests at 202d9f4:
+
+- ``cmfb_charge.spice`` puts 1.5 x 10 mV x (Cc1 + Cc2) onto ``cmfb`` 2 us after the edge (R3, R23). It reads 14.52 us on SKY130 and 14.58 us on SG13G2, at the first ph2 edge that brings the common mode back inside 10 mV. 0.5 x reads 1.33 us and 1.19 us, the same as without the charge (wake-4.1).
+- ``cmfb_leak.spice`` holds the final common mode at -14.4 mV (SKY130) and -14.3 mV (SG13G2) from VCMREF, and both runs are void (S2, wake-4.2). Its first version, with Cc/(Cc + Cs) in the current, gave 8.9 mV. The refresh takes Cs times the whole error each ph2, because the loop holds ``cmfb`` where the sinks balance.
+- ``tests/second/cm_settle.awk`` is a second reading of ``cm_settle_us``, written apart from ``bowstrip measure-wake``. On the plain run it reads 1.327 us on SKY130 and 1.19231 us on SG13G2, the same as measure-wake, and on the charged runs 14.5191 and 14.5762 us, also the same (wake-5.1). On the small waveform files both readers agree for each error and order (wake-4.0).
+- ``idd_ua`` of the plain run against the sum of the supply's branches (M11, M14, M15, MB1, MB2, MB5, MB8, MR11 and MR14) in an ``.op`` with ``en`` high: 58.471 against 58.461 uA on SKY130, and 36.662 against 36.657 uA on SG13G2 (wake-5.2, bound 3 %).
+- The sizer's settling of each bias line against the bench's (wake-5.3, bound 1.5 times): only vbpc and vbnc on SKY130 hold, at 0.166 and 0.228 us against 0.155 and 0.258 us. On SKY130 the sizer gives 0.052, 0.056 and 0.548 us for vbp, vbn and vbias, and the bench 0.101, 0.007 and 0.291 us. On SG13G2 the sizer gives 1.6 to 13 times the bench's on every line. The sizer slews each line from its rail. With ``en`` low, the bench's lines rest between the rails, so the sizer gives the later time on most lines. SKY130's vbp settles later than the sizer says, and the sizer's model does not account for that. Both cases are listed misses.
 
 Tests: ``tests/wake.test`` holds the measurement to small waveform files written by ``tests/cases/wake_waves.tcl`` (settling just inside and outside 10 mV in both signs, the later of ready and settling in both orders, a drift just inside and outside 1 mV, each void rule just inside and outside its limit, missing, garbled and short files), every deck to the block's pins and labelled nets (R22), and an ``.op`` with ``en`` high from the loop's zero state (``.nodeset``, ``tests/cases/startup_op.spice``) to the sized supply current within 10 % at every corner on both kits. Its control, the same ``.op`` without the injector, also ends at the sized current, so it does not show that the injector is what starts the loop; it is a listed miss, and the fault no_startup_kick is the injector's test.
 
@@ -496,4 +507,4 @@ Every binding row that the benches measure holds on the schematic at every corne
 
 Second simulation of the operating-point prints: test bench-2.2 takes M12's VGS, VDS and VSB as the ac bench prints them at tt and runs one finger alone at that bias. On SKY130 the bench gives 15.957 uA and 276.09 uS for M12, the single finger 0.265954 uA and 4.60145 uS times 60 fingers, the same to 0.01 %; on SG13G2 9.2114 uA and 203.03 uS against 56 fingers of 0.164489 uA and 3.62546 uS. Test bench-2.3 shows that half the finger count misses by far more than the 1 % bound.
 
-The swing, wake and offset benches are not built yet; signoff/pending lists them. The wake bench runs at least 12 clock periods. Besides the void conditions of the plan, a run is void unless the mean common mode of the last period lies within 5 mV of VCMREF and the remaining drift, the change between the last two period means times Cc/Cs, is below 1 mV. Such a run is lengthened until it qualifies. A second wake run starts the clocks only after release, with ph2 first.
+The swing and offset benches are not built yet; signoff/pending lists them. The wake bench is described under Wake-up above.
