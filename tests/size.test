@@ -191,6 +191,14 @@ test size-3.10 {wake-up rows: the weakest kick, the largest share at half curren
     set found
 } {tt {} fast_cold kick_start tt {} fast_cold kick_half tt {} fast_cold release}
 
+test size-3.11 {the ph2 switch balance: wider PMOS than NMOS, and a corner the kit lacks refused} -body {
+    set ctx [::bowstrip::size::context sky130]
+    set wide [::bowstrip::size::balanced_width $ctx 4.2e-7 5e-7 5e-7]
+    dict set ctx design roles output_switch corner nocorner
+    list [expr {$wide > 2 * 4.2e-7 && $wide < 6 * 4.2e-7}] \
+        [catch {::bowstrip::size::balanced_width $ctx 4.2e-7 5e-7 5e-7} message] $message
+} -result {1 1 {role output_switch: corner 'nocorner' is not one of tt, slow_hot, fast_cold}}
+
 test size-3.6 {the noise row gates only the noise sizing} {
     set ctx [dict create design $sizetest::design spec $sizetest::spec]
     set results [sizetest::results {tt 6e6 30e-6 slow_hot 6e6 30e-6 fast_cold 6e6 30e-6}]
