@@ -182,6 +182,15 @@ test wake-2.2 {the probe rule catches an inner net} -body {
 } -result {xdut.xbias.kick xbias.kick}
 
 # START-UP FROM ZERO CURRENT
+# The netlist files of a kit's rows and top cell, in the order that ngspice
+# reads them: the design's rows, then the top cell.
+proc waketest::cells {kit} {
+    variable top
+    variable design
+    set folder [file join $top build $kit fdfc_ota]
+    lmap cell [concat [dict get $design rows] [dict get $design name]] {file join $folder $cell.spice}
+}
+
 # An .op with en high, its initial guess at the loop's zero state (vbp and
 # vbpc at VDD, vbn, vbnc and vbias at ground) through .nodeset, at every
 # corner of both kits: the supply current ends within 10 % of the sizer's.
@@ -192,9 +201,7 @@ proc waketest::startup_jobs {kit corners {without_kick 0}} {
     variable scratch
     set kitdict [::bowstrip::kit::load $kit]
     set folder [file join $top build $kit fdfc_ota]
-    set cells [lmap cell {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota} {
-        file join $folder $cell.spice
-    }]
+    set cells [cells $kit]
     if {$without_kick} {
         set in [open [lindex $cells 0]]
         set text [read $in]
@@ -243,9 +250,7 @@ proc waketest::branch_sum {kit} {
     set prints [::bowstrip::bench::read_text [file join $top build $kit fdfc_ota op_prints.ctl] "prints"]
     set kitdict [::bowstrip::kit::load $kit]
     set folder_in [file join $top build $kit fdfc_ota]
-    set cells [lmap cell {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota} {
-        file join $folder_in $cell.spice
-    }]
+    set cells [cells $kit]
     set text [::bowstrip::bench::deck $kitdict tt [file join $top tests cases startup_op.spice] $cells \
         [file join $folder_in bench_params.spice] $prints]
     set figures [::bowstrip::bench::run $kitdict ${folder}_branches $text]
@@ -317,9 +322,7 @@ proc waketest::case_job {kit name case params} {
     set out [open $deck w]
     puts $out [join [linsert $bench $at {*}$lines] \n]
     close $out
-    set cells [lmap cell {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota} {
-        file join $folder $cell.spice
-    }]
+    set cells [cells $kit]
     list [file join $scratch $kit.$name] \
         [::bowstrip::bench::deck $kitdict tt $deck $cells [file join $folder bench_params.spice]]
 }
