@@ -77,10 +77,11 @@ dict set design branches {
 # The cascode bias diodes sit at the density of their cascodes on a resistor
 # that drops the headroom above VDSAT of the sinks or sources below them.
 # Switches are one finger of the kit's narrowest width at the shortest
-# length; the precharge switches are width times that, because with one
-# narrow finger the outputs stood 25 mV from VCMREF at release when the
-# clocks start late (SKY130 at slow_hot, benches/wake_late.spice), and with
-# four 2.6 mV. The ph2 switches join Cs to outputs that stand either side of VCMREF; each
+# length; the precharge switches are width times that. With one narrow
+# finger the outputs stood 25 mV from VCMREF at release when the clocks
+# start late (SKY130 at slow_hot, benches/wake_late.spice, a run of the tree
+# before commit 202d9f4), and with four 2.7 mV (signoff sim at 202d9f4).
+# The ph2 switches join Cs to outputs that stand either side of VCMREF; each
 # PMOS is as wide as gives it, at VCMREF + balance, the conductance of its
 # NMOS at VCMREF - balance, at the corner named.
 dict set design roles {
