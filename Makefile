@@ -2,7 +2,8 @@ KIT ?= sky130
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES = build/$(KIT)/fdfc_ota/sizes.tcl
 # Drawn rows of each kit; SG13G2 has none yet.
-CELLS_sky130 = ota_pair ota_sinks
+CELLS_sky130 = bias p_tail p_sources p_cascodes p_cascode_replica ota_pair pair_replica n_cascodes \
+	n_cascode_replica ota_sinks cmfb wake
 CELLS_sg13g2 =
 CELLS = $(CELLS_$(KIT))
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)

@@ -57,7 +57,9 @@ cfn outp inn {carm}
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* Steps of a few 0.1 fs late in a run print as repeated times at 10 digits
+* (the SG13G2 leak case of tests/wake.test), so 15 are written.
+option numdgt=15
 wrdata wake.txt v(en) v(outp) v(outn) v(inp) v(inn) v(vcmref) v(cmfb) i(vdd) v(xdut.ready) v(xdut.tcap) v(xdut.vbias) v(xdut.vbp) v(xdut.vbn) v(xdut.vbpc) v(xdut.vbnc)
 quit
 .endc

@@ -58,6 +58,7 @@ dict set kit resistor model rhigh
 dict set kit resistor width 1e-6             ;# Rhi.a allows 0.5 um
 dict set kit resistor instance {{name} {a} {b} {body} rhigh w={w_um}u l={l_um}u}
 dict set kit resistor min_length 5e-7        ;# Rhi.f
+dict set kit resistor max_segment 2.5e-5     ;# straight segments, as on SKY130
 dict set kit resistor corners {
     tt        {sheet 1478.3 end 160.01}
     slow_hot  {sheet 1468.6 end 127.17}

@@ -60,6 +60,7 @@ dict set kit resistor model sky130_fd_pr__res_xhigh_po_1p41
 dict set kit resistor width 1.41e-6          ;# fixed by the model
 dict set kit resistor instance {{name} {a} {b} {body} sky130_fd_pr__res_xhigh_po_1p41 l={l_um}}
 dict set kit resistor min_length 5e-7        ;# Magic's xhigh_po cells
+dict set kit resistor max_segment 2.5e-5     ;# straight segments that the bias row holds three abreast in the strip
 dict set kit resistor corners {
     tt        {sheet 2082.7 end 48.089}
     slow_hot  {sheet 2395.1 end 25.526}

@@ -17,7 +17,16 @@ proc ::layout::build {kit sizes out args} {
 
     file mkdir $out
     dict for {cell params} $rows {
-        ::row::${kit}::draw $cell $params
+        if {[dict exists $params kind] && [dict get $params kind] eq "composed"} {
+            set composer [file join $root $kit compose.tcl]
+            if {![file isfile $composer]} {
+                error "kit '$kit' has no composer: layout/$kit/compose.tcl does not exist"
+            }
+            source $composer
+            ::compose::${kit}::draw $cell $params
+        } else {
+            ::row::${kit}::draw $cell $params
+        }
         gds write [file join $out $cell.gds]
         puts "layout: $cell written to [file join $out $cell.gds]"
     }

@@ -2,18 +2,22 @@ package require Tcl 8.6
 
 namespace eval ::row {
     variable root [file dirname [file normalize [info script]]]
-    variable required {type wf l pattern strip source body devices}
+    variable required {type wf l pattern strip body devices}
 }
 
 # KIT RULES
 
 proc ::row::rules {kit} {
     variable root
+    variable loaded
+    if {[info exists loaded($kit)]} {
+        return $loaded($kit)
+    }
     set file [file join $root $kit rules.tcl]
     if {![regexp {^[a-z0-9_]+$} $kit] || ![file isfile $file]} {
         error "unknown kit '$kit': layout/$kit/rules.tcl does not exist"
     }
-    return [source $file]
+    set loaded($kit) [source $file]
 }
 
 # A length in um to an integer in nm on the kit grid.
@@ -112,18 +116,46 @@ proc ::row::check_params {params rules} {
         if {[string first $letter $pattern] < 0} {
             error "device $letter ([dict get $device name]) is not in pattern $pattern"
         }
+        if {![dict exists $device source] && ![dict exists $params source]} {
+            error "device $letter ([dict get $device name]) has no source, and the row no common source"
+        }
     }
-    if {[dict get $params body] ne [dict get $params source]} {
-        error "body [dict get $params body] differs from the common source\
-               [dict get $params source], which this row cell does not draw"
+}
+
+proc ::row::source_of {params letter} {
+    set device [dict get $params devices $letter]
+    if {[dict exists $device source]} {
+        return [dict get $device source]
     }
+    return [dict get $params source]
+}
+
+# ISLANDS
+# Units of one source net share a diffusion island; a change of source
+# starts a new island. Every island is closed by one dummy finger at each
+# end, whose gate and outer region sit on the island's source.
+proc ::row::islands {params} {
+    set islands {}
+    set letters {}
+    set source ""
+    foreach letter [split [dict get $params pattern] ""] {
+        set net [source_of $params $letter]
+        if {$net ne $source && [llength $letters]} {
+            lappend islands [list $source $letters]
+            set letters {}
+        }
+        set source $net
+        lappend letters $letter
+    }
+    lappend islands [list $source $letters]
+    return $islands
 }
 
 # FINGERS AND WIDTH
 
-# Each pattern letter is a unit of two fingers that share a drain, with the
-# common source on both sides. One dummy finger closes each end, and more are
-# added in pairs of pitches to centre the row in the strip.
+# Each pattern letter is a unit of two fingers that share a drain, with its
+# source on both sides. Rows that do not fill the strip are centred and
+# padded with empty space, not with dummies.
 proc ::row::plan {kit params} {
     set rules [rules $kit]
     check_params $params $rules
@@ -142,57 +174,64 @@ proc ::row::plan {kit params} {
 
     set pattern [dict get $params pattern]
     set sd [dict get $rules sd]
-    set pitch [expr {$l + $sd}]
+    set gap [dict get $rules island_gap]
+    set islands [islands $params]
     set active [expr {2 * [string length $pattern]}]
-    set used [expr {($active + 2) * $l + ($active + 3) * $sd + 2 * [dict get $rules side]}]
+    set count [expr {$active + 2 * [llength $islands]}]
+    set length [expr {$count * $l + ($count + [llength $islands]) * $sd + ([llength $islands] - 1) * $gap}]
+    set used [expr {$length + 2 * [dict get $rules side]}]
     if {$used > $strip} {
         error "row of $active fingers needs [expr {$used / 1000.0}] um,\
                more than the [dict get $params strip] um strip"
     }
-    set pad [expr {($strip - $used) / (2 * $pitch)}]
-    set dummies [expr {1 + $pad}]
-    set count [expr {$active + 2 * $dummies}]
-    set length [expr {$count * $l + ($count + 1) * $sd}]
     set x0 [expr {(($strip - $length) / 2) / $grid * $grid}]
 
     set devices [dict get $params devices]
-    set source [dict get $params source]
-    set owners [lrepeat $dummies dummy]
-    foreach letter [split $pattern ""] {
-        lappend owners $letter $letter
-    }
-    lappend owners {*}[lrepeat $dummies dummy]
-
     set fingers {}
-    set regions [list [list $source $x0]]
-    set x [expr {$x0 + $sd}]
-    foreach owner $owners {
-        lappend fingers [list $owner $x]
-        set x [expr {$x + $l}]
+    set regions {}
+    set spans {}
+    set x $x0
+    foreach island $islands {
+        lassign $island source letters
+        set start $x
         lappend regions [list $source $x]
         set x [expr {$x + $sd}]
+        set owners [list dummy {*}[concat {*}[lmap letter $letters {list $letter $letter}]] dummy]
+        foreach owner $owners position [lsearch -all $owners *] {
+            lappend fingers [list $owner $x]
+            set x [expr {$x + $l}]
+            set net $source
+            if {$owner ne "dummy" && $position % 2 == 1} {
+                set net [dict get $devices $owner drain]
+            }
+            lappend regions [list $net $x]
+            set x [expr {$x + $sd}]
+        }
+        lappend spans [dict create source $source x0 $start x1 $x \
+            dummies [list [lindex $fingers end-[expr {[llength $owners] - 1}] 1] [lindex $fingers end 1]] \
+            outer [list [expr {[llength $regions] - [llength $owners] - 1}] [expr {[llength $regions] - 1}]]]
+        set x [expr {$x + $gap}]
     }
-    fix_regions regions $owners $devices
 
-    set result [dict create kit $kit rules $rules pitch $pitch l $l wf $wf \
-        strip $strip used $used length $length x0 $x0 dummies $dummies \
-        fingers $fingers regions $regions]
+    set result [dict create kit $kit rules $rules pitch [expr {$l + $sd}] l $l wf $wf \
+        strip $strip used $used length $length x0 $x0 dummies 1 \
+        fingers $fingers regions $regions islands $spans]
     dict set result widths [device_widths $pattern $devices $wf]
     dict set result counts [device_counts $pattern $devices]
-    set result [dict merge $result [vertical $params $rules $wf]]
-    dict set result spans [gate_spans $fingers $devices $l $dummies]
+    set result [dict merge $result [vertical $params $rules $wf [llength $islands]]]
+    dict set result spans [gate_spans $fingers $devices $l]
     return $result
 }
 
-# X extent of each gate net's fingers, and of the dummies on each side.
-proc ::row::gate_spans {fingers devices l dummies} {
+# X extent of each gate net's fingers.
+proc ::row::gate_spans {fingers devices l} {
     set spans {}
     foreach finger $fingers {
         lassign $finger owner x
-        set net [expr {$owner eq "dummy" ? "" : [dict get $devices $owner gate]}]
-        if {$net eq ""} {
+        if {$owner eq "dummy"} {
             continue
         }
+        set net [dict get $devices $owner gate]
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] x0 x1
             dict set spans $net [list [expr {min($x0, $x)}] [expr {max($x1, $x + $l)}]]
@@ -200,22 +239,7 @@ proc ::row::gate_spans {fingers devices l dummies} {
             dict set spans $net [list $x [expr {$x + $l}]]
         }
     }
-    set count [llength $fingers]
-    set last [lindex $fingers end 1]
-    dict set spans dummy_left [list [lindex $fingers 0 1] [expr {[lindex $fingers $dummies-1 1] + $l}]]
-    dict set spans dummy_right [list [lindex $fingers $count-$dummies 1] [expr {$last + $l}]]
     return $spans
-}
-
-# The drain of a unit sits between its two fingers.
-proc ::row::fix_regions {regionsVar owners devices} {
-    upvar 1 $regionsVar regions
-    set first [lsearch -not $owners dummy]
-    set last [expr {[llength $owners] - 1 - [lsearch -not [lreverse $owners] dummy]}]
-    for {set i $first} {$i < $last} {incr i 2} {
-        set owner [lindex $owners $i]
-        lset regions [expr {$i + 1}] 0 [dict get $devices $owner drain]
-    }
 }
 
 proc ::row::device_counts {pattern devices} {
@@ -250,7 +274,7 @@ proc ::row::device_widths {pattern devices wf} {
 
 # Bottom to top: halo, tap, bottom gate bar, diffusion with its buses over
 # it, top gate bar, halo. The first gate net goes to the top bar.
-proc ::row::vertical {params rules wf} {
+proc ::row::vertical {params rules wf islands} {
     set type [dict get $params type]
     set halo [dict get $rules device $type halo]
     set tap [dict get $rules tap]
@@ -258,11 +282,15 @@ proc ::row::vertical {params rules wf} {
     set gap [dict get $rules bar_gap]
 
     set gates {}
+    set sources {}
     set drains {}
     foreach letter [lsort -unique [split [dict get $params pattern] ""]] {
         set device [dict get $params devices $letter]
         if {[dict get $device gate] ni $gates} {
             lappend gates [dict get $device gate]
+        }
+        if {[source_of $params $letter] ni $sources} {
+            lappend sources [source_of $params $letter]
         }
         if {[dict get $device drain] ni $drains} {
             lappend drains [dict get $device drain]
@@ -270,6 +298,11 @@ proc ::row::vertical {params rules wf} {
     }
     if {[llength $gates] > 2} {
         error "row has [llength $gates] gate nets ([join $gates {, }]), and only two gate bars"
+    }
+    # The dummies of inner island ends tie off on the bottom bar's level.
+    if {[llength $gates] > 1 && $islands > 1} {
+        error "row of $islands islands has [llength $gates] gate nets ([join $gates {, }]),\
+               and the bottom bar would cross the dummies between islands"
     }
 
     if {[dict get $rules device $type well] ne ""} {
@@ -281,7 +314,17 @@ proc ::row::vertical {params rules wf} {
     set top_bar [expr {$diff_y + $wf + $gap}]
     set height [expr {$top_bar + $bar + $halo}]
 
-    set nets [list [dict get $params source] {*}$drains]
+    # A gate on a source or drain net (a diode) takes the bus next to its
+    # bar, and a metal2 strap joins the two.
+    set nets [concat $sources $drains]
+    set top_gate [lindex $gates 0]
+    if {$top_gate in $nets} {
+        set nets [concat [lsearch -all -inline -exact -not $nets $top_gate] [list $top_gate]]
+    }
+    if {[llength $gates] == 2 && [lindex $gates 1] in $nets} {
+        set nets [concat [list [lindex $gates 1]] [lsearch -all -inline -exact -not $nets [lindex $gates 1]]]
+    }
+    set body [dict get $params body]
     set bus [dict get $rules bus]
     set space [dict get $rules bus_space]
     set need [expr {[llength $nets] * $bus + ([llength $nets] - 1) * $space}]
@@ -302,6 +345,8 @@ proc ::row::vertical {params rules wf} {
     if {[llength $gates] == 2} {
         lappend bars [list [lindex $gates 1] $bottom_bar]
     }
+    set straps [lmap bar $bars {expr {[lindex $bar 0] in $nets ? [lindex $bar 0] : [continue]}}]
     return [dict create height $height tap_y $tap_y diff_y $diff_y \
-        bottom_bar $bottom_bar top_bar $top_bar buses $buses bars $bars gates $gates]
+        bottom_bar $bottom_bar top_bar $top_bar buses $buses bars $bars gates $gates \
+        straps $straps body_port [expr {$body ni $sources}]]
 }

@@ -12,7 +12,7 @@ namespace eval benchtest {
     variable top $::top
     variable scratch [file join $::top build test bench]
     variable design [::bowstrip::design::load [file join $::top designs fdfc_ota design.tcl]]
-    variable cells {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota}
+    variable cells {bias p_tail p_sources p_cascodes p_cascode_replica ota_pair pair_replica n_cascodes n_cascode_replica ota_sinks cmfb wake fdfc_ota}
     variable runs {}
     file delete -force $scratch
     file mkdir $scratch

@@ -11,7 +11,7 @@ namespace eval netlisttest {
     variable top $::top
     variable scratch [file join $::top build test netlist]
     variable design [::bowstrip::design::load [file join $::top designs fdfc_ota design.tcl]]
-    variable cells {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake fdfc_ota}
+    variable cells {bias p_tail p_sources p_cascodes p_cascode_replica ota_pair pair_replica n_cascodes n_cascode_replica ota_sinks cmfb wake fdfc_ota}
     file delete -force $scratch
     file mkdir $scratch
 }
@@ -63,7 +63,8 @@ proc netlisttest::instances {texts} {
     return $counts
 }
 
-# Instance counts that the sizes file asks for: fingers, or one a passive.
+# Instance counts that the sizes file asks for: fingers, the segments of a
+# resistor, or one a capacitor.
 proc netlisttest::expected {kit} {
     set sizes [load [sizes $kit]]
     set counts {}
@@ -71,7 +72,7 @@ proc netlisttest::expected {kit} {
         dict set counts [string tolower $name] [dict get $device fingers]
     }
     dict for {name passive} [dict get $sizes passives] {
-        dict set counts [string tolower $name] 1
+        dict set counts [string tolower $name] [expr {[dict exists $passive segments] ? [llength [dict get $passive segments]] : 1}]
     }
     return $counts
 }
@@ -103,7 +104,7 @@ foreach kit {sky130 sg13g2} {
 test netlist-1.3 {top cell pins in the plan's order and one instance a row} {
     set lines [split [dict get [netlisttest::texts sky130] fdfc_ota] \n]
     list [lindex $lines 1] [lmap line [lrange $lines 2 end-2] {lindex $line end}]
-} {{.subckt fdfc_ota vdd vss inp inn outp outn vcmref en ph1 ph2 cmfb} {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake}}
+} {{.subckt fdfc_ota vdd vss inp inn outp outn vcmref en ph1 ph2 cmfb} {bias p_tail p_sources p_cascodes p_cascode_replica ota_pair pair_replica n_cascodes n_cascode_replica ota_sinks cmfb wake}}
 
 test netlist-1.4 {drawn rows keep the ports of their layouts} {
     set texts [netlisttest::texts sky130]
@@ -115,13 +116,37 @@ test netlist-1.4 {drawn rows keep the ports of their layouts} {
 test netlist-1.5 {a net inside one row is not a port} {
     set texts [netlisttest::texts sky130]
     set ports [lrange [lindex [split [dict get $texts bias] \n] 1] 2 end]
-    list [expr {"rcore" in $ports}] [expr {"vbp" in $ports}] [expr {"vbias" in $ports}]
-} {0 1 1}
+    list [expr {"rcore" in $ports}] [expr {"kickd" in $ports}] [expr {"vbp" in $ports}] [expr {"vbnc" in $ports}]
+} {0 0 1 1}
 
-test netlist-1.6 {the poly resistor's body on the substrate net} {
-    set line [lsearch -inline -regexp [split [dict get [netlisttest::texts sky130] bias] \n] {^xrb }]
-    lrange $line 0 3
-} {xrb vdd rcore vss}
+test netlist-1.6 {the poly resistor's segments in series, each body on the substrate net} {
+    set lines [lsearch -all -inline -regexp [split [dict get [netlisttest::texts sky130] bias] \n] {^xrb_}]
+    list [lrange [lindex $lines 0] 0 3] [lrange [lindex $lines 1] 0 3] [lrange [lindex $lines end] 1 3]
+} {{xrb_1 vdd rb_1 vss} {xrb_2 rb_1 rb_2 vss} {rb_5 rcore vss}}
+
+test netlist-1.7 {segment lengths add up to the resistor's length} {
+    set sizes [netlisttest::load [netlisttest::sizes sky130]]
+    set total 0.0
+    foreach line [lsearch -all -inline -regexp [split [dict get [netlisttest::texts sky130] bias] \n] {^xrbn_}] {
+        regexp {l=([0-9.e-]+)} $line -> l
+        set total [expr {$total + $l}]
+    }
+    expr {abs($total * 1e-6 - [dict get $sizes passives RBN l]) < 1e-12}
+} 1
+
+test netlist-1.8 {segments that do not add up to the length are refused} {
+    set sizes [netlisttest::load [netlisttest::sizes sky130]]
+    set pieces [lreplace [dict get $sizes passives RB segments] 0 0 1e-5]
+    set path [netlisttest::changed sky130 short_segments [list dict set sizes passives RB segments $pieces]\n[list set sizes]]
+    lindex [netlisttest::bowstrip --kit sky130 --sizes $path --build [file join $netlisttest::scratch short_segments_out]] 1
+} -match glob -result {*the segments of RB add up to * m, not its l * m}
+
+test netlist-1.9 {a garbled segment is refused} {
+    set sizes [netlisttest::load [netlisttest::sizes sky130]]
+    set pieces [lreplace [dict get $sizes passives RB segments] 0 0 2o-5]
+    set path [netlisttest::changed sky130 garbled_segment [list dict set sizes passives RB segments $pieces]\n[list set sizes]]
+    lindex [netlisttest::bowstrip --kit sky130 --sizes $path --build [file join $netlisttest::scratch garbled_segment_out]] 1
+} -match glob -result {*segment '2o-5' of RB is not a positive length}
 
 test netlist-1.7 {bench parameters carry the Cs and Cc and the predicted supply of the sizes file} {
     set sizes [netlisttest::load [netlisttest::sizes sky130]]
@@ -268,7 +293,7 @@ test netlist-3.15 {dummies of a device: the last fingers, tied to its body, and 
     set active [llength [lsearch -all -regexp $lines {^xm11_\d+ tail vbp vdd vdd }]]
     set tied [lsearch -all -inline -regexp $lines {^xm11_d\d+ }]
     set prints [::bowstrip::netlist::op_prints $kit $netlisttest::design $parts xdut]
-    regexp {let op_id = abs\(@m\.xdut\.xp_sources\.xm11_1\.[^\n]*\)\*(\d+)\n} $prints -> counted
+    regexp {let op_id = abs\(@m\.xdut\.xp_tail\.xm11_1\.[^\n]*\)\*(\d+)\n} $prints -> counted
     list [expr {$active == $fingers - 3}] [llength $tied] [lindex [lindex $tied 0] 1 4] [lsort -unique [lrange [lindex $tied 0] 1 4]] \
         [expr {$counted == $fingers - 3}]
 } {1 3 {} vdd 1}
@@ -295,7 +320,7 @@ test netlist-4.1 {the command writes every cell, the bench parameters and the pr
     set out [file join $netlisttest::scratch cli_out]
     lassign [netlisttest::bowstrip --kit sky130 --sizes [netlisttest::sizes sky130] --build $out] status
     list $status [lsort [lmap path [glob -directory [file join $out sky130 fdfc_ota] *] {file tail $path}]]
-} {0 {bench_params.spice bias.spice cmfb.spice fdfc_ota.spice n_cascodes.spice op_prints.ctl ota_pair.spice ota_sinks.spice p_cascodes.spice p_sources.spice wake.spice}}
+} {0 {bench_params.spice bias.spice cmfb.spice fdfc_ota.spice n_cascode_replica.spice n_cascodes.spice op_prints.ctl ota_pair.spice ota_sinks.spice p_cascode_replica.spice p_cascodes.spice p_sources.spice p_tail.spice pair_replica.spice wake.spice}}
 
 # ngspice expands the netlist with the kit's models; each instance path of a
 # row is counted once, whatever elements the kit's subcircuit holds.

@@ -22,33 +22,34 @@ test row-1.1 {pair of 40 um devices in 2.5 um fingers} {
     set plan [row::plan sky130 [case pair]]
     list [dict get $plan counts] [dict get $plan widths] [dict get $plan dummies] \
         [llength [dict get $plan fingers]]
-} {{M12 16 M13 16} {M12 40000 M13 40000} 2 36}
+} {{M12 16 M13 16} {M12 40000 M13 40000} 1 34}
 
 test row-1.2 {row width against a hand calculation of the pitch} {
-    # L = 1 um and 0.29 um contact regions give a 1.29 um pitch. 36 fingers
-    # and the closing region: 36 x 1.29 + 0.29 = 46.73 um of diffusion.
+    # L = 1 um and 0.29 um contact regions give a 1.29 um pitch. 34 fingers
+    # and the closing region: 34 x 1.29 + 0.29 = 44.15 um of diffusion, and
+    # 0.5 um to each strip edge.
     set plan [row::plan sky130 [case pair]]
     list [dict get $plan pitch] [dict get $plan length] [dict get $plan used]
-} {1290 46730 45150}
+} {1290 44150 45150}
 
 test row-1.3 {row centred in the strip} {
     set plan [row::plan sky130 [case pair]]
     set left [dict get $plan x0]
     set right [expr {[dict get $plan strip] - $left - [dict get $plan length]}]
     list $left $right
-} {1635 1635}
+} {2925 2925}
 
 test row-1.4 {sinks of 16, 16 and 4 um in 2 um fingers, no padding} {
     set plan [row::plan sky130 [case sinks]]
     list [dict get $plan counts] [dict get $plan dummies] [dict get $plan length]
 } {{M20 8 M21 8 MR20 2} 1 46090}
 
-test row-1.5 {two more pitches of room add one dummy each side} {
-    # 45.15 um used and a 1.29 um pitch: the second dummy fits from 47.73 um.
-    set narrow [row::plan sky130 [with [case pair] strip 47.725]]
-    set wide [row::plan sky130 [with [case pair] strip 47.73]]
-    list [dict get $narrow dummies] [dict get $wide dummies]
-} {1 2}
+test row-1.5 {a wider strip pads with empty space, not dummies} {
+    set narrow [row::plan sky130 [with [case pair] strip 47.73]]
+    set wide [row::plan sky130 [with [case pair] strip 100]]
+    list [dict get $narrow dummies] [llength [dict get $narrow fingers]] \
+        [dict get $wide dummies] [llength [dict get $wide fingers]] [dict get $wide x0]
+} {1 34 1 34 27925}
 
 test row-1.6 {row exactly as wide as the strip} {
     dict get [row::plan sky130 [with [case pair] strip 45.15]] dummies
@@ -78,10 +79,13 @@ test row-2.2 {gate spans in both orders of the pattern} {
         [dict get $baab spans inp] [dict get $baab spans inn]
 } {{4985 15015} {7565 12435} {7565 12435} {4985 15015}}
 
-test row-2.3 {dummy spans on each side} {
+test row-2.3 {dummy fingers at the ends of the island} {
+    # 10 fingers and 11 regions: 10 + 3.19 = 13.19 um, from (20 - 13.19) / 2 = 3.405 um;
+    # the right dummy nine pitches of 1.29 um after the left one.
     set plan [row::plan sky130 [case small]]
-    list [dict get $plan dummies] [dict get $plan spans dummy_left] [dict get $plan spans dummy_right]
-} {3 {1115 4695} {15305 18885}}
+    set island [lindex [dict get $plan islands] 0]
+    list [dict get $plan dummies] [dict get $island x0] [dict get $island dummies] [dict get $island outer]
+} {1 3405 {3695 15305} {0 10}}
 
 test row-2.4 {pattern not mirrored about the axis} -body {
     row::plan sky130 [with [case small] pattern AABB]
@@ -162,9 +166,10 @@ test row-3.13 {finger too narrow for its buses} -body {
     }]
 } -returnCodes error -result {4 source and drain buses need 1.7 um, and a 1.5 um finger leaves 1.38 um}
 
-test row-3.14 {body apart from the source} -body {
-    row::plan sky130 [with [case pair] body vdd]
-} -returnCodes error -result {body vdd differs from the common source tail, which this row cell does not draw}
+test row-3.14 {body apart from the source gets a port of its own} {
+    list [dict get [row::plan sky130 [with [case pair] body vdd]] body_port] \
+        [dict get [row::plan sky130 [case pair]] body_port]
+} {1 0}
 
 test row-3.15 {parameters that are not a dict} -body {
     row::plan sky130 {type pfet wf}
@@ -174,6 +179,82 @@ test row-3.16 {sizes file with the first cells} {
     set rows [dict get [case sizes_sky130] rows]
     lmap cell {ota_pair ota_sinks} {dict get [row::plan sky130 [dict get $rows $cell]] widths}
 } {{M12 40000 M13 40000} {M20 16000 M21 16000 MR20 4000}}
+
+# SEPARATE SOURCES
+
+test row-4.1 {a change of source starts an island} {
+    set plan [row::plan sky130 [case cascodes]]
+    lmap island [dict get $plan islands] {dict get $island source}
+} {srcn srcp srcn}
+
+test row-4.2 {sources and drains of the first island} {
+    set plan [row::plan sky130 [case cascodes]]
+    lmap region [lrange [dict get $plan regions] 0 6] {lindex $region 0}
+} {srcn srcn outn srcn outn srcn srcn}
+
+test row-4.3 {row of islands against a hand calculation} {
+    # 16 fingers and 2 dummies an island: 22 fingers of 1 um, 25 regions of
+    # 0.29 um and two gaps of 0.4 um give 30.05 um; (32 - 30.05) / 2 = 0.975 um.
+    set plan [row::plan sky130 [case cascodes]]
+    list [dict get $plan length] [dict get $plan used] [dict get $plan x0] \
+        [expr {[dict get $plan strip] - [dict get $plan x0] - [dict get $plan length]}]
+} {30050 31050 975 975}
+
+test row-4.4 {islands padded with empty space in a wide strip} {
+    set plan [row::plan sky130 [with [case cascodes] strip 100]]
+    list [llength [dict get $plan fingers]] [dict get $plan x0]
+} {22 34975}
+
+test row-4.5 {row of islands exactly as wide as the strip} {
+    dict get [row::plan sky130 [with [case cascodes] strip 31.05]] used
+} 31050
+
+test row-4.6 {row of islands just wider than the strip} -body {
+    row::plan sky130 [with [case cascodes] strip 31.045]
+} -returnCodes error -result {row of 16 fingers needs 31.05 um, more than the 31.045 um strip}
+
+test row-4.7 {separate sources whose pattern does not read the same from both ends} -body {
+    row::plan sky130 [with [case cascodes] pattern AABBBBA]
+} -returnCodes error -result {pattern AABBBBA is not mirrored about the axis}
+
+test row-4.8 {buses of both sources and both drains} {
+    lmap bus [dict get [row::plan sky130 [case cascodes]] buses] {lindex $bus 0}
+} {srcn srcp outn outp}
+
+test row-4.9 {finger just too narrow for four buses} -body {
+    row::plan sky130 [with [case cascodes] wf 1.815 devices {
+        A {name M16 gate vbpc drain outn source srcn}
+        B {name M17 gate vbpc drain outp source srcp}
+    }]
+} -returnCodes error -result {4 source and drain buses need 1.7 um, and a 1.815 um finger leaves 1.695 um}
+
+test row-4.10 {two gate nets across islands} -body {
+    row::plan sky130 [with [case cascodes] devices {
+        A {name M16 gate vbpc drain outn source srcn}
+        B {name M17 gate other drain outp source srcp}
+    }]
+} -returnCodes error -result {row of 3 islands has 2 gate nets (vbpc, other), and the bottom bar would cross the dummies between islands}
+
+test row-4.11 {a device with no source in a row with no common source} -body {
+    row::plan sky130 [with [case cascodes] devices {
+        A {name M16 gate vbpc drain outn source srcn}
+        B {name M17 gate vbpc drain outp}
+    }]
+} -returnCodes error -result {device B (M17) has no source, and the row no common source}
+
+test row-4.12 {the body is a port where no island sits on it} {
+    dict get [row::plan sky130 [case cascodes]] body_port
+} 1
+
+test row-4.13 {a diode's gate net takes the bus next to its bar, with a strap} {
+    set plan [row::plan sky130 [dict create type pfet wf 2.5 l 0.5 strip 20 source rtail body rtail \
+        pattern RR devices {R {name MR12 gate vbias drain vbias}}]]
+    list [lmap bus [dict get $plan buses] {lindex $bus 0}] [dict get $plan straps]
+} {{rtail vbias} vbias}
+
+test row-4.14 {no strap where the gate is on no bus} {
+    dict get [row::plan sky130 [case cascodes]] straps
+} {}
 
 # SIZES FILE
 

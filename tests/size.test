@@ -280,6 +280,66 @@ test size-5.3 {a sizes file with a garbled finger count fails} -body {
     ::bowstrip::size::read_sizes $ctx $path
 } -returnCodes error -match glob -result {sizes file */garbled_sizes.tcl: fingers of M12 is '1o', not a positive number}
 
+test size-5.4 {a sizes file with two odd unit counts in one row is refused} -body {
+    set ctx [::bowstrip::size::context sky130]
+    set text [::bowstrip::size::sizes_text $ctx [::bowstrip::size::read_sizes $ctx \
+        [file join $sizetest::top build sky130 fdfc_ota sizes.tcl]]]
+    set text [regsub -all {(M1[45] .type pfet l \S+ wf \S+ fingers) [0-9]+} $text {\1 6}]
+    set path [file join $sizetest::top build test size odd_sizes.tcl]
+    set out [open $path w]
+    puts $out $text
+    close $out
+    ::bowstrip::size::read_sizes $ctx $path
+} -returnCodes error -result {row p_sources: M14 and M15 have odd unit counts, and only one device can take the centre}
+
+# ROW PATTERNS
+
+test size-7.1 {a device of odd fingers is refused} -body {
+    ::bowstrip::size::units p_sources {M14 M15} {M14 {fingers 8} M15 {fingers 7}}
+} -returnCodes error -result {row p_sources: M15 has 7 fingers, not whole units of two}
+
+test size-7.2 {one odd unit count takes the centre} {
+    ::bowstrip::size::units p_sources {M14 M15 MR14} {M14 {fingers 8} M15 {fingers 8} MR14 {fingers 2}}
+} {{M14 4 M15 4 MR14 1} MR14}
+
+test size-7.3 {the larger count interleaves, in both orders} {
+    set letters {M14 A M15 B MR14 R}
+    list [::bowstrip::size::pattern p_sources $letters {M14 4 M15 4 MR14 2} {} 0] \
+        [::bowstrip::size::pattern p_sources $letters {M14 2 M15 2 MR14 4} {} 0]
+} {ABABRRBABA ABRRRRBA}
+
+test size-7.4 {separate sources keep one block a side} {
+    ::bowstrip::size::pattern p_cascodes {M16 A M17 B} {M16 4 M17 4} {} 1
+} AABBBBAA
+
+test size-7.5 {a common-source pair repeats ABBA} {
+    ::bowstrip::size::pattern ota_pair {M12 A M13 B} {M12 4 M13 4} {} 0
+} ABBAABBA
+
+test size-7.6 {the odd device at the centre} {
+    ::bowstrip::size::pattern n_cascodes {M18 A M19 B MR18 R} {M18 2 M19 2 MR18 3} MR18 1
+} ABRRRBA
+
+test size-7.7 {every written row plans and mirrors, on both kits} {
+    set found {}
+    foreach kit {sky130 sg13g2} {
+        set ctx [::bowstrip::size::context $kit]
+        set sizing [::bowstrip::size::read_sizes $ctx [file join $sizetest::top build $kit fdfc_ota sizes.tcl]]
+        foreach {row params} [::bowstrip::size::row_params $ctx $sizing] {
+            set plan [::row::plan $kit $params]
+            set pattern [dict get $params pattern]
+            lappend found [expr {$pattern eq [string reverse $pattern] && [dict get $plan used] <= [dict get $plan strip]}]
+        }
+    }
+    lsort -unique $found
+} 1
+
+test size-7.8 {rows of the sizes file are every matched row of the design} {
+    set ctx [::bowstrip::size::context sky130]
+    set sizing [::bowstrip::size::read_sizes $ctx [file join $sizetest::top build sky130 fdfc_ota sizes.tcl]]
+    lsort [dict keys [::bowstrip::size::row_params $ctx $sizing]]
+} {n_cascode_replica n_cascodes ota_pair ota_sinks p_cascode_replica p_cascodes p_sources p_tail pair_replica}
+
 # COMMAND LINE
 
 namespace eval ::sizetest {

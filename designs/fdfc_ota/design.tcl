@@ -17,8 +17,24 @@ dict set design labelled {vbias ready tcap vbp vbn vbpc vbnc}
 dict set design substrate vss          ;# body of the poly resistors
 
 # ROWS OF THE STRIP, TOP TO BOTTOM
-# Each row is a cell of its own.
-dict set design rows {bias p_sources p_cascodes ota_pair n_cascodes ota_sinks cmfb wake}
+# Each row is a cell of its own. The tail, the replica source and the two
+# replica cascodes have rows apart from the sources and cascodes, because
+# six source and drain buses do not fit over one finger of either kit. The
+# replica pair, as wide as one half of the input pair, has a row of its own.
+dict set design rows {bias p_tail p_sources p_cascodes p_cascode_replica ota_pair pair_replica
+    n_cascodes n_cascode_replica ota_sinks cmfb wake}
+
+# COMPOSED ROWS
+# The bias, CMFB and wake-up rows are leaf cells in two bands, left to
+# right: transistors below, capacitors and resistors above. A name with N
+# and P devices (MC1N, MC1P) is their transmission gate or inverter, and a
+# braced pair of capacitors is a matched pair. The CMFB row mirrors its two
+# sides about the axis, with the clock inverters at the centre.
+dict set design composed {
+    bias {bottom {MG1 MS3 MS1 MB1 MB2 MB5 MB8 MB3 MB4 MB7 MB6 MS2 MG2} top {RB RBN RBP}}
+    cmfb {bottom {MC3 MC1 MC2N MC4N MI1 MI2 MC8N MC6N MC5 MC7} top {Cc1 {Cs1 Cs2} Cc2}}
+    wake {bottom {MT1 MT2 MW1 MW2 MW3 MW4N MW5N MW4P MW5P MP3N MP1 MP2 MP4N} top {CT}}
+}
 
 # MARGINS AT THE WORST CORNER
 # Each row keeps this much beyond its limit. The noise row is a stretch
@@ -132,7 +148,7 @@ dict set design roles {
 # MB2 sits in a well of its own on its source, so that RB carries its whole
 # drain current, body current included, and it sees no body effect.
 dict set design devices {
-    M11  {type pfet role tail     class saturation row p_sources  nets {tail vbp vdd vdd}}
+    M11  {type pfet role tail     class saturation row p_tail     nets {tail vbp vdd vdd}}
     M12  {type pfet role pair     class saturation row ota_pair   nets {foldp inp tail tail}}
     M13  {type pfet role pair     class saturation row ota_pair   nets {foldn inn tail tail}}
     M14  {type pfet role source   class saturation row p_sources  nets {srcn vbp vdd vdd}}
@@ -156,11 +172,11 @@ dict set design devices {
     MB8  {type pfet role pcascode_diode  class saturation row bias nets {vbpc vbpc pshift vdd}}
     RBP  {type resistor role pcascode_shift class resistor row bias nets {vdd pshift}}
 
-    MR11 {type pfet role replica_tail     class saturation row p_sources  nets {rtail vbp vdd vdd}}
-    MR12 {type pfet role replica_pair     class saturation row bias       nets {vbias vbias rtail rtail}}
+    MR11 {type pfet role replica_tail     class saturation row p_tail     nets {rtail vbp vdd vdd}}
+    MR12 {type pfet role replica_pair     class saturation row pair_replica nets {vbias vbias rtail rtail}}
     MR14 {type pfet role replica_source   class saturation row p_sources  nets {rsource vbp vdd vdd}}
-    MR16 {type pfet role replica_pcascode class saturation row p_cascodes nets {vbias vbpc rsource vdd}}
-    MR18 {type nfet role replica_ncascode class saturation row n_cascodes nets {vbias vbnc replica vss}}
+    MR16 {type pfet role replica_pcascode class saturation row p_cascode_replica nets {vbias vbpc rsource vdd}}
+    MR18 {type nfet role replica_ncascode class saturation row n_cascode_replica nets {vbias vbnc replica vss}}
     MR20 {type nfet role replica_sink     class saturation row ota_sinks  nets {replica vbias vss vss}}
 
     MS3  {type pfet role kick_diode     class startup row bias nets {kickd kickd vbp vdd}}

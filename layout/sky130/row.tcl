@@ -26,12 +26,14 @@ proc ::row::sky130::draw {cell params} {
     set right [expr {$left + [dict get $plan length]}]
     set diff_y [dict get $plan diff_y]
     set top [expr {$diff_y + [dict get $plan wf]}]
-    rect [dict get $device diff] $left $diff_y $right $top
+    foreach island [dict get $plan islands] {
+        rect [dict get $device diff] [dict get $island x0] $diff_y [dict get $island x1] $top
+    }
 
     fingers $plan $params
-    regions $plan $device
+    regions $plan $device [dict get $params body]
     bars $plan
-    tap $plan $device
+    tap $plan $device [dict get $params body]
     buses $plan
 
     if {[dict get $device well] ne ""} {
@@ -75,8 +77,9 @@ proc ::row::sky130::fingers {plan params} {
 # SOURCE AND DRAIN STRIPES
 
 # Every region gets a contact stripe, li, mcon and a metal1 stripe, and a
-# via1 onto the bus of its net. The two outer regions also run down to the tap.
-proc ::row::sky130::regions {plan device} {
+# via1 onto the bus of its net. The outer regions of an island on the body
+# run down to the tap; those of other islands reach only the dummy bars.
+proc ::row::sky130::regions {plan device body} {
     set rules [dict get $plan rules]
     set sd [dict get $rules sd]
     set contact [dict get $rules contact]
@@ -89,7 +92,13 @@ proc ::row::sky130::regions {plan device} {
     set diff_y [dict get $plan diff_y]
     set top [expr {$diff_y + [dict get $plan wf]}]
     set tap_mid [expr {[dict get $plan tap_y] + [dict get $rules tap] / 2}]
-    set last [expr {[llength [dict get $plan regions]] - 1}]
+    set bar_contact [expr {[dict get $plan bottom_bar] + [dict get $rules bar_contact_inset]}]
+    set outer {}
+    foreach island [dict get $plan islands] {
+        foreach index [dict get $island outer] {
+            dict set outer $index [expr {[dict get $island source] eq $body}]
+        }
+    }
 
     set index 0
     foreach region [dict get $plan regions] {
@@ -101,9 +110,12 @@ proc ::row::sky130::regions {plan device} {
         set y1 [expr {$top - $end}]
         set li0 [expr {$y0 - $li_ext}]
         set m0 [expr {$y0 - $m1_ext}]
-        if {$index == 0 || $index == $last} {
-            set li0 $tap_mid
-            set m0 $tap_mid
+        if {[dict exists $outer $index]} {
+            set li0 $bar_contact
+            if {[dict get $outer $index]} {
+                set li0 $tap_mid
+                set m0 $tap_mid
+            }
         }
         rect [dict get $device diff_contact] $c0 $y0 $c1 $y1
         rect locali $c0 $li0 $c1 [expr {$y1 + $li_ext}]
@@ -123,8 +135,8 @@ proc ::row::sky130::regions {plan device} {
 # GATE BARS
 
 # A bar is poly, contact, li, mcon, metal1, via1 and metal2 over the span of
-# its fingers. Dummies on each side get a poly bar of their own whose li runs
-# to the outer source stripe.
+# its fingers. Every dummy gets a poly bar of its own whose li runs to the
+# outer source stripe of its island.
 proc ::row::sky130::bars {plan} {
     set rules [dict get $plan rules]
     set bar [dict get $rules bar]
@@ -148,25 +160,33 @@ proc ::row::sky130::bars {plan} {
         rect via1 [expr {$x0 + $inset}] $v0 [expr {$x1 - $inset}] [expr {$v0 + $via}]
         rect metal2 $x0 $m0 $x1 [expr {$m0 + $bus}]
         label_port $net $x0 $m0 $x1 [expr {$m0 + $bus}]
+        if {$net in [dict get $plan straps]} {
+            set bus_y [lindex [lsearch -inline -index 0 -exact [dict get $plan buses] $net] 1]
+            rect metal2 $x0 [::tcl::mathfunc::min $m0 $bus_y] [expr {$x0 + $bus}] \
+                [::tcl::mathfunc::max [expr {$m0 + $bus}] [expr {$bus_y + $bus}]]
+        }
     }
 
     set regions [dict get $plan regions]
     set y [dict get $plan bottom_bar]
     set c0 [expr {$y + $inset}]
     set c1 [expr {$c0 + $contact}]
-    foreach side {dummy_left dummy_right} outer {0 end} {
-        lassign [dict get $plan spans $side] x0 x1
-        set ox [lindex $regions $outer 1]
-        set o0 [expr {$ox + ([dict get $rules sd] - $contact) / 2}]
-        rect poly $x0 $y $x1 [expr {$y + $bar}]
-        rect pc [expr {$x0 + $inset}] $c0 [expr {$x1 - $inset}] $c1
-        rect locali [::tcl::mathfunc::min $x0 $o0] $c0 [::tcl::mathfunc::max $x1 [expr {$o0 + $contact}]] $c1
+    set l [dict get $plan l]
+    foreach island [dict get $plan islands] {
+        foreach x0 [dict get $island dummies] outer [dict get $island outer] {
+            set x1 [expr {$x0 + $l}]
+            set ox [lindex $regions $outer 1]
+            set o0 [expr {$ox + ([dict get $rules sd] - $contact) / 2}]
+            rect poly $x0 $y $x1 [expr {$y + $bar}]
+            rect pc [expr {$x0 + $inset}] $c0 [expr {$x1 - $inset}] $c1
+            rect locali [::tcl::mathfunc::min $x0 $o0] $c0 [::tcl::mathfunc::max $x1 [expr {$o0 + $contact}]] $c1
+        }
     }
 }
 
 # TAP
 
-proc ::row::sky130::tap {plan device} {
+proc ::row::sky130::tap {plan device body} {
     set rules [dict get $plan rules]
     set inset [dict get $rules tap_contact_inset]
     set contact [dict get $rules contact]
@@ -181,8 +201,14 @@ proc ::row::sky130::tap {plan device} {
     rect locali [expr {$left + $inset - [dict get $rules li_ext]}] $c0 \
         [expr {$right - $inset + [dict get $rules li_ext]}] $c1
     rect viali [expr {$left + $inset}] $c0 [expr {$right - $inset}] $c1
-    rect metal1 [expr {$left + $inset - $m1_ext}] [expr {$c0 - $m1_ext}] \
-        [expr {$right - $inset + $m1_ext}] [expr {$c1 + $m1_ext}]
+    set m0 [expr {$c0 - $m1_ext}]
+    set m1 [expr {$c1 + $m1_ext}]
+    rect metal1 [expr {$left + $inset - $m1_ext}] $m0 [expr {$right - $inset + $m1_ext}] $m1
+    if {[dict get $plan body_port]} {
+        box values [expr {($left + $inset) / 5}] [expr {$m0 / 5}] [expr {($right - $inset) / 5}] [expr {$m1 / 5}]
+        label $body c metal1
+        port make
+    }
 }
 
 # BUSES AND PORTS

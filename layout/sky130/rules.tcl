@@ -22,6 +22,7 @@ dict set rules bus 320                ;# metal2 bus height
 dict set rules bus_space 140          ;# met2.2
 dict set rules bus_inset 60           ;# bus edge inside the diffusion edge
 dict set rules well_around 330        ;# diff/tap.17 and diff/tap.19
+dict set rules island_gap 400         ;# diff/tap.23 asks 300; metal1 stripes keep 370
 
 dict set rules device pfet model sky130_fd_pr__pfet_g5v0d10v5
 dict set rules device pfet diff mvpdiff

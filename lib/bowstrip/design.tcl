@@ -1,7 +1,7 @@
 package require Tcl 8.6
 package provide bowstrip::design 0.1
 namespace eval ::bowstrip::design {
-    variable required {name load clock frequency vicm vcmref pins labelled substrate rows strip_growth margins budgets branches roles devices}
+    variable required {name load clock frequency vicm vcmref pins labelled substrate rows composed strip_growth margins budgets branches roles devices}
     variable classes {saturation dummy startup timer switch resistor capacitor}
     variable types {nfet pfet resistor capacitor}
 }

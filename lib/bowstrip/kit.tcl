@@ -8,7 +8,7 @@ namespace eval ::bowstrip::kit {
     variable corner_keys {section temp vdd res cap}
     variable device_keys {model polarity finger_width lengths instance probe noise}
     variable passive_keys {
-        resistor {model width instance min_length corners}
+        resistor {model width instance min_length max_segment corners}
         capacitor {model instance min_side corners}
     }
     variable passive_figures {resistor {sheet end} capacitor {area perimeter}}
@@ -118,7 +118,7 @@ proc ::bowstrip::kit::check_passives {kit name} {
                 }
             }
         }
-        foreach key {width min_length min_side max_side} {
+        foreach key {width min_length max_segment min_side max_side} {
             if {[dict exists $entry $key]} {
                 on_grid [dict get $entry $key] $grid "kit $name: $part $key"
             }
@@ -183,6 +183,48 @@ proc ::bowstrip::kit::resistor_length {kit corner ohms} {
 
 proc ::bowstrip::kit::length {count grid} {
     format %.10g [expr {$count * $grid}]
+}
+
+# A resistor is drawn as straight segments of at most max_segment joined in
+# metal, as few as can be, their lengths on the grid and at most one step
+# apart; the netlist writes the same segments.
+proc ::bowstrip::kit::segments {kit length} {
+    set grid [dict get $kit grid]
+    on_grid $length $grid "kit [dict get $kit name]: resistor"
+    set total [steps $length $grid]
+    set most [steps [dict get $kit resistor max_segment] $grid]
+    set count [expr {($total + $most - 1) / $most}]
+    set base [expr {$total / $count}]
+    set longer [expr {$total - $base * $count}]
+    set pieces {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend pieces [length [expr {$base + ($index < $longer)}] $grid]
+    }
+    return $pieces
+}
+
+# Ohms of a resistor drawn as its segments: each brings its own two heads.
+proc ::bowstrip::kit::series_resistance {kit corner length} {
+    set ohms 0.0
+    foreach piece [segments $kit $length] {
+        set ohms [expr {$ohms + [resistance $kit $corner $piece]}]
+    }
+    return $ohms
+}
+
+# The shortest length whose segments give at least the requested ohms.
+proc ::bowstrip::kit::series_length {kit corner ohms} {
+    set end [dict get [passive_corner $kit resistor $corner] end]
+    set count 1
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set length [resistor_length $kit $corner [expr {$ohms - ($count - 1) * $end}]]
+        set found [llength [segments $kit $length]]
+        if {$found == $count} {
+            return $length
+        }
+        set count $found
+    }
+    error "kit [dict get $kit name]: resistor: no segment count settles for $ohms ohm"
 }
 
 # Farads of the kit's capacitor, sides in metres.

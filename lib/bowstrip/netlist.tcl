@@ -80,6 +80,19 @@ proc ::bowstrip::netlist::check_part {path name entry described} {
     if {"fingers" in $keys && (![string is integer -strict [dict get $entry fingers]] || [dict get $entry fingers] < 1)} {
         error "sizes file $path: fingers of $name is '[dict get $entry fingers]', not a whole number of at least 1"
     }
+    if {[dict exists $entry segments]} {
+        set pieces [dict get $entry segments]
+        set total 0.0
+        foreach piece $pieces {
+            if {![::bowstrip::kit::is_number $piece] || $piece <= 0} {
+                error "sizes file $path: segment '$piece' of $name is not a positive length"
+            }
+            set total [expr {$total + $piece}]
+        }
+        if {![llength $pieces] || abs($total - [dict get $entry l]) > 1e-12} {
+            error "sizes file $path: the segments of $name add up to $total m, not its l [dict get $entry l] m"
+        }
+    }
     if {[dict exists $entry dummies]} {
         set dummies [dict get $entry dummies]
         if {"fingers" ni $keys || ![string is integer -strict $dummies] || $dummies < 0
@@ -145,6 +158,9 @@ proc ::bowstrip::netlist::finger_name {name finger} {
 proc ::bowstrip::netlist::passive {kit name part substrate} {
     set type [dict get $part type]
     lassign [dict get $part nets] a b
+    if {$type eq "resistor" && [dict exists $part segments]} {
+        return [segments $kit $name $part $substrate]
+    }
     set values [list name x[string tolower $name] w_um [um [dict get $part w]] l_um [um [dict get $part l]]]
     if {$type eq "resistor"} {
         lappend values a $a b $b body $substrate
@@ -152,6 +168,23 @@ proc ::bowstrip::netlist::passive {kit name part substrate} {
         lappend values top $a bottom $b
     }
     fill [dict get $kit $type instance] $values
+}
+
+# A resistor as the segments its layout draws, in series through nodes
+# named after it.
+proc ::bowstrip::netlist::segments {kit name part substrate} {
+    lassign [dict get $part nets] a b
+    set pieces [dict get $part segments]
+    set lines {}
+    set from $a
+    foreach piece $pieces index [lsearch -all $pieces *] {
+        set number [expr {$index + 1}]
+        set to [expr {$number == [llength $pieces] ? $b : "[string tolower $name]_$number"}]
+        lappend lines [fill [dict get $kit resistor instance] [list name x[string tolower $name]_$number \
+            w_um [um [dict get $part w]] l_um [um $piece] a $from b $to body $substrate]]
+        set from $to
+    }
+    join $lines \n
 }
 
 # CELLS

@@ -124,10 +124,13 @@ proc ::bowstrip::report::sizing {ctx found chosen} {
     }
     lappend lines "" "Rows at their worst corner" {*}[verdict [dict get $chosen verdict]]
     lappend lines "" "Figures by corner" {*}[figures [dict get $chosen results]]
-    lappend lines "" "Strip"
+    lappend lines "" [format "Strip of %.0f um" [expr {[dict get $chosen sizing knobs strip] * 1e6}]]
+    set total 0.0
     dict for {row entry} [bowstrip::size::row_use $ctx [dict get $chosen sizing]] {
-        lappend lines [format "%-12s L = %.2f um, %d fingers of %d" $row [expr {[dict get $entry l] * 1e6}] \
-            [dict get $entry fingers] [dict get $entry capacity]]
+        lappend lines [format "%-18s L = %.2f um, %3d fingers, %6.2f um wide, %5.2f um high" $row \
+            [expr {[dict get $entry l] * 1e6}] [dict get $entry fingers] [dict get $entry width] [dict get $entry height]]
+        set total [expr {$total + [dict get $entry height]}]
     }
+    lappend lines [format "%-18s %.2f um high" "matched rows" $total]
     return $lines
 }

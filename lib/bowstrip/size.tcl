@@ -5,9 +5,11 @@ package require bowstrip::device
 package require bowstrip::spec
 package require bowstrip::design
 package require bowstrip::ota
+package require bowstrip::netlist
 package provide bowstrip::size 0.1
 namespace eval ::bowstrip::size {
     variable corners {tt slow_hot fast_cold}
+    variable composed {bias cmfb wake}    ;# rows that are not matched rows of fingers
     variable passes 40                 ;# sizing steps before giving up
     # length groups: roles that share one L, the first giving its range
     variable groups {
@@ -17,6 +19,7 @@ namespace eval ::bowstrip::size {
         pcascode {pcascode replica_pcascode}
         pair     {pair replica_pair}
         nmirror  {core_sink_diode core_mirror pcascode_feed}
+        kick     {kick}
     }
     variable needed_roles {tail pair source pcascode ncascode sink core_diode core_wide
         core_resistor core_sink_diode core_mirror ncascode_feed ncascode_diode ncascode_shift
@@ -88,6 +91,15 @@ proc ::bowstrip::size::steps {value step} {
     return [expr {$step * max(1, round($value / $step))}]
 }
 
+proc ::bowstrip::size::lcm {a b} {
+    set x $a
+    set y $b
+    while {$y} {
+        lassign [list $y [expr {$x % $y}]] x y
+    }
+    return [expr {$a * $b / $x}]
+}
+
 proc ::bowstrip::size::set_device {sizingVar ctx name l fingers {wf {}}} {
     upvar 1 $sizingVar sizing
     set device [dict get $ctx design devices $name]
@@ -117,9 +129,9 @@ proc ::bowstrip::size::synth {ctx knobs} {
     # the resistor of the bias core sets it
     set lp [dict get $ls pmirror]
     set target [expr {[density $ctx pfet $lp [dict get $gmid tail] 0.5 0] * $wp}]
-    set n11 [steps [expr {$tail / $target}] [expr {2 * $n}]]
+    set n11 [steps [expr {$tail / $target}] [expr {4 * $n}]]
     set unit [expr {$tail / $n11}]
-    set n14 [steps [expr {$out / $unit}] $n]
+    set n14 [steps [expr {$out / $unit}] [lcm 4 [expr {2 * $n}]]]
     set core [dict get $knobs core]
     foreach {name fingers} [list M11 $n11 M14 $n14 M15 $n14 MB1 $core \
             MB2 [expr {[dict get $design branches core_k] * $core}] MB5 [dict get $knobs feed] \
@@ -147,13 +159,13 @@ proc ::bowstrip::size::synth {ctx knobs} {
     foreach name {M12 M13} {
         set_device sizing $ctx $name $l12 $n12
     }
-    set_device sizing $ctx MR12 $l12 [expr {max(1, round($n12 / double($n)))}]
+    set_device sizing $ctx MR12 $l12 [steps [expr {$n12 / double($n)}] 2]
 
     # sinks in units of four fingers, so that their row mirrors about its
     # axis, and the replica sink in whole units of two
     set l20 [dict get $ls sink]
     set j20 [density $ctx nfet $l20 [dict get $gmid sink] 0.4 0]
-    set n20 [steps [expr {$sink / ($j20 * $wn)}] [expr {$n % 2 ? 4 * $n : 2 * $n}]]
+    set n20 [steps [expr {$sink / ($j20 * $wn)}] [lcm 4 [expr {2 * $n}]]]
     foreach name {M20 M21} {
         set_device sizing $ctx $name $l20 $n20
     }
@@ -162,18 +174,18 @@ proc ::bowstrip::size::synth {ctx knobs} {
     # cascodes and their replicas at the same density
     set l18 [dict get $ls ncascode]
     set j18 [density $ctx nfet $l18 [dict get $gmid ncascode] 1.0 0.4]
-    set n18 [expr {max(1, round($out / ($j18 * $wn)))}]
+    set n18 [steps [expr {$out / ($j18 * $wn)}] 4]
     set l16 [dict get $ls pcascode]
     set j16 [density $ctx pfet $l16 [dict get $gmid pcascode] 1.0 0.5]
-    set n16 [expr {max(1, round($out / ($j16 * $wp)))}]
+    set n16 [steps [expr {$out / ($j16 * $wp)}] 4]
     foreach name {M18 M19} {
         set_device sizing $ctx $name $l18 $n18
     }
     foreach name {M16 M17} {
         set_device sizing $ctx $name $l16 $n16
     }
-    set_device sizing $ctx MR18 $l18 [expr {max(1, round($n18 * $sink / ($n * $out)))}]
-    set_device sizing $ctx MR16 $l16 [expr {max(1, round($n16 / double($n)))}]
+    set_device sizing $ctx MR18 $l18 [steps [expr {$n18 * $sink / ($n * $out)}] 2]
+    set_device sizing $ctx MR16 $l16 [steps [expr {$n16 / double($n)}] 2]
 
     # cascode bias diodes at their cascodes' density, over a resistor that
     # drops VDSAT of the sink or source and the headroom
@@ -197,7 +209,9 @@ proc ::bowstrip::size::synth {ctx knobs} {
     # stays low
     set shortest_n [lindex [dict get $kit devices nfet lengths] 0]
     set shortest_p [lindex [dict get $kit devices pfet lengths] 0]
-    lassign [kick_size $ctx $lp $unit $ln] lkick nkick
+    # sizes files written before the injector had a length of its own
+    set lkick [expr {[dict exists $ls kick] ? [dict get $ls kick] : [lindex [lengths $ctx pfet kick] 0]}]
+    lassign [kick_size $ctx $lkick] lkick nkick
     set_device sizing $ctx MS1 $lkick $nkick
     set_device sizing $ctx MS3 $lkick $nkick
     set_device sizing $ctx MS2 $shortest_n 1
@@ -244,7 +258,7 @@ proc ::bowstrip::size::synth {ctx knobs} {
             shift_n [dict get $sizing shift_resistors RBN] shift_p [dict get $sizing shift_resistors RBP]] {
         dict set sizing $key {}
         foreach corner [dict keys [dict get $ctx corners]] {
-            dict set sizing $key $corner [::bowstrip::kit::resistance $kit $corner [dict get $resistor l]]
+            dict set sizing $key $corner [::bowstrip::kit::series_resistance $kit $corner [dict get $resistor l]]
         }
     }
     set cs [dict get $knobs cs]
@@ -311,10 +325,9 @@ proc ::bowstrip::size::balanced_width {ctx narrow ln lp} {
 # The start-up injector (MS3 and MS1, equal) at the kit's shortest length,
 # with as few fingers as give the kick at every corner on the en edge: vbp at
 # VDD, vbnc and vbn at ground.
-proc ::bowstrip::size::kick_size {ctx lp unit ln} {
+proc ::bowstrip::size::kick_size {ctx l} {
     set need [dict get $ctx design budgets kick]
     set wp [finger $ctx pfet]
-    set l [lindex [lengths $ctx pfet kick] 0]
     set points {}
     dict for {corner entry} [dict get $ctx corners] {
         set vdd [dict get $entry vdd]
@@ -357,9 +370,9 @@ proc ::bowstrip::size::resistor {ctx l unit core design} {
 
 proc ::bowstrip::size::resistor_for {ctx r} {
     set kit [dict get $ctx kit]
-    set length [::bowstrip::kit::resistor_length $kit tt $r]
+    set length [::bowstrip::kit::series_length $kit tt $r]
     return [dict create model [dict get $kit resistor model] w [dict get $kit resistor width] l $length \
-        target $r]
+        target $r segments [::bowstrip::kit::segments $kit $length]]
 }
 
 # EVALUATION
@@ -509,42 +522,72 @@ proc ::bowstrip::size::failures {verdict} {
 }
 
 # STRIP
-# Rows of the row cell, each one length; the bias and CMFB rows are other
-# leaf cells, as is the wake-up row, and are not fitted here.
-proc ::bowstrip::size::row_use {ctx sizing} {
-    set use {}
-    dict for {name device} [dict get $sizing devices] {
-        set row [dict get $device row]
-        if {$row in {bias cmfb wake}} {
+# Every row but the bias, CMFB and wake-up rows is a matched row of
+# fingers, planned through the row plan of the layout, which also holds its
+# buses to its finger.
+
+proc ::bowstrip::size::row_plan {} {
+    if {![namespace exists ::row]} {
+        source [file join [::bowstrip::kit::root] layout row_plan.tcl]
+    }
+}
+
+# Devices of each matched row, in the order of the design.
+proc ::bowstrip::size::matched_rows {ctx sizing} {
+    variable composed
+    set rows {}
+    dict for {name described} [dict get $ctx design devices] {
+        set row [dict get $described row]
+        if {$row in $composed || ![dict exists $sizing devices $name]} {
             continue
         }
-        dict lappend use $row [list $name [dict get $device l] [dict get $device fingers]]
-    }
-    set rows {}
-    dict for {row entries} $use {
-        set l [lindex $entries 0 1]
-        set fingers 0
-        foreach entry $entries {
-            lassign $entry name length count
-            if {abs($length - $l) > 1e-12} {
-                fail "row $row holds $name at L = $length m and [lindex $entries 0 0] at $l m"
-            }
-            incr fingers $count
-        }
-        dict set rows $row [dict create l $l fingers $fingers \
-            capacity [row_capacity $ctx [dict get $sizing knobs strip] $l 0]]
+        dict lappend rows $row $name
     }
     return $rows
 }
 
+proc ::bowstrip::size::row_use {ctx sizing} {
+    row_plan
+    set rows {}
+    dict for {row params} [row_params $ctx $sizing] {
+        set plan [::row::plan [dict get $ctx kit name] $params]
+        set fingers [expr {[::tcl::mathop::+ {*}[dict values [dict get $plan counts]]]}]
+        dict set rows $row [dict create l [expr {[dict get $params l] * 1e-6}] fingers $fingers \
+            width [expr {[dict get $plan used] / 1000.0}] height [expr {[dict get $plan height] / 1000.0}]]
+    }
+    return $rows
+}
+
+# Rows that do not fit the strip; any other refusal of the row plan is a
+# fault of the design, which must split the row.
 proc ::bowstrip::size::overfull {ctx sizing} {
+    row_plan
     set over {}
-    dict for {row entry} [row_use $ctx $sizing] {
-        if {[dict get $entry fingers] > [dict get $entry capacity]} {
+    dict for {row params} [row_params $ctx $sizing] {
+        if {[catch {::row::plan [dict get $ctx kit name] $params} message]} {
+            if {![string match "*more than the * strip" $message]} {
+                fail "row $row cannot be drawn: $message"
+            }
             lappend over $row
         }
     }
     return $over
+}
+
+proc ::bowstrip::size::row_group {ctx row} {
+    variable groups
+    set design [dict get $ctx design]
+    dict for {name described} [dict get $design devices] {
+        if {[dict get $described row] ne $row} {
+            continue
+        }
+        dict for {group roles} $groups {
+            if {[dict get $described role] in $roles} {
+                return $group
+            }
+        }
+    }
+    fail "row $row has no device whose length the sizer chooses"
 }
 
 # SEARCH
@@ -798,14 +841,17 @@ proc ::bowstrip::size::mend {ctx knobs last} {
     }
     if {"strip" in $failed} {
         foreach row [dict get $last over] {
-            set group [dict get {ota_pair pair p_sources pmirror p_cascodes pcascode
-                n_cascodes ncascode ota_sinks sink} $row]
+            set group [row_group $ctx $row]
             set shorter [shorter $ctx $knobs $group]
             if {$shorter ne ""} {
                 return $shorter
             }
         }
         return [apply_step $ctx $knobs wider {}]
+    }
+    # A longer injector carries less once vbp and vbnc near their final values.
+    if {"kick_half" in $failed} {
+        return [longer $ctx $knobs kick]
     }
     if {"cm_error" in $failed} {
         set entry [dict get $verdict cm_error]
@@ -957,14 +1003,16 @@ proc ::bowstrip::size::apply_step {ctx knobs kind group} {
 
 proc ::bowstrip::size::no_solution {last with_noise} {
     set verdict [dict get $last verdict]
-    set order {supply_current unity_gain_freq noise dc_gain phase_margin swing cm_error bias_settle}
+    set order {supply_current unity_gain_freq noise dc_gain phase_margin swing cm_error bias_settle
+        kick_start kick_half release}
     foreach row $order {
         if {![dict exists $verdict $row] || [dict get $verdict $row ok] || ![dict get $verdict $row gates]} {
             continue
         }
         set entry [dict merge [dict get $verdict $row] [dict get $last reached $row]]
         set unit [dict get {supply_current uA unity_gain_freq MHz noise nV/rtHz dc_gain dB
-            phase_margin deg swing Vpp cm_error mV bias_settle us} $row]
+            phase_margin deg swing Vpp cm_error mV bias_settle us kick_start uA kick_half "of the core"
+            release us} $row]
         set what $row
         if {$row eq "bias_settle"} {
             set what "bias_settle of [dict get $entry line]"
@@ -992,6 +1040,7 @@ proc ::bowstrip::size::passives {ctx sizing} {
         set resistor [dict get $sizing {*}[split $key .]]
         dict set passives $name [dict create type resistor model [dict get $resistor model] \
             w [dict get $resistor w] l [dict get $resistor l] value [dict get $resistor target] \
+            segments [::bowstrip::kit::segments $kit [dict get $resistor l]] \
             row [dict get $design devices $name row] nets [dict get $design devices $name nets]]
     }
     foreach {role value} [list cc [dict get $sizing cc] cs [dict get $sizing cs]] {
@@ -1024,43 +1073,212 @@ proc ::bowstrip::size::capacitor_side {ctx value} {
     return [expr {max($side, [dict get $kit capacitor min_side])}]
 }
 
-proc ::bowstrip::size::pattern_pair {units} {
-    return [string repeat ABBA [expr {$units / 2}]]
+# PATTERNS
+# Units are two fingers that share a drain. At most one device of a row may
+# have an odd unit count, and it takes the centre. A common-source row
+# interleaves its matched devices; a row of separate sources keeps each
+# device in one block a side, so that it breaks its diffusion least often.
+
+proc ::bowstrip::size::units {row names devices} {
+    set units {}
+    set odd {}
+    foreach name $names {
+        set fingers [dict get $devices $name fingers]
+        if {$fingers % 2} {
+            fail "row $row: $name has $fingers fingers, not whole units of two"
+        }
+        dict set units $name [expr {$fingers / 2}]
+        if {($fingers / 2) % 2} {
+            lappend odd $name
+        }
+    }
+    if {[llength $odd] > 1} {
+        fail "row $row: [join $odd { and }] have odd unit counts, and only one device can take the centre"
+    }
+    return [list $units [lindex $odd 0]]
 }
 
-proc ::bowstrip::size::pattern_sinks {units replica} {
-    set left [string repeat AB [expr {$units / 2}]][string repeat R [expr {$replica / 2}]]
-    set centre [expr {$replica % 2 ? "R" : ""}]
+proc ::bowstrip::size::pattern {row letters units odd separate} {
+    set counts [lmap {name letter} $letters {dict get $units $name}]
+    if {!$separate && [llength $counts] == 2 && [lindex $counts 0] == [lindex $counts 1] && $odd eq ""} {
+        lassign [dict values $letters] first second
+        return [string repeat $first$second$second$first [expr {[lindex $counts 0] / 2}]]
+    }
+    set top [::tcl::mathfunc::max {*}$counts]
+    set matched [lmap {name letter} $letters {expr {[dict get $units $name] == $top ? $name : [continue]}}]
+    if {$separate || [llength $matched] < 2} {
+        set matched {}
+    }
+    set left ""
+    for {set i 0} {$i < $top / 2} {incr i} {
+        foreach name $matched {
+            append left [dict get $letters $name]
+        }
+    }
+    foreach {name letter} $letters {
+        if {$name ni $matched} {
+            append left [string repeat $letter [expr {[dict get $units $name] / 2}]]
+        }
+    }
+    set centre [expr {$odd eq "" ? "" : [dict get $letters $odd]}]
     return $left$centre[string reverse $left]
+}
+
+# Letters A, B, C for the devices of a row and R, S, T for its replicas.
+proc ::bowstrip::size::letters {names devices} {
+    set letters {}
+    set plain {A B C D E F}
+    set replicas {R S T U}
+    foreach name $names {
+        if {[string match replica_* [dict get $devices $name role]]} {
+            set replicas [lassign $replicas letter]
+        } else {
+            set plain [lassign $plain letter]
+        }
+        dict set letters $name $letter
+    }
+    return $letters
 }
 
 proc ::bowstrip::size::row_params {ctx sizing} {
     set strip [um [dict get $sizing knobs strip]]
     set devices [dict get $sizing devices]
     set rows {}
-    set pair [dict get $devices M12]
-    set source [lindex [dict get $pair nets] 2]
-    set letters {}
-    foreach name {M12 M13} letter {A B} {
-        lassign [dict get $devices $name nets] drain gate
-        dict set letters $letter [dict create name $name gate $gate drain $drain \
-            w [um [expr {[dict get $devices $name fingers] * [dict get $devices $name wf]}]]]
+    dict for {row names} [matched_rows $ctx $sizing] {
+        set first [dict get $devices [lindex $names 0]]
+        lassign [dict get $first nets] - - source body
+        set separate 0
+        foreach name $names {
+            lassign [dict get $devices $name nets] - - own own_body
+            foreach key {type l wf} {
+                if {[dict get $devices $name $key] != [dict get $first $key]} {
+                    fail "row $row holds $name at $key [dict get $devices $name $key] and [lindex $names 0] at [dict get $first $key]"
+                }
+            }
+            if {$own_body ne $body} {
+                fail "row $row holds $name on body $own_body and [lindex $names 0] on $body"
+            }
+            if {$own ne $source || $own ne $body} {
+                set separate 1
+            }
+        }
+        lassign [units $row $names $devices] units odd
+        set letters [letters $names $devices]
+        set entries {}
+        foreach name $names {
+            lassign [dict get $devices $name nets] drain gate own
+            set entry [dict create name $name gate $gate drain $drain]
+            if {$separate} {
+                dict set entry source $own
+            }
+            dict set entry w [um [expr {[dict get $devices $name fingers] * [dict get $devices $name wf]}]]
+            dict set entries [dict get $letters $name] $entry
+        }
+        set params [dict create type [dict get $first type] wf [um [dict get $first wf]] \
+            l [um [dict get $first l]] strip $strip]
+        if {!$separate} {
+            dict set params source $source
+        }
+        dict set params body $body
+        dict set params pattern [pattern $row $letters $units $odd $separate]
+        dict set params devices $entries
+        dict set rows $row $params
     }
-    dict set rows ota_pair [dict create type [dict get $pair type] wf [um [dict get $pair wf]] \
-        l [um [dict get $pair l]] strip $strip source $source body $source \
-        pattern [pattern_pair [expr {[dict get $pair fingers] / 2}]] devices $letters]
+    return $rows
+}
 
-    set sink [dict get $devices M20]
-    set letters {}
-    foreach name {M20 M21 MR20} letter {A B R} {
-        lassign [dict get $devices $name nets] drain gate
-        dict set letters $letter [dict create name $name gate $gate drain $drain \
-            w [um [expr {[dict get $devices $name fingers] * [dict get $devices $name wf]}]]]
+# COMPOSED ROWS
+# Leaf parameters of the bias, CMFB and wake-up rows in um, in the order the
+# design gives, with the ports that the netlist writer gives each row.
+
+proc ::bowstrip::size::leaf {row name devices passives} {
+    if {[dict exists $passives $name]} {
+        set part [dict get $passives $name]
+        if {[dict get $part type] eq "resistor"} {
+            return [dict create kind polyres name $name segments [lmap piece [dict get $part segments] {um $piece}] \
+                nets [list {*}[dict get $part nets] vss]]
+        }
+        return [dict create kind mim name $name side [um [dict get $part w]] nets [dict get $part nets]]
     }
-    dict set rows ota_sinks [dict create type [dict get $sink type] wf [um [dict get $sink wf]] \
-        l [um [dict get $sink l]] strip $strip source vss body vss \
-        pattern [pattern_sinks [expr {[dict get $sink fingers] / 2}] [expr {[dict get $devices MR20 fingers] / 2}]] \
-        devices $letters]
+    if {[dict exists $devices $name]} {
+        set device [dict get $devices $name]
+        return [dict create kind mos name $name type [dict get $device type] w [um [dict get $device wf]] \
+            l [um [dict get $device l]] fingers [dict get $device fingers] nets [dict get $device nets]]
+    }
+    if {[llength $name] == 2} {
+        lassign $name first second
+        foreach capacitor $name {
+            if {![dict exists $passives $capacitor]} {
+                fail "row $row: $capacitor of the pair $name is no capacitor"
+            }
+        }
+        if {[dict get $passives $first w] != [dict get $passives $second w]} {
+            fail "row $row: the pair $name has unequal sides"
+        }
+        return [dict create kind mim_pair names $name side [um [dict get $passives $first w]] \
+            nets [list [dict get $passives $first nets] [dict get $passives $second nets]]]
+    }
+    foreach suffix {N P} {
+        if {![dict exists $devices $name$suffix]} {
+            fail "row $row: $name is neither a device nor an N and P pair"
+        }
+    }
+    gate_leaf $row $name [dict get $devices ${name}N] [dict get $devices ${name}P]
+}
+
+# An N and P pair is a transmission gate where both join the same two
+# nets, and an inverter where they share gate and drain from the rails.
+proc ::bowstrip::size::gate_leaf {row name n p} {
+    lassign [dict get $n nets] dn gn sn bn
+    lassign [dict get $p nets] dp gp sp bp
+    set sizes [dict create wn [um [dict get $n wf]] wp [um [dict get $p wf]] \
+        ln [um [dict get $n l]] lp [um [dict get $p l]]]
+    if {[dict get $n fingers] != 1 || [dict get $p fingers] != 1} {
+        fail "row $row: ${name}N and ${name}P must be one finger each"
+    }
+    if {$dn eq $dp && $sn eq $sp && $gn ne $gp} {
+        return [dict merge [dict create kind tgate names [list ${name}N ${name}P]] $sizes \
+            [dict create nets [list $dn $sn $gn $gp $bp $bn]]]
+    }
+    if {$dn eq $dp && $gn eq $gp && $sn eq $bn && $sp eq $bp} {
+        return [dict merge [dict create kind inverter names [list ${name}N ${name}P]] $sizes \
+            [dict create nets [list $gn $dn $sp $sn]]]
+    }
+    fail "row $row: ${name}N and ${name}P are neither a transmission gate nor an inverter"
+}
+
+proc ::bowstrip::size::composed_params {ctx sizing} {
+    set design [dict get $ctx design]
+    set devices [dict get $sizing devices]
+    set passives [passives $ctx $sizing]
+    set parts [dict merge $devices $passives]
+    lassign [::bowstrip::netlist::layout_rows $design $parts] - - ports
+    set rows {}
+    dict for {row order} [dict get $design composed] {
+        set placed {}
+        set params [dict create kind composed strip [um [dict get $sizing knobs strip]] ports [dict get $ports $row]]
+        foreach band {bottom top} {
+            set leaves {}
+            foreach name [dict get $order $band] {
+                set leaf [leaf $row $name $devices $passives]
+                lappend leaves $leaf
+                lappend placed {*}[expr {[dict exists $leaf names] ? [dict get $leaf names] : [dict get $leaf name]}]
+            }
+            dict set params $band $leaves
+        }
+        set members [lmap {name part} $parts {expr {[dict get $part row] eq $row ? $name : [continue]}}]
+        foreach name $members {
+            if {[llength [lsearch -all -exact $placed $name]] != 1} {
+                fail "row $row: $name is placed [llength [lsearch -all -exact $placed $name]] times, not once"
+            }
+        }
+        foreach name $placed {
+            if {$name ni $members} {
+                fail "row $row: $name is placed, but the design puts it in another row"
+            }
+        }
+        dict set rows $row $params
+    }
     return $rows
 }
 
@@ -1083,7 +1301,7 @@ proc ::bowstrip::size::sizes_text {ctx sizing {results {}}} {
         lappend lines "    $name [list $passive]"
     }
     lappend lines "\} rows \{"
-    dict for {name row} [row_params $ctx $sizing] {
+    dict for {name row} [dict merge [row_params $ctx $sizing] [composed_params $ctx $sizing]] {
         lappend lines "    $name [list $row]"
     }
     if {[dict size $results]} {
@@ -1125,7 +1343,7 @@ proc ::bowstrip::size::read_sizes {ctx path} {
     foreach {key resistor} [list resistance [dict get $sizing resistor] \
             shift_n [dict get $sizing shift_resistors RBN] shift_p [dict get $sizing shift_resistors RBP]] {
         foreach corner [dict keys [dict get $ctx corners]] {
-            dict set sizing $key $corner [::bowstrip::kit::resistance [dict get $ctx kit] $corner [dict get $resistor l]]
+            dict set sizing $key $corner [::bowstrip::kit::series_resistance [dict get $ctx kit] $corner [dict get $resistor l]]
         }
     }
     dict for {name device} [dict get $sizing devices] {
@@ -1139,6 +1357,9 @@ proc ::bowstrip::size::read_sizes {ctx path} {
             }
             dict set sizing devices $name $key $value
         }
+    }
+    if {[llength [overfull $ctx $sizing]]} {
+        fail "sizes file $path: rows [join [overfull $ctx $sizing] {, }] do not fit the strip"
     }
     return $sizing
 }
