@@ -41,7 +41,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - The input pair sets a strip of about 50 um, while the sinks need only a few micrometres of gate. Filling the strip needs fingers below the kit minimum, and halving the tail leaves its row short.
      - moderate
      - Rows may end short, centred and padded with tied-off dummies. The sizer may lengthen L within the swept range, and the tables are swept at the finger widths the layout uses. The halved_tail patch turns fingers into dummies and rebuilds.
-     - Unit tests row-1.1 to row-1.7 and row-3.1 to row-3.3 (padding, centring, strip and finger limits). ota_pair and ota_sinks both fill the 50 um strip, the pair with two dummies a side and the sinks with one (DRC and LVS clean in ``signoff run``). The tables are swept at the finger widths of the layout, 2 um for the nfet and 2.5 um for the pfet on both kits, with one finger a device, because the narrow-width effects of both kits move ID/W by several percent between finger widths. On the SKY130 pfet at L = 1 um a single 7.3 um finger carries 31 % less current per um than the table (``tclsh benches/table_check.tcl sky130 7.3``). The sizer fits every row of the row cell into the strip and gives no finger below the kit minimum on either kit (tests size-5.sky130 and size-5.sg13g2), and the pair fills its row. The noise sizing widens the strip to 100 um on both kits. ota_pair and ota_sinks are drawn from the sizer's sizes file and pass DRC and LVS in ``signoff run``. Not built yet: fault halved_tail.
+     - Unit tests row-1.1 to row-1.7, row-3.1 to row-3.3 and row-4.3 to row-4.6 (centring, padding with empty space, strip and finger limits). Since R21 a row keeps one dummy at each end of each island and is padded with empty space; every row of the SKY130 strip is drawn that way and is clean in DRC, LVS and extraction (signoff run at 334c54d). The tables are swept at the finger widths of the layout, 2 um for the nfet and 2.5 um for the pfet on both kits, with one finger a device, because the narrow-width effects of both kits move ID/W by several percent between finger widths. On the SKY130 pfet at L = 1 um a single 7.3 um finger carries 31 % less current per um than the table (``tclsh benches/table_check.tcl sky130 7.3``). The sizer fits every row of the row cell into the strip and gives no finger below the kit minimum on either kit (tests size-5.sky130 and size-5.sg13g2), and the pair fills its row. The noise sizing widens the strip to 100 um on both kits. ota_pair and ota_sinks are drawn from the sizer's sizes file and pass DRC and LVS in ``signoff run``. Not built yet: fault halved_tail.
    * - R7
      - Equation 4.1 of An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment (Section 4.3.1) as printed multiplies Rup by Rdown, which reads 253 dB where the gain is 79 dB.
      - moderate
@@ -106,7 +106,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - On SKY130 the sizer writes M14, M15 and MR14 with odd unit counts, M16 and M17 with 7 fingers and M18, M19 and MR18 with 5, and on SG13G2 M18 and M19 with 3, which no row mirrored about its axis can draw. p_sources also needs 2.74 um of source and drain buses over a 2.5 um finger.
      - serious
      - ``bowstrip size`` plans every row through the row plan on both kits. Every matched device gets an even number of two-finger units, only one device of a row (a replica at the centre) may have an odd count, and a row whose buses do not fit over its finger is split.
-     - Not built yet: the row plan of every row on both kits, and a sizes file with two odd counts in a row, which must be refused.
+     - The sizer rounds every matched device to whole units of two fingers (M11 to 4n, M14 and M20 to the least multiple of 4 and 2n, the cascodes to 4, the replicas to 2) and plans every matched row through the row plan on both kits, which also holds the buses to the finger (layout/sg13g2/rules.tcl holds SG13G2's planning values). The design splits what does not fit: the tail with its replica (p_tail), the replica cascodes (p_cascode_replica, n_cascode_replica) and the replica pair (pair_replica) have rows of their own. Tests size-5.4 (a sizes file with two odd unit counts in p_sources, refused), size-7.1 to size-7.8 (patterns in both orders, every written row of both kits planned and mirrored) and row-4.1 to row-4.14 (separate sources). All nine matched rows of SKY130 pass DRC, LVS and extraction (signoff run at 334c54d).
    * - R20
      - The wake bench drove its feedback through voltage-controlled sources, which demand the full 1 V target at the inputs while precharge holds the outputs. The input short inside the block cannot pull two ideal sources together, so the pair stays steered and the overdrive of R17 returns.
      - serious
@@ -116,7 +116,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - One 12-period wake transient of the schematic takes 45 to 160 s, and about twice that with the padding dummies of the strip in the extracted netlist. The spec rows and the three wake faults at three corners, with a late-clock run, come to about 50 minutes on SKY130 alone before parasitics.
      - serious
      - Rows are centred with one dummy at each end of each matched group and padded with empty space. The late-clock run is a row of the project's own configuration, which the faults do not rerun. The sign-off budget is set from one measured extracted wake run.
-     - Not built yet: the time of one extracted wake run and the projection of the sign-off stage to 2 cores, with the top cell.
+     - Rows keep one dummy at each end of each island and no padding dummies (test row-1.5 and row-4.4); the 140 padding dummies of R6 are gone. Not built yet: the time of one extracted wake run and the projection of the sign-off stage to 2 cores, with the top cell.
    * - R22
      - The wake bench reads the settling of vbp, vbn, vbnc and vbpc, but only vbias and ready were labelled in the top cell. Under a fault that rebuilds the layout only top-cell labels can be probed, so the missing vectors turn the three wake faults into ngspice errors, which catch nothing.
      - serious
@@ -126,12 +126,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - With Cc of 400 fF a side, 5 fC onto ``cmfb`` moves the common mode by about 6.2 mV, inside the 10 mV window, so the injected-charge case of R3 reads on time on a correct bench.
      - moderate
      - The case takes its charge from the sizes file: 1.5 x 10 mV x (Cc1 + Cc2) must read late and 0.5 x 10 mV x (Cc1 + Cc2) on time.
-     - tests/cases/cmfb_charge.spice, spliced into the wake bench by tests wake-4.1.sky130 and wake-4.1.sg13g2 with qscale 1.5 and 0.5. The charge is a 10 ns current pulse scaled by Cc from ``bench_params.spice``. It reads 14.52 and 14.58 us for 1.5, and 1.33 and 1.19 us for 0.5 (tests at 202d9f4).
+     - tests/cases/cmfb_charge.spice, spliced into the wake bench by tests wake-4.1.sky130 and wake-4.1.sg13g2 with qscale 1.5 and 0.5. The charge is a 10 ns current pulse scaled by Cc from ``bench_params.spice``. It reads 14.52 and 14.58 us for 1.5, and 1.33 and 1.19 us for 0.5 (tests at 202d9f4). At the sizing of 334c54d the SKY130 case is a listed miss: the common mode still stands 3.4 mV above VCMREF when the packet lands, so after its 15.4 mV step it rests 9.9 mV from the final mean and the run reads 3.43 us.
    * - S1
      - The precharge sets Cc but not Cs. After a long off time Cs sits near 0 V, and if the first ph2 comes after release, the empty Cs shares charge with Cc. With Cs/(Cs+Cc) = 0.2 and 0.7 V across Cc the common mode drops by 140 mV and needs about 12 periods (366 us) to come back within 10 mV. A long non-overlap gap does the same with running clocks, and the wake bench, with its clocks already running, does not see it.
      - serious
      - During precharge the ph2 switches are closed whatever the clocks do, so Cs charges together with Cc. A wake run starts the clocks after release, ph2 first.
-     - A NOR of ph2 and ``readyb`` closes the ph2 switches during precharge. ``benches/wake_late.spice`` starts the clocks 3 us after the edge, ph2 first; it reads 1.2 to 1.3 us at tt and fast_cold, and misses at slow_hot on both kits through the ph2-edge excursion of the common mode, not through Cs (signoff run at 81ce552). Not drawn yet: the CMFB and wake-up rows.
+     - A NOR of ph2 and ``readyb`` closes the ph2 switches during precharge. ``benches/wake_late.spice`` starts the clocks 3 us after the edge, ph2 first; it reads 1.2 to 1.3 us at tt and fast_cold, and misses at slow_hot on both kits through the ph2-edge excursion of the common mode, not through Cs (signoff run at 81ce552). The CMFB and wake-up rows are drawn on SKY130 and clean in DRC, LVS and extraction (signoff run at 334c54d); the top cell is not drawn yet.
    * - S2
      - The wake bench compares the common mode with its own last-period mean. With Cs/(Cs+Cc) = 0.1 and a true final value 13 mV from VCMREF, twelve periods move the common mode by only 9 mV, the last two means differ by 0.4 mV, and the bench reads about 3 us while the output at 5 us is still 13 mV from final.
      - serious

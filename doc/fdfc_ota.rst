@@ -160,11 +160,11 @@ Tests: ``tests/wake.test`` holds the measurement to small waveform files written
 Netlist
 -------
 
-``bowstrip netlist --kit KIT`` writes the netlist from the sizes file into ``build/KIT/fdfc_ota/``: one subcircuit a row cell, which is also the LVS schematic of that row, and the top cell ``fdfc_ota`` with the pins above. The rows, top to bottom, are bias, p_sources, p_cascodes, ota_pair, n_cascodes, ota_sinks, cmfb and wake. A row's ports are the pins and labelled nets it reaches, in the order of the pin table, then the nets it shares with another row, in alphabetical order. Each transistor is written one instance a finger at the finger width the tables were swept at, because both kits bin or scale by the width of one instance; no instance carries m=. The poly resistors have their body on ``vss``. The writer names no kit: device lines come from the kit descriptor's instance templates.
+``bowstrip netlist --kit KIT`` writes the netlist from the sizes file into ``build/KIT/fdfc_ota/``: one subcircuit a row cell, which is also the LVS schematic of that row, and the top cell ``fdfc_ota`` with the pins above. The rows, top to bottom, are bias, p_tail, p_sources, p_cascodes, p_cascode_replica, ota_pair, pair_replica, n_cascodes, n_cascode_replica, ota_sinks, cmfb and wake (doc/layout.rst). A row's ports are the pins and labelled nets it reaches, in the order of the pin table, then the nets it shares with another row, in alphabetical order. Each transistor is written one instance a finger at the finger width the tables were swept at, because both kits bin or scale by the width of one instance; no instance carries m=. The poly resistors have their body on ``vss``. The writer names no kit: device lines come from the kit descriptor's instance templates.
 
 Beside the netlist it writes ``bench_params.spice`` (vicm, the VCMREF share of VDD, the 2 pF load, the clock, the sized Cs and Cc, and the supply current that the sizer predicts at each corner as ``idd_CORNER``, which the benches and the wake measurement read) and ``op_prints.ctl``, the ngspice lines that print ID, gm, VGS, VDS and VSB of every device of class saturation.
 
-The devices of the sizes files at commit 134ea02, as W (um) / fingers / L (um) for transistors:
+The devices of the sizes files at commit 134ea02, as W (um) / fingers / L (um) for transistors. Their rows were split later (doc/layout.rst), and the sizes of today are in doc/sizing.rst (Rows of the strip):
 
 .. list-table::
    :header-rows: 1

@@ -226,6 +226,77 @@ The look-up between grid points (commit c4f3d8e, doc/tables.rst) moved the writt
 
 The noise row is what sets the current. The sinks' flicker leads on both kits, so the noise sizing takes them to L = 3 um in a strip of 100 um, and gm12 then has to reach about 240 uS (SKY130) and 180 uS (SG13G2) at slow_hot, which raises the unity-gain frequency well above its row. The binding rows alone need 24.1 and 26.7 uA, near the mark of 20 uA for this core with its bias, replica and start-up. In both sizings the finger quantisation of the mirrors on ``vbp`` keeps the output branches above the 0.3 of the tail that the description asks for.
 
+Rows of the strip
+-----------------
+
+The sizer plans every matched row through the row plan of the layout on both kits (R19 of doc/design_review.rst), so every sizing it writes can be drawn. Each matched device gets whole units of two fingers that share a drain, and at most one device of a row may have an odd unit count, which takes the centre. The finger counts are rounded to match:
+
+- M11 to a multiple of 4n, where n is the replica's division, so that MR11 = M11/2n has whole units;
+- M14, M15 and the sinks to a multiple of both 4 and 2n, so that their replicas have whole units too;
+- the cascodes to a multiple of 4, and the replica pair and the replica cascodes to a multiple of 2.
+
+A row whose buses do not fit over its finger is refused with the row's name, so the design gives the splits. The tail and its replica form ``p_tail``, and the replica cascodes and the replica pair form rows of their own. The sizer also writes the leaf cells of the composed rows, and ``size.txt`` lists every row with its height. A sizes file with two odd unit counts in a row is refused (test size-5.4).
+
+The start-up injector has a length of its own, which the sizer lengthens where the injector carries too much at half the loop's current. With the rounding above, the SG13G2 injector at the shortest length carried 0.51 of the core current at half current at fast_cold, against the 0.1 of the budget. It now sits at 0.75 um.
+
+The rounding moved both sizings. Figures are from ``bin/bowstrip size`` at 3842609, before the change, and at 334c54d, each as tt / slow_hot / fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - SKY130 at 3842609
+     - SKY130 at 334c54d
+     - SG13G2 at 3842609
+     - SG13G2 at 334c54d
+   * - supply current (uA)
+     - 58.48 / 62.90 / 60.01
+     - 46.42 / 47.81 / 50.04
+     - 36.61 / 45.16 / 40.62
+     - 49.98 / 61.02 / 56.01
+   * - tail current (uA)
+     - 31.80 / 33.86 / 33.00
+     - 20.23 / 20.71 / 21.99
+     - 15.63 / 19.20 / 17.41
+     - 23.73 / 28.90 / 26.66
+   * - bias core (uA)
+     - 1.205 / 1.302 / 1.218
+     - 0.569 / 0.590 / 0.603
+     - 1.620 / 2.144 / 1.679
+     - 1.212 / 1.598 / 1.257
+   * - gm12 (uS)
+     - 274.4 / 237.9 / 334.9
+     - 180.7 / 149.4 / 231.4
+     - 175.7 / 160.3 / 239.5
+     - 251.0 / 229.1 / 337.1
+   * - GBW (MHz)
+     - 16.69 / 14.46 / 20.37
+     - 11.01 / 9.10 / 14.11
+     - 10.72 / 9.78 / 14.62
+     - 15.31 / 13.97 / 20.56
+   * - DC gain (dB)
+     - 77.2 / 74.0 / 79.4
+     - 76.0 / 72.4 / 78.8
+     - 78.6 / 77.6 / 79.7
+     - 75.5 / 74.7 / 76.2
+   * - phase margin (deg)
+     - 82.8 / 82.3 / 83.0
+     - 83.9 / 83.4 / 84.2
+     - 85.5 / 85.2 / 85.2
+     - 86.0 / 85.6 / 86.0
+   * - swing (Vpp)
+     - 4.44 / 3.32 / 5.33
+     - 4.37 / 3.35 / 5.17
+     - 4.19 / 3.02 / 4.93
+     - 4.23 / 3.08 / 4.95
+   * - noise (nV/rtHz)
+     - 19.6 / 22.7 / 17.0
+     - 18.9 / 22.6 / 16.1
+     - 18.4 / 22.7 / 13.8
+     - 18.5 / 22.7 / 14.1
+
+On SKY130 the search now ends at a replica division of 1, with L = 1.5 um mirrors, sinks of 4 fingers at L = 4 um and a bias core of 0.57 uA, whose resistors are 125, 490 and 315 um long. On SG13G2 the sinks are 8 fingers at L = 2 um and the mirrors 2 um long. The ac, noise and wake benches meet every binding row and the noise row on the schematic with these sizes (signoff run at 334c54d, signoff/pending).
+
 Prediction check
 ----------------
 

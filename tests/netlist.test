@@ -134,14 +134,14 @@ test netlist-1.7 {segment lengths add up to the resistor's length} {
     expr {abs($total * 1e-6 - [dict get $sizes passives RBN l]) < 1e-12}
 } 1
 
-test netlist-1.8 {segments that do not add up to the length are refused} {
+test netlist-1.8 {segments that do not add up to the length are refused} -body {
     set sizes [netlisttest::load [netlisttest::sizes sky130]]
     set pieces [lreplace [dict get $sizes passives RB segments] 0 0 1e-5]
     set path [netlisttest::changed sky130 short_segments [list dict set sizes passives RB segments $pieces]\n[list set sizes]]
     lindex [netlisttest::bowstrip --kit sky130 --sizes $path --build [file join $netlisttest::scratch short_segments_out]] 1
 } -match glob -result {*the segments of RB add up to * m, not its l * m}
 
-test netlist-1.9 {a garbled segment is refused} {
+test netlist-1.9 {a garbled segment is refused} -body {
     set sizes [netlisttest::load [netlisttest::sizes sky130]]
     set pieces [lreplace [dict get $sizes passives RB segments] 0 0 2o-5]
     set path [netlisttest::changed sky130 garbled_segment [list dict set sizes passives RB segments $pieces]\n[list set sizes]]

@@ -126,11 +126,26 @@ proc ::bowstrip::report::sizing {ctx found chosen} {
     lappend lines "" "Figures by corner" {*}[figures [dict get $chosen results]]
     lappend lines "" [format "Strip of %.0f um" [expr {[dict get $chosen sizing knobs strip] * 1e6}]]
     set total 0.0
-    dict for {row entry} [bowstrip::size::row_use $ctx [dict get $chosen sizing]] {
-        lappend lines [format "%-18s L = %.2f um, %3d fingers, %6.2f um wide, %5.2f um high" $row \
-            [expr {[dict get $entry l] * 1e6}] [dict get $entry fingers] [dict get $entry width] [dict get $entry height]]
+    set matched [bowstrip::size::row_use $ctx [dict get $chosen sizing]]
+    set composed [bowstrip::size::composed_use $ctx [dict get $chosen sizing]]
+    foreach row [dict get $ctx design rows] {
+        if {[dict exists $matched $row]} {
+            set entry [dict get $matched $row]
+            lappend lines [format "%-18s L = %.2f um, %3d fingers, %6.2f um wide, %5.2f um high" $row \
+                [expr {[dict get $entry l] * 1e6}] [dict get $entry fingers] [dict get $entry width] [dict get $entry height]]
+        } elseif {[dict exists $composed $row]} {
+            set entry [dict get $composed $row]
+            lappend lines [format "%-18s %d leaf cells, %5.2f um high" $row [dict get $entry leaves] [dict get $entry height]]
+        } else {
+            continue
+        }
         set total [expr {$total + [dict get $entry height]}]
     }
-    lappend lines [format "%-18s %.2f um high" "matched rows" $total]
+    if {[dict size $composed]} {
+        lappend lines [format "%-18s %.2f um high" "strip" $total]
+    } else {
+        lappend lines [format "%-18s %.2f um high; the bias, CMFB and wake-up rows have no composer on this kit" \
+            "matched rows" $total]
+    }
     return $lines
 }

@@ -558,6 +558,25 @@ proc ::bowstrip::size::row_use {ctx sizing} {
     return $rows
 }
 
+# Heights of the composed rows, where the kit has a composer to plan them.
+proc ::bowstrip::size::composed_use {ctx sizing} {
+    set kit [dict get $ctx kit name]
+    set composer [file join [::bowstrip::kit::root] layout $kit compose.tcl]
+    if {![file isfile $composer]} {
+        return {}
+    }
+    if {![namespace exists ::compose::$kit]} {
+        source $composer
+    }
+    set rows {}
+    dict for {row params} [composed_params $ctx $sizing] {
+        set plan [::compose::${kit}::plan $params]
+        dict set rows $row [dict create height [expr {[dict get $plan height] / 1000.0}] \
+            leaves [expr {[llength [dict get $params bottom]] + [llength [dict get $params top]]}]]
+    }
+    return $rows
+}
+
 # Rows that do not fit the strip; any other refusal of the row plan is a
 # fault of the design, which must split the row.
 proc ::bowstrip::size::overfull {ctx sizing} {

@@ -1,16 +1,26 @@
 # bowstrip-sizer
 
-bowstrip-sizer is a Tcl tool for sizing the amplifiers of a duty-cycled sensor front end from gm/ID tables built with ngspice, in the same way on SKY130 and IHP SG13G2. The tables and their look-up exist on both kits (doc/tables.rst), and the sizer sizes the OTA and predicts its figures on both (doc/sizing.rst), and the netlist writer writes what it sized, which the ac and noise benches simulate on both kits (doc/fdfc_ota.rst), and the prediction check holds the tables, every device and the figures to ngspice on both kits (doc/sizing.rst). The first design is the fully differential folded-cascode OTA of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 4), with switched-capacitor common-mode feedback, complementary biasing and a fast wake-up after power gating. It is drawn as a fixed-width strip of our own Magic Tcl leaf cells, one row of matched devices a cell.
+bowstrip-sizer is a Tcl tool for sizing the amplifiers of a duty-cycled sensor front end from gm/ID tables built with ngspice, in the same way on SKY130 and IHP SG13G2. The tables and their look-up exist on both kits (doc/tables.rst), and the sizer sizes the OTA and predicts its figures on both (doc/sizing.rst), and the netlist writer writes what it sized, which the ac and noise benches simulate on both kits (doc/fdfc_ota.rst), and the prediction check holds the tables, every device and the figures to ngspice on both kits (doc/sizing.rst). The first design is the fully differential folded-cascode OTA of the hyperthermia sensor thesis (An Integrated Circuit Biosensor for Hyperthermia Cancer Treatment, Chapter 4), with switched-capacitor common-mode feedback, complementary biasing and a fast wake-up after power gating. It is drawn as a fixed-width strip of our own Magic Tcl leaf cells, one row a cell.
 
-What exists today on SKY130:
+What exists today on SKY130, top to bottom of the strip (doc/layout.rst):
 
 | cell | devices | drawn | state |
 |---|---|---|---|
-| ota_pair | M12, M13 (pfet_g5v0d10v5) | yes | DRC, LVS and extraction pass in `signoff run` |
-| ota_sinks | M20, M21 and the replica sink MR20 (nfet_g5v0d10v5) | yes | DRC, LVS and extraction pass in `signoff run` |
-| fdfc_ota | the whole OTA | no | its schematic meets dc_gain, unity_gain_freq, phase_margin and the noise stretch row at every corner in `signoff run` |
+| bias | constant-gm core MB1 to MB8, poly resistors RB, RBN and RBP, start-up MS1 to MS3, power gates MG1 and MG2 | composed from leaf cells | DRC, LVS and extraction pass in `signoff run` |
+| p_tail | the tail M11 and the replica tail MR11 | matched row | the same |
+| p_sources | M14, M15 and the replica source MR14 | matched row | the same |
+| p_cascodes | M16, M17 | matched row, separate sources | the same |
+| p_cascode_replica | MR16 | matched row | the same |
+| ota_pair | M12, M13 | matched row | the same |
+| pair_replica | MR12 | matched row | the same |
+| n_cascodes | M18, M19 | matched row, separate sources | the same |
+| n_cascode_replica | MR18 | matched row | the same |
+| ota_sinks | M20, M21 and the replica sink MR20 | matched row | the same |
+| cmfb | transmission gates, clock inverters, Cc and Cs | composed from leaf cells | the same |
+| wake | timer capacitor, inverters, NOR and precharge switches | composed from leaf cells | the same |
+| fdfc_ota | the whole OTA | no, the tiler is not built | its schematic meets every binding row that has a bench, and the noise stretch row, at every corner in `signoff run` |
 
-The two drawn rows are built from the sizes file that `bin/bowstrip size` writes, and `bin/bowstrip netlist` writes from it the netlist of every row and of the top cell, which is the rows' LVS schematic and what the ac and noise benches simulate. Everything not built or not met is listed in `signoff/pending`.
+The rows are built from the sizes file that `bin/bowstrip size` writes, which plans every matched row through the row plan of the layout, and `bin/bowstrip netlist` writes from it the netlist of every row and of the top cell, which is the rows' LVS schematic and what the ac and noise benches simulate. Matched rows are drawn by the row cell (`layout/sky130/row.tcl`), and the bias, CMFB and wake-up rows by the row composer (`layout/sky130/compose.tcl`) from our own leaf cells: a transistor, a transmission gate, an inverter, a MIM capacitor and pair, and a poly resistor drawn as straight segments. Everything not built or not met is listed in `signoff/pending`.
 
 ## gm/ID tables
 
