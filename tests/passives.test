@@ -352,6 +352,38 @@ test passives-8.4 {a run whose deck ngspice refuses fails} -body {
     list [catch {passives::measure $kit tt {1e-5} {{1e-5 1e-5}} $dir} message] [string match passives:* $message]
 } -result {1 1}
 
+# SEGMENTS
+
+test passives-5.1 {a resistor of exactly the longest segment stays whole} {
+    bowstrip::kit::segments [bowstrip::kit::load sky130] 2.5e-5
+} 2.5e-05
+
+test passives-5.2 {one grid step past the longest segment splits in two, one step apart} {
+    bowstrip::kit::segments [bowstrip::kit::load sky130] 2.5005e-5
+} {1.2505e-05 1.25e-05}
+
+test passives-5.3 {59.755 um in three segments that add up to it} {
+    set pieces [bowstrip::kit::segments [bowstrip::kit::load sky130] 5.9755e-5]
+    list $pieces [expr {abs([tcl::mathop::+ {*}$pieces] - 5.9755e-5) < 1e-15}]
+} {{1.992e-05 1.992e-05 1.9915e-05} 1}
+
+test passives-5.4 {series resistance against a hand calculation of three segments with their heads} {
+    # 2082.7 x 59.755 / 1.41 + 3 x 48.089 = 88407.9 ohm at tt
+    format %.1f [bowstrip::kit::series_resistance [bowstrip::kit::load sky130] tt 5.9755e-5]
+} 88407.9
+
+test passives-5.5 {the shortest series length meets its ohms and one step less does not} {
+    set kit [bowstrip::kit::load sky130]
+    set length [bowstrip::kit::series_length $kit tt 3e5]
+    list [expr {[bowstrip::kit::series_resistance $kit tt $length] >= 3e5}] \
+        [expr {[bowstrip::kit::series_resistance $kit tt [expr {$length - 5e-9}]] < 3e5}] \
+        [llength [bowstrip::kit::segments $kit $length]]
+} {1 1 9}
+
+test passives-5.6 {segments of a length off the grid are refused} -body {
+    bowstrip::kit::segments [bowstrip::kit::load sky130] 5.00001e-5
+} -returnCodes error -match glob -result {kit sky130: resistor*grid*}
+
 if {![info exists ::bowstrip_all]} {
     cleanupTests
 }

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] row_plan.tcl]
 
 namespace eval ::compose::sky130 {
     variable root [file dirname [file normalize [info script]]]
@@ -33,17 +34,8 @@ proc ::compose::sky130::rules {} {
     return $cached
 }
 
-# A length in um to an integer in nm on the kit grid.
 proc ::compose::sky130::nm {value what} {
-    set grid [dict get [rules] grid]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$what must be a positive length in um, got '$value'"
-    }
-    set nm [expr {round($value * 1000.0)}]
-    if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % $grid != 0} {
-        error "$what = $value um is off the $grid nm grid"
-    }
-    return $nm
+    ::row::nm $value $what [dict get [rules] grid]
 }
 
 proc ::compose::sky130::um {nm} {

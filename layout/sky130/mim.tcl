@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] row_plan.tcl]
 
 namespace eval ::mim::sky130 {
     variable rules [dict create]
@@ -27,15 +28,7 @@ namespace eval ::mim_pair::sky130 {}
 
 proc ::mim::sky130::nm {value what} {
     variable rules
-    set grid [dict get $rules grid]
-    if {![string is double -strict $value] || !($value > 0)} {
-        error "$what must be a positive length in um, got '$value'"
-    }
-    set nm [expr {round($value * 1000.0)}]
-    if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % $grid != 0} {
-        error "$what = $value um is off the $grid nm grid"
-    }
-    return $nm
+    ::row::nm $value $what [dict get $rules grid]
 }
 
 proc ::mim::sky130::check_keys {kind params required} {
