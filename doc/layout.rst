@@ -40,7 +40,7 @@ The buses over the diffusion set the narrowest finger a row can use, 1.36 um for
 Composed row
 ------------
 
-``layout/sky130/compose.tcl`` places the leaf cells of a row in two bands, each centred on the axis: transistors below, capacitors and resistors above. Between them runs a channel of metal2 tracks at a pitch of 0.46 um, one track a net. A bottom leaf brings every terminal up as a metal1 stub to its top edge, and a top leaf brings every terminal down as a metal3 stub to its bottom edge, so the two never collide. The composer extends each stub to its net's track and drops a via1 or a via2 there. A port's track runs over the whole strip and is labelled, and any other net's track spans only its pins. The design description gives the order of the leaves (``composed`` in ``designs/fdfc_ota/design.tcl``). The CMFB row mirrors its two sides about the axis, with the clock inverters at the centre and the pair of Cs between the two Cc.
+``layout/sky130/compose.tcl`` places the leaf cells of a row in two bands, each centred on the axis: transistors below, capacitors and resistors above. Between them runs a channel of metal2 tracks at a pitch of 0.46 um, one track a net. A bottom leaf brings every terminal up as a metal1 stub to its top edge, and a top leaf brings every terminal down as a metal3 stub to its bottom edge, so the two never collide. The composer extends each stub to its net's track and drops a via1 or a via2 there. A port's track runs over the whole strip and is labelled, and any other net's track spans only its pins. The design description gives the order of the leaves (``composed`` in ``designs/fdfc_ota/design.tcl``). The CMFB row places the leaves of its two sides in mirrored order about the axis, with the clock inverters at the centre and the pair of Cs between the two Cc. The leaves themselves are not flipped, so a transmission gate has its NMOS on the left on both sides.
 
 .. list-table:: Leaf cells
    :header-rows: 1

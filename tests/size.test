@@ -340,6 +340,29 @@ test size-7.8 {rows of the sizes file are every matched row of the design} {
     lsort [dict keys [::bowstrip::size::row_params $ctx $sizing]]
 } {n_cascode_replica n_cascodes ota_pair ota_sinks p_cascode_replica p_cascodes p_sources p_tail pair_replica}
 
+test size-7.9 {a sizes file without a device of a separate-source row is refused} -body {
+    set ctx [::bowstrip::size::context sky130]
+    set sizes [apply {{file} {source $file}} [file join $sizetest::top build sky130 fdfc_ota sizes.tcl]]
+    dict unset sizes devices MR16
+    set path [file join $sizetest::top build test size no_mr16.tcl]
+    set out [open $path w]
+    puts $out [list dict create {*}$sizes]
+    close $out
+    ::bowstrip::size::read_sizes $ctx $path
+} -returnCodes error -match glob -result {sizes file */no_mr16.tcl has no device MR16}
+
+test size-7.10 {a leaf the design places twice is refused} -body {
+    set ctx [::bowstrip::size::context sky130]
+    set sizing [::bowstrip::size::read_sizes $ctx [file join $sizetest::top build sky130 fdfc_ota sizes.tcl]]
+    dict set ctx design composed wake bottom [linsert [dict get $ctx design composed wake bottom] 0 MT2]
+    ::bowstrip::size::composed_params $ctx $sizing
+} -returnCodes error -result {row wake: MT2 is placed 2 times, not once}
+
+test size-7.11 {an N and P pair that is neither gate nor inverter is refused} -body {
+    ::bowstrip::size::gate_leaf wake MW4 {type nfet l 5e-7 wf 4.2e-7 fingers 1 nets {ph2n ph2 vss vss}} \
+        {type pfet l 5e-7 wf 4.2e-7 fingers 1 nets {nor ph2 vdd vdd}}
+} -returnCodes error -result {row wake: MW4N and MW4P are neither a transmission gate nor an inverter}
+
 # COMMAND LINE
 
 namespace eval ::sizetest {
