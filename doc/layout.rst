@@ -11,7 +11,7 @@ All are drawn by our own Magic Tcl under ``layout/sky130/``; no kit generator or
 Matched row
 -----------
 
-``layout/row_plan.tcl`` works out the fingers and ``layout/sky130/row.tcl`` draws them. Each letter of the pattern is a unit of two fingers that share a drain, with the device's source on both sides. The pattern must read the same from both ends, which puts the centroid of every device on the axis. A device of a row may name its own source. Units of one source net share a diffusion island, and a change of source starts a new island 0.4 um away. Every island is closed by one dummy finger at each end whose gate and outer region sit on the island's source. A row that does not fill the strip is centred and padded with empty space, not with dummies.
+``layout/row_plan.tcl`` works out the fingers and ``layout/sky130/row.tcl`` draws them. Each letter of the pattern is a unit of two fingers that share a drain, with the device's source on both sides. The pattern must read the same from both ends, which puts the centroid of every device on the axis. A device of a row may name its own source. Units of one source net share a diffusion island, and a change of source starts a new island 0.4 um away. A row of several sources also breaks at the axis where it falls between two units, so that each of two matched devices gets two islands with the same ends (A|B|B|A rather than A|BB|A). Every island is closed by one dummy finger at each end whose gate and outer region sit on the island's source. A row that does not fill the strip is centred and padded with empty space, not with dummies.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -74,7 +74,7 @@ The LVS schematics are the row cells of ``bowstrip netlist`` (``make netlist``),
 Rows drawn
 ----------
 
-The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes and extraction in ``signoff run signoff/ota_sky130.toml`` at commit 334c54d, which gave the areas, divided here by the strip width, and the wiring capacitance of each row. The strip is 170.02 um high. ``make layout`` drew the twelve rows one after another in 21 s.
+The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes and extraction in ``signoff run signoff/ota_sky130.toml``, which gave the areas, divided here by the strip width, and the wiring capacitance of each row. The figures are those of the run at commit 334c54d, except p_cascodes and n_cascodes, which have broken at the axis since and are from ``signoff run --only drc,lvs,pex`` of the tree after commit 6150fcf. The strip is 170.02 um high. ``make layout`` drew the twelve rows one after another in 21 s.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes a
    * - p_cascodes
      - vdd, outp, outn, vbpc, srcn, srcp
      - 100 x 7.23
-     - 40.5
+     - 47.0
    * - p_cascode_replica
      - vdd, vbias, vbpc, rsource
      - 100 x 7.23
@@ -114,7 +114,7 @@ The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes a
    * - n_cascodes
      - vss, outp, outn, vbnc, foldn, foldp
      - 100 x 4.87
-     - 32.0
+     - 37.3
    * - n_cascode_replica
      - vss, vbias, vbnc, replica
      - 100 x 4.87

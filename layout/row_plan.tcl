@@ -133,14 +133,20 @@ proc ::row::source_of {params letter} {
 # ISLANDS
 # Units of one source net share a diffusion island; a change of source
 # starts a new island. Every island is closed by one dummy finger at each
-# end, whose gate and outer region sit on the island's source.
+# end, whose gate and outer region sit on the island's source. A row of
+# several sources also breaks at the axis where it falls between units, so
+# that the device at the centre gets two islands with the same ends as the
+# others (A|B|B|A rather than A|BB|A).
 proc ::row::islands {params} {
+    set pattern [split [dict get $params pattern] ""]
+    set sources [lsort -unique [lmap letter $pattern {source_of $params $letter}]]
+    set axis [expr {[llength $sources] > 1 && [llength $pattern] % 2 == 0 ? [llength $pattern] / 2 : -1}]
     set islands {}
     set letters {}
     set source ""
-    foreach letter [split [dict get $params pattern] ""] {
+    foreach letter $pattern index [lsearch -all $pattern *] {
         set net [source_of $params $letter]
-        if {$net ne $source && [llength $letters]} {
+        if {($net ne $source || $index == $axis) && [llength $letters]} {
             lappend islands [list $source $letters]
             set letters {}
         }

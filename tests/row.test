@@ -182,10 +182,10 @@ test row-3.16 {sizes file with the first cells} {
 
 # SEPARATE SOURCES
 
-test row-4.1 {a change of source starts an island} {
+test row-4.1 {a change of source and the axis start an island} {
     set plan [row::plan sky130 [case cascodes]]
     lmap island [dict get $plan islands] {dict get $island source}
-} {srcn srcp srcn}
+} {srcn srcp srcp srcn}
 
 test row-4.2 {sources and drains of the first island} {
     set plan [row::plan sky130 [case cascodes]]
@@ -193,25 +193,25 @@ test row-4.2 {sources and drains of the first island} {
 } {srcn srcn outn srcn outn srcn srcn}
 
 test row-4.3 {row of islands against a hand calculation} {
-    # 16 fingers and 2 dummies an island: 22 fingers of 1 um, 25 regions of
-    # 0.29 um and two gaps of 0.4 um give 30.05 um; (32 - 30.05) / 2 = 0.975 um.
+    # 16 fingers and 2 dummies an island: 24 fingers of 1 um, 28 regions of
+    # 0.29 um and three gaps of 0.4 um give 33.32 um; (36 - 33.32) / 2 = 1.34 um.
     set plan [row::plan sky130 [case cascodes]]
     list [dict get $plan length] [dict get $plan used] [dict get $plan x0] \
         [expr {[dict get $plan strip] - [dict get $plan x0] - [dict get $plan length]}]
-} {30050 31050 975 975}
+} {33320 34320 1340 1340}
 
 test row-4.4 {islands padded with empty space in a wide strip} {
     set plan [row::plan sky130 [with [case cascodes] strip 100]]
     list [llength [dict get $plan fingers]] [dict get $plan x0]
-} {22 34975}
+} {24 33340}
 
 test row-4.5 {row of islands exactly as wide as the strip} {
-    dict get [row::plan sky130 [with [case cascodes] strip 31.05]] used
-} 31050
+    dict get [row::plan sky130 [with [case cascodes] strip 34.32]] used
+} 34320
 
 test row-4.6 {row of islands just wider than the strip} -body {
-    row::plan sky130 [with [case cascodes] strip 31.045]
-} -returnCodes error -result {row of 16 fingers needs 31.05 um, more than the 31.045 um strip}
+    row::plan sky130 [with [case cascodes] strip 34.315]
+} -returnCodes error -result {row of 16 fingers needs 34.32 um, more than the 34.315 um strip}
 
 test row-4.7 {separate sources whose pattern does not read the same from both ends} -body {
     row::plan sky130 [with [case cascodes] pattern AABBBBA]
@@ -233,7 +233,7 @@ test row-4.10 {two gate nets across islands} -body {
         A {name M16 gate vbpc drain outn source srcn}
         B {name M17 gate other drain outp source srcp}
     }]
-} -returnCodes error -result {row of 3 islands has 2 gate nets (vbpc, other), and the bottom bar would cross the dummies between islands}
+} -returnCodes error -result {row of 4 islands has 2 gate nets (vbpc, other), and the bottom bar would cross the dummies between islands}
 
 test row-4.11 {a device with no source in a row with no common source} -body {
     row::plan sky130 [with [case cascodes] devices {
@@ -255,6 +255,28 @@ test row-4.13 {a diode's gate net takes the bus next to its bar, with a strap} {
 test row-4.14 {no strap where the gate is on no bus} {
     dict get [row::plan sky130 [case cascodes]] straps
 } {}
+
+test row-4.15 {both devices of separate sources get the same islands and dummies} {
+    set plan [row::plan sky130 [case cascodes]]
+    set counts {}
+    foreach island [dict get $plan islands] {
+        dict incr counts [dict get $island source]
+    }
+    set counts
+} {srcn 2 srcp 2}
+
+test row-4.16 {no break at the axis where the centre device straddles it} {
+    set plan [row::plan sky130 [with [case cascodes] strip 60 pattern AABRBAA devices {
+        A {name M16 gate vbpc drain outn source srcn}
+        B {name M17 gate vbpc drain outp source srcp}
+        R {name MR16 gate vbpc drain outp source rsource}
+    }]]
+    lmap island [dict get $plan islands] {dict get $island source}
+} {srcn srcp rsource srcp srcn}
+
+test row-4.17 {no break at the axis of a common-source row} {
+    llength [dict get [row::plan sky130 [case sinks]] islands]
+} 1
 
 # SIZES FILE
 

@@ -1,4 +1,4 @@
-dict create type pfet wf 2.5 l 1 strip 32 body vdd \
+dict create type pfet wf 2.5 l 1 strip 36 body vdd \
     pattern AABBBBAA \
     devices {
         A {name M16 gate vbpc drain outn source srcn w 20}
