@@ -142,3 +142,58 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - serious
      - The ac and swing benches load each output with 1/(f Cs) to vcmref, the unity-gain frequency is taken with ph2 high, and the sizer carries both loads.
      - The sizer carries Cc and Cs in the output capacitance of the unity-gain row and 1/(f Cs) across each output in the gain (tests size-1.3 and size-1.7). The ac bench loads each output with 1/(f Cs) to vcmref, takes the gain at 1 Hz with both phases low and the unity-gain frequency and phase margin with ph2 high; the schematic meets all three rows at every corner on both kits (doc/fdfc_ota.rst, commit 134ea02). Not built yet: the swing bench.
+
+Review of the drawn rows
+------------------------
+
+Once every SKY130 row was drawn, the plan and the layout notes (doc/layout.rst at commit 6150fcf, with its row pictures) were read by one reader who had no part in the rows, against the requirements of the rows issue, and this reading gave R30 to R37. The reader worked from the text, the wiring table and the pictures, so its figures are estimates, not simulations. R34 (a) is mended; the others wait for the tiler, the extraction stage of the check and the offset row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R30
+     - In the CMFB row ph1, ph2n, cmfb and vbias are ports, so each takes a metal2 track over the whole strip, in the order of the leaves. Two neighbouring 100 um tracks couple about 3 to 5 fF. ph1 beside cmfb puts about 13 fC on cmfb at each edge, which moves the output common mode by about 19 mV while ph1 is high and breaks the 5 mV rule of the wake bench. 1 fF of clock coupling onto a floating Cs plate gives about 20 mV.
+     - serious
+     - Order the composer's tracks: clocks grouped at the transistor side with a vss track between them and any analog net, quiet neighbours for cmfb, vbias and the Cs plates, complementary clocks side by side, and cmfb taken to one access point only.
+     - Not built yet: the extracted CMFB row's clock coupling onto cmfb, vbias and the Cs plates against a budget and equal between the two sides, the wake bench with the extracted rows, and a fault that puts ph1 beside cmfb.
+   * - R31
+     - One track a net gives each net of a matched pair its own height, so the two sides see other neighbours (ph1 beside cstp, vcmref beside cstn), and the wake row's sixteen port tracks put en, ph2 and ready beside inp, inn, outp and outn. One ph2 edge onto one input alone gives about 13 fC, some 13 mV differential at a 1 pF summing node, which the .op of the offset bench cannot see. The matched rows show the same through the order of their buses.
+     - serious
+     - Put each matched pair on one track height, split at the axis, mirror the wake row, run port tracks only to the access point the tiler asks for, and shield the inputs and outputs from logic tracks.
+     - The extraction of the matched rows at be372d3 gives srcn 10.5 and srcp 12.4 fF, outn 8.1 and outp 6.8 fF in p_cascodes, and foldn 14.4 and foldp 11.8 fF in n_cascodes (``signoff run --only drc,lvs,pex``, summed from its netlists). Not built yet: the coupling of each net to a pair's two sides equal within 2 %, and the input difference at release with the extracted rows.
+   * - R32
+     - The wiring on outp is estimated at about 50 fF (the cascode buses, the full-width tracks of the CMFB and wake rows and about 90 um of vertical track) and on foldp at about 55 fF, against the sizer's estimate of about 1 % of the load, some 23 fF. A ratio of about 2.2 breaks the 1.5 bound of R29, and 55 fF on the folding node lowers the second pole by 15 to 20 %.
+     - serious
+     - The sizer computes the wiring of each net from the row plan (bus spans, composer tracks, vertical runs from the row order and heights) with a capacitance per um from the kit descriptor, and the port tracks are shortened as in R31.
+     - Not built yet: the extraction stage of the check with the R29 bound, and the phase margin of the extracted block at slow_hot.
+   * - R33
+     - The tiler has no free layer and no common landing span for symmetric vertical tracks. The MIMs block metal3 and metal4 from 1.2 to 10.5 um (Cs) and 12.8 to 26.2 um (Cc) either side of the axis, and the timer capacitor within 7.1 um, while the buses of p_cascodes reach only 9.5 um from the axis and those of p_cascode_replica 4 um. outp and outn then have no straight track, and vbias cannot reach p_cascode_replica past the timer capacitor. Middle rows also need vdd and vss straps.
+     - serious
+     - A corridor about the axis and side corridors for supply straps are reserved in the kit descriptor and kept free of MIMs and metal3 stubs, the matched buses run over the corridor, the vertical layer is named in the descriptor, and the tiler takes symmetric track pairs from the spans that every row leaves open and refuses a plan that has none.
+     - Not built yet: a dry run of the tiler over the sizes file, and DRC and LVS of a stack of ota_sinks, cmfb and wake with outp, outn, vbias and cmfb routed.
+   * - R34
+     - (a) A palindrome of separate sources put one device in the two outer islands and the other in one central island (A|BB|A), so the central device had fewer dummies and source regions, about 4 to 6 fF less on its source net. (b) In ota_pair the bar of inp runs 91 um beside the tail tap and the bar of inn beside the cell edge, some 3 to 5 fF more from inp to tail.
+     - moderate
+     - (a) A row of several sources breaks at the axis between two units (A|B|B|A). (b) The pair is split into two half-rows stacked with their bars swapped.
+     - (a) Tests row-4.1 and row-4.15 to row-4.17; p_cascodes and n_cascodes drawn so pass DRC, LVS and extraction (signoff run at be372d3). (b) Not built yet.
+   * - R35
+     - The replicas sit one row from what they copy, so position does not matter (about 7 uV at 1 mV/mm), but their random mismatch does: a vbias error is common-mode error one for one, and MR20 of 12.5 um2 with an assumed A_VT of 5 to 8 mV um alone gives 1.4 to 2.3 mV of sigma, 3 sigma of 4 to 7 mV against the 5 mV budget. MR12's gate sits at vbias, not at VICM, so rtail differs from tail by perhaps 0.1 to 0.3 V and MR11 carries about 1 % more.
+     - moderate
+     - Size the replica areas from a common-mode mismatch budget, keep MR20, MR14 and MR11 at the centres of their rows, and hold each replica to its original's L, finger and body.
+     - The sizer's length groups give each replica the L of its original, and every transistor of a matched row is drawn at the tables' finger width; no test holds the replicas to it yet. Not built yet: a mismatch run of the common-mode error with cmfb servoed, 40 seeds in signoff and 200 in the check, with the offset row.
+   * - R36
+     - The segments give the resistance the core was sized for (the heads add 0.1 to 0.2 %), but about 1240 um2 of poly spreads some 150 to 250 fF along 1.2 Mohm, an Elmore delay of 0.1 to 0.15 us inside the bias loop, which the extraction may not carry. LVS holds lengths to 1 %, not exactly, and one substrate node joins every p-tap, so a row whose vss metal is never joined still passes LVS.
+     - moderate
+     - Compare each extracted segment length with the netlist, add the body capacitance as a ladder where the extraction lacks it, and check the vss metal of every row for continuity.
+     - Each segment of the leaf's own runs extracts at exactly its netlist length, and the extracted 59.755 um resistor reads 88410 ohm against 88408 ohm by hand at tt (signoff runs of the resistor leaf in cells of its own, made while the leaf was written before commit 334c54d). Not built yet: the length comparison on the written rows, the bias row's current against the schematic at every corner, and a fault that removes one row's vss strap.
+   * - R37
+     - The plan still lists 8 rows, and the strip now has 12 (170.02 um in all), a split that is a SKY130 result. Nothing fixes half-spacing margins at the row edges beyond the 1 um of the nwell, for example where the vss tap of n_cascodes abuts the vbnc bar of n_cascode_replica, or where wells on their own sources in the bias row sit above the vdd well of p_tail.
+     - moderate
+     - The sizes file carries the row order and the heights of each kit, which the tiler and the configurations read, and every leaf and row keeps a stated edge contract.
+     - The sizes file gives every row with its parameters and ``size.txt`` its height (test size-7.8). Not built yet: DRC and LVS of all rows abutted in the strip order, and a test that the tiler's rows equal the sizes file's.

@@ -74,7 +74,7 @@ The LVS schematics are the row cells of ``bowstrip netlist`` (``make netlist``),
 Rows drawn
 ----------
 
-The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes and extraction in ``signoff run signoff/ota_sky130.toml``, which gave the areas, divided here by the strip width, and the wiring capacitance of each row. The figures are those of the run at commit 334c54d, except p_cascodes and n_cascodes, which have broken at the axis since and are from ``signoff run --only drc,lvs,pex`` of the tree after commit 6150fcf. The strip is 170.02 um high. ``make layout`` drew the twelve rows one after another in 21 s.
+The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes and extraction in ``signoff run signoff/ota_sky130.toml``, which gave the areas, divided here by the strip width, and the wiring capacitance of each row. The figures are those of the run at commit 334c54d, except p_cascodes and n_cascodes, which have broken at the axis since and are from ``signoff run --only drc,lvs,pex`` at commit be372d3. The strip is 170.02 um high. ``make layout`` drew the twelve rows one after another in 21 s.
 
 .. list-table::
    :header-rows: 1
