@@ -32,6 +32,27 @@ proc ::row::nm {value what grid} {
     return $nm
 }
 
+# Keys of a leaf's parameters: all required ones, no others but kit, and
+# kit, where given, the one the leaf is drawn for.
+proc ::row::check_keys {kind params keys kit} {
+    if {[catch {dict size $params}]} {
+        error "$kind parameters are not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            error "$kind parameter '$key' is missing"
+        }
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $keys && $key ne "kit"} {
+            error "$kind parameter '$key' is not one of [join $keys {, }] or kit"
+        }
+    }
+    if {[dict exists $params kit] && [dict get $params kit] ne $kit} {
+        error "$kind leaf is drawn for $kit, not for kit '[dict get $params kit]'"
+    }
+}
+
 # SIZES FILE
 
 # The file is sourced in a child interpreter to keep its variables and procs

@@ -181,7 +181,7 @@ test mim-3.13 {garbled capacitor name} -body {
 
 test mim-3.14 {unknown kit} -body {
     mim::sky130::plan [mimtest::with $mimtest::single kit nokit]
-} -returnCodes error -result {mim parameters are for kit 'nokit', not sky130}
+} -returnCodes error -result {mim leaf is drawn for sky130, not for kit 'nokit'}
 
 test mim-4.1 {pair side just below the kit minimum} -body {
     mim_pair::sky130::plan [mimtest::with $mimtest::pair side 1.995]
@@ -217,7 +217,7 @@ test mim-4.8 {misspelt pair key} -body {
 
 test mim-4.9 {pair for an unknown kit} -body {
     mim_pair::sky130::plan [mimtest::with $mimtest::pair kit nokit]
-} -returnCodes error -result {mim_pair parameters are for kit 'nokit', not sky130}
+} -returnCodes error -result {mim_pair leaf is drawn for sky130, not for kit 'nokit'}
 
 if {![info exists ::bowstrip_all]} {
     cleanupTests

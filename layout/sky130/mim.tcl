@@ -31,23 +31,8 @@ proc ::mim::sky130::nm {value what} {
     ::row::nm $value $what [dict get $rules grid]
 }
 
-proc ::mim::sky130::check_keys {kind params required} {
-    if {[catch {dict size $params}]} {
-        error "$kind parameters are not a dict"
-    }
-    foreach key $required {
-        if {![dict exists $params $key]} {
-            error "$kind parameter '$key' is missing"
-        }
-    }
-    foreach key [dict keys $params] {
-        if {$key ni $required && $key ne "kit"} {
-            error "$kind parameter '$key' is not one of [join $required {, }] or kit"
-        }
-    }
-    if {[dict exists $params kit] && [dict get $params kit] ne "sky130"} {
-        error "$kind parameters are for kit '[dict get $params kit]', not sky130"
-    }
+proc ::mim::sky130::check_keys {kind params keys} {
+    ::row::check_keys $kind $params $keys sky130
 }
 
 proc ::mim::sky130::check_name {name} {

@@ -1,5 +1,6 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] row_plan.tcl]
 
 namespace eval ::mos::sky130 {
     variable root [file dirname [file normalize [info script]]]
@@ -34,22 +35,7 @@ proc ::mos::sky130::inset {rules type} {
 # PARAMETERS
 
 proc ::mos::sky130::check_keys {kind params keys} {
-    if {[catch {dict size $params}]} {
-        error "$kind parameters are not a dict"
-    }
-    foreach key $keys {
-        if {![dict exists $params $key]} {
-            error "$kind parameter '$key' is missing"
-        }
-    }
-    foreach key [dict keys $params] {
-        if {$key ni $keys && $key ne "kit"} {
-            error "$kind parameter '$key' is not one of [join $keys {, }] or kit"
-        }
-    }
-    if {[dict exists $params kit] && [dict get $params kit] ne "sky130"} {
-        error "$kind leaf is drawn for sky130, not for kit '[dict get $params kit]'"
-    }
+    ::row::check_keys $kind $params $keys sky130
 }
 
 proc ::mos::sky130::check_names {kind what names count} {

@@ -205,9 +205,7 @@ proc ::row::sky130::tap {plan device body} {
     set m1 [expr {$c1 + $m1_ext}]
     rect metal1 [expr {$left + $inset - $m1_ext}] $m0 [expr {$right - $inset + $m1_ext}] $m1
     if {[dict get $plan body_port]} {
-        box values [expr {($left + $inset) / 5}] [expr {$m0 / 5}] [expr {($right - $inset) / 5}] [expr {$m1 / 5}]
-        label $body c metal1
-        port make
+        label_port $body [expr {$left + $inset}] $m0 [expr {$right - $inset}] $m1 metal1
     }
 }
 
@@ -224,8 +222,8 @@ proc ::row::sky130::buses {plan} {
     }
 }
 
-proc ::row::sky130::label_port {net x0 y0 x1 y1} {
+proc ::row::sky130::label_port {net x0 y0 x1 y1 {layer metal2}} {
     box values [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
-    label $net c metal2
+    label $net c $layer
     port make
 }
