@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the OTA was read twice before design work. The first reading gave findings R1 to R9, each taken into the plan. The second gave three cases against the common-mode loop and its benches (S1 to S3), which are worked through by hand below and taken into the design notes (fdfc_ota.rst). R10 was found after the first landing, from a reference core on SKY130. After the first landing the plan was also read once more, by one reader who looked for faults between the parts, and this reading gave R11 to R15. A wake-up run at the three corners on a reference block outside the project gave R16 to R18. A reading of the plan with the layout, wake-up and post-layout work, against the project at commit f87b890, gave R19 to R23. Findings R10 to R23 are taken into the plan. The first two readings were not simulated. The figures of R10 and R16 to R18 come from the reference runs, and those of R19 to R23 from the reading against f87b890, not from a run recorded in this project. The last column names what shows the fault and the fix, and says "not built yet" where that test comes with a later part.
+The plan of the OTA was read twice before design work. The first reading gave findings R1 to R9, each taken into the plan. The second gave three cases against the common-mode loop and its benches (S1 to S3), which are worked through by hand below and taken into the design notes (fdfc_ota.rst). R10 was found after the first landing, from a reference core on SKY130. After the first landing the plan was also read once more, by one reader who looked for faults between the parts, and this reading gave R11 to R15. A wake-up run at the three corners on a reference block outside the project gave R16 to R18. A reading of the plan with the layout, wake-up and post-layout work, against the project at commit f87b890, gave R19 to R23. A reading of the crossings, swing, offset and top-cell plan after the wake-up landed, with schematic runs of the crossings at 3842609, gave R24 to R29. Findings R10 to R29 are taken into the plan. The first two readings were not simulated. The figures of R10 and R16 to R18 come from the reference runs, and those of R19 to R23 from the reading against f87b890, not from a run recorded in this project. The last column names what shows the fault and the fix, and says "not built yet" where that test comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,36 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - moderate
      - The case takes its charge from the sizes file: 1.5 x 10 mV x (Cc1 + Cc2) must read late and 0.5 x 10 mV x (Cc1 + Cc2) on time.
      - tests/cases/cmfb_charge.spice, spliced into the wake bench by tests wake-4.1.sky130 and wake-4.1.sg13g2 with qscale 1.5 and 0.5. The charge is a 10 ns current pulse scaled by Cc from ``bench_params.spice``. It reads 14.52 and 14.58 us for 1.5, and 1.33 and 1.19 us for 0.5 (tests at 202d9f4). At the sizing of 334c54d the SKY130 case is a listed miss: the common mode still stands 3.4 mV above VCMREF when the packet lands, so after its 15.4 mV step it rests 9.9 mV from the final mean and the run reads 3.43 us.
+   * - R24
+     - On SKY130 at ss, 3.0 V and -40 C the injector pulls vbp from 3.0 V to about 2.36 V and stops, because its diode and MS1 need two PMOS thresholds of about 1.2 V each between vbp and vbnc, which sits at -0.07 V. The loop waits at about 0.01 uA, creeps out at 32 us, and cm_settle_us reads 33.1 us against 5 us. The sizer holds the injector only at vbp = VDD and at half the loop current, reports a kick of 26 uA and sees nothing wrong.
+     - serious
+     - The crossings become corners of the tool (slow_cold, fast_hot, slow_fast_passives, fast_slow_passives). The sizer holds the injector's current over the whole low-current branch of the loop, with vbp and vbnc where the loop puts them, at all seven corners, and the start-up is changed until it does.
+     - Not built yet: the wake bench at slow_cold on both kits as a row in CI, and an ``.op`` from the zero state at slow_cold reaching the sized current (the crossings issue). The figures are those of ``signoff sim --schematic`` on the sizing of 3842609; the rows' sizing of 334c54d has not been run at the crossings.
+   * - R25
+     - With fast passives the constant-gm bias raises every current at the lowest supply. The 60 dB swing reads 2.64 Vpp (SKY130) and 2.57 Vpp (SG13G2) at ff, 3.0 V, 125 C, and 2.71 and 2.49 Vpp at ss, 3.0 V, 125 C, against 2.8 Vpp, while it reads 3.02 and 3.30 Vpp at slow_hot. The sizer takes the swing from the cascodes' VDSAT (3.32 and 3.02 Vpp at slow_hot), so its error runs both ways.
+     - serious
+     - The sizer predicts the swing at the 60 dB edge from the tables' gds/ID at the VDS where each current source and cascode sits there, and holds it at all seven corners. The prediction check compares it with the swing bench, and the swing is a row at both fast-passive crossings.
+     - Not built yet: the swing bench at every crossing in ``make crossings``, the two crossing rows in CI, and the swing in the figure stage of the check (the swing issue). Figures from ac decks run with a forced output on the sizing of 3842609.
+   * - R26
+     - At 1.8 V of forced differential output the gain is still 68.8 and 75.0 dB on SKY130 (tt and fast_cold) and 75.6 and 77.1 dB on SG13G2, with their 60 dB edges at 2.07 to 2.54 V, so a sweep of +-1.8 V that fails an edge outside it fails a block that meets the row.
+     - serious
+     - Each edge is searched outward from zero up to the corner's supply. The measure fails only where the gain is still at or above 60 dB at the rail, or below 60 dB at zero.
+     - Not built yet: the swing at tt and fast_cold on both kits, and cases with an edge beyond 1.8 V and with a gain above 60 dB at the rail (the swing issue).
+   * - R27
+     - A row given ``at`` keeps its corner's name, and the wake bench picks its predicted supply by that name. At ff, 3.0 V and 125 C the block draws 94.8 uA (SKY130) and 96.0 uA (SG13G2) against 60.0 and 40.6 uA predicted for fast_cold, beyond 1.5 times, so the run is void. Passive crossings need corners of their own, and every row and fault that reruns cm_settling runs the wake transient there too: 15 to 27 transients a kit, 60 to 103 s each on the schematic.
+     - serious
+     - The wake bench takes its prediction from the corner's process, supply, temperature and passives. A crossing is a row in CI only where the block failed there (R24, R25), the locked rows, corners and faults staying as they are, and the sign-off stage is timed before and after. The other crossings run in ``make crossings`` outside CI.
+     - Not built yet: the wake bench at fast_hot not void, and the stage times (the crossings issue).
+   * - R28
+     - The sigma of 40 samples has a standard error of about 11 %, and single-device fits from few samples add about 6 %, so a perfect prediction misses a 25 % bound in about one sizing of ten, and fixed seeds keep the failure. The SKY130 g5v0d10v5 models vary only the threshold, so a least-squares fit of the current factor can return a negative variance.
+     - moderate
+     - The check compares the prediction with its own Monte Carlo of at least 200 samples at tt, one ngspice thread a run, and prints signoff's 40-sample sigma beside it. The single-device fits use at least 200 samples an area, a negative variance is fitted as zero, and the bound stays 25 %.
+     - Not built yet: the offset comparison on both kits, and a fit case whose current-factor variance is zero (the offset issue).
+   * - R29
+     - The output wiring of a 100 um strip is about 15 to 30 fF, about 1 % of the 2.62 pF output load, so a wiring estimate off by 2 moves GBW by under 1 % and passes the 20 % bound. The folding-node estimate enters only the phase margin, which the check does not compare.
+     - moderate
+     - The extraction stage compares the sizer's wiring on outp, outn, foldp and foldn with the capacitance on those nets in the extracted netlist, within a factor of 1.5 so that a factor of 2 shows, and the folding pole, through the phase margin, with the ac bench after extraction.
+     - Not built yet: the extraction stage of the check (the top-cell issue). R32 estimates that the drawn rows put about twice the estimate on outp and foldp.
    * - S1
      - The precharge sets Cc but not Cs. After a long off time Cs sits near 0 V, and if the first ph2 comes after release, the empty Cs shares charge with Cc. With Cs/(Cs+Cc) = 0.2 and 0.7 V across Cc the common mode drops by 140 mV and needs about 12 periods (366 us) to come back within 10 mV. A long non-overlap gap does the same with running clocks, and the wake bench, with its clocks already running, does not see it.
      - serious
