@@ -21,7 +21,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - With ``en`` low the bias loop rests at zero current, and leakage alone takes milliseconds to start it. The timer never fires, the precharge holds the outputs at VCMREF, and the wake bench passes on a dead block.
      - serious
      - Start-up branch that injects at least 2 uA on the ``en`` edge and turns off once the loop carries half its current. The wake bench voids a run whose final tail current is more than 10 % from its ``.op`` value.
-     - The start-up stack (MS3 and MS1 from vbp into vbn, gate on vbnc) is on whenever the loop sits at zero current. An ``.op`` with ``en`` high from the zero state ends within 10 % of the sized supply at every corner on both kits (test wake-3.1); the same ``.op`` without the injector also ends at the sized current, a listed miss (wake-3.2). The wake bench voids a run whose supply lies outside 0.5 to 1.5 times the sizer's prediction (R11, test wake-1.11). The fault no_startup_kick is a ``[[fault]]`` on both kits; with it the SKY130 wake run at tt draws 0.003 uA and is void (a run outside signoff at 81ce552). Not run yet: the slow-and-cold 3.0 V crossing.
+     - The start-up stack (MS3 and MS1 from vbp into vbn, gate on vbnc) is on whenever the loop sits at zero current. An ``.op`` with ``en`` high from the zero state ends within 10 % of the sized supply at every corner on both kits (test wake-3.1); the same ``.op`` without the injector also ends at the sized current, a listed miss in signoff/pending (wake-3.2). The wake bench voids a run whose supply lies outside 0.5 to 1.5 times the sizer's prediction (R11, test wake-1.11). The fault no_startup_kick is a ``[[fault]]`` on both kits; with it the SKY130 wake run at tt draws 0.003 uA and is void (a run outside signoff at 81ce552). Not run yet: the slow-and-cold 3.0 V crossing.
    * - R3
      - The precharge itself holds the common mode inside 10 mV, and a 100 us run ends with 37 % of the release error left, so a late release or an unsettled loop reads as a few microseconds.
      - serious
@@ -126,7 +126,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - With Cc of 400 fF a side, 5 fC onto ``cmfb`` moves the common mode by about 6.2 mV, inside the 10 mV window, so the injected-charge case of R3 reads on time on a correct bench.
      - moderate
      - The case takes its charge from the sizes file: 1.5 x 10 mV x (Cc1 + Cc2) must read late and 0.5 x 10 mV x (Cc1 + Cc2) on time.
-     - tests/cases/cmfb_charge.spice, spliced into the wake bench by tests wake-4.1.sky130 and wake-4.1.sg13g2 with qscale 1.5 and 0.5. The charge is a 10 ns current pulse scaled by Cc from ``bench_params.spice``. It reads 14.52 and 14.58 us for 1.5, and 1.33 and 1.19 us for 0.5 (tests at 202d9f4). At the sizing of 334c54d the SKY130 case is a listed miss: the common mode still stands 3.4 mV above VCMREF when the packet lands, so after its 15.4 mV step it rests 9.9 mV from the final mean and the run reads 3.43 us.
+     - tests/cases/cmfb_charge.spice, spliced into the wake bench by tests wake-4.1.sky130 and wake-4.1.sg13g2 with qscale 1.5 and 0.5. The charge is a 10 ns current pulse scaled by Cc from ``bench_params.spice``. It reads 14.52 and 14.58 us for 1.5, and 1.33 and 1.19 us for 0.5 (tests at 202d9f4). At the sizing of 334c54d the SKY130 case is a listed miss in signoff/pending: the common mode still stands 3.4 mV above VCMREF when the packet lands, so after its 15.4 mV step it rests 9.9 mV from the final mean and the run reads 3.43 us.
    * - R24
      - On SKY130 at ss, 3.0 V and -40 C the injector pulls vbp from 3.0 V to about 2.36 V and stops, because its diode and MS1 need two PMOS thresholds of about 1.2 V each between vbp and vbnc, which sits at -0.07 V. The loop waits at about 0.01 uA, creeps out at 32 us, and cm_settle_us reads 33.1 us against 5 us. The sizer holds the injector only at vbp = VDD and at half the loop current, reports a kick of 26 uA and sees nothing wrong.
      - serious

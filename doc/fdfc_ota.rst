@@ -142,7 +142,7 @@ Design attempts on the common-mode settling:
 2. The sizer now balances the ph2 switches (step 3 above). In the runs with it, cm_settling met at every corner. The late-clock run still missed at slow_hot (78 us on SKY130, 34 us on SG13G2). Held by one narrow finger against the loop's own currents, the outputs stood 25 mV from VCMREF at release. In the run with the clocks running, the ph1 and ph2 switches, closed together during precharge, gave a second path to VCMREF. With the precharge switches four fingers wide, the error at release is -2.7 mV and the row meets at every corner (the table above). Ten fingers gave a larger final error (+2.2 mV, from their charge), in a run outside signoff.
 3. In the same runs the SG13G2 period means wandered by up to 0.5 mV from period to period at fast_cold, which voided the run, and at tt one run stopped at 107 us with a time step too small on vbp. With ngspice's charge tolerance at 0.1 fC instead of 10 fC, the means settle smoothly (-0.25 mV and -1.02 mV at the end) and the tt run ends. Both wake benches set ``chgtol=1e-16``.
 
-The sizer's balance is read from tables swept at a wider finger. In single-device runs at the balance points (test bench-2.5), the sized SKY130 PMOS carries 1.07 times its NMOS's current. The SG13G2 PMOS carries only 0.695 times, because the 0.15 um NMOS conducts more per width than the table gives. That case is a listed miss; the wake bench still meets the row on SG13G2.
+The sizer's balance is read from tables swept at a wider finger. In single-device runs at the balance points (test bench-2.5), the sized SKY130 PMOS carries 1.07 times its NMOS's current. The SG13G2 PMOS carries only 0.695 times, because the 0.15 um NMOS conducts more per width than the table gives. That case is a listed miss in signoff/pending; the wake bench still meets the row on SG13G2.
 
 Cases and second simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -153,9 +153,9 @@ tests/wake.test runs the wake bench at tt on both kits, as it is and with the li
 - ``cmfb_leak.spice`` holds the final common mode at -14.4 mV (SKY130) and -14.3 mV (SG13G2) from VCMREF, and both runs are void (S2, wake-4.2). Its first version, with Cc/(Cc + Cs) in the current, gave 8.9 mV. The refresh takes Cs times the whole error each ph2, because the loop holds ``cmfb`` where the sinks balance.
 - ``tests/second/cm_settle.awk`` is a second reading of ``cm_settle_us``, written apart from ``bowstrip measure-wake``. On the plain run it reads 1.327 us on SKY130 and 1.19231 us on SG13G2, the same as measure-wake, and on the charged runs 14.5191 and 14.5762 us, also the same (wake-5.1). On the small waveform files both readers agree for each error and order (wake-4.0).
 - ``idd_ua`` of the plain run against the sum of the supply's branches (M11, M14, M15, MB1, MB2, MB5, MB8, MR11 and MR14) in an ``.op`` with ``en`` high: 58.471 against 58.461 uA on SKY130, and 36.662 against 36.657 uA on SG13G2 (wake-5.2, bound 3 %).
-- The sizer's settling of each bias line against the bench's (wake-5.3, bound 1.5 times): only vbpc and vbnc on SKY130 hold, at 0.166 and 0.228 us against 0.155 and 0.258 us. On SKY130 the sizer gives 0.052, 0.056 and 0.548 us for vbp, vbn and vbias, and the bench 0.101, 0.007 and 0.291 us. On SG13G2 the sizer gives 1.6 to 13 times the bench's on every line. The sizer slews each line from its rail. With ``en`` low, the bench's lines rest between the rails, so the sizer gives the later time on most lines. SKY130's vbp settles later than the sizer says, and the sizer's model does not account for that. Both cases are listed misses.
+- The sizer's settling of each bias line against the bench's (wake-5.3, bound 1.5 times): only vbpc and vbnc on SKY130 hold, at 0.166 and 0.228 us against 0.155 and 0.258 us. On SKY130 the sizer gives 0.052, 0.056 and 0.548 us for vbp, vbn and vbias, and the bench 0.101, 0.007 and 0.291 us. On SG13G2 the sizer gives 1.6 to 13 times the bench's on every line. The sizer slews each line from its rail. With ``en`` low, the bench's lines rest between the rails, so the sizer gives the later time on most lines. SKY130's vbp settles later than the sizer says, and the sizer's model does not account for that. Both cases are listed misses in signoff/pending.
 
-Tests: ``tests/wake.test`` holds the measurement to small waveform files written by ``tests/cases/wake_waves.tcl`` (settling just inside and outside 10 mV in both signs, the later of ready and settling in both orders, a drift just inside and outside 1 mV, each void rule just inside and outside its limit, missing, garbled and short files), every deck to the block's pins and labelled nets (R22), and an ``.op`` with ``en`` high from the loop's zero state (``.nodeset``, ``tests/cases/startup_op.spice``) to the sized supply current within 10 % at every corner on both kits. Its control, the same ``.op`` without the injector, also ends at the sized current, so it does not show that the injector is what starts the loop; it is a listed miss, and the fault no_startup_kick is the injector's test.
+Tests: ``tests/wake.test`` holds the measurement to small waveform files written by ``tests/cases/wake_waves.tcl`` (settling just inside and outside 10 mV in both signs, the later of ready and settling in both orders, a drift just inside and outside 1 mV, each void rule just inside and outside its limit, missing, garbled and short files), every deck to the block's pins and labelled nets (R22), and an ``.op`` with ``en`` high from the loop's zero state (``.nodeset``, ``tests/cases/startup_op.spice``) to the sized supply current within 10 % at every corner on both kits. Its control, the same ``.op`` without the injector, also ends at the sized current, so it does not show that the injector is what starts the loop; it is a listed miss in signoff/pending, and the fault no_startup_kick is the injector's test.
 
 Netlist
 -------

@@ -251,7 +251,7 @@ Tests tables-5 hold the look-up to a fresh ``.op`` of three fingers of its own a
 
 The threshold shift took the points off in VSB alone below 1 %. The L errors fell below 5 % only with the lengths added to the sweep. With the shift, the stencil and the SKY130 bin edges but without the added lengths, ID/W at the midpoints of the shortest steps in log L was still 17 to 28 % off at fast_cold in weak inversion, and before the stencil stopped at bin edges the SKY130 pfet's gds/ID read 14 % high at 0.55 um. ``tclsh benches/lookup_scan.tcl`` scans both kits at the midpoint in log L of every step of the grid, at VSB = 0.15 and 0.45 V, two VGS values in weak and moderate inversion, VDS = 1.3 V, slow_hot and fast_cold. Its run at commit c4f3d8e found the look-up within 4.1 % on ID/W, 2.8 % on gm/ID and 6.0 % on gds/ID. The 6.0 % is the SKY130 pfet at L = 0.67 um, VBS = 0.45 V, gm/ID = 29.8 at fast_cold. The scan is not part of the tests.
 
-The SKY130 pfet between 2 and 3 um at VSD above 2 V is the one place known to miss the bound. There the bin's impact-ionisation current, which the ID column holds, falls steeply with L above the bin edge at 2 um: 0.44 uA/um at 2.0 um, 0.26 at 2.1 um and 0.17 at 2.5 um at fast_cold, VSG = 1.3875 V, VSD = 2.23 V, VBS = 0.75 V. The look-up reads 22.8 % high on ID/W at 2.5 um (92 % before), and test tables-5.sky130.impact is a listed miss. Two more swept lengths at 2.1 and 2.25 um left it 7 to 11 % off, so they were not kept. The sizer takes L only at swept lengths, and the table stage of the prediction check keeps its pfet points below VSD = 2 V.
+The SKY130 pfet between 2 and 3 um at VSD above 2 V is the one place known to miss the bound. There the bin's impact-ionisation current, which the ID column holds, falls steeply with L above the bin edge at 2 um: 0.44 uA/um at 2.0 um, 0.26 at 2.1 um and 0.17 at 2.5 um at fast_cold, VSG = 1.3875 V, VSD = 2.23 V, VBS = 0.75 V. The look-up reads 22.8 % high on ID/W at 2.5 um (92 % before), and test tables-5.sky130.impact is a listed miss in signoff/pending. Two more swept lengths at 2.1 and 2.25 um left it 7 to 11 % off, so they were not kept. The sizer takes L only at swept lengths, and the table stage of the prediction check keeps its pfet points below VSD = 2 V.
 
 Sweep time
 ----------

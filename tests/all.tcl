@@ -6,19 +6,20 @@ set report [file join [file dirname $here] build test all.out]
 file mkdir [file dirname $report]
 file delete $report
 ::tcltest::configure -verbose {body error} -outfile $report
+source [file join $here pending.tcl]
 
-# listed misses: failing cases that stay in and do not fail the run
+# Listed misses, the failing cases that stay in, are the rows
+# bowstrip:miss:TEST of signoff/pending and do not fail the run. A list that
+# cannot be read fails it, and every failed case then counts.
 set misses {}
-set in [open [file join $here misses]]
-foreach line [split [read $in] \n] {
-    if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-        continue
-    }
-    dict set misses [lindex $line 0] [string trim [string range $line [string length [lindex $line 0]] end]]
-}
-close $in
-
 set broken 0
+if {[catch {pending::misses [file join [file dirname $here] signoff pending]} message]} {
+    puts "listed misses not read: $message"
+    incr broken
+} else {
+    set misses $message
+}
+
 foreach file [lsort [glob -directory $here *.test]] {
     if {[catch {source $file} message]} {
         puts "[file tail $file] stopped: $message"

@@ -54,6 +54,8 @@ Tests (they build the tables, sizes and netlists of both kits first):
 
     make test
 
+Failing cases that stay in are the rows `bowstrip:miss:TEST` of `signoff/pending`. `tests/all.tcl` prints each with its reason and does not count it as failed; a pending list it cannot read fails the run.
+
 `make tables` builds the tables of both kits (`make -j2 tables JOBS=N` runs the kits at once with N ngspice runs each). `make sweep-timing` times the sweep against the same decks run by ngspice alone, and `tclsh benches/table_check.tcl KIT` compares the tables with a second simulation. `tclsh benches/lookup_scan.tcl` holds the look-up between swept lengths to fresh runs on both kits (doc/tables.rst). `tclsh benches/bias_op.tcl KIT` compares the sizer's bias core with ngspice at the three corners. `make lock` copies the locked specification from the shared folder; CI never does.
 
 ## Requirements
