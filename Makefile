@@ -14,7 +14,7 @@ JOBS ?= $(shell nproc)
 SWEEP_SOURCES = bin/bowstrip lib/bowstrip/kit.tcl lib/bowstrip/raw.tcl lib/bowstrip/sweep.tcl
 SIZER_SOURCES = bin/bowstrip $(wildcard lib/bowstrip/*.tcl) designs/fdfc_ota/design.tcl
 
-.PHONY: all main lock size predict netlist layout tables test signoff check sweep-timing clean pdk \
+.PHONY: all main lock size predict netlist layout tables test signoff check crossings sweep-timing clean pdk \
 	stage-tables stage-size stage-netlist stage-layout stage-check stage-signoff
 
 all: main
@@ -99,6 +99,11 @@ signoff: layout netlist
 # The prediction check of one kit against the netlist of its sizes.
 check: build/$(KIT)/fdfc_ota/fdfc_ota.spice
 	bin/bowstrip check --kit $(KIT) --jobs $(JOBS)
+
+# The ac, noise and wake benches at every crossing of one kit, on the
+# schematic, outside CI; the table goes to build/KIT/crossings/table.md.
+crossings: build/$(KIT)/fdfc_ota/fdfc_ota.spice
+	tclsh benches/crossings.tcl $(KIT)
 
 sweep-timing: | pdk
 	tclsh benches/sweep_timing.tcl sky130 $(JOBS)

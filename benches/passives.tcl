@@ -160,7 +160,7 @@ proc passives::report {name} {
     set units {sheet ohm/sq end ohm area F/m2 perimeter F/m}
     set worst 0.0
     puts [format "%-10s %-10s %12s %12s %8s" corner figure measured descriptor error]
-    foreach corner {tt slow_hot fast_cold} {
+    foreach corner [bowstrip::kit::corner_names $kit] {
         set figures [fit $kit [measure $kit $corner $lengths $sizes] $lengths $sizes]
         set written [descriptor_figures $kit $corner]
         dict for {figure value} $figures {

@@ -20,9 +20,16 @@ dict set kit init_file ihp-sg13g2/libs.tech/ngspice/.spiceinit
 dict set kit env {PDK ihp-sg13g2}
 
 # CORNERS OF THE SPECIFICATION
-dict set kit corners tt        {section mos_tt temp 27 vdd 3.3 res typ cap typ hbt typ dio tt}
-dict set kit corners slow_hot  {section mos_ss temp 125 vdd 3.0 res wcs cap wcs hbt typ dio ss}
-dict set kit corners fast_cold {section mos_ff temp -40 vdd 3.6 res bcs cap bcs hbt typ dio ff}
+dict set kit corners tt        {process tt section mos_tt temp 27 vdd 3.3 res typ cap typ hbt typ dio tt}
+dict set kit corners slow_hot  {process ss section mos_ss temp 125 vdd 3.0 res wcs cap wcs hbt typ dio ss}
+dict set kit corners fast_cold {process ff section mos_ff temp -40 vdd 3.6 res bcs cap bcs hbt typ dio ff}
+
+# CROSSINGS
+dict set kit crossings {slow_cold fast_hot slow_fast_passives fast_slow_passives}
+dict set kit corners slow_cold          {process ss section mos_ss temp -40 vdd 3.0 res wcs cap wcs hbt typ dio ss}
+dict set kit corners fast_hot           {process ff section mos_ff temp 125 vdd 3.0 res bcs cap bcs hbt typ dio ff}
+dict set kit corners slow_fast_passives {process ss section mos_ss temp 125 vdd 3.0 res bcs cap bcs hbt typ dio ss tables slow_hot}
+dict set kit corners fast_slow_passives {process ff section mos_ff temp -40 vdd 3.6 res wcs cap wcs hbt typ dio ff tables fast_cold}
 
 # DEVICES
 # The kit's subcircuit works out the junction areas of one finger itself.
@@ -54,15 +61,19 @@ dict set kit min_finger_width 1.5e-7     ;# wmin of the kit's hv subcircuits
 # PASSIVES
 # R = sheet * L / W + end and C = area * W * L + perimeter * 2 (W + L), each
 # at the corner's own temperature (tclsh benches/passives.tcl sg13g2).
-dict set kit resistor model rhigh
-dict set kit resistor width 1e-6             ;# Rhi.a allows 0.5 um
-dict set kit resistor instance {{name} {a} {b} {body} rhigh w={w_um}u l={l_um}u}
-dict set kit resistor min_length 5e-7        ;# Rhi.f
+dict set kit resistor model rppd
+dict set kit resistor width 5e-7
+dict set kit resistor instance {{name} {a} {b} {body} rppd w={w_um}u l={l_um}u}
+dict set kit resistor min_length 5e-7
 dict set kit resistor max_segment 2.5e-5     ;# straight segments, as on SKY130
 dict set kit resistor corners {
-    tt        {sheet 1478.3 end 160.01}
-    slow_hot  {sheet 1468.6 end 127.17}
-    fast_cold {sheet 1290 end 186.17}
+    tt        {sheet 253.91 end 140}
+    slow_hot  {sheet 285.02 end 126.97}
+    fast_cold {sheet 226.32 end 148.91}
+    slow_cold {sheet 276.62 end 148.91}
+    fast_hot  {sheet 233.2 end 126.97}
+    slow_fast_passives {sheet 233.2 end 126.97}
+    fast_slow_passives {sheet 276.62 end 148.91}
 }
 dict set kit capacitor model cap_cmim
 dict set kit capacitor instance {{name} {top} {bottom} cap_cmim w={w_um}u l={l_um}u}
@@ -72,6 +83,10 @@ dict set kit capacitor corners {
     tt        {area 1.5e-3 perimeter 4e-11}
     slow_hot  {area 1.6506e-3 perimeter 4.0015e-11}
     fast_cold {area 1.3497e-3 perimeter 3.9991e-11}
+    slow_cold {area 1.6496e-3 perimeter 3.9991e-11}
+    fast_hot  {area 1.3505e-3 perimeter 4.0015e-11}
+    slow_fast_passives {area 1.3505e-3 perimeter 4.0015e-11}
+    fast_slow_passives {area 1.6496e-3 perimeter 3.9991e-11}
 }
 
 # SWEEP GRID

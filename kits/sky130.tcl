@@ -13,9 +13,18 @@ dict set kit init_file {}
 dict set kit env {}
 
 # CORNERS OF THE SPECIFICATION
-dict set kit corners tt        {section tt temp 27 vdd 3.3 res typ cap typ}
-dict set kit corners slow_hot  {section ss temp 125 vdd 3.0 res high cap high}
-dict set kit corners fast_cold {section ff temp -40 vdd 3.6 res low cap low}
+dict set kit corners tt        {process tt section tt temp 27 vdd 3.3 res typ cap typ}
+dict set kit corners slow_hot  {process ss section ss temp 125 vdd 3.0 res high cap high}
+dict set kit corners fast_cold {process ff section ff temp -40 vdd 3.6 res low cap low}
+
+# CROSSINGS
+# Corners that the specification's ranges allow beside its own three. The
+# two passive crossings use the transistor tables of the corner named.
+dict set kit crossings {slow_cold fast_hot slow_fast_passives fast_slow_passives}
+dict set kit corners slow_cold          {process ss section ss temp -40 vdd 3.0 res high cap high}
+dict set kit corners fast_hot           {process ff section ff temp 125 vdd 3.0 res low cap low}
+dict set kit corners slow_fast_passives {process ss section ss temp 125 vdd 3.0 res low cap low tables slow_hot}
+dict set kit corners fast_slow_passives {process ff section ff temp -40 vdd 3.6 res high cap high tables fast_cold}
 
 # DEVICES
 # One finger of the layout's width. The sizer takes L from lengths; the
@@ -65,6 +74,10 @@ dict set kit resistor corners {
     tt        {sheet 2082.7 end 48.089}
     slow_hot  {sheet 2395.1 end 25.526}
     fast_cold {sheet 1770.3 end 41.171}
+    slow_cold {sheet 2395.1 end 47.905}
+    fast_hot  {sheet 1770.3 end 23.765}
+    slow_fast_passives {sheet 1770.3 end 23.765}
+    fast_slow_passives {sheet 2395.1 end 47.905}
 }
 dict set kit capacitor model sky130_fd_pr__cap_mim_m3_1
 dict set kit capacitor instance {{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={w_um} l={l_um}}
@@ -73,6 +86,10 @@ dict set kit capacitor corners {
     tt        {area 1.9996e-3 perimeter 1.527e-10}
     slow_hot  {area 2.2289e-3 perimeter 2.8121e-10}
     fast_cold {area 1.78e-3 perimeter 4.9273e-11}
+    slow_cold {area 2.2289e-3 perimeter 2.8121e-10}
+    fast_hot  {area 1.78e-3 perimeter 4.9273e-11}
+    slow_fast_passives {area 1.78e-3 perimeter 4.9273e-11}
+    fast_slow_passives {area 2.2289e-3 perimeter 2.8121e-10}
 }
 
 # SWEEP GRID

@@ -116,13 +116,15 @@ test netlist-1.4 {drawn rows keep the ports of their layouts} {
 test netlist-1.5 {a net inside one row is not a port} {
     set texts [netlisttest::texts sky130]
     set ports [lrange [lindex [split [dict get $texts bias] \n] 1] 2 end]
-    list [expr {"rcore" in $ports}] [expr {"kickd" in $ports}] [expr {"vbp" in $ports}] [expr {"vbnc" in $ports}]
+    list [expr {"rcore" in $ports}] [expr {"kickx" in $ports}] [expr {"vbp" in $ports}] [expr {"vbnc" in $ports}]
 } {0 0 1 1}
 
 test netlist-1.6 {the poly resistor's segments in series, each body on the substrate net} {
     set lines [lsearch -all -inline -regexp [split [dict get [netlisttest::texts sky130] bias] \n] {^xrb_}]
-    list [lrange [lindex $lines 0] 0 3] [lrange [lindex $lines 1] 0 3] [lrange [lindex $lines end] 1 3]
-} {{xrb_1 vdd rb_1 vss} {xrb_2 rb_1 rb_2 vss} {rb_5 rcore vss}}
+    set last [expr {[llength $lines] - 1}]
+    list [lrange [lindex $lines 0] 0 3] [lrange [lindex $lines 1] 0 3] \
+        [expr {[lrange [lindex $lines end] 1 3] eq [list rb_$last rcore vss]}]
+} {{xrb_1 vdd rb_1 vss} {xrb_2 rb_1 rb_2 vss} 1}
 
 test netlist-1.7 {segment lengths add up to the resistor's length} {
     set sizes [netlisttest::load [netlisttest::sizes sky130]]

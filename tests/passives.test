@@ -97,9 +97,7 @@ test passives-2.2 {sky130: high above tt, low below it} -body {
         [expr {$low_ohms < $ohms}] [expr {$low_farads < $farads}]
 } -result {1 1 1 1}
 
-# At 125 C the wcs sheet of rhigh falls to within 1 % of tt at 27 C, so only
-# the capacitor tells tt from slow_hot. The bcs value still shows.
-test passives-2.3 {sg13g2: a factor of 2 and the fast_cold value at slow_hot are seen} -body {
+test passives-2.3 {sg13g2: a factor of 2 and the tt and fast_cold values at slow_hot are seen} -body {
     lassign [passivetest::fresh sg13g2 slow_hot] resistance capacitance
     set found {}
     foreach corner {tt fast_cold} {
@@ -109,7 +107,7 @@ test passives-2.3 {sg13g2: a factor of 2 and the fast_cold value at slow_hot are
     }
     lappend found [passivetest::outside [expr {2 * $resistance}] $resistance] \
         [passivetest::outside [expr {2 * $capacitance}] $capacitance]
-} -result {0 1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 # MODEL LINES
 

@@ -138,7 +138,7 @@ proc ::sizetest::results {values} {
     set results {}
     foreach {corner gbw supply} $values {
         dict set results $corner figures [dict create gain_db 75 gbw $gbw pm 80 swing 3.5 supply $supply \
-            noise 20e-9 cm_error 1e-3 settle {vbp 1e-7 vbias 5e-7} kick_start 5e-6 kick_half 1e-3 release 1.2e-6]
+            noise 20e-9 cm_error 1e-3 settle {vbp 1e-7 vbias 5e-7} kick_start 5e-6 kick_off 0.3 release 1.2e-6]
     }
     return $results
 }
@@ -177,10 +177,10 @@ test size-3.5 {a supply just over its margin fails, just under passes} {
     list [::bowstrip::size::failures $over] [::bowstrip::size::failures $under]
 } {supply_current {}}
 
-test size-3.10 {wake-up rows: the weakest kick, the largest share at half current and the latest release, each just past its budget} {
+test size-3.10 {wake-up rows: the weakest kick, the latest turn-off of the injector and the latest release, each just past its budget} {
     set ctx [dict create design $sizetest::design spec $sizetest::spec]
     set found {}
-    foreach {key low high} {kick_start 2.01e-6 1.99e-6 kick_half 0.099 0.101 release 1.49e-6 1.51e-6} {
+    foreach {key low high} {kick_start 2.01e-6 1.99e-6 kick_off 0.399 0.401 release 1.49e-6 1.51e-6} {
         foreach pick {low high} corner {tt fast_cold} {
             set results [sizetest::results {tt 6e6 30e-6 slow_hot 6e6 30e-6 fast_cold 6e6 30e-6}]
             dict set results $corner figures $key [set $pick]
@@ -189,7 +189,7 @@ test size-3.10 {wake-up rows: the weakest kick, the largest share at half curren
         }
     }
     set found
-} {tt {} fast_cold kick_start tt {} fast_cold kick_half tt {} fast_cold release}
+} {tt {} fast_cold kick_start tt {} fast_cold kick_off tt {} fast_cold release}
 
 test size-3.11 {the ph2 switch balance: wider PMOS than NMOS, and a corner the kit lacks refused} -body {
     set ctx [::bowstrip::size::context sky130]
@@ -197,7 +197,7 @@ test size-3.11 {the ph2 switch balance: wider PMOS than NMOS, and a corner the k
     dict set ctx design roles output_switch corner nocorner
     list [expr {$wide > 2 * 4.2e-7 && $wide < 6 * 4.2e-7}] \
         [catch {::bowstrip::size::balanced_width $ctx 4.2e-7 5e-7 5e-7} message] $message
-} -result {1 1 {role output_switch: corner 'nocorner' is not one of tt, slow_hot, fast_cold}}
+} -result {1 1 {role output_switch: corner 'nocorner' is not one of tt, slow_hot, fast_cold, slow_cold, fast_hot, slow_fast_passives, fast_slow_passives}}
 
 test size-3.6 {the noise row gates only the noise sizing} {
     set ctx [dict create design $sizetest::design spec $sizetest::spec]

@@ -327,7 +327,7 @@ test kit-1.10 {finger that is not a length} -body {
 test kit-1.6 {corners of the specification} {
     set kit [sweeptest::kit sky130]
     lmap corner {tt slow_hot fast_cold} {dict get $kit corners $corner}
-} {{section tt temp 27 vdd 3.3 res typ cap typ} {section ss temp 125 vdd 3.0 res high cap high} {section ff temp -40 vdd 3.6 res low cap low}}
+} {{process tt section tt temp 27 vdd 3.3 res typ cap typ} {process ss section ss temp 125 vdd 3.0 res high cap high} {process ff section ff temp -40 vdd 3.6 res low cap low}}
 
 test cli-1.1 {sweep on a kit that does not exist} {
     sweeptest::bowstrip sweep --kit nokit

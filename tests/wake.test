@@ -206,7 +206,7 @@ proc waketest::startup_jobs {kit corners {without_kick 0}} {
         set in [open [lindex $cells 0]]
         set text [read $in]
         close $in
-        set kept [lmap line [split $text \n] {expr {[regexp {^x(ms1|ms2|ms3)_} $line] ? [continue] : $line}}]
+        set kept [lmap line [split $text \n] {expr {[regexp {^x(ms1|ms2|ms3|ms4|ms5)_} $line] ? [continue] : $line}}]
         set copy [file join $scratch no_kick_$kit.spice]
         set out [open $copy w]
         puts -nonewline $out [join $kept \n]
@@ -241,7 +241,7 @@ proc waketest::predicted {kit corner} {
 
 # The supply's branches in the .op of wake-3.1 at tt, from the operating-
 # point prints of bowstrip netlist: the mirrors and diodes on VDD (MB2
-# through RB, MB8 through RBP), in A as uA.
+# through RB, MB8 through RBP) and the start-up comparator, in A as uA.
 proc waketest::branch_sum {kit} {
     variable top
     set jobs [startup_jobs $kit {tt}]
@@ -255,7 +255,8 @@ proc waketest::branch_sum {kit} {
         [file join $folder_in bench_params.spice] $prints]
     set figures [::bowstrip::bench::run $kitdict ${folder}_branches $text]
     set sum 0.0
-    foreach device {M11 M14 M15 MB1 MB2 MB5 MB8 MR11 MR14} {
+    # MS3 brings MS4's current from VDD, and only MS4 is printed
+    foreach device {M11 M14 M15 MB1 MB2 MB5 MB8 MR11 MR14 MS4} {
         set sum [expr {$sum + [dict get $figures ${device}_id]}]
     }
     expr {$sum * 1e6}
@@ -273,10 +274,10 @@ proc waketest::predicted_settling {kit} {
 }
 
 foreach kit {sky130 sg13g2} {
-    test wake-3.1.$kit "an .op with en high from zero current ends at the sized current at every corner on $kit" -body {
-        set figures [waketest::run_jobs $kit [waketest::startup_jobs $kit {tt slow_hot fast_cold}]]
+    test wake-3.1.$kit "an .op with en high from zero current ends at the sized current at every corner and at slow_cold on $kit" -body {
+        set figures [waketest::run_jobs $kit [waketest::startup_jobs $kit {tt slow_hot fast_cold slow_cold}]]
         set off {}
-        foreach corner {tt slow_hot fast_cold} {
+        foreach corner {tt slow_hot fast_cold slow_cold} {
             set idd [dict get $figures startup_${kit}_${corner}_0 idd_ua]
             set ratio [expr {$idd * 1e-6 / [waketest::predicted $kit $corner]}]
             if {abs($ratio - 1.0) > 0.1} {

@@ -31,7 +31,7 @@ dict set design rows {bias p_tail p_sources p_cascodes p_cascode_replica ota_pai
 # braced pair of capacitors is a matched pair. The CMFB row mirrors its two
 # sides about the axis, with the clock inverters at the centre.
 dict set design composed {
-    bias {bottom {MG1 MS3 MS1 MB1 MB2 MB5 MB8 MB3 MB4 MB7 MB6 MS2 MG2} top {RB RBN RBP}}
+    bias {bottom {MG1 MS1 MS3 MB1 MB2 MB5 MB8 MB3 MB4 MB7 MB6 MS4 MS5 MS2 MG2} top {RB RBN RBP}}
     cmfb {bottom {MC3 MC1 MC2N MC4N MI1 MI2 MC8N MC6N MC5 MC7} top {Cc1 {Cs1 Cs2} Cc2}}
     wake {bottom {MT1 MT2 MW1 MW2 MW3 MW4N MW5N MW4P MW5P MP3N MP1 MP2 MP4N} top {CT}}
 }
@@ -57,16 +57,16 @@ dict set design strip_growth 2.0
 # WAKE-UP AND COMMON-MODE BUDGETS
 # Every bias line settles within bias_settle of the en edge. Switch
 # injection and the replica error together stay within cm_error less
-# cm_reserve. The start-up branch injects at least kick at its weakest
-# corner, and at half the loop's current at most kick_half of the core
-# current. The timer capacitor is sized so that the latest corner releases
-# at release_target; every corner must release within release.
+# cm_reserve. The start-up injector gives at least kick on the en edge at
+# its weakest corner, and turns off before the loop carries kick_off of its
+# final current. The timer capacitor is sized so that the latest corner
+# releases at release_target; every corner must release within release.
 dict set design budgets {
     bias_settle    1e-6
     cm_error       5e-3
     cm_reserve     1e-3
     kick           2e-6
-    kick_half      0.1
+    kick_off       0.4
     release_target 1.2e-6
     release        1.5e-6
 }
@@ -125,8 +125,10 @@ dict set design roles {
     replica_ncascode {current replica}
     replica_sink     {current replica}
     kick             {l {4e-7 4e-6}   current 0}
-    kick_diode       {current 0}
     kick_enable      {current 0}
+    kick_sense       {ratio 1.5 current core}
+    kick_copy        {current core}
+    kick_reset       {current 0}
     power_gate       {current 0}
     cmfb_switch      {current 0}
     output_switch    {balance 0.5 corner slow_hot current 0}
@@ -147,6 +149,13 @@ dict set design roles {
 # the two plates. The class says how the prediction check treats a device.
 # MB2 sits in a well of its own on its source, so that RB carries its whole
 # drain current, body current included, and it sees no body effect.
+# The start-up injector MS1 pulls vbp to ground through MS2 while kickx is
+# low. Below its final current the loop's wide branch (MB2) carries more
+# than its diode (MB1), up to core_k times as much near zero, and the two
+# are equal at the final current. MS4 copies MB2's current from vbn and MS3
+# copies ratio times MB1's current from vbp, so kickx stays low, and the
+# injector on, until MB2 carries less than ratio times MB1's current. MS5
+# holds kickx low while en is low, because both copies are then off.
 dict set design devices {
     M11  {type pfet role tail     class saturation row p_tail     nets {tail vbp vdd vdd}}
     M12  {type pfet role pair     class saturation row ota_pair   nets {foldp inp tail tail}}
@@ -179,9 +188,11 @@ dict set design devices {
     MR18 {type nfet role replica_ncascode class saturation row n_cascode_replica nets {vbias vbnc replica vss}}
     MR20 {type nfet role replica_sink     class saturation row ota_sinks  nets {replica vbias vss vss}}
 
-    MS3  {type pfet role kick_diode     class startup row bias nets {kickd kickd vbp vdd}}
-    MS1  {type pfet role kick           class startup row bias nets {kicks vbnc kickd vdd}}
-    MS2  {type nfet role kick_enable    class startup row bias nets {kicks en vbn vss}}
+    MS1  {type pfet role kick           class startup    row bias nets {kicks kickx vbp vdd}}
+    MS2  {type nfet role kick_enable    class startup    row bias nets {kicks en vss vss}}
+    MS3  {type pfet role kick_sense     class sense      row bias nets {kickx vbp vdd vdd}}
+    MS4  {type nfet role kick_copy      class saturation row bias nets {kickx vbn vss vss}}
+    MS5  {type nfet role kick_reset     class startup    row bias nets {kickx enb vss vss}}
     MG1  {type pfet role power_gate     class startup row bias nets {vbp en vdd vdd}}
     MG2  {type nfet role power_gate     class startup row bias nets {vbnc enb vss vss}}
 

@@ -60,7 +60,7 @@ proc ::bowstrip::cli::sweep {words} {
     bowstrip::kit::pdk_root
     set start [clock milliseconds]
     set failures [bowstrip::sweep::run $kit [dict keys [dict get $kit devices]] \
-        {tt slow_hot fast_cold} [dict get $options build] $jobs]
+        [bowstrip::kit::swept_corners $kit] [dict get $options build] $jobs]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$failures ne {}} {
         error "bowstrip sweep: [dict size $failures] decks failed: [join [dict keys $failures] {, }]"
@@ -104,7 +104,12 @@ proc ::bowstrip::cli::size {words} {
     set kit [dict get $options kit]
     set found [bowstrip::size::size $ctx]
     set binding [dict get $found binding]
-    set chosen [expr {[dict get $found noise] ne "" ? [dict get $found noise] : $binding}]
+    set chosen $binding
+    foreach which {closest noise} {
+        if {[dict get $found $which] ne ""} {
+            set chosen [dict get $found $which]
+        }
+    }
     set folder [file join [dict get $options build] $kit fdfc_ota]
     file mkdir $folder
     set sizes [file join $folder sizes.tcl]
@@ -130,7 +135,7 @@ proc ::bowstrip::cli::predict {words} {
     set results [bowstrip::size::analyse_all $ctx $sizing]
     set lines [list "Predicted figures of $kit, servo common mode at VCMREF, Cs across Cc as in ph2" ""]
     lappend lines {*}[bowstrip::report::figures $results]
-    foreach corner {tt slow_hot fast_cold} {
+    foreach corner [dict keys $results] {
         lappend lines "" "Devices at $corner"
         lappend lines {*}[bowstrip::report::devices $sizing [dict get $results $corner]]
     }
@@ -226,8 +231,23 @@ proc ::bowstrip::cli::measure_wake {words} {
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
     set options [options measure-wake $words [list kit "" build build dir $dir corner $corner target 1]]
     set kit [dict get $options kit]
-    bowstrip::kit::load $kit
+    set kitdict [bowstrip::kit::load $kit]
     set corner [dict get $options corner]
+
+    # a run given at values keeps its base corner's name, so the prediction
+    # is taken by the conditions that signoff tells the post script
+    if {[info exists ::env(SIGNOFF_PROCESS)]} {
+        set told {}
+        foreach name {PROCESS VDD TEMP RES CAP} {
+            lappend told [expr {[info exists ::env(SIGNOFF_$name)] ? $::env(SIGNOFF_$name) : ""}]
+        }
+        set corner [bowstrip::kit::corner_at $kitdict {*}$told]
+        if {$corner eq ""} {
+            lassign $told process vdd temp res cap
+            error "bowstrip measure-wake: no corner of kit $kit is at process $process, $vdd V, $temp C,\
+                res '$res' and cap '$cap'"
+        }
+    }
     set params [bowstrip::wake::read_params [file join [dict get $options build] $kit fdfc_ota bench_params.spice]]
     foreach name [list fclk cc cs idd_$corner] {
         if {![dict exists $params $name]} {

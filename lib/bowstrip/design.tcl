@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide bowstrip::design 0.1
 namespace eval ::bowstrip::design {
     variable required {name load clock frequency vicm vcmref pins labelled substrate rows composed strip_growth margins budgets branches roles devices}
-    variable classes {saturation dummy startup timer switch resistor capacitor}
+    variable classes {saturation dummy startup sense timer switch resistor capacitor}
     variable types {nfet pfet resistor capacitor}
 }
 

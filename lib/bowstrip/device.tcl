@@ -17,7 +17,7 @@ proc ::bowstrip::device::at {table args} {
         return [dict get $memo $key]
     }
     set result [compute $table {*}$args]
-    if {[dict size $memo] > 200000} {
+    if {[dict size $memo] > 600000} {
         set memo {}
     }
     dict set memo $key $result

@@ -3,9 +3,10 @@ package provide bowstrip::kit 0.1
 
 namespace eval ::bowstrip::kit {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable required {name grid models inline_sections passive_swaps init init_file env corners devices
-        sweep columns noise min_finger_width resistor capacitor strip row}
-    variable corner_keys {section temp vdd res cap}
+    variable required {name grid models inline_sections passive_swaps init init_file env corners crossings
+        devices sweep columns noise min_finger_width resistor capacitor strip row}
+    variable specification {tt slow_hot fast_cold}
+    variable corner_keys {process section temp vdd res cap}
     variable device_keys {model polarity finger_width lengths instance probe noise}
     variable passive_keys {
         resistor {model width instance min_length max_segment corners}
@@ -50,7 +51,8 @@ proc ::bowstrip::kit::check {kit name} {
     if {[catch {dict size [dict get $kit passive_swaps]}]} {
         error "kit $name: passive_swaps is not a list of pairs"
     }
-    foreach corner {tt slow_hot fast_cold} {
+    check_crossings $kit $name
+    foreach corner [corner_names $kit] {
         foreach key $corner_keys {
             if {![dict exists $kit corners $corner $key]} {
                 error "kit $name: corner $corner has no $key"
@@ -87,6 +89,103 @@ proc ::bowstrip::kit::check {kit name} {
     check_passives $kit $name
 }
 
+# CORNERS
+# The specification's three corners and the crossings of their ranges. A
+# crossing that differs from a corner only in its passives names that corner
+# under tables and is not swept.
+
+proc ::bowstrip::kit::check_crossings {kit name} {
+    variable specification
+    set crossings [dict get $kit crossings]
+    foreach corner $specification {
+        if {![dict exists $kit corners $corner]} {
+            error "kit $name: corner $corner is missing"
+        }
+        if {[dict exists $kit corners $corner tables]} {
+            error "kit $name: corner $corner must have tables of its own"
+        }
+    }
+    foreach crossing $crossings {
+        if {$crossing in $specification} {
+            error "kit $name: crossing $crossing is a corner of the specification"
+        }
+        if {![dict exists $kit corners $crossing]} {
+            error "kit $name: crossing $crossing is not among its corners"
+        }
+        if {[llength [lsearch -all -exact $crossings $crossing]] > 1} {
+            error "kit $name: crossing $crossing is listed twice"
+        }
+    }
+    dict for {corner setting} [dict get $kit corners] {
+        if {$corner ni $specification && $corner ni $crossings} {
+            error "kit $name: corner $corner is neither a corner of the specification nor a crossing"
+        }
+        if {![dict exists $setting tables]} {
+            continue
+        }
+        set source [dict get $setting tables]
+        if {![dict exists $kit corners $source] || [dict exists $kit corners $source tables]} {
+            error "kit $name: crossing $corner takes its tables from '$source', which has no tables of its own"
+        }
+        foreach key {section temp} {
+            if {[dict get $setting $key] ne [dict get $kit corners $source $key]} {
+                error "kit $name: crossing $corner takes its tables from $source but differs in $key"
+            }
+        }
+    }
+}
+
+proc ::bowstrip::kit::corner_names {kit} {
+    variable specification
+    return [list {*}$specification {*}[dict get $kit crossings]]
+}
+
+# Corners with tables of their own, in the order of corner_names.
+proc ::bowstrip::kit::swept_corners {kit} {
+    lmap corner [corner_names $kit] {
+        if {[dict exists $kit corners $corner tables]} continue
+        set corner
+    }
+}
+
+proc ::bowstrip::kit::table_corner {kit corner} {
+    if {![dict exists $kit corners $corner]} {
+        error "kit [dict get $kit name]: unknown corner '$corner'"
+    }
+    if {[dict exists $kit corners $corner tables]} {
+        return [dict get $kit corners $corner tables]
+    }
+    return $corner
+}
+
+# The corner of the kit at a process, supply, temperature and passives, as
+# signoff tells a bench's post script; empty where none is. The typical
+# passives may come as an empty word.
+proc ::bowstrip::kit::corner_at {kit process vdd temp res cap} {
+    foreach value [list $vdd $temp] {
+        if {![is_number $value]} {
+            return {}
+        }
+    }
+    foreach corner [corner_names $kit] {
+        set setting [dict get $kit corners $corner]
+        set match 1
+        foreach {key value} [list res $res cap $cap] {
+            if {$value in {"" None}} {
+                set value typ
+            }
+            if {[dict get $setting $key] ne $value} {
+                set match 0
+            }
+        }
+        if {$match && [dict get $setting process] eq $process && abs([dict get $setting vdd] - $vdd) < 1e-6
+                && abs([dict get $setting temp] - $temp) < 1e-6} {
+            return $corner
+        }
+    }
+    return {}
+}
+
 proc ::bowstrip::kit::placeholders {text} {
     lsort -unique [lmap {match word} [regexp -all -inline {\{(\w+)\}} $text] {set word}]
 }
@@ -107,7 +206,7 @@ proc ::bowstrip::kit::check_passives {kit name} {
                 error "kit $name: $part has no $key"
             }
         }
-        foreach corner {tt slow_hot fast_cold} {
+        foreach corner [corner_names $kit] {
             foreach figure [dict get $passive_figures $part] {
                 if {![dict exists $entry corners $corner $figure]} {
                     error "kit $name: $part has no $figure at $corner"
@@ -215,14 +314,19 @@ proc ::bowstrip::kit::series_resistance {kit corner length} {
 # The shortest length whose segments give at least the requested ohms.
 proc ::bowstrip::kit::series_length {kit corner ohms} {
     set end [dict get [passive_corner $kit resistor $corner] end]
-    set count 1
-    for {set pass 0} {$pass < 4} {incr pass} {
+    set before {}
+    for {set count 1} {$count <= 1000} {incr count} {
         set length [resistor_length $kit $corner [expr {$ohms - ($count - 1) * $end}]]
         set found [llength [segments $kit $length]]
         if {$found == $count} {
             return $length
         }
-        set count $found
+        # no count settles exactly: the last length that still gives at
+        # least the ohms, with one segment more than it was counted with
+        if {$found < $count} {
+            return $before
+        }
+        set before $length
     }
     error "kit [dict get $kit name]: resistor: no segment count settles for $ohms ohm"
 }

@@ -68,6 +68,7 @@ proc ::bowstrip::ota::core {ctx sizing corner} {
     set r [dict get $sizing resistance $corner]
     set bracket {}
     set previous {}
+
     for {set k 0} {$k <= 16} {incr k} {
         set current [expr {1e-8 * pow(10.0, $k / 4.0)}]
         if {$current * $r > $vdd} {
@@ -161,6 +162,7 @@ proc ::bowstrip::ota::cascode_bias {ctx sizing corner core} {
     set vsgc 1.2
     foreach pass {1 2 3 4 5 final} {
         set guard [expr {$pass eq "final" ? "expr" : "::bowstrip::ota::inside_body"}]
+        set before [list $vbnc $vsgc]
         set mb5 [mirror $ctx $sizing $corner MB5 $vsg [expr {$vdd - $vbnc}]]
         set dropn [$guard {[dict get $mb5 id] * $rn}]
         set mb6 [diode $ctx $sizing $corner MB6 [dict get $mb5 id] $dropn]
@@ -169,6 +171,13 @@ proc ::bowstrip::ota::cascode_bias {ctx sizing corner core} {
         set dropp [$guard {[dict get $mb7 id] * $rp}]
         set mb8 [diode $ctx $sizing $corner MB8 [dict get $mb7 id] $dropp]
         set vsgc [expr {$dropp + [dict get $mb8 vgs]}]
+        if {$pass eq "final"} {
+            break
+        }
+        if {[settled $before [list $vbnc $vsgc]] && $dropn == [expr {[dict get $mb5 id] * $rn}]
+                && $dropp == [expr {[dict get $mb7 id] * $rp}]} {
+            break
+        }
     }
     return [dict create vbnc $vbnc vbpc [expr {$vdd - $vsgc}] mb5 $mb5 mb6 $mb6 mb7 $mb7 mb8 $mb8]
 }
@@ -248,8 +257,12 @@ proc ::bowstrip::ota::replica {ctx sizing corner core cascode branches} {
     set rtail [dict get $branches tail]
     set rsource [dict get $branches source]
     set rfold [dict get $branches fold]
-    foreach pass {1 2 3 4 final} {
-        set guard [expr {$pass eq "final" ? "expr" : "::bowstrip::ota::inside"}]
+    # guarded passes until the nodes settle, then one pass as they are
+    set final 0
+    for {set pass 1} {!$final} {incr pass} {
+        set final [expr {$pass == 5 || ($pass > 1 && [settled $before [list $vbias $rtail $rsource $rfold]])}]
+        set guard [expr {$final ? "expr" : "::bowstrip::ota::inside"}]
+        set before [list $vbias $rtail $rsource $rfold]
         set mr11 [mirror $ctx $sizing $corner MR11 $vsg [$guard {$vdd - $rtail}]]
         set mr12 [diode $ctx $sizing $corner MR12 [dict get $mr11 id] 0]
         set rtail [expr {min($vdd - 0.1, $vbias + [dict get $mr12 vgs])}]
@@ -288,6 +301,10 @@ proc ::bowstrip::ota::analyse {ctx sizing corner} {
     foreach name {MR11 MR12 MR14 MR16 MR18 MR20} {
         dict set points $name [dict get $replica $name]
     }
+
+    # the comparator's copy of MB2, off the kickx node near VDD
+    set vdd [dict get $ctx corners $corner vdd]
+    dict set points MS4 [op $ctx $sizing $corner MS4 [expr {$vdd - 0.1}] 0.0 -vgs [dict get $core vbn]]
     set nodes [dict create vdd [dict get $ctx corners $corner vdd] \
         vbp [expr {[dict get $ctx corners $corner vdd] - [dict get $core vsg]}] \
         vbn [dict get $core vbn] vbnc [dict get $cascode vbnc] vbpc [dict get $cascode vbpc]]
@@ -299,9 +316,34 @@ proc ::bowstrip::ota::analyse {ctx sizing corner} {
     }
     set result [dict create corner $corner points $points nodes $nodes \
         core_current [dict get $core current] replica_current [dict get $replica current]]
+    lassign [startup_branch $ctx $sizing $corner $result] walk off
+    dict set result startup [dict create walk $walk off $off integral [branch_integral $walk]]
     dict set result figures [figures $ctx $sizing $corner $result]
     dict set result figures [dict merge [dict get $result figures] [wake $ctx $sizing $corner $result]]
     return $result
+}
+
+# The small-signal figures alone, for the sizer's trial steps at one
+# corner: the core, the cascode bias and the branches, without the replica
+# and the wake-up. Its supply leaves out the replica and the start-up copy.
+proc ::bowstrip::ota::analyse_light {ctx sizing corner} {
+    set core [core $ctx $sizing $corner]
+    set cascode [cascode_bias $ctx $sizing $corner $core]
+    set branches [branches $ctx $sizing $corner $core $cascode]
+    set points [dict create MB4 [dict get $core mb4] MB5 [dict get $cascode mb5] MB7 [dict get $cascode mb7]]
+    foreach name {M11 M12 M14 M16 M18 M20} twin {M11 M13 M15 M17 M19 M21} {
+        dict set points $name [dict get $branches $name]
+        dict set points $twin [dict get $branches $name]
+    }
+    set nodes [dict create vcm [dict get $branches vcm] fold [dict get $branches fold] \
+        source [dict get $branches source]]
+    set figures [small_signal [dict get $ctx design] $points $nodes [dict get $sizing cc] [dict get $sizing cs]]
+    set sum [dict get $core current]
+    foreach name {M11 M14 M15 MB4 MB5 MB7} {
+        set sum [expr {$sum + [dict get $points $name id]}]
+    }
+    dict set figures supply $sum
+    return [dict create corner $corner points $points nodes $nodes figures $figures]
 }
 
 # FIGURES
@@ -382,7 +424,7 @@ proc ::bowstrip::ota::cascode_resistance {point below} {
 proc ::bowstrip::ota::supply {result} {
     set points [dict get $result points]
     set sum 0.0
-    foreach name {M11 M14 M15 MB4 MB5 MB7 MR11 MR14} {
+    foreach name {M11 M14 M15 MB4 MB5 MB7 MR11 MR14 MS4} {
         set sum [expr {$sum + [dict get $points $name id]}]
     }
     return [expr {$sum + [dict get $result core_current]}]
@@ -406,8 +448,7 @@ proc ::bowstrip::ota::injection {ctx sizing corner nodes} {
 
 # Each bias line slews from its rail on the current that feeds it, then
 # settles on its diode: t = C V / I + 3 C / gm, after the line that feeds it.
-# The start-up injector's current at zero loop current feeds both vbp and
-# vbn, since it runs from the one into the other.
+# vbp falls to half the loop's current along the start-up branch instead.
 proc ::bowstrip::ota::settling {ctx sizing corner result} {
     set points [dict get $result points]
     set nodes [dict get $result nodes]
@@ -415,16 +456,15 @@ proc ::bowstrip::ota::settling {ctx sizing corner result} {
     set vdd [dict get $nodes vdd]
     set gates {
         vbp  {M11 M14 M15 MB1 MB2 MB5 MR11 MR14}
-        vbn  {MB3 MB4 MB7}
+        vbn  {MB3 MB4 MB7 MS4}
         vbnc {M18 M19 MR18 MB6}
         vbpc {M16 M17 MR16 MB8}
         vbias {MR20 MR12 M20 M21}
     }
     set drains {vbp {MB1 MB4} vbn {MB3 MB2} vbnc {MB5 MB6} vbpc {MB7 MB8} vbias {MR12 MR16 MR18}}
-    set kick [kick_at $ctx $sizing $corner $result 0]
     set feeds [dict create \
-        vbp  [list [expr {[dict get $points MB4 id] + $kick}] MB1 [expr {$vdd - [dict get $nodes vbp]}] {}] \
-        vbn  [list [expr {[dict get $points MB2 id] + $kick}] MB3 [dict get $nodes vbn] vbp] \
+        vbp  [list [dict get $points MB4 id] MB1 [expr {$vdd - [dict get $nodes vbp]}] {}] \
+        vbn  [list [dict get $points MB2 id] MB3 [dict get $nodes vbn] vbp] \
         vbnc [list [dict get $points MB5 id] MB6 [dict get $nodes vbnc] vbp] \
         vbpc [list [dict get $points MB7 id] MB8 [expr {$vdd - [dict get $nodes vbpc]}] vbn] \
         vbias [list [dict get $result replica_current] MR20 [dict get $nodes vbias] {vbnc vbpc}]]
@@ -440,75 +480,128 @@ proc ::bowstrip::ota::settling {ctx sizing corner result} {
         if {$line eq "vbias"} {
             set c [expr {$c + 2.0 * ([dict get $sizing cc] + [dict get $sizing cs])}]
         }
+        if {$line eq "vbp"} {
+            # the comparator's copy of MB1, at MB1's bias
+            set c [expr {$c + [cap [dict get $points MB1] cgg] * [width $sizing MS3] / [width $sizing MB1]}]
+        }
         lassign [dict get $feeds $line] current diode swing after
         set start 0.0
         foreach before $after {
             set start [expr {max($start, [dict get $times $before])}]
         }
+        set slew [expr {$c * $swing / $current}]
+        if {$line eq "vbp"} {
+            set slew [expr {$c * [dict get $result startup integral]}]
+        }
         set gm [dict get $points $diode gm]
-        dict set times $line [expr {$start + $c * $swing / $current + 3.0 * $c / $gm}]
+        dict set times $line [expr {$start + $slew + 3.0 * $c / $gm}]
     }
     return $times
 }
 
 # WAKE-UP
-# The start-up injector runs from vbp through the diode MS3 and MS1 into vbn
-# (through MS2, on while en is high), with MS1's gate on vbnc, which MG2
-# holds at ground while en is low. With the loop at zero current vbp sits
-# near VDD and vbnc near ground, so the stack is on; as the loop comes up vbp
-# falls and vbnc rises until the two thresholds of the stack hold it off.
-# It is read on the en edge (vbp at VDD, vbnc and vbn at ground), at half
-# the loop's current and at the full current. Since it pulls its own source
-# down, the current on the edge is the most it gives.
+# The start-up injector MS1 runs from vbp to ground while the comparator
+# holds kickx low: MS4 copies MB2's current from vbn, MS3 ratio times MB1's
+# from vbp. Below the final current MB2 carries more than MB1 (core_k times
+# as much near zero), so the injector acts until the loop nears its final
+# current. The low-current branch is walked in MB2's VSG from zero, with
+# vbn following MB2's current, and the time that vbp takes to fall to half
+# the final current is the integral of C dV over what pulls it down there:
+# MB4's copy of MB2 and the injector, less MB1.
 
-# Current of two equal PMOS in series, the upper diode-connected with its
-# source at vtop, the lower with its gate at vgate and its drain at vdrain,
-# both bodies at vdd: bisection on the node between them. Gate voltages are
-# clamped to the sweep.
-proc ::bowstrip::ota::stack {table l w vdd vtop vgate vdrain} {
+# The injector on the en edge: vbp at VDD, kickx at ground.
+proc ::bowstrip::ota::kick_edge {table l w vdd} {
     set axes [::bowstrip::table::axes $table]
     set top [lindex [dict get $axes vgs] end]
-    set floor [lindex [dict get $axes vds] 0]
-    set deep [lindex [dict get $axes vsb] end]
-    set low [expr {max($vgate, $vdrain)}]
-    set high $vtop
-    if {$high - $low < 0.01} {
-        return 0.0
-    }
-    set upper 0.0
-    for {set step 0} {$step < 40} {incr step} {
-        set x [expr {($low + $high) / 2.0}]
-        set vsg [expr {min($top, $vtop - $x)}]
-        set upper [expr {[dict get [::bowstrip::device::at $table -l $l -vds [expr {max($floor, $vtop - $x)}] \
-            -vsb [expr {min($deep, $vdd - $vtop)}] -vgs $vsg] id_w] * $w}]
-        set lower [expr {[dict get [::bowstrip::device::at $table -l $l -vds [expr {max($floor, $x - $vdrain)}] \
-            -vsb [expr {min($deep, $vdd - $x)}] -vgs [expr {max(0.0, min($top, $x - $vgate))}]] id_w] * $w}]
-        if {$upper > $lower} {
-            set low $x
-        } else {
-            set high $x
-        }
-    }
-    return $upper
+    set vds [expr {min([lindex [dict get $axes vds] end], $vdd - 0.1)}]
+    expr {[dict get [::bowstrip::device::at $table -l $l -vds $vds -vsb 0 -vgs [expr {min($top, $vdd)}]] id_w] * $w}
 }
 
-proc ::bowstrip::ota::kick_at {ctx sizing corner result share} {
+proc ::bowstrip::ota::branch_steps {} {
+    return 40
+}
+
+# Returns the walk as a list of {vbp share net injector}, up to the final
+# current, and the share of the final current at which the injector turns off.
+proc ::bowstrip::ota::startup_branch {ctx sizing corner result} {
     set vdd [dict get $ctx corners $corner vdd]
-    set table [table $ctx $corner MS1 $sizing]
-    set l [dict get $sizing devices MS1 l]
-    set w [width $sizing MS1]
+    set r [dict get $sizing resistance $corner]
     set points [dict get $result points]
-    if {$share == 0} {
-        return [stack $table $l $w $vdd $vdd 0.0 0.0]
+    set final [dict get $points MB1 id]
+    set top [lindex [dict get [::bowstrip::table::axes [table $ctx $corner MB1 $sizing]] vgs] end]
+    set floor [lindex [dict get [::bowstrip::table::axes [table $ctx $corner MB1 $sizing]] vds] 0]
+    # MB4 against MB2 as at the final current, drain voltages included
+    set mirror [expr {[dict get $points MB4 id] / [dict get $points MB2 id]}]
+    set copy_n [expr {[width $sizing MS4] / [width $sizing MB3]}]
+    set copy_p [expr {[width $sizing MS3] / [width $sizing MB1]}]
+    set mb2 [dict get $points MB2]
+    set vds2 [dict get $mb2 vds]
+    set body [expr {[well_on_source $ctx MB2] ? 0.0 : 1.0}]
+    set steps [branch_steps]
+    set walk {}
+    set off 1.0
+    set turned 0
+    set before {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        # steps closer together towards the final current
+        set x [expr {$k / double($steps)}]
+        set vsg2 [expr {[dict get $mb2 vgs] * $x * (2.0 - $x)}]
+        set i2 [dict get [op $ctx $sizing $corner MB2 $vds2 0.0 -vgs $vsg2] id]
+        set vsg1 [expr {$vsg2 + $i2 * $r}]
+        if {$body} {
+            set i2 [dict get [op $ctx $sizing $corner MB2 $vds2 [expr {min(1.8, $i2 * $r)}] -vgs $vsg2] id]
+        }
+        set i1 [dict get [op $ctx $sizing $corner MB1 [expr {max($floor, $vsg1)}] 0.0 -vgs [expr {min($top, $vsg1)}]] id]
+        set vbp [expr {$vdd - $vsg1}]
+        set share [expr {$i1 / $final}]
+        set excess [expr {$copy_n * $i2 - $copy_p * $i1}]
+        set injector 0.0
+        if {$excess > 0 && !$turned} {
+            set injector [dict get [op $ctx $sizing $corner MS1 [expr {max($floor, $vbp - 0.1)}] \
+                [expr {$vdd - $vbp}] -vgs [expr {min($top, $vbp)}]] id]
+        } elseif {!$turned} {
+            # linear in the comparator's excess between the two steps
+            set turned 1
+            set off 0.0
+            if {$before ne ""} {
+                lassign $before share_before excess_before
+                set off [expr {$share_before + ($share - $share_before) * $excess_before / ($excess_before - $excess)}]
+            }
+        }
+        lappend walk [list $vbp $share [expr {$mirror * $i2 + $injector - $i1}] $injector]
+        set before [list $share $excess]
     }
-    set mb1 [diode $ctx $sizing $corner MB1 [expr {$share * [dict get $points MB1 id]}] 0]
-    set mb3 [diode $ctx $sizing $corner MB3 [expr {$share * [dict get $points MB3 id]}] 0]
-    set feed [expr {$share * [dict get $points MB5 id]}]
-    set drop [expr {$feed * [dict get $sizing shift_n $corner]}]
-    set mb6 [diode $ctx $sizing $corner MB6 $feed $drop]
-    set vbp [expr {$vdd - [dict get $mb1 vgs]}]
-    set vbnc [expr {$drop + [dict get $mb6 vgs]}]
-    return [stack $table $l $w $vdd $vbp $vbnc [dict get $mb3 vgs]]
+    return [list $walk $off]
+}
+
+# The integral of dV over the pull-down current, in s/F, from VDD to where
+# the loop carries half its final current, the last step taken in part. A
+# branch where nothing pulls vbp down stalls, and gives Inf.
+proc ::bowstrip::ota::branch_integral {walk} {
+    set sum 0.0
+    set before {}
+    foreach step $walk {
+        lassign $step vbp share net
+        if {$before ne ""} {
+            lassign $before vbp_before share_before net_before
+            if {$share > 0.5} {
+                set part [expr {(0.5 - $share_before) / ($share - $share_before)}]
+                set vbp [expr {$vbp_before + $part * ($vbp - $vbp_before)}]
+                set net [expr {$net_before + $part * ($net - $net_before)}]
+            }
+            if {$net <= 0} {
+                return Inf
+            }
+            set sum [expr {$sum + ($vbp_before - $vbp) * 0.5 * (1.0 / $net_before + 1.0 / $net)}]
+            if {$share >= 0.5} {
+                return $sum
+            }
+        } elseif {$net <= 0} {
+            return Inf
+        }
+        set before [list $vbp $share $net]
+    }
+    return $sum
 }
 
 # Input level at which the timer's first inverter switches: its NMOS and
@@ -551,10 +644,10 @@ proc ::bowstrip::ota::timer {ctx sizing corner result} {
 }
 
 proc ::bowstrip::ota::wake {ctx sizing corner result} {
-    set core [dict get $result core_current]
     set figures [timer $ctx $sizing $corner $result]
-    dict set figures kick_start [kick_at $ctx $sizing $corner $result 0]
-    dict set figures kick_half [expr {[kick_at $ctx $sizing $corner $result 0.5] / (0.5 * $core)}]
-    dict set figures kick_final [kick_at $ctx $sizing $corner $result 1.0]
+    set vdd [dict get $ctx corners $corner vdd]
+    dict set figures kick_start [kick_edge [table $ctx $corner MS1 $sizing] [dict get $sizing devices MS1 l] \
+        [width $sizing MS1] $vdd]
+    dict set figures kick_off [dict get $result startup off]
     return $figures
 }

@@ -19,14 +19,12 @@ namespace eval ::bowstrip::report {
         replica_error {{replica error} mV 1e3 %.2f}
         injection {{injection} mV 1e3 %.2f}
         kick_start {{kick on the en edge} uA 1e6 %.2f}
-        kick_half {{kick at half current / core} {} 1 %.4f}
-        kick_final {{kick at full current} nA 1e9 %.4f}
+        kick_off  {{kick off at loop share} {} 1 %.3f}
         threshold {{timer threshold} V 1 %.3f}
         timer_current {{timer current} uA 1e6 %.3f}
         timer_c   {{timer capacitor} pF 1e12 %.3f}
         release   {{release from en} us 1e6 %.3f}
     }
-    variable corners {tt slow_hot fast_cold}
 }
 
 proc ::bowstrip::report::pad {text width} {
@@ -36,18 +34,19 @@ proc ::bowstrip::report::pad {text width} {
 # One line a figure, one column a corner.
 proc ::bowstrip::report::figures {results} {
     variable figures
-    variable corners
-    set lines [list "[pad figure 28][join [lmap c $corners {format %12s $c}] {}]"]
+    set corners [dict keys $results]
+    set width [expr {max(12, 2 + [tcl::mathfunc::max {*}[lmap c $corners {string length $c}]])}]
+    set lines [list "[pad figure 28][join [lmap c $corners {format %${width}s $c}] {}]"]
     dict for {key entry} $figures {
         lassign $entry name unit scale form
         set cells [lmap c $corners {
-            format %12s [format $form [expr {[dict get $results $c figures $key] * $scale}]]
+            format %${width}s [format $form [expr {[dict get $results $c figures $key] * $scale}]]
         }]
         set label [expr {$unit eq "" ? $name : "$name ($unit)"}]
         lappend lines "[pad $label 28][join $cells {}]"
     }
     foreach line {vbp vbn vbnc vbpc vbias} {
-        set cells [lmap c $corners {format %12.3f [expr {[dict get $results $c figures settle $line] * 1e6}]}]
+        set cells [lmap c $corners {format %${width}.3f [expr {[dict get $results $c figures settle $line] * 1e6}]}]
         lappend lines "[pad "settling of $line (us)" 28][join $cells {}]"
     }
     return $lines
@@ -76,13 +75,13 @@ proc ::bowstrip::report::devices {sizing result} {
 }
 
 proc ::bowstrip::report::verdict {verdict} {
-    set lines [list [format "%-24s %-10s %10s %10s %s" row corner figure need met]]
+    set lines [list [format "%-24s %-18s %10s %10s %s" row corner figure need met]]
     dict for {row entry} $verdict {
         set what $row
         if {$row eq "bias_settle"} {
             set what "bias_settle ([dict get $entry line])"
         }
-        lappend lines [format "%-24s %-10s %10.4g %10.4g %s" $what [dict get $entry corner] \
+        lappend lines [format "%-24s %-18s %10.4g %10.4g %s" $what [dict get $entry corner] \
             [dict get $entry value] [dict get $entry need] [expr {[dict get $entry ok] ? "yes" : "no"}]]
     }
     return $lines
@@ -112,15 +111,17 @@ proc ::bowstrip::report::sizing {ctx found chosen} {
         set noise [dict get $binding verdict noise]
         lappend lines [format "Noise row unmet: %.1f nV/rtHz at %s against %.1f nV/rtHz with the margin (limit %s)." \
             [dict get $noise value] [dict get $noise corner] [dict get $noise need] [dict get $noise limit]]
-        if {[dict get $found closest] ne ""} {
-            set closest [dict get $found closest verdict]
-            lappend lines [format "The noise search came closest at %.1f nV/rtHz for %.2f uA." \
-                [dict get $closest noise value] [dict get $closest supply_current value]]
-        }
         if {[dict get $found stopped] ne ""} {
             lappend lines "The noise search stopped at a look-up outside the tables: [dict get $found stopped]"
         }
-        lappend lines "The sizing for the binding rows is written."
+        if {[dict get $found closest] ne ""} {
+            set closest [dict get $found closest verdict]
+            lappend lines [format "The noise search came closest at %.1f nV/rtHz for %.2f uA at %s, with every binding row met.\
+                This sizing is written." [dict get $closest noise value] [dict get $closest supply_current value] \
+                [dict get $closest supply_current corner]]
+        } else {
+            lappend lines "The sizing for the binding rows is written."
+        }
     }
     lappend lines "" "Rows at their worst corner" {*}[verdict [dict get $chosen verdict]]
     lappend lines "" "Figures by corner" {*}[figures [dict get $chosen results]]

@@ -8,7 +8,6 @@ package require bowstrip::ota
 package require bowstrip::netlist
 package provide bowstrip::size 0.1
 namespace eval ::bowstrip::size {
-    variable corners {tt slow_hot fast_cold}
     variable composed {bias cmfb wake}    ;# rows that are not matched rows of fingers
     variable passes 40                 ;# sizing steps before giving up
     # length groups: roles that share one L, the first giving its range
@@ -18,13 +17,12 @@ namespace eval ::bowstrip::size {
         ncascode {ncascode replica_ncascode}
         pcascode {pcascode replica_pcascode}
         pair     {pair replica_pair}
-        nmirror  {core_sink_diode core_mirror pcascode_feed}
-        kick     {kick}
+        nmirror  {core_sink_diode core_mirror pcascode_feed kick_copy}
     }
     variable needed_roles {tail pair source pcascode ncascode sink core_diode core_wide
         core_resistor core_sink_diode core_mirror ncascode_feed ncascode_diode ncascode_shift
         pcascode_feed pcascode_diode pcascode_shift replica_tail replica_pair replica_source replica_pcascode
-        replica_ncascode replica_sink kick kick_diode kick_enable power_gate
+        replica_ncascode replica_sink kick kick_enable kick_sense kick_copy kick_reset power_gate
         cmfb_switch output_switch clock_inverter timer_source timer_reset timer_inverter logic precharge_switch
         cc cs timer_cap}
 }
@@ -36,7 +34,6 @@ proc ::bowstrip::size::fail {message} {
 # CONTEXT
 # Kit, design, specification and the six tables, loaded once.
 proc ::bowstrip::size::context {kitname args} {
-    variable corners
     variable needed_roles
     set options [dict merge [list -design [file join [::bowstrip::kit::root] designs fdfc_ota design.tcl] \
         -spec [file join [::bowstrip::kit::root] signoff ota_$kitname.limits.toml] \
@@ -49,7 +46,7 @@ proc ::bowstrip::size::context {kitname args} {
     set spec [::bowstrip::spec::load [dict get $options -spec]]
 
     set ctx [dict create kit $kit design $design spec $spec]
-    foreach corner $corners {
+    foreach corner $::bowstrip::kit::specification {
         if {![dict exists $spec corners $corner]} {
             fail "specification [dict get $spec path] has no corner $corner"
         }
@@ -60,10 +57,19 @@ proc ::bowstrip::size::context {kitname args} {
                 fail "kit $kitname: corner $corner has $key $have, the specification $want"
             }
         }
+    }
+
+    # every corner and crossing; a passive crossing shares its corner's tables
+    set loaded {}
+    foreach corner [::bowstrip::kit::corner_names $kit] {
         dict set ctx corners $corner [dict get $kit corners $corner]
+        set source [::bowstrip::kit::table_corner $kit $corner]
         foreach type {nfet pfet} {
-            dict set ctx tables $corner $type [::bowstrip::table::load \
-                [file join [dict get $options -tables] ${type}_$corner.tbl]]
+            if {![dict exists $loaded $source $type]} {
+                dict set loaded $source $type [::bowstrip::table::load \
+                    [file join [dict get $options -tables] ${type}_$source.tbl]]
+            }
+            dict set ctx tables $corner $type [dict get $loaded $source $type]
         }
     }
     return $ctx
@@ -209,12 +215,16 @@ proc ::bowstrip::size::synth {ctx knobs} {
     # stays low
     set shortest_n [lindex [dict get $kit devices nfet lengths] 0]
     set shortest_p [lindex [dict get $kit devices pfet lengths] 0]
-    # sizes files written before the injector had a length of its own
-    set lkick [expr {[dict exists $ls kick] ? [dict get $ls kick] : [lindex [lengths $ctx pfet kick] 0]}]
-    lassign [kick_size $ctx $lkick] lkick nkick
+    lassign [kick_size $ctx] lkick nkick
     set_device sizing $ctx MS1 $lkick $nkick
-    set_device sizing $ctx MS3 $lkick $nkick
     set_device sizing $ctx MS2 $shortest_n 1
+    set_device sizing $ctx MS5 $shortest_n 1
+
+    # the start-up comparator: the copy of MB2 on vbn and the copy of MB1 on
+    # vbp, in the fewest fingers whose ratio comes nearest the knob's from above
+    lassign [comparator [dict get $knobs kick_ratio] $core $n3] copy sense
+    set_device sizing $ctx MS4 $ln $copy
+    set_device sizing $ctx MS3 $lp $sense
     foreach name [::bowstrip::design::with_role $design power_gate] {
         set type [dict get $design devices $name type]
         set_device sizing $ctx $name [expr {$type eq "nfet" ? $shortest_n : $shortest_p}] 1
@@ -322,32 +332,44 @@ proc ::bowstrip::size::balanced_width {ctx narrow ln lp} {
     return [expr {$grid * ceil($narrow * $ratio / $grid - 1e-6)}]
 }
 
-# The start-up injector (MS3 and MS1, equal) at the kit's shortest length,
-# with as few fingers as give the kick at every corner on the en edge: vbp at
-# VDD, vbnc and vbn at ground.
-proc ::bowstrip::size::kick_size {ctx l} {
+# The start-up injector at the longest length, and with the fewest
+# fingers, that give the kick on the en edge at every corner: vbp at VDD,
+# kickx at ground, the gate voltage held to the sweep. A long injector
+# overshoots the loop least while the comparator turns it off.
+proc ::bowstrip::size::kick_size {ctx} {
     set need [dict get $ctx design budgets kick]
     set wp [finger $ctx pfet]
-    set points {}
-    dict for {corner entry} [dict get $ctx corners] {
-        set vdd [dict get $entry vdd]
-        set ptable [dict get $ctx tables $corner pfet]
-        lappend points $corner $ptable $vdd $vdd 0.0
-    }
-    for {set fingers 1} {$fingers <= 16} {incr fingers} {
-        set weakest {}
-        foreach {corner ptable vdd vbp vbn} $points {
-            set current [::bowstrip::ota::stack $ptable $l [expr {$fingers * $wp}] $vdd $vbp 0.0 $vbn]
-            if {$weakest eq "" || $current < [lindex $weakest 1]} {
-                set weakest [list $corner $current]
+    set weakest {}
+    foreach l [lreverse [lengths $ctx pfet kick]] {
+        for {set fingers 1} {$fingers <= 4} {incr fingers} {
+            set weakest {}
+            dict for {corner entry} [dict get $ctx corners] {
+                set current [::bowstrip::ota::kick_edge [dict get $ctx tables $corner pfet] $l \
+                    [expr {$fingers * $wp}] [dict get $entry vdd]]
+                if {$weakest eq "" || $current < [lindex $weakest 1]} {
+                    set weakest [list $corner $current]
+                }
             }
-        }
-        if {[lindex $weakest 1] >= $need} {
-            return [list $l $fingers]
+            if {[lindex $weakest 1] >= $need} {
+                return [list $l $fingers]
+            }
         }
     }
     lassign $weakest corner current
-    fail "role kick: 16 fingers give [format %.3g $current] A at $corner, short of [format %.3g $need] A"
+    fail "role kick: 4 fingers at the shortest length give [format %.3g $current] A at $corner, short of [format %.3g $need] A"
+}
+
+# Fingers of the comparator's copies: MS4 of MB3's n3 and MS3 of MB1's core.
+proc ::bowstrip::size::comparator {ratio core n3} {
+    set best {}
+    for {set copy 1} {$copy <= 4} {incr copy} {
+        set sense [expr {max(1, int(ceil($ratio * $core * $copy / double($n3) - 1e-9)))}]
+        set reached [expr {$sense * $n3 / double($core * $copy)}]
+        if {$best eq "" || $reached < [lindex $best 0] - 1e-9} {
+            set best [list $reached $copy $sense]
+        }
+    }
+    return [lrange $best 1 2]
 }
 
 # R of the constant-gm loop at tt: VSG1 = VSG2 + I R, MB2 K times wider.
@@ -378,9 +400,8 @@ proc ::bowstrip::size::resistor_for {ctx r} {
 # EVALUATION
 
 proc ::bowstrip::size::analyse_all {ctx sizing} {
-    variable corners
     set results {}
-    foreach corner $corners {
+    foreach corner [dict keys [dict get $ctx corners]] {
         dict set results $corner [::bowstrip::ota::analyse $ctx $sizing $corner]
     }
     return $results
@@ -434,10 +455,10 @@ proc ::bowstrip::size::judge {ctx results with_noise} {
     dict set verdict bias_settle [dict create corner $corner line $line value [expr {$value * 1e6}] \
         need [expr {$settle * 1e6}] sense max ok [expr {$value <= $settle}] gates 1]
 
-    # start-up and timer: the kick at its weakest corner, the kick's share
-    # of the loop at half current, and the release at its latest corner
+    # start-up and timer: the kick at its weakest corner, the share of the
+    # loop's current at which it turns off, and the release at its latest corner
     set budgets [dict get $design budgets]
-    set wake [list kick_start min 1e6 [dict get $budgets kick] kick_half max 1 [dict get $budgets kick_half]]
+    set wake [list kick_start min 1e6 [dict get $budgets kick] kick_off max 1 [dict get $budgets kick_off]]
     if {[dict exists [lindex [dict values $results] 0] figures release]} {
         lappend wake release max 1e6 [dict get $budgets release]
     }
@@ -637,6 +658,7 @@ proc ::bowstrip::size::start {ctx} {
     return [dict create tail [expr {2.0 * $gm12 / [dict get $gmid pair]}] \
         out_share [dict get $design branches out_share] l $l gmid $gmid \
         replica [lindex [dict get $design branches replica] end] core 1 feed 1 cs 2e-13 \
+        kick_ratio [dict get $design roles kick_sense ratio] \
         strip [dict get $ctx kit strip] growth 1.0]
 }
 
@@ -673,12 +695,24 @@ proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
     set last {}
     set stopped {}
     set reached {}
+    set halvings 0
     for {set pass 0} {$pass < $passes} {incr pass} {
         if {[catch {attempt $ctx $knobs $with_noise} outcome options]} {
-            # A candidate whose look-ups leave the sweep ends this search;
-            # the best found so far stands.
+            # A candidate whose look-ups leave the sweep ends this search,
+            # and the best found so far stands. Before any candidate has
+            # been analysed, the current source and cascode of the side
+            # whose table refused are taken to a lower VDSAT instead, as
+            # for the swing, because at the crossings with fast passives
+            # the replica's cascodes can run out of headroom.
             if {[lrange [dict get $options -errorcode] 0 1] ne {BOWSTRIP TABLE}} {
                 return -options $options $outcome
+            }
+            if {$last eq "" && $pass < 8} {
+                set roles [expr {[string match pfet* $outcome] ? {tail pcascode} : {sink ncascode}}]
+                foreach role $roles step {1 2} {
+                    dict set knobs gmid $role [expr {[dict get $knobs gmid $role] + $step}]
+                }
+                continue
             }
             set stopped [list $outcome $options]
             break
@@ -706,6 +740,14 @@ proc ::bowstrip::size::search {ctx with_noise {knobs {}}} {
             set factor [expr {max($factor, pow([dict get $noise value] / [dict get $noise need], 2))}]
         }
         set short [expr {$factor > 1.0}]
+
+        # a tail step that took the supply over its need halves back towards
+        # the closest sizing to the noise row
+        if {$with_noise && $short && "supply_current" in $failed && $closest ne "" && $halvings < 4} {
+            incr halvings
+            dict set knobs tail [expr {0.5 * ([dict get $knobs tail] + [dict get $closest knobs tail])}]
+            continue
+        }
         set other [lmap row $failed {if {$row in {unity_gain_freq noise supply_current}} continue; set row}]
         if {[llength $other] && ($with_noise || ($factor > 0.8 && $factor < 1.25))} {
             set mended [mend $ctx $knobs $last]
@@ -755,12 +797,27 @@ proc ::bowstrip::size::reached {reached verdict} {
     return $reached
 }
 
+# The crossings are analysed once a candidate meets every binding row at
+# the specification's corners, because most candidates of a search fail a
+# row there already and the crossings would more than double their cost.
 proc ::bowstrip::size::attempt {ctx knobs with_noise} {
     set sizing [synth $ctx $knobs]
     set over [overfull $ctx $sizing]
-    set results [analyse_all $ctx $sizing]
+    set results {}
+    foreach corner $::bowstrip::kit::specification {
+        dict set results $corner [::bowstrip::ota::analyse $ctx $sizing $corner]
+    }
     set verdict [judge $ctx $results $with_noise]
     set failed [failures $verdict]
+    if {[lsearch -all -inline -not -exact $failed noise] eq {}} {
+        foreach corner [dict keys [dict get $ctx corners]] {
+            if {![dict exists $results $corner]} {
+                dict set results $corner [::bowstrip::ota::analyse $ctx $sizing $corner]
+            }
+        }
+        set verdict [judge $ctx $results $with_noise]
+        set failed [failures $verdict]
+    }
     if {[llength $over]} {
         lappend failed strip
     }
@@ -819,9 +876,15 @@ proc ::bowstrip::size::size {ctx} {
     if {[quieter $other $noise]} {
         set noise $other
     }
+    # Where the noise row stays short of its margin, the closest sizing that
+    # meets every binding row is the one to write.
+    set closest [with_timer $ctx [dict get $noise closest] 1]
+    if {$closest ne "" && [failures [dict get $closest verdict]] ne {noise}} {
+        set closest {}
+    }
     return [dict create binding [with_timer $ctx [dict get $binding best] 0] \
         noise [with_timer $ctx [dict get $noise best] 1] \
-        closest [dict get $noise closest] stopped [lindex [dict get $noise stopped] 0]]
+        closest $closest stopped [lindex [dict get $noise stopped] 0]]
 }
 
 # Of two noise searches, one that met the row with less supply current, or
@@ -868,9 +931,13 @@ proc ::bowstrip::size::mend {ctx knobs last} {
         }
         return [apply_step $ctx $knobs wider {}]
     }
-    # A longer injector carries less once vbp and vbnc near their final values.
-    if {"kick_half" in $failed} {
-        return [longer $ctx $knobs kick]
+    # A wider copy of MB1 turns the injector off at a lower current.
+    if {"kick_off" in $failed} {
+        if {[dict get $knobs kick_ratio] >= [dict get $ctx design branches core_k]} {
+            return {}
+        }
+        dict set knobs kick_ratio [expr {[dict get $knobs kick_ratio] + 0.25}]
+        return $knobs
     }
     if {"cm_error" in $failed} {
         set entry [dict get $verdict cm_error]
@@ -889,10 +956,12 @@ proc ::bowstrip::size::mend {ctx knobs last} {
     if {"bias_settle" in $failed} {
         switch -- [dict get $verdict bias_settle line] {
             vbias {
+                # vbias starts once vbnc and vbpc have settled
                 if {[dict get $knobs replica] <= 1} {
-                    return {}
+                    dict incr knobs feed
+                } else {
+                    dict incr knobs replica -1
                 }
-                dict incr knobs replica -1
             }
             vbp - vbn {
                 dict incr knobs core
@@ -934,7 +1003,7 @@ proc ::bowstrip::size::mend {ctx knobs last} {
 proc ::bowstrip::size::lengthen {ctx knobs last} {
     variable groups
     set corner [dict get $last verdict dc_gain corner]
-    set figures [dict get $last results $corner figures]
+    set figures [dict get [::bowstrip::ota::analyse_light $ctx [dict get $last sizing] $corner] figures]
     set gain [dict get $figures gain_db]
     set supply [dict get $figures supply]
     set best {}
@@ -943,7 +1012,7 @@ proc ::bowstrip::size::lengthen {ctx knobs last} {
         if {$candidate eq ""} {
             continue
         }
-        if {[catch {::bowstrip::ota::analyse $ctx [synth $ctx $candidate] $corner} result]} {
+        if {[catch {::bowstrip::ota::analyse_light $ctx [synth $ctx $candidate] $corner} result]} {
             continue
         }
         set rise [expr {[dict get $result figures gain_db] - $gain}]
@@ -961,13 +1030,14 @@ proc ::bowstrip::size::lengthen {ctx knobs last} {
 
 # One step against the noise at its worst corner. Each candidate step (a
 # longer sink, pair or source mirror, the sinks deeper in strong inversion,
-# a wider strip) is tried at that corner, and the one that lowers the noise
-# most while the swing there still meets its need is taken. An empty answer
-# leaves the tail current to the search.
+# a wider strip) is tried there and at the swing's worst corner, and the one
+# that lowers the noise most while the swing still meets its need is taken.
+# An empty answer leaves the tail current to the search.
 proc ::bowstrip::size::quieten {ctx knobs last} {
     set corner [dict get $last verdict noise corner]
     set noise [dict get $last results $corner figures noise]
     set swing [dict get $last verdict swing need]
+    set corners [lsort -unique [list $corner [dict get $last verdict swing corner]]]
     set best {}
     foreach step {{longer sink} {longer pair} {longer pmirror} {stronger sink}
             {stronger tail} {wider sink} {wider pair}} {
@@ -975,14 +1045,22 @@ proc ::bowstrip::size::quieten {ctx knobs last} {
         if {$candidate eq ""} {
             continue
         }
-        if {[catch {::bowstrip::ota::analyse $ctx [synth $ctx $candidate] $corner} result]} {
+        set sizing [synth $ctx $candidate]
+        set held 1
+        foreach at $corners {
+            if {[catch {::bowstrip::ota::analyse_light $ctx $sizing $at} result]} {
+                set held 0
+                break
+            }
+            dict set figures $at [dict get $result figures]
+            if {[dict get $result figures swing] < $swing} {
+                set held 0
+            }
+        }
+        if {!$held} {
             continue
         }
-        set figures [dict get $result figures]
-        if {[dict get $figures swing] < $swing} {
-            continue
-        }
-        set gain [expr {1.0 - [dict get $figures noise] / $noise}]
+        set gain [expr {1.0 - [dict get $figures $corner noise] / $noise}]
         if {$gain > 0.02 && ($best eq "" || $gain > [lindex $best 0])} {
             set best [list $gain $candidate]
         }
@@ -1023,14 +1101,14 @@ proc ::bowstrip::size::apply_step {ctx knobs kind group} {
 proc ::bowstrip::size::no_solution {last with_noise} {
     set verdict [dict get $last verdict]
     set order {supply_current unity_gain_freq noise dc_gain phase_margin swing cm_error bias_settle
-        kick_start kick_half release}
+        kick_start kick_off release}
     foreach row $order {
         if {![dict exists $verdict $row] || [dict get $verdict $row ok] || ![dict get $verdict $row gates]} {
             continue
         }
         set entry [dict merge [dict get $verdict $row] [dict get $last reached $row]]
         set unit [dict get {supply_current uA unity_gain_freq MHz noise nV/rtHz dc_gain dB
-            phase_margin deg swing Vpp cm_error mV bias_settle us kick_start uA kick_half "of the core"
+            phase_margin deg swing Vpp cm_error mV bias_settle us kick_start uA kick_off "of the loop current"
             release us} $row]
         set what $row
         if {$row eq "bias_settle"} {

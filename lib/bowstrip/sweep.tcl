@@ -466,6 +466,10 @@ proc ::bowstrip::sweep::finish {kit job build} {
     # A first load checks the table as the sizer reads it and leaves the
     # image beside it, so the sizer's first run does not parse the text.
     bowstrip::table::load $path
+
+    # The raw files go once the table holds them: they are over a gigabyte a
+    # kit, and signoff copies the build for every fault it plants.
+    file delete [file join $dir op.raw] [file join $dir noise.raw]
     set flagged 0
     foreach row $rows {
         incr flagged [lindex $row end]
