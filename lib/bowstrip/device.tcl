@@ -87,6 +87,24 @@ proc ::bowstrip::device::invert {what table corners request} {
     set target [expr {[dict get $request id_w] / 1e6}]
     set low 0
     set high [expr {[llength $swept] - 1}]
+
+    # The heaviest grid corner alone, read without the threshold shift,
+    # gives a first guess, and two reads either side of it confirm a
+    # bracket most times; the whole axis is searched otherwise.
+    if {$target > 0} {
+        set guess [guess $table $corners $target]
+        if {$guess ne ""} {
+            set below [expr {max(0, $guess - 1)}]
+            set above [expr {min($high, $guess + 1)}]
+            set at_below [id_w $table $corners [lindex $swept $below]]
+            set at_above [id_w $table $corners [lindex $swept $above]]
+            if {$at_below > 0 && $at_below <= $target && $at_above > $target} {
+                set goal [expr {log($target)}]
+                return [::bowstrip::table::root $table $corners 4 $target [lindex $swept $below] \
+                    [lindex $swept $above] [list [expr {log($at_below) - $goal}] [expr {log($at_above) - $goal}]]]
+            }
+        }
+    }
     set at_low [id_w $table $corners [lindex $swept $low]]
     set at_high [id_w $table $corners [lindex $swept $high]]
     if {$target <= 0 || $target < $at_low || $target > $at_high} {
@@ -118,6 +136,35 @@ proc ::bowstrip::device::invert {what table corners request} {
     }
     ::bowstrip::table::root $table $corners 4 $target [lindex $swept $low] [lindex $swept $high] \
         [list $flow $fhigh]
+}
+
+# Index on the VGS axis where the heaviest corner's own ID/W column first
+# reaches the target, or empty.
+proc ::bowstrip::device::guess {table corners target} {
+    variable columns_cache
+    set heaviest {}
+    foreach corner $corners {
+        lassign $corner base weight
+        if {$heaviest eq "" || $weight > [lindex $heaviest 1]} {
+            set heaviest $corner
+        }
+    }
+    set base [lindex $heaviest 0]
+    set key [list [dict get $table name] [dict get $table meta] $base]
+    if {![info exists columns_cache($key)]} {
+        set points [dict get $table points]
+        set count [llength [dict get $table axes vgs]]
+        set column {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend column [lindex $points [expr {$base + $index}] 4]
+        }
+        set columns_cache($key) $column
+    }
+    set index [lsearch -bisect -real -increasing $columns_cache($key) $target]
+    if {$index < 0} {
+        return {}
+    }
+    return $index
 }
 
 proc ::bowstrip::device::id_w {table corners vgs} {

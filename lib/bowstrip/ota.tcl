@@ -44,11 +44,14 @@ proc ::bowstrip::ota::op {ctx sizing corner name vds vsb args} {
 # A diode-connected device: VDS equals VGS.
 proc ::bowstrip::ota::diode {ctx sizing corner name current vsb} {
     set vgs 1.0
-    foreach pass {1 2 3} {
+    for {set pass 0} {$pass < 4} {incr pass} {
         set point [op $ctx $sizing $corner $name $vgs $vsb -id $current]
+        if {abs([dict get $point vgs] - $vgs) < 1e-5} {
+            break
+        }
         set vgs [dict get $point vgs]
     }
-    return [op $ctx $sizing $corner $name $vgs $vsb -id $current]
+    return $point
 }
 
 # A mirror output: the current at a gate voltage and a drain voltage.
@@ -338,12 +341,17 @@ proc ::bowstrip::ota::analyse_light {ctx sizing corner} {
     set nodes [dict create vcm [dict get $branches vcm] fold [dict get $branches fold] \
         source [dict get $branches source]]
     set figures [small_signal [dict get $ctx design] $points $nodes [dict get $sizing cc] [dict get $sizing cs]]
-    set sum [dict get $core current]
+    dict set figures supply [branch_supply $points [dict get $core current]]
+    return [dict create corner $corner points $points nodes $nodes figures $figures]
+}
+
+# The supply of the core and the main branches alone, as analyse_light has it.
+proc ::bowstrip::ota::branch_supply {points core} {
+    set sum $core
     foreach name {M11 M14 M15 MB4 MB5 MB7} {
         set sum [expr {$sum + [dict get $points $name id]}]
     }
-    dict set figures supply $sum
-    return [dict create corner $corner points $points nodes $nodes figures $figures]
+    return $sum
 }
 
 # FIGURES

@@ -1003,16 +1003,20 @@ proc ::bowstrip::size::mend {ctx knobs last} {
 proc ::bowstrip::size::lengthen {ctx knobs last} {
     variable groups
     set corner [dict get $last verdict dc_gain corner]
-    set figures [dict get [::bowstrip::ota::analyse_light $ctx [dict get $last sizing] $corner] figures]
-    set gain [dict get $figures gain_db]
-    set supply [dict get $figures supply]
+    set result [dict get $last results $corner]
+    set gain [dict get $result figures gain_db]
+    set supply [::bowstrip::ota::branch_supply [dict get $result points] [dict get $result core_current]]
     set best {}
     foreach group [dict keys $groups] {
-        set candidate [fits $ctx [longer $ctx $knobs $group]]
+        set candidate [longer $ctx $knobs $group]
         if {$candidate eq ""} {
             continue
         }
-        if {[catch {::bowstrip::ota::analyse_light $ctx [synth $ctx $candidate] $corner} result]} {
+        set sizing [synth $ctx $candidate]
+        if {[llength [overfull $ctx $sizing]]} {
+            continue
+        }
+        if {[catch {::bowstrip::ota::analyse_light $ctx $sizing $corner} result]} {
             continue
         }
         set rise [expr {[dict get $result figures gain_db] - $gain}]

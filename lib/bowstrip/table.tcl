@@ -668,7 +668,7 @@ proc ::bowstrip::table::root {table corners column target low high {known {}}} {
     for {set pass 0} {$pass < 60} {incr pass} {
         set x [expr {($low * $fhigh - $high * $flow) / ($fhigh - $flow)}]
         set fx [expr {[measure $points [reads $table $corners $x] $column $logarithmic] - $goal}]
-        if {abs($fx) <= 1e-12 * max(1.0, abs($goal)) || $high - $low < 1e-13} {
+        if {abs($fx) <= 1e-9 * max(1.0, abs($goal)) || $high - $low < 1e-13} {
             break
         }
         if {$fx * $flow > 0} {
