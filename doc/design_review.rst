@@ -131,7 +131,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - On SKY130 at ss, 3.0 V and -40 C the injector pulls vbp from 3.0 V to about 2.36 V and stops, because its diode and MS1 need two PMOS thresholds of about 1.2 V each between vbp and vbnc, which sits at -0.07 V. The loop waits at about 0.01 uA, creeps out at 32 us, and cm_settle_us reads 33.1 us against 5 us. The sizer holds the injector only at vbp = VDD and at half the loop current, reports a kick of 26 uA and sees nothing wrong.
      - serious
      - The crossings become corners of the tool (slow_cold, fast_hot, slow_fast_passives, fast_slow_passives). The sizer holds the injector's current over the whole low-current branch of the loop, with vbp and vbnc where the loop puts them, at all seven corners, and the start-up is changed until it does.
-     - Not built yet: the wake bench at slow_cold on both kits as a row in CI, and an ``.op`` from the zero state at slow_cold reaching the sized current (the crossings issue). The figures are those of ``signoff sim --schematic`` on the sizing of 3842609; the rows' sizing of 334c54d has not been run at the crossings.
+     - The start-up is now a comparator of the loop's own currents (MS4 copies MB2, MS3 copies 1.5 times MB1) that holds the injector MS1 on from vbp to ground until the loop nears its final current (doc/fdfc_ota.rst, Wake-up). The sizer walks the low-current branch at all seven corners and takes vbp's time to half the current from it. The project's rows ``cm_settling_slow_cold`` and ``supply_current_slow_cold`` run the wake bench at slow_cold in ``signoff run`` on both kits; on the schematic SKY130 reads 1.266 us and SG13G2 1.035 us (``make crossings`` on the sizing of f0e9fc5). Test wake-3.1 runs the ``.op`` from the zero state at slow_cold as well, and crossings-4.5 holds the walk's injector current at slow_cold within 20 % of a single-device run on both kits. The fault no_startup_kick leaves MS1 to MS5 out and is still caught by cm_settling.
    * - R25
      - With fast passives the constant-gm bias raises every current at the lowest supply. The 60 dB swing reads 2.64 Vpp (SKY130) and 2.57 Vpp (SG13G2) at ff, 3.0 V, 125 C, and 2.71 and 2.49 Vpp at ss, 3.0 V, 125 C, against 2.8 Vpp, while it reads 3.02 and 3.30 Vpp at slow_hot. The sizer takes the swing from the cascodes' VDSAT (3.32 and 3.02 Vpp at slow_hot), so its error runs both ways.
      - serious
@@ -146,7 +146,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - A row given ``at`` keeps its corner's name, and the wake bench picks its predicted supply by that name. At ff, 3.0 V and 125 C the block draws 94.8 uA (SKY130) and 96.0 uA (SG13G2) against 60.0 and 40.6 uA predicted for fast_cold, beyond 1.5 times, so the run is void. Passive crossings need corners of their own, and every row and fault that reruns cm_settling runs the wake transient there too: 15 to 27 transients a kit, 60 to 103 s each on the schematic.
      - serious
      - The wake bench takes its prediction from the corner's process, supply, temperature and passives. A crossing is a row in CI only where the block failed there (R24, R25), the locked rows, corners and faults staying as they are, and the sign-off stage is timed before and after. The other crossings run in ``make crossings`` outside CI.
-     - Not built yet: the wake bench at fast_hot not void, and the stage times (the crossings issue).
+     - ``bowstrip measure-wake`` takes the corner from SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RES and SIGNOFF_CAP, and fails a run at conditions that no corner of the kit has (tests crossings-2.1 to crossings-2.4). The wake runs at fast_hot read 91.7 uA (SKY130) and 87.0 uA (SG13G2), against predictions of 91.5 and 87.0 uA for the same corner, and are not void (``make crossings`` on the sizing of f0e9fc5). Only slow_cold is a row in CI; the faults still rerun cm_settling at the three corners. The sign-off stage's time before and after is in the closing note of the crossings issue.
    * - R28
      - The sigma of 40 samples has a standard error of about 11 %, and single-device fits from few samples add about 6 %, so a perfect prediction misses a 25 % bound in about one sizing of ten, and fixed seeds keep the failure. The SKY130 g5v0d10v5 models vary only the threshold, so a least-squares fit of the current factor can return a negative variance.
      - moderate

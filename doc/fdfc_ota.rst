@@ -51,12 +51,17 @@ Wake-up
 
 The block is power-gated by ``en``. The wake-up circuits are in the netlists of both kits, sized by ``bowstrip size``; the bias row holds the start-up branch and the power gates, and the row ``wake`` the timer, its logic and the precharge switches. The sequence after ``en`` rises:
 
-1. MG1 (vbp to VDD) and MG2 (vbnc to ground) release. The start-up injector, the diode MS3 and MS1 in series from vbp, with MS1's gate on vbnc, runs through MS2 (gate ``en``) into vbn. It pulls vbp down and vbn up. It is on whenever the loop sits at zero current, where vbp is near VDD and vbnc near ground, and it turns itself off as the loop comes up: at the full current vbp - vbnc lies below the two thresholds of the stack. The sizer reads it on the ``en`` edge (at least the 2 uA of the design's budget at every corner), and as a share of the core current at half the loop's current (at most 0.1). No static current is spent on it.
+1. MG1 (vbp to VDD) and MG2 (vbnc to ground) release. The start-up injector MS1 runs from vbp through MS2 (gate ``en``) to ground, with its gate on the node ``kickx``. A comparator drives ``kickx``: MS4, one or more fingers on vbn, copies the current of the loop's wide branch MB2, and MS3, fingers on vbp, copies the current of the diode MB1 times the ratio 1.5. Below its final current the constant-gm loop carries more in MB2 than in MB1, up to core_k = 4 times as much near zero, and the two are equal at the final current. So ``kickx`` stays low and the injector on until MB2 carries less than 1.5 times MB1's current, which the sizer reads at 0.32 to 0.37 of the final current on SKY130 and 0.18 to 0.26 on SG13G2 over the seven corners, and ``kickx`` then rises to VDD and turns the injector fully off. MS5 holds ``kickx`` low while ``en`` is low, because both copies are then off. The comparison is a ratio of the loop's own currents, so it needs no threshold between vbp and another line and does not move with the supply. Two fingers of MS4 and three of MS3 give the ratio, so MS4 carries twice the core current: 2.78 uA on SKY130 and 3.83 uA on SG13G2 at tt in the ``.op`` of the prediction check at f0e9fc5, within 0.2 % of the sizer's figure.
 2. The timer: MT1, one finger of the mirrors on vbp, charges the MIM capacitor CT on ``tcap``; MT2 holds ``tcap`` at ground while ``en`` is low. An inverter of table-width fingers at the longest length (its threshold comes from the tables) and a second inverter give ``readyb`` and ``ready``. The sizer sets CT so that the latest corner releases 1.2 us after the edge (the settling of vbp plus CT Vm / I) and holds every corner within 1.5 us.
 3. While ``readyb`` is high, transmission gates hold both outputs at VCMREF, an NMOS switch holds ``cmfb`` at ``vbias``, and another shorts ``inp`` to ``inn`` (R17). These precharge switches are four narrowest fingers wide (the role's ``width``). A NOR of ph2 and ``readyb`` drives the ph2 switches, so they are closed during precharge whatever the clocks do (S1). The PMOS of each ph2 switch on an output is as wide as gives it, at VCMREF + 0.5 V, the conductance of its NMOS at VCMREF - 0.5 V. The sizer reads both from the tables at slow_hot, at VDS = 0.1 V. This gives 1.355 um against 0.42 um on SKY130, and 0.505 um against 0.15 um on SG13G2.
 4. At release all the precharge switches open together. The labelled nets of the top cell are ``vbias``, ``ready``, ``tcap``, ``vbp``, ``vbn``, ``vbpc`` and ``vbnc`` (R22).
 
-The first start-up tried, a single PMOS from vbp into vbn with its gate on vbnc, did not turn off on SG13G2 (3.1 uA left at fast_cold at the full current, as the sizer read it). A stack of two with its source on vbp but without MG2 started SKY130 in 9.2 us at tt, because the injector pulls its own source down; MG2 brings vbnc to ground before the edge, and the sizer then took the shortest length.
+The sizer walks the loop's low-current branch at every corner and crossing: MB2's gate voltage from zero to its final value, MB1 at the same vbp, vbn following MB2's current, and at each step the comparator's two copies and, where the comparator holds it on, the injector at that vbp. The time for vbp to fall from VDD to half the final current is the integral of the line's capacitance times dV over what pulls it down (MB4's copy of MB2 and the injector, less MB1), and it replaces the slew term of vbp in the settling budget. A step where nothing pulls vbp down is a stall and fails the sizing. The sizer also holds the injector to at least 2 uA on the ``en`` edge and the comparator's turn-off to at most 0.4 of the final current (the design's budgets ``kick`` and ``kick_off``).
+
+Earlier start-ups:
+
+- A single PMOS from vbp into vbn with its gate on vbnc did not turn off on SG13G2 (3.1 uA left at fast_cold at the full current, as the sizer read it).
+- A stack of two from vbp, the diode MS3 and MS1 with its gate on vbnc, into vbn started every corner of the specification, but at the crossing slow_cold (ss, 3.0 V, -40 C) on SKY130 it stopped after pulling vbp from 3.0 V to 2.36 V, because each of its two PMOS thresholds is about 1.2 V there and vbnc sat at -0.07 V. The loop then waited at about 0.01 uA and ``cm_settle_us`` read 33.1 us (``signoff sim --schematic`` at 3842609, R24 of the design review). Its sizer read the injector only on the ``en`` edge and at half the loop's current, and saw nothing wrong. Any stack from vbp needs its thresholds to fit between vbp and a line tied to ground at the lowest supply and coldest corner, and to stay off at the highest supply at the final current, and the two conditions leave a window of about 50 mV between slow_cold and fast_cold.
 
 The wake bench
 ~~~~~~~~~~~~~~
@@ -68,7 +73,7 @@ The wake bench
 - ``release_us``, ``cm_release_mv`` and ``vid_release_mv`` at the ``ready`` edge; ``cm_error_mv``, the last-period mean less VCMREF; ``period_step_mv`` and ``drift_mv`` (the step times Cc/Cs); ``diff_v``;
 - ``settle_LINE_us`` for vbp, vbn, vbpc, vbnc and vbias: within 5 % of the line's distance from its rail, read over the 5 us after the edge, before the clock edges reach the lines.
 
-The run is void when the last two period means differ by more than 1 mV, the differential output misses 1 V by more than 1 %, the supply lies outside 0.5 to 1.5 times ``idd_CORNER``, the final mean lies more than 5 mV from VCMREF, the remaining drift is 1 mV or more, or ``ready`` never rises. A void run prints its reasons, reads ``cm_settle_us`` as the whole run from the edge (it has not shown its settling), which fails the row, and prints no ``idd_ua``, so that a dead block cannot meet the supply row. signoff takes a missing figure as an error, which catches no fault, and a post that exits with 1 loses every figure (seen with no_startup_kick on SG13G2 in the signoff run at 81ce552). ``benches/wake_late.spice`` is the same bench with the clocks held low until 3 us after the edge, ph2 first, for the project's row ``cm_settling_late_clocks``, which the faults do not rerun. One wake run at tt takes 42 s on one thread on SKY130 and 64 s on SG13G2, four runs at once (tests wake-4 and wake-5 at 202d9f4); before the charge tolerance was tightened, SKY130 took about 31 s.
+The run is void when the last two period means differ by more than 1 mV, the differential output misses 1 V by more than 1 %, the supply lies outside 0.5 to 1.5 times ``idd_CORNER`` of the kit's corner at the run's process, supply, temperature and passives (signoff tells the post script all four, and a row given ``at`` values keeps its base corner's name, R27), the final mean lies more than 5 mV from VCMREF, the remaining drift is 1 mV or more, or ``ready`` never rises. A void run prints its reasons, reads ``cm_settle_us`` as the whole run from the edge (it has not shown its settling), which fails the row, and prints no ``idd_ua``, so that a dead block cannot meet the supply row. signoff takes a missing figure as an error, which catches no fault, and a post that exits with 1 loses every figure (seen with no_startup_kick on SG13G2 in the signoff run at 81ce552). ``benches/wake_late.spice`` is the same bench with the clocks held low until 3 us after the edge, ph2 first, for the project's row ``cm_settling_late_clocks``, which the faults do not rerun. One wake run at tt takes 42 s on one thread on SKY130 and 64 s on SG13G2, four runs at once (tests wake-4 and wake-5 at 202d9f4); before the charge tolerance was tightened, SKY130 took about 31 s.
 
 Schematic runs (``signoff sim CONFIG wake --schematic`` and ``wake_late``, each corner, at commit 202d9f4):
 
@@ -144,6 +149,115 @@ Design attempts on the common-mode settling:
 
 The sizer's balance is read from tables swept at a wider finger. In single-device runs at the balance points (test bench-2.5), the sized SKY130 PMOS carries 1.07 times its NMOS's current. The SG13G2 PMOS carries only 0.695 times, because the 0.15 um NMOS conducts more per width than the table gives. That case is a listed miss in signoff/pending; the wake bench still meets the row on SG13G2.
 
+Crossings
+~~~~~~~~~
+
+The specification's ranges allow four corners beside its own three, and both kit descriptors hold them as corners of the tool:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply
+     - temperature
+     - passives
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - slow
+   * - fast_hot
+     - ff
+     - 3.0 V
+     - 125 C
+     - fast
+   * - slow_fast_passives
+     - ss
+     - 3.0 V
+     - 125 C
+     - fast
+   * - fast_slow_passives
+     - ff
+     - 3.6 V
+     - -40 C
+     - slow
+
+``bowstrip sweep`` writes tables at slow_cold and fast_hot. The two passive crossings take the transistor tables of slow_hot and fast_cold with their own resistor and capacitor values. The sizer holds every binding row, the noise row and the wake-up budgets at all seven. In ``signoff run`` the wake run at slow_cold is a pair of the project's rows (``cm_settling_slow_cold`` and ``supply_current_slow_cold``, slow_hot's corner at -40 C), because the start-up once stalled there. The other crossings run outside CI in ``make crossings KIT=...``, which writes a configuration of the crossings into ``build/KIT/crossings`` and runs the ac, noise and wake benches there once with ``signoff sim --schematic``.
+
+On SG13G2 the bias resistor was the kit's rhigh, whose sheet resistance falls by 2300 ppm/K. The specification's corners pair its slow passives with heat and its fast passives with cold, so the two effects cancel there. At the crossings it spans 881 to 2150 ohm/sq, and the constant-gm loop, whose current goes as 1/R squared, moved by 6.6 times between slow_cold and slow_fast_passives. At seven corners no sizing met both the unity-gain frequency at slow_cold and the supply current at slow_fast_passives (the best reached 113 uA against 109 uA with the margin). The resistors of SG13G2 are now rppd, 226 to 285 ohm/sq over all seven corners.
+
+Figures at the crossings before and after, on the schematic. Before: ``signoff sim --schematic`` on the sizing of 3842609, with the two-threshold start-up and rhigh on SG13G2 (R24, R27). After: ``make crossings`` on the sizing of commit f0e9fc5. The before column gives ``cm_settle_us``, except at fast_slow_passives and at SG13G2 slow_cold, where the release time is what was recorded; ``cm_settle_us`` is never below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, crossing
+     - before
+     - cm_settle_us after
+     - release_us after
+     - idd_ua after
+     - ugf_mhz after
+     - gain_db, pm_deg, vn_nv after
+   * - SKY130 slow_cold
+     - 33.1
+     - 1.266
+     - 1.266
+     - 35.6
+     - 8.32
+     - 77.7, 86.6, 21.6
+   * - SKY130 fast_hot
+     - void (94.8 uA against 60.0)
+     - 0.440
+     - 0.440
+     - 91.7
+     - 13.26
+     - 72.2, 85.0, 21.8
+   * - SKY130 slow_fast_passives
+     - not recorded
+     - 0.467
+     - 0.467
+     - 91.1
+     - 13.19
+     - 72.1, 84.9, 21.6
+   * - SKY130 fast_slow_passives
+     - 2.11
+     - 1.099
+     - 1.099
+     - 41.3
+     - 9.77
+     - 79.8, 85.9, 20.7
+   * - SG13G2 slow_cold
+     - 2.75
+     - 1.035
+     - 1.035
+     - 44.3
+     - 15.27 (6.45 before)
+     - 74.9, 87.6, 16.1
+   * - SG13G2 fast_hot
+     - void (96.0 uA against 40.6)
+     - 0.450
+     - 0.450
+     - 87.0
+     - 18.53
+     - 74.9, 86.5, 20.1
+   * - SG13G2 slow_fast_passives
+     - void (98.3 uA against 45.2)
+     - 0.484
+     - 0.484
+     - 87.8
+     - 18.38
+     - 74.9, 86.7, 20.8
+   * - SG13G2 fast_slow_passives
+     - 2.31
+     - 0.886
+     - 0.886
+     - 53.7
+     - 18.17
+     - 75.8, 86.9, 14.6
+
+Every crossing of both kits now meets the rows of the specification and our release target of 1.5 us. The swing at the crossings is not measured yet, because the swing bench comes with the next part, and it stays listed in signoff/pending.
+
 Cases and second simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -152,10 +266,10 @@ tests/wake.test runs the wake bench at tt on both kits, as it is and with the li
 - ``cmfb_charge.spice`` puts 1.5 x 10 mV x (Cc1 + Cc2) onto ``cmfb`` 2 us after the edge (R3, R23). It reads 14.52 us on SKY130 and 14.58 us on SG13G2, at the first ph2 edge that brings the common mode back inside 10 mV. 0.5 x reads 1.33 us and 1.19 us, the same as without the charge (wake-4.1).
 - ``cmfb_leak.spice`` holds the final common mode at -14.4 mV (SKY130) and -14.3 mV (SG13G2) from VCMREF, and both runs are void (S2, wake-4.2). Its first version, with Cc/(Cc + Cs) in the current, gave 8.9 mV. The refresh takes Cs times the whole error each ph2, because the loop holds ``cmfb`` where the sinks balance.
 - ``tests/second/cm_settle.awk`` is a second reading of ``cm_settle_us``, written apart from ``bowstrip measure-wake``. On the plain run it reads 1.327 us on SKY130 and 1.19231 us on SG13G2, the same as measure-wake, and on the charged runs 14.5191 and 14.5762 us, also the same (wake-5.1). On the small waveform files both readers agree for each error and order (wake-4.0).
-- ``idd_ua`` of the plain run against the sum of the supply's branches (M11, M14, M15, MB1, MB2, MB5, MB8, MR11 and MR14) in an ``.op`` with ``en`` high: 58.471 against 58.461 uA on SKY130, and 36.662 against 36.657 uA on SG13G2 (wake-5.2, bound 3 %).
+- ``idd_ua`` of the plain run against the sum of the supply's branches (M11, M14, M15, MB1, MB2, MB5, MB8, MR11 and MR14, and since the crossings change MS4, whose current MS3 brings from VDD) in an ``.op`` with ``en`` high: 58.471 against 58.461 uA on SKY130, and 36.662 against 36.657 uA on SG13G2 (wake-5.2, bound 3 %).
 - The sizer's settling of each bias line against the bench's (wake-5.3, bound 1.5 times): only vbpc and vbnc on SKY130 hold, at 0.166 and 0.228 us against 0.155 and 0.258 us. On SKY130 the sizer gives 0.052, 0.056 and 0.548 us for vbp, vbn and vbias, and the bench 0.101, 0.007 and 0.291 us. On SG13G2 the sizer gives 1.6 to 13 times the bench's on every line. The sizer slews each line from its rail. With ``en`` low, the bench's lines rest between the rails, so the sizer gives the later time on most lines. SKY130's vbp settles later than the sizer says, and the sizer's model does not account for that. Both cases are listed misses in signoff/pending.
 
-Tests: ``tests/wake.test`` holds the measurement to small waveform files written by ``tests/cases/wake_waves.tcl`` (settling just inside and outside 10 mV in both signs, the later of ready and settling in both orders, a drift just inside and outside 1 mV, each void rule just inside and outside its limit, missing, garbled and short files), every deck to the block's pins and labelled nets (R22), and an ``.op`` with ``en`` high from the loop's zero state (``.nodeset``, ``tests/cases/startup_op.spice``) to the sized supply current within 10 % at every corner on both kits. Its control, the same ``.op`` without the injector, also ends at the sized current, so it does not show that the injector is what starts the loop; it is a listed miss in signoff/pending, and the fault no_startup_kick is the injector's test.
+Tests: ``tests/wake.test`` holds the measurement to small waveform files written by ``tests/cases/wake_waves.tcl`` (settling just inside and outside 10 mV in both signs, the later of ready and settling in both orders, a drift just inside and outside 1 mV, each void rule just inside and outside its limit, missing, garbled and short files), every deck to the block's pins and labelled nets (R22), and an ``.op`` with ``en`` high from the loop's zero state (``.nodeset``, ``tests/cases/startup_op.spice``) to the sized supply current within 10 % at every corner on both kits. Since the crossings change the same ``.op`` also runs at slow_cold. Its control, the same ``.op`` without the injector and its comparator, also ends at the sized current, so it does not show that the injector is what starts the loop; it is a listed miss in signoff/pending, and the fault no_startup_kick and the wake row at slow_cold are the injector's tests.
 
 Netlist
 -------
@@ -503,7 +617,7 @@ Schematic: ``signoff run signoff/ota_KIT.toml`` at commit 134ea02 (the ROW/schem
      - 13.76 / 13.7
      - -0.18
 
-Every binding row that the benches measure holds on the schematic at every corner on both kits, and the noise stretch row as well. The sizer predicts the unity-gain frequency up to 9.5 % high (SKY130 slow_hot) and the gain up to 1.2 dB high (SKY130 tt); its noise is within 2 % everywhere. The prediction check (signoff/pending) will hold these within its 20 % and 6 dB.
+Every binding row that the benches measure holds on the schematic at every corner on both kits, and the noise stretch row as well. Since the crossings change the SKY130 sizing misses the noise stretch row, 25.9 nV/rtHz at slow_hot in the signoff run at f0e9fc5, for the reason given in doc/sizing.rst (Corners and crossings); SG13G2 meets it at 22.7 nV/rtHz. The sizer predicts the unity-gain frequency up to 9.5 % high (SKY130 slow_hot) and the gain up to 1.2 dB high (SKY130 tt); its noise is within 2 % everywhere. The prediction check (signoff/pending) will hold these within its 20 % and 6 dB.
 
 Second simulation of the operating-point prints: test bench-2.2 takes M12's VGS, VDS and VSB as the ac bench prints them at tt and runs one finger alone at that bias. On SKY130 the bench gives 15.957 uA and 276.09 uS for M12, the single finger 0.265954 uA and 4.60145 uS times 60 fingers, the same to 0.01 %; on SG13G2 9.2114 uA and 203.03 uS against 56 fingers of 0.164489 uA and 3.62546 uS. Test bench-2.3 shows that half the finger count misses by far more than the 1 % bound.
 

@@ -74,7 +74,7 @@ The LVS schematics are the row cells of ``bowstrip netlist`` (``make netlist``),
 Rows drawn
 ----------
 
-The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes and extraction in ``signoff run signoff/ota_sky130.toml``, which gave the areas, divided here by the strip width, and the wiring capacitance of each row. The figures are those of the run at commit 334c54d, except p_cascodes and n_cascodes, which have broken at the axis since and are from ``signoff run --only drc,lvs,pex`` at commit be372d3. The strip is 170.02 um high. ``make layout`` drew the twelve rows one after another in 21 s.
+The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes and extraction in ``signoff run signoff/ota_sky130.toml``, which gave the areas, divided here by the strip width, and the wiring capacitance of each row. The figures are those of the run at commit f0e9fc5, after the crossings change gave the bias row the start-up comparator and the sizing of seven corners. The strip is 145.80 um high.
 
 .. list-table::
    :header-rows: 1
@@ -85,32 +85,32 @@ The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes a
      - wiring (fF)
    * - bias
      - vdd, vss, en, vbp, vbn, vbpc, vbnc, enb
-     - 100 x 50.51
-     - 231.7
+     - 100 x 23.36
+     - 221.0
    * - p_tail
      - vdd, vbp, rtail, tail
      - 100 x 7.23
-     - 148.3
+     - 76.5
    * - p_sources
      - vdd, vbp, rsource, srcn, srcp
      - 100 x 7.23
-     - 84.1
+     - 44.7
    * - p_cascodes
      - vdd, outp, outn, vbpc, srcn, srcp
      - 100 x 7.23
-     - 47.0
+     - 40.3
    * - p_cascode_replica
      - vdd, vbias, vbpc, rsource
      - 100 x 7.23
-     - 13.5
+     - 11.5
    * - ota_pair
      - inp, inn, foldn, foldp, tail
      - 100 x 7.23
-     - 241.6
+     - 216.7
    * - pair_replica
      - vbias, rtail
      - 100 x 7.23
-     - 81.8
+     - 72.0
    * - n_cascodes
      - vss, outp, outn, vbnc, foldn, foldp
      - 100 x 4.87
@@ -122,15 +122,15 @@ The rows are listed top to bottom. Each is clean in DRC, LVS with device sizes a
    * - ota_sinks
      - vss, cmfb, vbias, foldn, foldp, replica
      - 100 x 4.87
-     - 62.3
+     - 49.5
    * - cmfb
      - vdd, vss, outp, outn, vcmref, ph1, cmfb, vbias, ph2n
      - 100 x 29.11
      - 264.1
    * - wake
      - vdd, vss, inp, inn, outp, outn, vcmref, en, ph2, cmfb, vbias, ready, tcap, vbp, enb, ph2n
-     - 100 x 32.41
-     - 315.2
+     - 100 x 35.34
+     - 323.7
 
 The pictures below are drawn from the GDS of that run by ``klayout -zz -rd gds=build/sky130/gds -rd out=doc/plots/rows -r doc/plots/rows.py``. The GDS is not committed.
 

@@ -29,14 +29,14 @@ The core keeps the thesis names (An Integrated Circuit Biosensor for Hyperthermi
    * - MR11, MR12, MR14, MR16, MR18, MR20
      - replica: copies of the tail half and of one output source, each at its own source-drain voltage, into a cascoded copy of one sink that sets ``vbias``
      - saturation
-   * - MS1 to MS4, MG1
-     - start-up: MS1 pulls ``vbp`` down from the ``en`` edge while the node ``kick``, charged high while ``en`` is low, stays up; MS3 discharges ``kick`` once the loop carries current. MG1 holds ``vbp`` at VDD while ``en`` is low
-     - startup
+   * - MS1 to MS5, MG1
+     - start-up: the injector MS1 pulls ``vbp`` to ground through MS2 while ``kickx`` is low. MS4 on ``vbn`` and MS3 on ``vbp`` compare MB2's current with 1.5 times MB1's and raise ``kickx`` once the loop nears its final current. MS5 holds ``kickx`` low and MG1 holds ``vbp`` at VDD while ``en`` is low
+     - startup (MS1, MS2, MS5, MG1), saturation (MS4), sense (MS3)
    * - Cc1, Cc2, Cs1, Cs2, MC1N to MC8N, MC1P to MC7P, MI1 and MI2
      - switched-capacitor CMFB, its transmission gates and the clock inverters
      - capacitor, switch
 
-MR12 is a PMOS diode at the pair's current density on ``vbias``, so the tail copy MR11 sees the tail's source-drain voltage less (VICM - VBIAS), about 0.2 V, instead of the full 1.3 V. The start-up draws no current once the loop runs, because ``kick`` then sits at VSS. The wake-up timer and the precharge switches are not in the description yet; signoff/pending lists them.
+MR12 is a PMOS diode at the pair's current density on ``vbias``, so the tail copy MR11 sees the tail's source-drain voltage less (VICM - VBIAS), about 0.2 V, instead of the full 1.3 V. Once the loop runs, the start-up draws only MS4's copy of MB2's current, because ``kickx`` then sits at VDD and the injector is off. The wake-up timer and the precharge switches are not in the description yet; signoff/pending lists them.
 
 Method
 ------
@@ -237,7 +237,7 @@ The sizer plans every matched row through the row plan of the layout on both kit
 
 A row whose buses do not fit over its finger is refused with the row's name, so the design gives the splits. The tail and its replica form ``p_tail``, and the replica cascodes and the replica pair form rows of their own. The sizer also writes the leaf cells of the composed rows, and ``size.txt`` lists every row with its height. A sizes file with two odd unit counts in a row is refused (test size-5.4).
 
-The start-up injector has a length of its own, which the sizer lengthens where the injector carries too much at half the loop's current. With the rounding above, the SG13G2 injector at the shortest length carried 0.51 of the core current at half current at fast_cold, against the 0.1 of the budget. It now sits at 0.75 um.
+The start-up injector of the two-threshold stack had a length of its own, which the sizer lengthened where the injector carried too much at half the loop's current (0.51 of the core current at fast_cold on SG13G2 at the shortest length, against the 0.1 of the budget). Since the crossings change the injector is turned off by the comparator instead, and the sizer takes the longest length, with the fewest fingers, that gives the kick on the ``en`` edge at every corner: 4 um and one finger on both kits.
 
 The rounding moved both sizings. Figures are from ``bin/bowstrip size`` at 3842609, before the change, and at 334c54d, each as tt / slow_hot / fast_cold.
 
@@ -296,6 +296,48 @@ The rounding moved both sizings. Figures are from ``bin/bowstrip size`` at 38426
      - 18.5 / 22.7 / 14.1
 
 On SKY130 the search now ends at a replica division of 1, with L = 1.5 um mirrors, sinks of 4 fingers at L = 4 um and a bias core of 0.57 uA, whose resistors are 125, 490 and 315 um long. On SG13G2 the sinks are 8 fingers at L = 2 um and the mirrors 2 um long. The ac, noise and wake benches meet every binding row and the noise row on the schematic with these sizes (signoff run at 334c54d, signoff/pending).
+
+Corners and crossings
+---------------------
+
+The sizer holds every binding row, the noise row and the wake-up budgets at seven corners: tt, slow_hot and fast_cold of the specification and the crossings slow_cold, fast_hot, slow_fast_passives and fast_slow_passives (doc/fdfc_ota.rst, Crossings). The passive crossings share the transistor tables of slow_hot and fast_cold. ``bowstrip predict``, ``size.txt`` and ``bench_params.spice`` give every figure and the supply current at all seven, and each row in ``size.txt`` names its worst corner among them.
+
+A candidate is analysed at the three corners of the specification first, and at the crossings only once it meets every binding row there, so that the many candidates of a search that fail a row at the first three do not pay for seven. The gain and noise steps that are tried ahead of each pass take only the core, the cascode bias and the branches at one or two corners.
+
+The crossings with fast passives carry the most current. At fast_hot the constant-gm loop on SKY130 carries 1.6 times its current at tt, so the supply row's need of 109.1 uA binds there. The noise search on SKY130 then stops short of the noise row: it came closest at 25.6 nV/rtHz at slow_hot for 91.5 uA at fast_hot, and longer sinks no longer fit the strip at that current while sinks deeper in strong inversion fail the swing at fast_hot. That sizing, which meets every binding row, is written. SG13G2 meets the noise row.
+
+Predicted supply current of the written sizing (``size.txt``), with three corners (commit 334c54d) and with seven (commit f0e9fc5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - tt
+     - slow_hot
+     - fast_cold
+     - highest crossing
+   * - SKY130, three corners
+     - 46.42
+     - 47.81
+     - 50.04
+     - not sized
+   * - SKY130, seven corners
+     - 57.81
+     - 58.56
+     - 61.84
+     - 91.53 at fast_hot
+   * - SG13G2, three corners
+     - 49.98
+     - 61.02
+     - 56.01
+     - not sized
+   * - SG13G2, seven corners
+     - 63.84
+     - 65.87
+     - 69.12
+     - 87.78 at slow_fast_passives
+
+The SG13G2 figures with seven corners come with rppd in place of rhigh (doc/fdfc_ota.rst, Crossings). With rhigh no sizing met the seven corners.
 
 Prediction check
 ----------------
@@ -391,6 +433,16 @@ Run time
 
 With the tables built and their caches written, ``bin/bowstrip size`` took 5.26 s on SKY130 and 4.47 s on SG13G2, and ``bin/bowstrip predict`` 0.39 s and 0.45 s, at commit f13bc32 on this 8-core machine with a load average of 1.0 (times printed in ``size.txt`` and ``predict.txt``). The goal of under 1 s is met by ``predict`` and missed by ``size``. With the look-up between grid points, which reads every neighbouring row at its own threshold and searches ID/W to the exact VGS, the CI run at c67211d took 15.9 s and 12.8 s to size and 0.86 s and 0.75 s to predict, in the same order of kits; nearly all of the sizing time is spent in look-ups by ID/W. Each pass analyses three corners in about 13 ms each, but the sizer runs nine binding searches of about eight passes and two noise searches of up to forty, and tries several steps ahead at one corner before each gain or noise step.
 
+
+With the four crossings as corners, the sizer at three corners (commit daa2763) and at seven (this change) were timed three times each, the two alternating on the 8-core machine with no other load, with the same tables: SKY130 took 27.95, 27.11 and 24.25 s with three corners and 26.68, 25.91 and 25.87 s with seven, SG13G2 17.60, 18.32 and 17.30 s against 18.24, 17.37 and 16.64 s. The first version with seven corners took 35.1 and 24.0 s against 26.2 and 18.6 s. A profile of that version showed the time in the look-ups by ID/W, which were a third of the calls and most of the time, and in the extra corners, which every candidate paid. Five changes brought it back:
+
+- A candidate is analysed at the crossings only once it meets every binding row at the three corners of the specification.
+- A diode-connected device stops its passes once VGS moves by less than 10 uV.
+- The root search on VGS stops at 1e-9 of log ID/W, not 1e-12.
+- The search by ID/W starts from the grid index where the heaviest grid corner reaches the target, and confirms a bracket with two reads before it searches the whole VGS axis.
+- The trial steps for the gain take the base figures from the last analysis, synthesise each candidate once, and the start-up walk ends past half the loop's current once the injector is off.
+
+The last change left the written sizes of both kits the same, file for file. The second and third moved the end point of the SKY130 noise search: it came to 23.7 nV/rtHz after the second and to 25.6 nV/rtHz after the third (see Corners and crossings above), because the search is sensitive to small changes in the figures near the strip's limit.
 Tests
 -----
 

@@ -529,8 +529,9 @@ proc ::bowstrip::ota::branch_steps {} {
     return 40
 }
 
-# Returns the walk as a list of {vbp share net injector}, up to the final
-# current, and the share of the final current at which the injector turns off.
+# Returns the walk as a list of {vbp share net injector}, up to the first
+# step past half the final current where the injector is off, and the share
+# of the final current at which it turns off.
 proc ::bowstrip::ota::startup_branch {ctx sizing corner result} {
     set vdd [dict get $ctx corners $corner vdd]
     set r [dict get $sizing resistance $corner]
@@ -578,6 +579,11 @@ proc ::bowstrip::ota::startup_branch {ctx sizing corner result} {
         }
         lappend walk [list $vbp $share [expr {$mirror * $i2 + $injector - $i1}] $injector]
         set before [list $share $excess]
+
+        # past half the current, once the injector is off, nothing more is read
+        if {$turned && $share > 0.5} {
+            break
+        }
     }
     return [list $walk $off]
 }

@@ -6,7 +6,7 @@ What exists today on SKY130, top to bottom of the strip (doc/layout.rst):
 
 | cell | devices | drawn | state |
 |---|---|---|---|
-| bias | constant-gm core MB1 to MB8, poly resistors RB, RBN and RBP, start-up MS1 to MS3, power gates MG1 and MG2 | composed from leaf cells | DRC, LVS and extraction pass in `signoff run` |
+| bias | constant-gm core MB1 to MB8, poly resistors RB, RBN and RBP, start-up MS1 to MS5, power gates MG1 and MG2 | composed from leaf cells | DRC, LVS and extraction pass in `signoff run` |
 | p_tail | the tail M11 and the replica tail MR11 | matched row | the same |
 | p_sources | M14, M15 and the replica source MR14 | matched row | the same |
 | p_cascodes | M16, M17 | matched row, separate sources | the same |
@@ -24,11 +24,11 @@ The rows are built from the sizes file that `bin/bowstrip size` writes, which pl
 
 ## gm/ID tables
 
-`bin/bowstrip sweep --kit sky130` (or `--kit sg13g2`) sweeps the 3.3 V nfet and pfet of the kit at tt, slow_hot and fast_cold and writes one table a device and corner under `build/KIT/tables/`. The kit descriptors are in `kits/`, the package in `lib/bowstrip/`. `::bowstrip::table::lookup` reads a table at a given L, VDS and VSB from gm/ID or VGS; between swept values it reads each neighbouring row at the request's overdrive and blends ID/W and the noise in log space, so that it holds to 5 % of a fresh `.op` off the grid. Tables are build products and are not committed.
+`bin/bowstrip sweep --kit sky130` (or `--kit sg13g2`) sweeps the 3.3 V nfet and pfet of the kit at tt, slow_hot and fast_cold and at the crossings slow_cold and fast_hot, and writes one table a device and corner under `build/KIT/tables/`. The crossings slow_fast_passives and fast_slow_passives take the tables of slow_hot and fast_cold with their own passives. The kit descriptors are in `kits/`, the package in `lib/bowstrip/`. `::bowstrip::table::lookup` reads a table at a given L, VDS and VSB from gm/ID or VGS; between swept values it reads each neighbouring row at the request's overdrive and blends ID/W and the noise in log space, so that it holds to 5 % of a fresh `.op` off the grid. Tables are build products and are not committed.
 
 ## Sizing
 
-`bin/bowstrip size --kit KIT` sizes the OTA of `designs/fdfc_ota/design.tcl` against the locked specification and writes `build/KIT/fdfc_ota/sizes.tcl` and the report `size.txt`; `bin/bowstrip predict --kit KIT` writes every device's operating point and the figures at each corner to `predict.txt`. `make size` sizes both kits and `make predict` prints both predictions.
+`bin/bowstrip size --kit KIT` sizes the OTA of `designs/fdfc_ota/design.tcl` against the locked specification, at its three corners and the four crossings of the kit descriptor, and writes `build/KIT/fdfc_ota/sizes.tcl` and the report `size.txt`; `bin/bowstrip predict --kit KIT` writes every device's operating point and the figures at each corner to `predict.txt`. `make size` sizes both kits and `make predict` prints both predictions.
 
 ## Netlist and benches
 
@@ -56,7 +56,7 @@ Tests (they build the tables, sizes and netlists of both kits first):
 
 Failing cases that stay in are the rows `bowstrip:miss:TEST` of `signoff/pending`. `tests/all.tcl` prints each with its reason and does not count it as failed; a pending list it cannot read fails the run.
 
-`make tables` builds the tables of both kits (`make -j2 tables JOBS=N` runs the kits at once with N ngspice runs each). `make sweep-timing` times the sweep against the same decks run by ngspice alone, and `tclsh benches/table_check.tcl KIT` compares the tables with a second simulation. `tclsh benches/lookup_scan.tcl` holds the look-up between swept lengths to fresh runs on both kits (doc/tables.rst). `tclsh benches/bias_op.tcl KIT` compares the sizer's bias core with ngspice at the three corners. `make lock` copies the locked specification from the shared folder; CI never does.
+`make tables` builds the tables of both kits (`make -j2 tables JOBS=N` runs the kits at once with N ngspice runs each). `make sweep-timing` times the sweep against the same decks run by ngspice alone, and `tclsh benches/table_check.tcl KIT` compares the tables with a second simulation. `tclsh benches/lookup_scan.tcl` holds the look-up between swept lengths to fresh runs on both kits (doc/tables.rst). `tclsh benches/bias_op.tcl KIT` compares the sizer's bias core with ngspice at the three corners. `make crossings KIT=KIT` runs the ac, noise and wake benches once at every crossing on the schematic, outside CI, and writes `build/KIT/crossings/table.md`. `make lock` copies the locked specification from the shared folder; CI never does.
 
 ## Requirements
 
