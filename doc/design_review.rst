@@ -146,7 +146,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - A row given ``at`` keeps its corner's name, and the wake bench picks its predicted supply by that name. At ff, 3.0 V and 125 C the block draws 94.8 uA (SKY130) and 96.0 uA (SG13G2) against 60.0 and 40.6 uA predicted for fast_cold, beyond 1.5 times, so the run is void. Passive crossings need corners of their own, and every row and fault that reruns cm_settling runs the wake transient there too: 15 to 27 transients a kit, 60 to 103 s each on the schematic.
      - serious
      - The wake bench takes its prediction from the corner's process, supply, temperature and passives. A crossing is a row in CI only where the block failed there (R24, R25), the locked rows, corners and faults staying as they are, and the sign-off stage is timed before and after. The other crossings run in ``make crossings`` outside CI.
-     - ``bowstrip measure-wake`` takes the corner from SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RES and SIGNOFF_CAP, and fails a run at conditions that no corner of the kit has (tests crossings-2.1 to crossings-2.4). The wake runs at fast_hot read 91.7 uA (SKY130) and 87.0 uA (SG13G2), against predictions of 91.5 and 87.0 uA for the same corner, and are not void (``make crossings`` on the sizing of f0e9fc5). Only slow_cold is a row in CI; the faults still rerun cm_settling at the three corners. The sign-off stage's time before and after is in the closing note of the crossings issue.
+     - ``bowstrip measure-wake`` takes the corner from SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RES and SIGNOFF_CAP, and fails a run at conditions that no corner of the kit has (tests crossings-2.1 to crossings-2.4). The wake runs at fast_hot read 91.7 uA (SKY130) and 87.0 uA (SG13G2), against predictions of 91.5 and 87.0 uA for the same corner, and are not void (``make crossings`` on the sizing of f0e9fc5). Only slow_cold is a row in CI; the faults still rerun cm_settling at the three corners. The sign-off stage of CI took 547 s in the run at daa2763, before the crossings, and 452 s in the run at 11ffff4, with the wake rows at slow_cold, both on a clean clone on the 8-core machine.
    * - R28
      - The sigma of 40 samples has a standard error of about 11 %, and single-device fits from few samples add about 6 %, so a perfect prediction misses a 25 % bound in about one sizing of ten, and fixed seeds keep the failure. The SKY130 g5v0d10v5 models vary only the threshold, so a least-squares fit of the current factor can return a negative variance.
      - moderate

@@ -51,7 +51,7 @@ Wake-up
 
 The block is power-gated by ``en``. The wake-up circuits are in the netlists of both kits, sized by ``bowstrip size``; the bias row holds the start-up branch and the power gates, and the row ``wake`` the timer, its logic and the precharge switches. The sequence after ``en`` rises:
 
-1. MG1 (vbp to VDD) and MG2 (vbnc to ground) release. The start-up injector MS1 runs from vbp through MS2 (gate ``en``) to ground, with its gate on the node ``kickx``. A comparator drives ``kickx``: MS4, one or more fingers on vbn, copies the current of the loop's wide branch MB2, and MS3, fingers on vbp, copies the current of the diode MB1 times the ratio 1.5. Below its final current the constant-gm loop carries more in MB2 than in MB1, up to core_k = 4 times as much near zero, and the two are equal at the final current. So ``kickx`` stays low and the injector on until MB2 carries less than 1.5 times MB1's current, which the sizer reads at 0.32 to 0.37 of the final current on SKY130 and 0.18 to 0.26 on SG13G2 over the seven corners, and ``kickx`` then rises to VDD and turns the injector fully off. MS5 holds ``kickx`` low while ``en`` is low, because both copies are then off. The comparison is a ratio of the loop's own currents, so it needs no threshold between vbp and another line and does not move with the supply. Two fingers of MS4 and three of MS3 give the ratio, so MS4 carries twice the core current: 2.78 uA on SKY130 and 3.83 uA on SG13G2 at tt in the ``.op`` of the prediction check at f0e9fc5, within 0.2 % of the sizer's figure.
+1. MG1 (vbp to VDD) and MG2 (vbnc to ground) release. The start-up injector MS1 runs from vbp through MS2 (gate ``en``) to ground, with its gate on the node ``kickx``. A comparator drives ``kickx``: MS4 on vbn copies the current of the loop's wide branch MB2, and MS3 on vbp copies the current of the diode MB1 times the ratio 1.5. Below its final current the constant-gm loop carries more in MB2 than in MB1, up to core_k = 4 times as much near zero, and the two are equal at the final current. So ``kickx`` stays low and the injector on until MB2 carries less than 1.5 times MB1's current, which the sizer reads at 0.32 to 0.37 of the final current on SKY130 and 0.18 to 0.26 on SG13G2 over the seven corners, and ``kickx`` then rises to VDD and turns the injector fully off. MS5 holds ``kickx`` low while ``en`` is low, because both copies are then off. The comparison is a ratio of the loop's own currents, so it needs no threshold between vbp and another line and does not move with the supply. Two fingers of MS4 and three of MS3 give the ratio, so MS4 carries twice the core current: 2.78 uA on SKY130 and 3.83 uA on SG13G2 at tt in the ``.op`` of the prediction check at f0e9fc5, within 0.2 % of the sizer's figure.
 2. The timer: MT1, one finger of the mirrors on vbp, charges the MIM capacitor CT on ``tcap``; MT2 holds ``tcap`` at ground while ``en`` is low. An inverter of table-width fingers at the longest length (its threshold comes from the tables) and a second inverter give ``readyb`` and ``ready``. The sizer sets CT so that the latest corner releases 1.2 us after the edge (the settling of vbp plus CT Vm / I) and holds every corner within 1.5 us.
 3. While ``readyb`` is high, transmission gates hold both outputs at VCMREF, an NMOS switch holds ``cmfb`` at ``vbias``, and another shorts ``inp`` to ``inn`` (R17). These precharge switches are four narrowest fingers wide (the role's ``width``). A NOR of ph2 and ``readyb`` drives the ph2 switches, so they are closed during precharge whatever the clocks do (S1). The PMOS of each ph2 switch on an output is as wide as gives it, at VCMREF + 0.5 V, the conductance of its NMOS at VCMREF - 0.5 V. The sizer reads both from the tables at slow_hot, at VDS = 0.1 V. This gives 1.355 um against 0.42 um on SKY130, and 0.505 um against 0.15 um on SG13G2.
 4. At release all the precharge switches open together. The labelled nets of the top cell are ``vbias``, ``ready``, ``tcap``, ``vbp``, ``vbn``, ``vbpc`` and ``vbnc`` (R22).
@@ -61,7 +61,7 @@ The sizer walks the loop's low-current branch at every corner and crossing: MB2'
 Earlier start-ups:
 
 - A single PMOS from vbp into vbn with its gate on vbnc did not turn off on SG13G2 (3.1 uA left at fast_cold at the full current, as the sizer read it).
-- A stack of two from vbp, the diode MS3 and MS1 with its gate on vbnc, into vbn started every corner of the specification, but at the crossing slow_cold (ss, 3.0 V, -40 C) on SKY130 it stopped after pulling vbp from 3.0 V to 2.36 V, because each of its two PMOS thresholds is about 1.2 V there and vbnc sat at -0.07 V. The loop then waited at about 0.01 uA and ``cm_settle_us`` read 33.1 us (``signoff sim --schematic`` at 3842609, R24 of the design review). Its sizer read the injector only on the ``en`` edge and at half the loop's current, and saw nothing wrong. Any stack from vbp needs its thresholds to fit between vbp and a line tied to ground at the lowest supply and coldest corner, and to stay off at the highest supply at the final current, and the two conditions leave a window of about 50 mV between slow_cold and fast_cold.
+- A stack of two from vbp, the diode MS3 and MS1 with its gate on vbnc, into vbn started every corner of the specification, but at the crossing slow_cold (ss, 3.0 V, -40 C) on SKY130 it stopped after pulling vbp from 3.0 V to 2.36 V, because each of its two PMOS thresholds is about 1.2 V there and vbnc sat at -0.07 V. The loop then waited at about 0.01 uA and ``cm_settle_us`` read 33.1 us (``signoff sim --schematic`` at 3842609, R24 of the design review). Its sizer read the injector only on the ``en`` edge and at half the loop's current, and saw nothing wrong. Any stack from vbp needs its thresholds to fit between vbp and a line tied to ground at the lowest supply and the slow, cold corner, and to stay off at the highest supply at the final current. The thresholds move with process and temperature and vbp moves with the supply, so a stack that meets one condition at every corner misses the other at some corner.
 
 The wake bench
 ~~~~~~~~~~~~~~
