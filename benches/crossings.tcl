@@ -25,6 +25,7 @@ proc crossings::quote {value} {
 
 proc crossings::config {kit} {
     variable top
+    variable figures
     set name [dict get $kit name]
     set signoff [expr {$name eq "sg13g2" ? "ihp-sg13g2" : $name}]
     set lines [list "kind = \"analog\"" "kit = \"$signoff\"" ""]
@@ -48,7 +49,7 @@ proc crossings::config {kit} {
         error "crossings: signoff/ota_$name.toml has no \[library\] ahead of its project rows"
     }
     lappend lines [string trim [string range $text $start [expr {$end - 1}]]] ""
-    foreach {figure unit} $crossings::figures {
+    foreach {figure unit} $figures {
         set row [string map {. _} $figure]
         lappend lines {[[spec]]} "name = [quote $row]" "figure = [quote $figure]" "cell = \"fdfc_ota\"" \
             "unit = [quote $unit]" "stretch = true" "min = -1e9" ""
@@ -81,7 +82,6 @@ proc crossings::parse {text corners} {
 proc crossings::run {name} {
     variable top
     variable benches
-    variable figures
     set kit [bowstrip::kit::load $name]
     set folder [file join $top build $name crossings]
     file mkdir $folder
@@ -116,6 +116,7 @@ proc crossings::table {kit folder} {
         }
     }
     set lines [list "| corner | [join [dict keys $figures] { | }] |" "|[string repeat ---| [expr {[dict size $figures] + 1}]]"]
+    set missing {}
     foreach corner $corners {
         set cells [list $corner]
         foreach figure [dict keys $figures] {
@@ -123,6 +124,7 @@ proc crossings::table {kit folder} {
                 lappend cells [dict get $found $corner $figure]
             } else {
                 lappend cells "not printed"
+                lappend missing "$figure at $corner"
             }
         }
         lappend lines "| [join $cells { | }] |"
@@ -133,6 +135,11 @@ proc crossings::table {kit folder} {
     close $out
     puts [join $lines \n]
     puts "crossings: [dict get $kit name]: wrote $table"
+
+    # a void wake run prints no idd_ua, and a bench that stops prints nothing
+    if {[llength $missing]} {
+        error "crossings: [dict get $kit name]: not printed: [join $missing {, }]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -143,6 +143,39 @@ test crossings-3.3 {a garbled figure in a log line fails} -body {
     crossings::parse "ac fast_hot: gain_db=70, ugf_mhz" {fast_hot}
 } -returnCodes error -result {crossings: cannot read ' ugf_mhz' in: ac fast_hot: gain_db=70, ugf_mhz}
 
+# Logs of the three benches at every crossing of SKY130, each figure
+# printed, and the same with idd_ua left out at one crossing, as a void wake
+# run prints it.
+proc crosstest::logs {folder drop} {
+    file delete -force $folder
+    file mkdir $folder
+    set corners {slow_cold fast_hot slow_fast_passives fast_slow_passives}
+    foreach {bench values} {
+        ac {gain_db=70 ugf_mhz=9 pm_deg=85}
+        noise {vn_nv=21}
+        wake {cm_settle_us=1.2 release_us=1.2 idd_ua=40}
+    } {
+        set out [open [file join $folder $bench.log] w]
+        foreach corner $corners {
+            set printed [lmap pair $values {
+                if {$corner eq [lindex $drop 0] && [string match [lindex $drop 1]=* $pair]} continue
+                set pair
+            }]
+            puts $out "$bench $corner: [join $printed {, }]"
+        }
+        close $out
+    }
+}
+
+test crossings-3.4 {the crossing table holds every figure, and a figure not printed fails it} -body {
+    set kit [bowstrip::kit::load sky130]
+    set full [file join $crosstest::build test crossings full]
+    set void [file join $crosstest::build test crossings void]
+    crosstest::logs $full {}
+    crosstest::logs $void {fast_hot idd_ua}
+    list [catch {crossings::table $kit $full}] [catch {crossings::table $kit $void} message] $message
+} -output * -match glob -result {0 1 {crossings: sky130: not printed: wake.idd_ua at fast_hot}}
+
 # START-UP
 # The branch integral by hand: between two steps, dV times the mean of the
 # reciprocal pull-downs, with vbp and the pull-down at half the current

@@ -71,7 +71,6 @@ proc ::bowstrip::ota::core {ctx sizing corner} {
     set r [dict get $sizing resistance $corner]
     set bracket {}
     set previous {}
-
     for {set k 0} {$k <= 16} {incr k} {
         set current [expr {1e-8 * pow(10.0, $k / 4.0)}]
         if {$current * $r > $vdd} {
@@ -177,6 +176,7 @@ proc ::bowstrip::ota::cascode_bias {ctx sizing corner core} {
         if {$pass eq "final"} {
             break
         }
+        # settled with neither drop held by the guard: a final pass would repeat this one
         if {[settled $before [list $vbnc $vsgc]] && $dropn == [expr {[dict get $mb5 id] * $rn}]
                 && $dropp == [expr {[dict get $mb7 id] * $rp}]} {
             break
@@ -556,10 +556,10 @@ proc ::bowstrip::ota::startup_branch {ctx sizing corner result} {
         set x [expr {$k / double($steps)}]
         set vsg2 [expr {[dict get $mb2 vgs] * $x * (2.0 - $x)}]
         set i2 [dict get [op $ctx $sizing $corner MB2 $vds2 0.0 -vgs $vsg2] id]
-        set vsg1 [expr {$vsg2 + $i2 * $r}]
         if {$body} {
             set i2 [dict get [op $ctx $sizing $corner MB2 $vds2 [expr {min(1.8, $i2 * $r)}] -vgs $vsg2] id]
         }
+        set vsg1 [expr {$vsg2 + $i2 * $r}]
         set i1 [dict get [op $ctx $sizing $corner MB1 [expr {max($floor, $vsg1)}] 0.0 -vgs [expr {min($top, $vsg1)}]] id]
         set vbp [expr {$vdd - $vsg1}]
         set share [expr {$i1 / $final}]
