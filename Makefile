@@ -100,7 +100,7 @@ signoff: layout netlist
 check: build/$(KIT)/fdfc_ota/fdfc_ota.spice
 	bin/bowstrip check --kit $(KIT) --jobs $(JOBS)
 
-# The ac, noise and wake benches at every crossing of one kit, on the
+# The ac, noise, swing and wake benches at every crossing of one kit, on the
 # schematic, outside CI; the table goes to build/KIT/crossings/table.md.
 crossings: build/$(KIT)/fdfc_ota/fdfc_ota.spice
 	tclsh benches/crossings.tcl $(KIT)

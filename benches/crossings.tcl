@@ -3,16 +3,16 @@ set auto_path [linsert $auto_path 0 [file join [file dirname [file dirname [file
 package require bowstrip::kit
 package require bowstrip::wake
 
-# The ac, noise and wake benches once at every crossing of a kit, on the
+# The ac, noise, swing and wake benches once at every crossing of a kit, on the
 # schematic, through signoff sim. The locked limits hold only the three
 # corners of the specification, so the runs go through a configuration of
 # the crossings written into build/KIT/crossings, with the benches and
 # cells of the kit's own configuration.
 namespace eval crossings {
     variable top [file dirname [file dirname [file normalize [info script]]]]
-    variable benches {ac noise wake}
+    variable benches {ac noise swing wake}
     variable figures {
-        ac.gain_db dB ac.ugf_mhz MHz ac.pm_deg deg noise.vn_nv nV/rtHz
+        ac.gain_db dB ac.ugf_mhz MHz ac.pm_deg deg noise.vn_nv nV/rtHz swing.swing_vpp Vpp
         wake.cm_settle_us us wake.release_us us wake.idd_ua uA
     }
 }

@@ -247,6 +247,18 @@ foreach {name predicted simulated result} {
     } $result
 }
 
+foreach {name predicted simulated result} {
+    1.18 3.747 3.0 {1 0.249}
+    1.19 3.753 3.0 {0 0.251}
+    1.20 2.253 3.0 {1 -0.249}
+    1.21 2.247 3.0 {0 -0.251}
+} {
+    test check-$name "swing $predicted Vpp predicted against $simulated Vpp" {
+        checktest::outcome [lindex [::bowstrip::check::swing_rows tt [dict create swing $predicted] \
+            [dict create swing_vpp $simulated]] 0]
+    } $result
+}
+
 foreach {name id result} {
     1.14 0.99e-7 {1 0.0099}
     1.15 1.01e-7 {0 0.0101}
@@ -322,6 +334,10 @@ test check-3.1 {a device that the bench does not print} -body {
 test check-3.2 {a figure that the bench does not print} -body {
     ::bowstrip::check::figure_rows tt {gm12 1e-4 gbw 1e7 noise 2e-8 gain_db 70} {M12_gm 1e-4 gain_db 70} {vn_nv 20}
 } -returnCodes error -match glob -result {*figure stage at tt: the bench printed no ugf_mhz*}
+
+test check-3.5 {a swing run that measured no swing} -body {
+    ::bowstrip::check::swing_rows tt {swing 3.1} {gain_zero_db 70}
+} -returnCodes error -match glob -result {*figure stage at tt: the bench printed no swing_vpp*}
 
 test check-3.3 {a simulated value of nan} -body {
     ::bowstrip::check::relative tables tt "nfet p1" id_w 1.0 nan

@@ -143,7 +143,7 @@ test crossings-3.3 {a garbled figure in a log line fails} -body {
     crossings::parse "ac fast_hot: gain_db=70, ugf_mhz" {fast_hot}
 } -returnCodes error -result {crossings: cannot read ' ugf_mhz' in: ac fast_hot: gain_db=70, ugf_mhz}
 
-# Logs of the three benches at every crossing of SKY130, each figure
+# Logs of the four benches at every crossing of SKY130, each figure
 # printed, and the same with idd_ua left out at one crossing, as a void wake
 # run prints it.
 proc crosstest::logs {folder drop} {
@@ -153,6 +153,7 @@ proc crosstest::logs {folder drop} {
     foreach {bench values} {
         ac {gain_db=70 ugf_mhz=9 pm_deg=85}
         noise {vn_nv=21}
+        swing {swing_vpp=3.1}
         wake {cm_settle_us=1.2 release_us=1.2 idd_ua=40}
     } {
         set out [open [file join $folder $bench.log] w]

@@ -6,6 +6,7 @@ package require bowstrip::table
 package require bowstrip::netlist
 package require bowstrip::bench
 package require bowstrip::size
+package require bowstrip::swing
 package provide bowstrip::check 0.1
 
 namespace eval ::bowstrip::check {
@@ -15,11 +16,12 @@ namespace eval ::bowstrip::check {
     variable bound 0.2             ;# relative, on every compared quantity but VGS and gain
     variable vgs_bound 0.025       ;# V
     variable gain_bound 6.0        ;# dB
+    variable swing_bound 0.25      ;# relative
     variable idle_share 0.01       ;# of the predicted tail current
     variable idle_classes {dummy startup timer}
     variable units {
         id_w A/m gm_id 1/V gds_id 1/V gmb_id 1/V cgg F/m cgs F/m cgd F/m cdd F/m
-        vth V vdsat V sth A2/Hz/m sfl A2/Hz/m id A gm S vgs V gm12 S gbw Hz noise V/rtHz gain dB
+        vth V vdsat V sth A2/Hz/m sfl A2/Hz/m id A gm S vgs V gm12 S gbw Hz noise V/rtHz gain dB swing Vpp
     }
 }
 
@@ -325,6 +327,24 @@ proc ::bowstrip::check::figure_rows {corner figures ac noise} {
     return $rows
 }
 
+# The swing of the bench against the prediction.
+proc ::bowstrip::check::swing_rows {corner figures swing} {
+    variable swing_bound
+    list [relative figures $corner OTA swing [dict get $figures swing] [printed figures $swing $corner swing_vpp] \
+        $swing_bound]
+}
+
+# The swing bench writes its steps to swing.txt and prints no figure.
+proc ::bowstrip::check::swing_figures {record folder} {
+    if {[catch {
+        ::bowstrip::bench::results $folder [dict get $record failed] [dict get $record message] 0
+        ::bowstrip::swing::measure [::bowstrip::swing::read_steps [file join $folder swing.txt]]
+    } figures]} {
+        fail figures "figure stage: the swing run in $folder failed: $figures"
+    }
+    return $figures
+}
+
 # RUNS
 
 proc ::bowstrip::check::load_deck {kit corner} {
@@ -436,7 +456,7 @@ proc ::bowstrip::check::classes {sizes design} {
     return $classes
 }
 
-# The ac bench with the operating-point prints and the noise bench at every
+# The ac bench with the operating-point prints, the noise and the swing benches at every
 # corner, on the netlist in the build folder. Returns corner -> bench -> figures.
 proc ::bowstrip::check::bench_stage {kitdict build design count timesVar} {
     variable corners
@@ -451,7 +471,7 @@ proc ::bowstrip::check::bench_stage {kitdict build design count timesVar} {
     }
     set jobs {}
     foreach corner $corners {
-        foreach bench {ac noise} {
+        foreach bench {ac noise swing} {
             set deck [file join [::bowstrip::kit::root] benches $bench.spice]
             if {[catch {::bowstrip::bench::deck $kitdict $corner $deck $cells $params \
                     [expr {$bench eq "ac" ? $prints : ""}]} text]} {
@@ -467,6 +487,8 @@ proc ::bowstrip::check::bench_stage {kitdict build design count timesVar} {
             dict set printed $corner $bench [bench_figures $stage "$bench bench at $corner" \
                 [dict get $records ${bench}_$corner] [file join $folder ${bench}_$corner]]
         }
+        dict set printed $corner swing [swing_figures [dict get $records swing_$corner] \
+            [file join $folder swing_$corner]]
     }
     return $printed
 }
@@ -486,8 +508,9 @@ proc ::bowstrip::check::figure_stage {prediction printed} {
     variable corners
     set rows {}
     foreach corner $corners {
-        lappend rows {*}[figure_rows $corner [dict get $prediction predicted $corner figures] \
-            [dict get $printed $corner ac] [dict get $printed $corner noise]]
+        set figures [dict get $prediction predicted $corner figures]
+        lappend rows {*}[figure_rows $corner $figures [dict get $printed $corner ac] [dict get $printed $corner noise]]
+        lappend rows {*}[swing_rows $corner $figures [dict get $printed $corner swing]]
     }
     return $rows
 }

@@ -5,6 +5,7 @@ package require bowstrip::report
 package require bowstrip::netlist
 package require bowstrip::check
 package require bowstrip::wake
+package require bowstrip::swing
 package provide bowstrip::cli 0.1
 
 namespace eval ::bowstrip::cli {
@@ -16,6 +17,7 @@ namespace eval ::bowstrip::cli {
         "       bowstrip netlist --kit KIT \[--build DIR\] \[--design FILE\] \[--sizes FILE\]"
         "       bowstrip check --kit KIT \[--build DIR\] \[--sizes FILE\] \[--jobs N\]"
         "       bowstrip measure-wake --kit KIT \[--dir DIR\] \[--corner CORNER\] \[--build DIR\] \[--target V\]"
+        "       bowstrip measure-swing \[--dir DIR\]"
     } \n]
 }
 
@@ -261,6 +263,20 @@ proc ::bowstrip::cli::measure_wake {words} {
     puts [join [bowstrip::wake::lines $figures $void] \n]
 }
 
+# SWING BENCH
+# The post script of the swing bench: reads swing.txt in the run folder
+# ($SIGNOFF_DIR by default) and prints the figures as "name = value". A failed
+# measure prints nothing, so that no swing_vpp reaches the sign-off.
+proc ::bowstrip::cli::measure_swing {words} {
+    set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set options [options measure-swing $words [list dir $dir]]
+    set path [file join [dict get $options dir] swing.txt]
+    if {[catch {bowstrip::swing::lines [bowstrip::swing::measure [bowstrip::swing::read_steps $path]]} lines]} {
+        return -code error -errorcode $::errorCode "bowstrip measure-swing: $lines"
+    }
+    puts [join $lines \n]
+}
+
 proc ::bowstrip::cli::main {argv} {
     variable usage
     set words [lassign $argv command]
@@ -273,6 +289,7 @@ proc ::bowstrip::cli::main {argv} {
             netlist {netlist $words}
             check {check $words}
             measure-wake {measure_wake $words}
+            measure-swing {measure_swing $words}
             help - -h - --help {puts $usage}
             "" {error $usage}
             default {error "bowstrip: unknown command '$command'\n$usage"}

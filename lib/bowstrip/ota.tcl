@@ -322,14 +322,17 @@ proc ::bowstrip::ota::analyse {ctx sizing corner} {
     lassign [startup_branch $ctx $sizing $corner $result] walk off
     dict set result startup [dict create walk $walk off $off integral [branch_integral $walk]]
     dict set result figures [figures $ctx $sizing $corner $result]
+    dict set result figures [dict merge [dict get $result figures] \
+        [swing $ctx $sizing $corner $core $cascode $branches [dict get $result figures knee]]]
     dict set result figures [dict merge [dict get $result figures] [wake $ctx $sizing $corner $result]]
     return $result
 }
 
 # The small-signal figures alone, for the sizer's trial steps at one
 # corner: the core, the cascode bias and the branches, without the replica
-# and the wake-up. Its supply leaves out the replica and the start-up copy.
-proc ::bowstrip::ota::analyse_light {ctx sizing corner} {
+# and the wake-up, and the swing only when asked. Its supply leaves out the
+# replica and the start-up copy.
+proc ::bowstrip::ota::analyse_light {ctx sizing corner {with_swing 1}} {
     set core [core $ctx $sizing $corner]
     set cascode [cascode_bias $ctx $sizing $corner $core]
     set branches [branches $ctx $sizing $corner $core $cascode]
@@ -342,6 +345,9 @@ proc ::bowstrip::ota::analyse_light {ctx sizing corner} {
         source [dict get $branches source]]
     set figures [small_signal [dict get $ctx design] $points $nodes [dict get $sizing cc] [dict get $sizing cs]]
     dict set figures supply [branch_supply $points [dict get $core current]]
+    if {$with_swing} {
+        set figures [dict merge $figures [swing $ctx $sizing $corner $core $cascode $branches [dict get $figures knee]]]
+    }
     return [dict create corner $corner points $points nodes $nodes figures $figures]
 }
 
@@ -409,17 +415,17 @@ proc ::bowstrip::ota::small_signal {design points nodes cc cs} {
     set rclock [expr {1.0 / ([dict get $design clock] * $cs)}]
     set gain [expr {$gm12 * [parallel $rup $rdown $rclock]}]
 
-    # swing where the cascodes reach VDSAT
+    # output range where the cascodes reach VDSAT, the first guess of the swing
     set vcm [dict get $nodes vcm]
     set high [expr {[dict get $nodes source] - [dict get $M16 vdsat]}]
     set low [expr {[dict get $nodes fold] + [dict get $M18 vdsat]}]
-    set swing [expr {4.0 * min($high - $vcm, $vcm - $low)}]
+    set knee [expr {4.0 * min($high - $vcm, $vcm - $low)}]
 
     # input-referred noise of both halves
     set density [expr {2.0 * ([noise_current $M12] + [noise_current $M20] + [noise_current $M14]) / ($gm12 * $gm12)}]
     return [dict create gm12 $gm12 cl $cl gbw $gbw cfold $cfold fold_pole $pole pm $pm \
         rup $rup rdown $rdown rclock $rclock gain $gain gain_db [expr {20 * log10($gain)}] \
-        out_high $high out_low $low swing $swing noise [expr {sqrt($density)}]]
+        knee_high $high knee_low $low knee $knee noise [expr {sqrt($density)}]]
 }
 
 # Rout of a cascode on a source resistance (thesis Figure 4-2b).
@@ -427,6 +433,370 @@ proc ::bowstrip::ota::cascode_resistance {point below} {
     set ro [expr {1.0 / [dict get $point gds]}]
     set rs [expr {1.0 / $below}]
     return [expr {$ro + $rs * (1.0 + ([dict get $point gm] + [dict get $point gmb]) * $ro)}]
+}
+
+# SWING AT THE 60 DB EDGE
+# With the loop forcing a differential output vd, outp sits at vcm + vd/2
+# and outn at vcm - vd/2. The source stacks keep their gates on vbp and
+# vbpc, so the current of the squeezed one falls once it leaves saturation.
+# Each sink stack carries what its source stack gives, less the clocked
+# load's current, with its fold node set by the cascode, and the common-mode
+# loop moves cmfb until the two sinks carry both branches and the tail. The
+# gain at vd comes from the tables' gm, gmb and gds at those biases, with
+# the common-mode loop closed. A device that would sit below the tables'
+# lowest VDS counts as past the edge.
+
+namespace eval ::bowstrip::ota {
+    variable swing_db 60.0          ;# gain at the edge of the swing
+    variable swing_floor 0.1        ;# lowest VDS of the tables
+    variable swing_tolerance 5e-3   ;# width of the last bracket of the edge, V
+}
+
+proc ::bowstrip::ota::swing {ctx sizing corner core cascode branches knee} {
+    variable swing_floor
+    set state [swing_state $ctx $sizing $corner $core $cascode $branches]
+    set vdd [dict get $state vdd]
+    set vcm [dict get $state vcm]
+    set top [expr {2.0 * min($vdd - 2.0 * $swing_floor - $vcm, $vcm - 2.0 * $swing_floor)}]
+
+    # candidates of a search often share the main branches
+    variable swing_memo
+    set key [list [dict get $ctx kit name] $corner $state $knee]
+    foreach name {M12 M14 M16 M18 M20} {
+        set table [table $ctx $corner $name $sizing]
+        lappend key [dict get $sizing devices $name] [dict get $table name] [dict get $table meta]
+    }
+    if {[info exists swing_memo] && [dict exists $swing_memo $key]} {
+        return [dict get $swing_memo $key]
+    }
+    set result [swing_edge $ctx $sizing $corner $state $knee $top]
+    if {![info exists swing_memo] || [dict size $swing_memo] > 20000} {
+        set swing_memo {}
+    }
+    dict set swing_memo $key $result
+    return $result
+}
+
+# The nodes and currents at zero differential output that the forced
+# output starts from.
+proc ::bowstrip::ota::swing_state {ctx sizing corner core cascode branches} {
+    dict create vdd [dict get $ctx corners $corner vdd] vcm [dict get $branches vcm] vsg [dict get $core vsg] \
+        vbpc [dict get $cascode vbpc] vbnc [dict get $cascode vbnc] cmfb [dict get $branches cmfb] \
+        tail [dict get $branches tail] source [dict get $branches source] fold [dict get $branches fold] \
+        itail [dict get $branches M11 id] rclock [expr {1.0 / ([dict get $ctx design clock] * [dict get $sizing cs])}]
+}
+
+proc ::bowstrip::ota::swing_edge {ctx sizing corner state knee top} {
+    variable swing_db
+    variable swing_tolerance
+    set vcm [dict get $state vcm]
+
+    set zero [swing_gain $ctx $sizing $corner $state 0.0]
+    if {$zero eq "" || [dict get $zero db] < $swing_db} {
+        return [dict create swing 0.0 swing_edge 0.0 swing_gain0 [expr {$zero eq "" ? 0.0 : [dict get $zero db]}] \
+            swing_side n swing_high $vcm swing_low $vcm]
+    }
+
+    # a bracket about half the knee, where the edges of both kits lie,
+    # then regula falsi in dB
+    set inside [list 0.0 $zero]
+    set outside {}
+    set try [expr {min(max(0.5 * $knee, 0.05), $top)}]
+    set point [swing_gain $ctx $sizing $corner $state $try]
+    set step 0.05
+    if {$point ne "" && [dict get $point db] >= $swing_db} {
+        set inside [list $try $point]
+        while {$outside eq ""} {
+            if {$try >= $top} {
+                return [swing_result $state $try $point $zero]
+            }
+            set try [expr {min($try + $step, $top)}]
+            set point [swing_gain $ctx $sizing $corner $state $try]
+            if {$point ne "" && [dict get $point db] >= $swing_db} {
+                set inside [list $try $point]
+            } else {
+                set outside [list $try $point]
+            }
+            set step [expr {2.0 * $step}]
+        }
+    } else {
+        set outside [list $try $point]
+        while {[lindex $inside 0] == 0.0 && $try - $step > 0.0} {
+            set try [expr {$try - $step}]
+            set point [swing_gain $ctx $sizing $corner $state $try]
+            if {$point ne "" && [dict get $point db] >= $swing_db} {
+                set inside [list $try $point]
+            } else {
+                set outside [list $try $point]
+            }
+            set step [expr {2.0 * $step}]
+        }
+    }
+    set side 0
+    for {set count 0} {$count < 30} {incr count} {
+        lassign $inside a pa
+        lassign $outside b pb
+        if {$b - $a < $swing_tolerance} {
+            break
+        }
+        if {$pb eq ""} {
+            set c [expr {0.5 * ($a + $b)}]
+        } else {
+            set fa [expr {[dict get $pa db] - $swing_db}]
+            set fb [expr {[dict get $pb db] - $swing_db}]
+            if {$fa < 0.02} {
+                break
+            }
+            if {$side == 1} {
+                set fa [expr {$fa / 2.0}]
+            } elseif {$side == -1} {
+                set fb [expr {$fb / 2.0}]
+            }
+            set c [expr {$a + $fa * ($b - $a) / ($fa - $fb)}]
+        }
+        set point [swing_gain $ctx $sizing $corner $state $c]
+        if {$point ne "" && [dict get $point db] >= $swing_db} {
+            set inside [list $c $point]
+            set side [expr {$side == -1 ? 1 : -1}]
+        } else {
+            set outside [list $c $point]
+            set side [expr {$side == 1 ? -1 : 1}]
+        }
+    }
+
+    # the edge interpolated in dB where both ends have a gain
+    lassign $inside a pa
+    lassign $outside b pb
+    set edge $a
+    if {$pb ne ""} {
+        set fa [expr {[dict get $pa db] - $swing_db}]
+        set fb [expr {[dict get $pb db] - $swing_db}]
+        set edge [expr {$a + $fa * ($b - $a) / ($fa - $fb)}]
+    }
+    return [swing_result $state $edge $pa $zero]
+}
+
+proc ::bowstrip::ota::swing_result {state edge point zero} {
+    set vcm [dict get $state vcm]
+    dict create swing [expr {2.0 * $edge}] swing_edge $edge swing_gain0 [dict get $zero db] \
+        swing_side [dict get $point side] swing_high [expr {$vcm + 0.5 * $edge}] swing_low [expr {$vcm - 0.5 * $edge}]
+}
+
+# The differential gain at a forced differential output vd, or an empty
+# answer where a device would leave the tables or the pair would have to
+# steer more than its tail.
+proc ::bowstrip::ota::swing_gain {ctx sizing corner state vd} {
+    variable swing_floor
+    set vcm [dict get $state vcm]
+    set high [expr {$vcm + 0.5 * $vd}]
+    set low [expr {$vcm - 0.5 * $vd}]
+    set rclock [dict get $state rclock]
+    if {[catch {
+        set up_high [source_stack $ctx $sizing $corner $state $high]
+        set up_low [source_eased $ctx $sizing $corner $state $low]
+        set down_high [sink_eased $ctx $sizing $corner $state $high \
+            [expr {[dict get $up_high current] - ($high - $vcm) / $rclock}]]
+        set down_low [sink_cascode $ctx $sizing $corner $state $low \
+            [expr {[dict get $up_low current] + ($vcm - $low) / $rclock}]]
+        set sinks [sink_pair $ctx $sizing $corner $state $down_high $down_low]
+    } message options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] in {{BOWSTRIP TABLE} {BOWSTRIP SWING}}} {
+            return {}
+        }
+        return -options $options $message
+    }
+
+    # each side: its pair half, sink, cascode and source stack
+    set sides {}
+    foreach name {high low} up [list $up_high $up_low] down [list $down_high $down_low] \
+            sink [list [dict get $sinks high] [dict get $sinks low]] pair [list [dict get $sinks pair_high] [dict get $sinks pair_low]] {
+        set cascode [dict get $down point]
+        set below [expr {[dict get $sink gds] + [dict get $pair gds]}]
+        set through [expr {[dict get $cascode gm] + [dict get $cascode gmb] + [dict get $cascode gds]}]
+        set rup [cascode_resistance [dict get $up cascode] [dict get $up mirror gds]]
+        set rdown [cascode_resistance $cascode $below]
+        dict set sides $name [dict create share [expr {$through / ($through + $below)}] \
+            r [parallel $rup $rdown $rclock] rup $rup rdown $rdown gm [dict get $pair gm] gc [dict get $sink gm]]
+    }
+
+    set gain [differential_gain $sides]
+
+    # the side whose squeezed stack conducts more
+    set side [expr {[dict get $sides high rup] < [dict get $sides low rdown] ? "p" : "n"}]
+    return [dict create db [expr {20.0 * log10($gain)}] gain $gain side $side sides $sides]
+}
+
+# The gain from the differential input to outp - outn. Each side (high
+# and low) has its pair half's gm, its sink's gm gc, the share of the fold
+# node's current that its cascode passes, and its output resistance r. The
+# common-mode loop holds outp + outn still, so cmfb takes the part of the
+# pair's current that would move both outputs together.
+proc ::bowstrip::ota::differential_gain {sides} {
+    set signal {high 0.5 low -0.5}
+    set num 0.0
+    set den 0.0
+    foreach name {high low} {
+        set a [dict get $sides $name share]
+        set r [dict get $sides $name r]
+        set num [expr {$num + $a * [dict get $signal $name] * [dict get $sides $name gm] * $r}]
+        set den [expr {$den + $a * [dict get $sides $name gc] * $r}]
+    }
+    set control [expr {$num / $den}]
+    set out {}
+    foreach name {high low} {
+        set a [dict get $sides $name share]
+        dict set out $name [expr {$a * ([dict get $signal $name] * [dict get $sides $name gm] \
+            - [dict get $sides $name gc] * $control) * [dict get $sides $name r]}]
+    }
+    expr {abs([dict get $out high] - [dict get $out low])}
+}
+
+# Source and cascode of one side at an output voltage, their gates on vbp
+# and vbpc: the source node where both carry the same current.
+proc ::bowstrip::ota::source_stack {ctx sizing corner state out} {
+    variable swing_floor
+    set vdd [dict get $state vdd]
+    set vsg [dict get $state vsg]
+    set vbpc [dict get $state vbpc]
+    set low [expr {max($out + $swing_floor, $vbpc)}]
+    set high [expr {$vdd - $swing_floor}]
+    if {$low >= $high} {
+        swing_fail "source stack at $out V: no room above the output"
+    }
+    set excess {{node} {
+        upvar 1 ctx ctx sizing sizing corner corner vdd vdd vsg vsg vbpc vbpc out out
+        set mirror [mirror $ctx $sizing $corner M14 $vsg [expr {$vdd - $node}]]
+        set cascode [op $ctx $sizing $corner M16 [expr {$node - $out}] [expr {$vdd - $node}] -vgs [expr {$node - $vbpc}]]
+        list [expr {[dict get $mirror id] - [dict get $cascode id]}] $mirror $cascode
+    } ::bowstrip::ota}
+    lassign [falsi $excess $low $high [dict get $state source] 0.01 5e-4] node mirror cascode
+    return [dict create node $node current [dict get $cascode id] mirror $mirror cascode $cascode]
+}
+
+# The stacks that the forced output eases keep their inner node; only the
+# cascode's VDS moves. This moves the edge by under 1 mV against a full
+# solve on both kits, at half the look-ups.
+proc ::bowstrip::ota::source_eased {ctx sizing corner state out} {
+    set vdd [dict get $state vdd]
+    set node [dict get $state source]
+    set mirror [mirror $ctx $sizing $corner M14 [dict get $state vsg] [expr {$vdd - $node}]]
+    set cascode [op $ctx $sizing $corner M16 [expr {$node - $out}] [expr {$vdd - $node}] -id [dict get $mirror id]]
+    return [dict create node $node current [dict get $mirror id] mirror $mirror cascode $cascode]
+}
+
+proc ::bowstrip::ota::sink_eased {ctx sizing corner state out current} {
+    set node [dict get $state fold]
+    set point [op $ctx $sizing $corner M18 [expr {$out - $node}] $node -id $current]
+    return [dict create node $node current $current point $point]
+}
+
+# The sink cascode at an output voltage and a current: the fold node where
+# its gate voltage is vbnc.
+proc ::bowstrip::ota::sink_cascode {ctx sizing corner state out current} {
+    variable swing_floor
+    if {$current <= 0} {
+        swing_fail "sink stack at $out V: no current left"
+    }
+    set vbnc [dict get $state vbnc]
+    set low $swing_floor
+    set high [expr {min($out - $swing_floor, $vbnc)}]
+    if {$low >= $high} {
+        swing_fail "sink stack at $out V: no room below the output"
+    }
+    set excess {{node} {
+        upvar 1 ctx ctx sizing sizing corner corner vbnc vbnc out out current current
+        set point [op $ctx $sizing $corner M18 [expr {$out - $node}] $node -id $current]
+        list [expr {$vbnc - [dict get $point vgs] - $node}] $point
+    } ::bowstrip::ota}
+    lassign [falsi $excess $low $high [dict get $state fold] 0.01 5e-4] node point
+    return [dict create node $node current $current point $point]
+}
+
+# The sinks on one gate voltage carry both sink stacks and the tail; the
+# pair's halves take what is left on each side.
+proc ::bowstrip::ota::sink_pair {ctx sizing corner state high low} {
+    set wanted [expr {[dict get $high current] + [dict get $low current] + [dict get $state itail]}]
+    set cmfb [dict get $state cmfb]
+    set excess {{gate} {
+        upvar 1 ctx ctx sizing sizing corner corner high high low low wanted wanted
+        set one [op $ctx $sizing $corner M20 [dict get $high node] 0 -vgs $gate]
+        set two [op $ctx $sizing $corner M21 [dict get $low node] 0 -vgs $gate]
+        list [expr {$wanted - [dict get $one id] - [dict get $two id]}] $one $two
+    } ::bowstrip::ota}
+    lassign [falsi $excess [expr {max($cmfb - 0.4, 0.05)}] [expr {$cmfb + 0.6}] $cmfb 0.01 5e-4] gate one two
+    set tail [dict get $state tail]
+    set halves {}
+    foreach name {high low} sink [list $one $two] {
+        set current [expr {[dict get $sink id] - [dict get [set $name] current]}]
+        if {$current <= 0.01 * [dict get $state itail]} {
+            swing_fail "pair steered past its tail"
+        }
+        set fold [dict get [set $name] node]
+        dict set halves $name [op $ctx $sizing $corner M12 [expr {$tail - $fold}] 0 -id $current]
+    }
+    dict create cmfb $gate high $one low $two pair_high [dict get $halves high] pair_low [dict get $halves low]
+}
+
+proc ::bowstrip::ota::swing_fail {message} {
+    return -code error -errorcode {BOWSTRIP SWING} $message
+}
+
+# Illinois regula falsi on a falling function, given as a lambda that
+# returns its value first, within low and high. The bracket starts at guess
+# +- step and widens until the sign changes; the whole answer at the root is
+# returned with the root.
+proc ::bowstrip::ota::falsi {function low high guess step tolerance} {
+    set a [expr {max($low, $guess - $step)}]
+    set b [expr {min($high, $guess + $step)}]
+    set answer_a [uplevel 1 [list apply $function $a]]
+    set answer_b [uplevel 1 [list apply $function $b]]
+    set fa [lindex $answer_a 0]
+    set fb [lindex $answer_b 0]
+    while {$fa <= 0 || $fb >= 0} {
+        set step [expr {2.0 * $step}]
+        if {$fa <= 0} {
+            if {$a <= $low} {
+                swing_fail "no root above [format %.3f $low]"
+            }
+            lassign [list $a $fa $answer_a] b fb answer_b
+            set a [expr {max($low, $a - $step)}]
+            set answer_a [uplevel 1 [list apply $function $a]]
+            set fa [lindex $answer_a 0]
+        } else {
+            if {$b >= $high} {
+                swing_fail "no root below [format %.3f $high]"
+            }
+            lassign [list $b $fb $answer_b] a fa answer_a
+            set b [expr {min($high, $b + $step)}]
+            set answer_b [uplevel 1 [list apply $function $b]]
+            set fb [lindex $answer_b 0]
+        }
+    }
+    set side 0
+    for {set count 0} {$count < 40} {incr count} {
+        set x [expr {($a * $fb - $b * $fa) / ($fb - $fa)}]
+        set answer [uplevel 1 [list apply $function $x]]
+        set fx [lindex $answer 0]
+        if {$fx > 0} {
+            set a $x
+            set fa $fx
+            if {$side == -1} {
+                set fb [expr {$fb / 2.0}]
+            }
+            set side -1
+        } else {
+            set b $x
+            set fb $fx
+            if {$side == 1} {
+                set fa [expr {$fa / 2.0}]
+            }
+            set side 1
+        }
+        if {$b - $a < $tolerance || $fx == 0} {
+            break
+        }
+    }
+    return [list $x {*}[lrange $answer 1 end]]
 }
 
 proc ::bowstrip::ota::supply {result} {

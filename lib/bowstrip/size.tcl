@@ -983,10 +983,9 @@ proc ::bowstrip::size::mend {ctx knobs last} {
         return $knobs
     }
     if {"swing" in $failed} {
-        set figures [dict get $last results [dict get $verdict swing corner] figures]
-        set vcm [expr {[dict get $last results [dict get $verdict swing corner] nodes vcm]}]
-        # a lower VDSAT for the current source and its cascode together
-        set side [expr {[dict get $figures out_high] - $vcm < $vcm - [dict get $figures out_low] ? "p" : "n"}]
+        # a lower VDSAT for the current source and its cascode together, on
+        # the side whose squeezed stack ends the swing
+        set side [dict get $last results [dict get $verdict swing corner] figures swing_side]
         set roles [expr {$side eq "p" ? {tail pcascode} : {sink ncascode}}]
         foreach role $roles step {1 2} {
             dict set knobs gmid $role [expr {[dict get $knobs gmid $role] + $step}]
@@ -1016,7 +1015,7 @@ proc ::bowstrip::size::lengthen {ctx knobs last} {
         if {[llength [overfull $ctx $sizing]]} {
             continue
         }
-        if {[catch {::bowstrip::ota::analyse_light $ctx $sizing $corner} result]} {
+        if {[catch {::bowstrip::ota::analyse_light $ctx $sizing $corner 0} result]} {
             continue
         }
         set rise [expr {[dict get $result figures gain_db] - $gain}]
