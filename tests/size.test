@@ -74,12 +74,12 @@ test size-1.5 {phase margin from the folding pole} {
     list [format %.2f [expr {[dict get $figures fold_pole] / 1e6}]] [format %.2f [dict get $figures pm]]
 } {95.49 86.33}
 
-test size-1.6 {swing from the nearer cascode edge, both sides in turn} {
+test size-1.6 {the knee, the swing's first guess, from the nearer cascode edge, both sides in turn} {
     set points [sizetest::points M16 {vdsat 0.2} M18 {vdsat 0.15}]
     set high [::bowstrip::ota::small_signal $sizetest::design $points [sizetest::nodes] 4e-13 2e-13]
     set low [::bowstrip::ota::small_signal $sizetest::design $points {vcm 1.5 source 2.9 fold 0.7 vdd 3.0} 4e-13 2e-13]
     # 2.7 - 0.2 - 1.5 = 1.0 against 1.5 - 0.55 = 0.95; then 1.2 against 0.65
-    list [format %.2f [dict get $high swing]] [format %.2f [dict get $low swing]]
+    list [format %.2f [dict get $high knee]] [format %.2f [dict get $low knee]]
 } {3.80 2.60}
 
 test size-1.7 {the clocked load of Cs sits across the output} {
