@@ -191,6 +191,37 @@ test size-3.10 {wake-up rows: the weakest kick, the latest turn-off of the injec
     set found
 } {tt {} fast_cold kick_start tt {} fast_cold kick_off tt {} fast_cold release}
 
+test size-3.12 {a bias line that settles after the release at its corner fails, the corner with the least room picked in both orders} {
+    set ctx [dict create design $sizetest::design spec $sizetest::spec]
+    set found {}
+    foreach {tt fast_cold} {4.9e-7 6e-7  6e-7 4.9e-7  5.1e-7 6e-7} {
+        set results [sizetest::results {tt 6e6 30e-6 slow_hot 6e6 30e-6 fast_cold 6e6 30e-6}]
+        dict set results tt figures release $tt
+        dict set results fast_cold figures release $fast_cold
+        set verdict [::bowstrip::size::judge $ctx $results 0]
+        lappend found [dict get $verdict bias_settle corner] [dict get $verdict bias_settle ok]
+    }
+    set found
+} {tt 0 fast_cold 0 tt 1}
+
+test size-3.13 {releases before the timer is sized: one capacitor from the latest corner, by hand, in both orders} {
+    # target 1.3 us; C = min(1.2 us x 1 uA / 1 V, 1.1 us x 2 uA / 1 V) = 1.2 pF;
+    # the other corner releases at 0.2 us + 1.2 pF x 1 V / 2 uA = 0.8 us
+    set ctx [dict create design $sizetest::design]
+    set found {}
+    foreach {one two} {{1e-7 1e-6} {2e-7 2e-6}  {2e-7 2e-6} {1e-7 1e-6}} {
+        set results {}
+        foreach corner {tt fast_cold} pair [list $one $two] {
+            lassign $pair start current
+            dict set results $corner figures [dict create timer_start $start timer_current $current threshold 1.0]
+        }
+        lappend found {*}[lmap {corner time} [::bowstrip::size::release_times $ctx $results] {
+            format "%s %.3f" $corner [expr {$time * 1e6}]
+        }]
+    }
+    set found
+} {{tt 1.300} {fast_cold 0.800} {tt 0.800} {fast_cold 1.300}}
+
 test size-3.11 {the ph2 switch balance: wider PMOS than NMOS, and a corner the kit lacks refused} -body {
     set ctx [::bowstrip::size::context sky130]
     set wide [::bowstrip::size::balanced_width $ctx 4.2e-7 5e-7 5e-7]

@@ -174,11 +174,16 @@ test swing-4.2 {unequal sides in both orders: gm times twice Rp Rn over Rp + Rn}
         [format %.6g [::bowstrip::ota::differential_gain [dict create high $weak low $strong]]]
 } -result {8000 8000}
 
-test swing-4.3 {the root of a falling line, from a bracket that widens} -body {
+test swing-4.3 {the squeezed side is the one with the lower resistance, in both orders} -body {
+    list [::bowstrip::ota::squeezed_side {high {rup 2e7} low {rdown 5e7}}] \
+        [::bowstrip::ota::squeezed_side {high {rup 5e7} low {rdown 2e7}}]
+} -result {p n}
+
+test swing-4.4 {the root of a falling line, from a bracket that widens} -body {
     format %.4f [::bowstrip::ota::falsi {{x} {list [expr {0.7 - $x}]}} 0.0 2.0 0.1 0.01 1e-6]
 } -result 0.7000
 
-test swing-4.4 {a falling line with its root beyond the limits fails on each side} -body {
+test swing-4.5 {a falling line with its root beyond the limits fails on each side} -body {
     list [catch {::bowstrip::ota::falsi {{x} {list [expr {2.5 - $x}]}} 0.0 2.0 1.0 0.01 1e-6} high] $high \
         [catch {::bowstrip::ota::falsi {{x} {list [expr {-0.5 - $x}]}} 0.0 2.0 1.0 0.01 1e-6} low] $low
 } -result {1 {no root below 2.000} 1 {no root above 0.000}}

@@ -55,19 +55,23 @@ dict set design margins {
 dict set design strip_growth 2.0
 
 # WAKE-UP AND COMMON-MODE BUDGETS
-# Every bias line settles within bias_settle of the en edge. Switch
-# injection and the replica error together stay within cm_error less
-# cm_reserve. The start-up injector gives at least kick on the en edge at
-# its weakest corner, and turns off before the loop carries kick_off of its
-# final current. The timer capacitor is sized so that the latest corner
-# releases at release_target; every corner must release within release.
+# Every bias line settles within bias_settle of the en edge, and before the
+# release at its corner. Switch injection and the replica error together
+# stay within cm_error less cm_reserve. The start-up injector gives at least
+# kick on the en edge at its weakest corner, and turns off before the loop
+# carries kick_off of its final current. The timer capacitor is sized so
+# that the latest corner releases at release_target; every corner must
+# release within release. The target is 1.3 us because the timer runs
+# fastest at the crossings with fast passives: at 1.2 us SG13G2 released
+# there while vbias was still 4 mV short, and the common mode then stood
+# 12 mV off until the refresh took it back, 45 us after the edge.
 dict set design budgets {
     bias_settle    1e-6
     cm_error       5e-3
     cm_reserve     1e-3
     kick           2e-6
     kick_off       0.4
-    release_target 1.2e-6
+    release_target 1.3e-6
     release        1.5e-6
 }
 

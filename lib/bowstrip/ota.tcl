@@ -621,9 +621,14 @@ proc ::bowstrip::ota::swing_gain {ctx sizing corner state vd} {
 
     set gain [differential_gain $sides]
 
-    # the side whose squeezed stack conducts more
-    set side [expr {[dict get $sides high rup] < [dict get $sides low rdown] ? "p" : "n"}]
+    set side [squeezed_side $sides]
     return [dict create db [expr {20.0 * log10($gain)}] gain $gain side $side sides $sides]
+}
+
+# The side whose squeezed stack conducts more: the source stack on the high
+# output (p) or the sink stack on the low one (n).
+proc ::bowstrip::ota::squeezed_side {sides} {
+    expr {[dict get $sides high rup] < [dict get $sides low rdown] ? "p" : "n"}
 }
 
 # The gain from the differential input to outp - outn. Each side (high
@@ -824,14 +829,8 @@ proc ::bowstrip::ota::injection {ctx sizing corner nodes} {
     return [expr {max(0.0, $charge) / [dict get $sizing cs]}]
 }
 
-# Each bias line slews from its rail on the current that feeds it, then
-# settles on its diode: t = C V / I + 3 C / gm, after the line that feeds it.
-# vbp falls to half the loop's current along the start-up branch instead.
-proc ::bowstrip::ota::settling {ctx sizing corner result} {
-    set points [dict get $result points]
-    set nodes [dict get $result nodes]
-    set design [dict get $ctx design]
-    set vdd [dict get $nodes vdd]
+# The gates and drains on each bias line, and on vbias the two Cc and Cs.
+proc ::bowstrip::ota::line_capacitance {sizing points line} {
     set gates {
         vbp  {M11 M14 M15 MB1 MB2 MB5 MR11 MR14}
         vbn  {MB3 MB4 MB7 MS4}
@@ -840,6 +839,31 @@ proc ::bowstrip::ota::settling {ctx sizing corner result} {
         vbias {MR20 MR12 M20 M21}
     }
     set drains {vbp {MB1 MB4} vbn {MB3 MB2} vbnc {MB5 MB6} vbpc {MB7 MB8} vbias {MR12 MR16 MR18}}
+    set c 0.0
+    foreach name [dict get $gates $line] {
+        set c [expr {$c + [cap [dict get $points $name] cgg]}]
+    }
+    foreach name [dict get $drains $line] {
+        set c [expr {$c + [cap [dict get $points $name] cdd]}]
+    }
+    if {$line eq "vbias"} {
+        set c [expr {$c + 2.0 * ([dict get $sizing cc] + [dict get $sizing cs])}]
+    }
+    if {$line eq "vbp"} {
+        # the comparator's copy of MB1, at MB1's bias
+        set c [expr {$c + [cap [dict get $points MB1] cgg] * [width $sizing MS3] / [width $sizing MB1]}]
+    }
+    return $c
+}
+
+# Each bias line slews from its rail on the current that feeds it, then
+# settles on its diode: t = C V / I + 3 C / gm, after the line that feeds it.
+# vbp falls to half the loop's current along the start-up branch instead.
+proc ::bowstrip::ota::settling {ctx sizing corner result} {
+    set points [dict get $result points]
+    set nodes [dict get $result nodes]
+    set design [dict get $ctx design]
+    set vdd [dict get $nodes vdd]
     set feeds [dict create \
         vbp  [list [dict get $points MB4 id] MB1 [expr {$vdd - [dict get $nodes vbp]}] {}] \
         vbn  [list [dict get $points MB2 id] MB3 [dict get $nodes vbn] vbp] \
@@ -848,20 +872,7 @@ proc ::bowstrip::ota::settling {ctx sizing corner result} {
         vbias [list [dict get $result replica_current] MR20 [dict get $nodes vbias] {vbnc vbpc}]]
     set times {}
     foreach line {vbp vbn vbnc vbpc vbias} {
-        set c 0.0
-        foreach name [dict get $gates $line] {
-            set c [expr {$c + [cap [dict get $points $name] cgg]}]
-        }
-        foreach name [dict get $drains $line] {
-            set c [expr {$c + [cap [dict get $points $name] cdd]}]
-        }
-        if {$line eq "vbias"} {
-            set c [expr {$c + 2.0 * ([dict get $sizing cc] + [dict get $sizing cs])}]
-        }
-        if {$line eq "vbp"} {
-            # the comparator's copy of MB1, at MB1's bias
-            set c [expr {$c + [cap [dict get $points MB1] cgg] * [width $sizing MS3] / [width $sizing MB1]}]
-        }
+        set c [line_capacitance $sizing $points $line]
         lassign [dict get $feeds $line] current diode swing after
         set start 0.0
         foreach before $after {
@@ -1011,12 +1022,15 @@ proc ::bowstrip::ota::threshold {ctx sizing corner} {
 # The timer: MT1, a copy of the bias current, charges CT from ground to the
 # inverter's threshold once vbp has settled. The release time counts from
 # the en edge.
+# The timer starts once vbp has fallen to half the loop's current, not once
+# it has settled: in the wake bench the timer node rises within 25 to 170 ns
+# of the en edge on both kits, while vbp settles over some hundred ns.
 proc ::bowstrip::ota::timer {ctx sizing corner result} {
     set vdd [dict get $ctx corners $corner vdd]
     set vm [threshold $ctx $sizing $corner]
     set vsg [expr {$vdd - [dict get $result nodes vbp]}]
     set current [dict get [op $ctx $sizing $corner MT1 [expr {$vdd - $vm / 2.0}] 0 -vgs $vsg] id]
-    set start [dict get $result figures settle vbp]
+    set start [expr {[line_capacitance $sizing [dict get $result points] vbp] * [dict get $result startup integral]}]
     set figures [dict create threshold $vm timer_current $current timer_start $start]
     set timer [dict get $sizing timer]
     if {$timer ne ""} {

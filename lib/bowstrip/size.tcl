@@ -433,8 +433,12 @@ proc ::bowstrip::size::judge {ctx results with_noise} {
     }
 
     # common-mode budget and bias settling
+    # Every bias line settles within bias_settle, and before the release at
+    # its corner: the precharge holds cmfb at vbias, so a line still moving
+    # then moves the common mode, which the refresh removes only over
+    # several clock periods. The line with the least room is reported.
     set budget [expr {[dict get $design budgets cm_error] - [dict get $design budgets cm_reserve]}]
-    set settle [dict get $design budgets bias_settle]
+    set releases [release_times $ctx $results]
     set worst_cm {}
     set worst_line {}
     dict for {corner result} $results {
@@ -442,16 +446,17 @@ proc ::bowstrip::size::judge {ctx results with_noise} {
         if {$worst_cm eq "" || $cm > [lindex $worst_cm 1]} {
             set worst_cm [list $corner $cm]
         }
+        set settle [expr {min([dict get $design budgets bias_settle], [dict get $releases $corner])}]
         dict for {line time} [dict get $result figures settle] {
-            if {$worst_line eq "" || $time > [lindex $worst_line 2]} {
-                set worst_line [list $corner $line $time]
+            if {$worst_line eq "" || $settle - $time < [lindex $worst_line 3] - [lindex $worst_line 2]} {
+                set worst_line [list $corner $line $time $settle]
             }
         }
     }
     lassign $worst_cm corner value
     dict set verdict cm_error [dict create corner $corner value [expr {$value * 1e3}] \
         need [expr {$budget * 1e3}] sense max ok [expr {$value <= $budget}] gates 1]
-    lassign $worst_line corner line value
+    lassign $worst_line corner line value settle
     dict set verdict bias_settle [dict create corner $corner line $line value [expr {$value * 1e6}] \
         need [expr {$settle * 1e6}] sense max ok [expr {$value <= $settle}] gates 1]
 
@@ -471,8 +476,39 @@ proc ::bowstrip::size::judge {ctx results with_noise} {
     return $verdict
 }
 
+# The release at each corner: as analysed once the timer is sized, and
+# before that with the capacitor that the release target gives at the
+# latest corner, at the same value at every corner.
+proc ::bowstrip::size::release_times {ctx results} {
+    set target [dict get $ctx design budgets release_target]
+    set times {}
+    dict for {corner result} $results {
+        if {[dict exists $result figures release]} {
+            dict set times $corner [dict get $result figures release]
+        }
+    }
+    if {[dict size $times] == [dict size $results]} {
+        return $times
+    }
+    set c {}
+    dict for {corner result} $results {
+        set figures [dict get $result figures]
+        set value [expr {($target - [dict get $figures timer_start]) * [dict get $figures timer_current] \
+            / [dict get $figures threshold]}]
+        if {$c eq "" || $value < $c} {
+            set c $value
+        }
+    }
+    dict for {corner result} $results {
+        set figures [dict get $result figures]
+        dict set times $corner [expr {[dict get $figures timer_start] \
+            + max($c, 0.0) * [dict get $figures threshold] / [dict get $figures timer_current]}]
+    }
+    return $times
+}
+
 # The timer capacitor that makes the latest corner release at the design's
-# release target. The release is the settling of vbp plus C Vm / I, and C
+# release target. The release is vbp's fall to half the current plus C Vm / I, and C
 # moves with the corner, so three passes rescale it on the latest corner.
 proc ::bowstrip::size::with_timer {ctx best with_noise} {
     if {$best eq ""} {
@@ -485,7 +521,7 @@ proc ::bowstrip::size::with_timer {ctx best with_noise} {
         set figures [dict get $result figures]
         set room [expr {$target - [dict get $figures timer_start]}]
         if {$room <= 0} {
-            fail "timer: vbp settles at [format %.3g [dict get $figures timer_start]] s at $corner, after the release target"
+            fail "timer: the timer starts at [format %.3g [dict get $figures timer_start]] s at $corner, after the release target"
         }
         set value [expr {$room * [dict get $figures timer_current] / [dict get $figures threshold]}]
         if {$c eq "" || $value < $c} {

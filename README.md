@@ -40,6 +40,8 @@ The rows are built from the sizes file that `bin/bowstrip size` writes, which pl
 
 `bin/bowstrip measure-wake --kit KIT` is the post script of the wake benches (`benches/wake.spice`, `benches/wake_late.spice`): it reads the waveforms a run wrote (`wake.txt` in `$SIGNOFF_DIR`) and the kit's `bench_params.spice`, prints the settling of the output common mode, the supply current, the release and the settling of each bias line, and for a run that a rule of the plan voids prints its reasons, the whole run as `cm_settle_us` and no `idd_ua`. doc/fdfc_ota.rst (Wake-up) gives the circuits, the rules and the figures.
 
+`bin/bowstrip measure-swing` is the post script of the swing bench (`benches/swing.spice`): it reads the steps a run wrote (`swing.txt` in `$SIGNOFF_DIR`, or `--dir DIR`) and prints the gain at zero, both 60 dB edges interpolated in dB, and `swing_vpp`; a gain below 60 dB at zero or still at or above it at the supply fails the run. doc/fdfc_ota.rst (Swing) gives the bench and the figures, and doc/sizing.rst (Swing) the sizer's prediction at the 60 dB edge.
+
 ## Sign-off
 
 The project needs the `signoff` command. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of this design today.
@@ -56,7 +58,7 @@ Tests (they build the tables, sizes and netlists of both kits first):
 
 Failing cases that stay in are the rows `bowstrip:miss:TEST` of `signoff/pending`. `tests/all.tcl` prints each with its reason and does not count it as failed; a pending list it cannot read fails the run.
 
-`make tables` builds the tables of both kits (`make -j2 tables JOBS=N` runs the kits at once with N ngspice runs each). `make sweep-timing` times the sweep against the same decks run by ngspice alone, and `tclsh benches/table_check.tcl KIT` compares the tables with a second simulation. `tclsh benches/lookup_scan.tcl` holds the look-up between swept lengths to fresh runs on both kits (doc/tables.rst). `tclsh benches/bias_op.tcl KIT` compares the sizer's bias core with ngspice at the three corners. `make crossings KIT=KIT` runs the ac, noise and wake benches once at every crossing on the schematic, outside CI, and writes `build/KIT/crossings/table.md`. `make lock` copies the locked specification from the shared folder; CI never does.
+`make tables` builds the tables of both kits (`make -j2 tables JOBS=N` runs the kits at once with N ngspice runs each). `make sweep-timing` times the sweep against the same decks run by ngspice alone, and `tclsh benches/table_check.tcl KIT` compares the tables with a second simulation. `tclsh benches/lookup_scan.tcl` holds the look-up between swept lengths to fresh runs on both kits (doc/tables.rst). `tclsh benches/bias_op.tcl KIT` compares the sizer's bias core with ngspice at the three corners. `make crossings KIT=KIT` runs the ac, noise, swing and wake benches once at every crossing on the schematic, outside CI, and writes `build/KIT/crossings/table.md`. `make lock` copies the locked specification from the shared folder; CI never does.
 
 ## Requirements
 
