@@ -36,7 +36,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - An output range of 0.8 V to 2.2 V gives exactly 2.8 Vpp, and the servo held the common mode at VCMREF while the real loop sits a few millivolts off, so the swing in use is below the row.
      - serious
      - The servo obeys the loop's DC law with ``vbias`` labelled in the top cell. The swing budget is 3.0 Vpp at slow_hot, and the 60 dB edges are interpolated.
-     - The sizer takes the swing where the cascodes reach VDSAT and holds it to 3.0 Vpp at slow_hot: 3.33 Vpp on SKY130 and 3.11 Vpp on SG13G2 (doc/sizing.rst, commit f13bc32; test size-1.6 for the relation). The ac and noise benches drive ``cmfb`` through 1 GH from a servo with that law, ``vbias`` probed in the top cell; test bench-2.5 reverses its sign in a patched copy, and the gain at 1 Hz on SKY130 at tt falls from 75.9 to -14.5 dB with the common mode 1.62 V off (doc/fdfc_ota.rst, commit 134ea02). Not built yet: the swing bench at slow_hot and at the slow-and-cold 3.0 V crossing.
+     - The sizer takes the swing at the 60 dB edge of the gain computed from the tables and holds it to 3.0 Vpp at all seven corners (R25). The swing bench, with the servo of the ac bench and the clocked load, interpolates both edges in dB, and the row ``swing`` runs it at the three corners in ``signoff run`` on both kits: the least is 3.375 Vpp on SKY130 and 3.419 Vpp on SG13G2, both at slow_hot, and 4.392 and 4.359 Vpp at the slow-and-cold 3.0 V crossing (``make crossings``), all on the schematic of 461c938 (doc/fdfc_ota.rst, Swing). The ac and noise benches drive ``cmfb`` through 1 GH from a servo with that law, ``vbias`` probed in the top cell; test bench-2.5 reverses its sign in a patched copy, and the gain at 1 Hz on SKY130 at tt falls from 75.9 to -14.5 dB with the common mode 1.62 V off (doc/fdfc_ota.rst, commit 134ea02). Not run yet: the swing after extraction.
    * - R6
      - The input pair sets a strip of about 50 um, while the sinks need only a few micrometres of gate. Filling the strip needs fingers below the kit minimum, and halving the tail leaves its row short.
      - moderate
@@ -91,7 +91,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - In the reference run the sink bias line is fed by about 0.34 uA into the gates of 32 um sinks, Cc and Cs, and the output-source line by 0.21 uA. Both lines need about 4 us. A release at 4 us left slow_hot settling in 45 us, a release at 3 us or less left every corner at 60 to 320 us, and only a release at 5 us settled at every corner. Since cm_settle_us is the later of ``ready`` and the common-mode settling, that release alone reads 5 us, which is at the limit.
      - serious
      - The sizer computes the settling time of each bias line and holds it to the wake-up budget, which has the bias settled in 1 us and the release by 3 us. The current in the diode branches is raised, or the start-up branch boosts the lines while the timer runs.
-     - The sizer computes the settling of each bias line, C V / I on its feed (the injector's current on the ``en`` edge feeds vbp and vbn) plus 3 C/gm of its diode after the line that feeds it, and holds every line within 1 us; the timer releases at 1.2 us at the latest corner. The wake bench prints the release and each line's settling at every corner on both kits: releases from 0.99 to 1.32 us, and ``vbias`` within 5 % in 0.12 to 0.29 us (doc/fdfc_ota.rst, 81ce552).
+     - The sizer computes the settling of each bias line, C V / I on its feed (the injector's current on the ``en`` edge feeds vbp and vbn) plus 3 C/gm of its diode after the line that feeds it, and holds every line within 1 us; the timer releases at 1.2 us at the latest corner. The wake bench prints the release and each line's settling at every corner on both kits: releases from 0.99 to 1.32 us, and ``vbias`` within 5 % in 0.12 to 0.29 us (doc/fdfc_ota.rst, 81ce552). Since 461c938 every line must also settle before the release at its corner, and the latest corner releases at 1.3 us, because at 1.2 us SG13G2 released at slow_fast_passives with vbias 4 mV short and the common mode stood 12 mV off until 45 us (doc/fdfc_ota.rst, Release and the bias lines; tests size-3.12 and size-3.13).
    * - R17
      - In the reference run the bench's feedback asks for 1 V of differential output during precharge. A folding node rises to 2.37 V and falls to 0.31 V at release, which moves charge through the gate-drain capacitance of the sinks onto ``cmfb``. With Cc of 250 fF this moved the common mode by 56 mV. With the precharge alone, settling took 14.3, 5.8 and 75.3 us at tt, slow_hot and fast_cold.
      - serious
@@ -136,12 +136,12 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - With fast passives the constant-gm bias raises every current at the lowest supply. The 60 dB swing reads 2.64 Vpp (SKY130) and 2.57 Vpp (SG13G2) at ff, 3.0 V, 125 C, and 2.71 and 2.49 Vpp at ss, 3.0 V, 125 C, against 2.8 Vpp, while it reads 3.02 and 3.30 Vpp at slow_hot. The sizer takes the swing from the cascodes' VDSAT (3.32 and 3.02 Vpp at slow_hot), so its error runs both ways.
      - serious
      - The sizer predicts the swing at the 60 dB edge from the tables' gds/ID at the VDS where each current source and cascode sits there, and holds it at all seven corners. The prediction check compares it with the swing bench, and the swing is a row at both fast-passive crossings.
-     - Not built yet: the swing bench at every crossing in ``make crossings``, the two crossing rows in CI, and the swing in the figure stage of the check (the swing issue). Figures from ac decks run with a forced output on the sizing of 3842609.
+     - The sizer's swing is now the 60 dB edge, held to 3.0 Vpp at all seven corners (doc/sizing.rst, Swing), and on SKY130 it binds at fast_hot. Against the swing bench the prediction is within 0.1 to 2.1 % at every corner and crossing of both kits, where the knee was 9 to 12 % high on SKY130 and 8 % low on SG13G2 (doc/fdfc_ota.rst, Swing, sizings of 08c32e4 and 461c938). ``bowstrip check`` compares it with the bench at the three corners within 25 % (figure stage; tests check-1.18 to check-1.21). ``make crossings`` runs the swing bench at every crossing. The project's row ``swing_fast_hot`` runs it at fast_hot in ``signoff run``: 3.103 Vpp on SKY130 and 3.204 Vpp on SG13G2, against 2.755 and 3.409 Vpp on the sizing of 08c32e4. signoff cannot run a row at slow_fast_passives (ss with fast passives), so that row is listed with a reason that starts with ``tool:``, and tests swing-6.sky130 and swing-6.sg13g2 hold the bench there to 2.8 Vpp: 3.178 and 3.164 Vpp. The figures of the failing case above come from ac decks run with a forced output on the sizing of 3842609.
    * - R26
      - At 1.8 V of forced differential output the gain is still 68.8 and 75.0 dB on SKY130 (tt and fast_cold) and 75.6 and 77.1 dB on SG13G2, with their 60 dB edges at 2.07 to 2.54 V, so a sweep of +-1.8 V that fails an edge outside it fails a block that meets the row.
      - serious
      - Each edge is searched outward from zero up to the corner's supply. The measure fails only where the gain is still at or above 60 dB at the rail, or below 60 dB at zero.
-     - Not built yet: the swing at tt and fast_cold on both kits, and cases with an edge beyond 1.8 V and with a gain above 60 dB at the rail (the swing issue).
+     - The swing bench steps outward from zero in steps of 0.5 V up to the supply and halves the last step three times; ``bowstrip measure-swing`` fails a run whose gain is below 60 dB at zero or still at or above it at the supply. At tt and fast_cold the edges lie at 2.21 and 2.65 V on SKY130 and 2.21 and 2.56 V on SG13G2 (signoff run in CI at 461c938). Cases in tests/cases: edges beyond 1.8 V (swing-1.4), a gain above 60 dB at the supply (swing-2.1, and exactly 60 dB, swing-2.2) and below it at zero (swing-2.4).
    * - R27
      - A row given ``at`` keeps its corner's name, and the wake bench picks its predicted supply by that name. At ff, 3.0 V and 125 C the block draws 94.8 uA (SKY130) and 96.0 uA (SG13G2) against 60.0 and 40.6 uA predicted for fast_cold, beyond 1.5 times, so the run is void. Passive crossings need corners of their own, and every row and fault that reruns cm_settling runs the wake transient there too: 15 to 27 transients a kit, 60 to 103 s each on the schematic.
      - serious

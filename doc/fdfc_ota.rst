@@ -52,7 +52,7 @@ Wake-up
 The block is power-gated by ``en``. The wake-up circuits are in the netlists of both kits, sized by ``bowstrip size``; the bias row holds the start-up branch and the power gates, and the row ``wake`` the timer, its logic and the precharge switches. The sequence after ``en`` rises:
 
 1. MG1 (vbp to VDD) and MG2 (vbnc to ground) release. The start-up injector MS1 runs from vbp through MS2 (gate ``en``) to ground, with its gate on the node ``kickx``. A comparator drives ``kickx``: MS4 on vbn copies the current of the loop's wide branch MB2, and MS3 on vbp copies the current of the diode MB1 times the ratio 1.5. Below its final current the constant-gm loop carries more in MB2 than in MB1, up to core_k = 4 times as much near zero, and the two are equal at the final current. So ``kickx`` stays low and the injector on until MB2 carries less than 1.5 times MB1's current, which the sizer reads at 0.32 to 0.37 of the final current on SKY130 and 0.18 to 0.26 on SG13G2 over the seven corners, and ``kickx`` then rises to VDD and turns the injector fully off. MS5 holds ``kickx`` low while ``en`` is low, because both copies are then off. The comparison is a ratio of the loop's own currents, so it needs no threshold between vbp and another line and does not move with the supply. Two fingers of MS4 and three of MS3 give the ratio, so MS4 carries twice the core current: 2.78 uA on SKY130 and 3.83 uA on SG13G2 at tt in the ``.op`` of the prediction check at f0e9fc5, within 0.2 % of the sizer's figure.
-2. The timer: MT1, one finger of the mirrors on vbp, charges the MIM capacitor CT on ``tcap``; MT2 holds ``tcap`` at ground while ``en`` is low. An inverter of table-width fingers at the longest length (its threshold comes from the tables) and a second inverter give ``readyb`` and ``ready``. The sizer sets CT so that the latest corner releases 1.2 us after the edge (the settling of vbp plus CT Vm / I) and holds every corner within 1.5 us.
+2. The timer: MT1, one finger of the mirrors on vbp, charges the MIM capacitor CT on ``tcap``; MT2 holds ``tcap`` at ground while ``en`` is low. An inverter of table-width fingers at the longest length (its threshold comes from the tables) and a second inverter give ``readyb`` and ``ready``. The sizer sets CT so that the latest corner releases 1.3 us after the edge (vbp's fall to half the loop's current plus CT Vm / I) and holds every corner within 1.5 us. Every bias line must also settle, as the sizer reads it, before the release at its corner (see Release and the bias lines below).
 3. While ``readyb`` is high, transmission gates hold both outputs at VCMREF, an NMOS switch holds ``cmfb`` at ``vbias``, and another shorts ``inp`` to ``inn`` (R17). These precharge switches are four narrowest fingers wide (the role's ``width``). A NOR of ph2 and ``readyb`` drives the ph2 switches, so they are closed during precharge whatever the clocks do (S1). The PMOS of each ph2 switch on an output is as wide as gives it, at VCMREF + 0.5 V, the conductance of its NMOS at VCMREF - 0.5 V. The sizer reads both from the tables at slow_hot, at VDS = 0.1 V. This gives 1.355 um against 0.42 um on SKY130, and 0.505 um against 0.15 um on SG13G2.
 4. At release all the precharge switches open together. The labelled nets of the top cell are ``vbias``, ``ready``, ``tcap``, ``vbp``, ``vbn``, ``vbpc`` and ``vbnc`` (R22).
 
@@ -62,6 +62,19 @@ Earlier start-ups:
 
 - A single PMOS from vbp into vbn with its gate on vbnc did not turn off on SG13G2 (3.1 uA left at fast_cold at the full current, as the sizer read it).
 - A stack of two from vbp, the diode MS3 and MS1 with its gate on vbnc, into vbn started every corner of the specification, but at the crossing slow_cold (ss, 3.0 V, -40 C) on SKY130 it stopped after pulling vbp from 3.0 V to 2.36 V, because each of its two PMOS thresholds is about 1.2 V there and vbnc sat at -0.07 V. The loop then waited at about 0.01 uA and ``cm_settle_us`` read 33.1 us (``signoff sim --schematic`` at 3842609, R24 of the design review). Its sizer read the injector only on the ``en`` edge and at half the loop's current, and saw nothing wrong. Any stack from vbp needs its thresholds to fit between vbp and a line tied to ground at the lowest supply and the slow, cold corner, and to stay off at the highest supply at the final current. The thresholds move with process and temperature and vbp moves with the supply, so a stack that meets one condition at every corner misses the other at some corner.
+
+Release and the bias lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timer runs on a copy of the loop's current, so it is fastest where the loop carries the most: at the crossings with fast passives it releases at a third to a half of the latest corner's time. The precharge holds ``cmfb`` at ``vbias`` up to the release. A bias line still moving then moves the balance of the sinks, the common mode follows it, and the refresh takes that back by Cs/(Cs + Cc) each clock period of 30.5 us.
+
+When the swing was first held at its 60 dB edge, the SG13G2 sizing took the P mirrors to 2 um and halved the vbnc diode, and its bias lines settled about twice as slowly as before (vbp within 5 % at 0.186 us against 0.074 us at slow_fast_passives). The timer then still released there at 0.478 us, with vbias 4 mV and vbnc 20 to 37 mV short of their final values. The common mode stood 12.3 mV above its final value until the refresh, and ``cm_settle_us`` read 45.0 us against the 5 us row (``make crossings`` at 77ad51a). At fast_hot the step was 7.3 mV. On SKY130 the steps were at most 2.7 mV. Three changes followed (commit 461c938):
+
+- The sizer's timer starts once vbp has fallen to half the loop's current, not once it has settled. In the wake bench ``tcap`` leaves ground 25 to 170 ns after the edge on both kits. With the old start, a slower vbp made the sizer shrink CT, which moved the fast corners' release earlier against a slower bias.
+- Every bias line must settle, as the sizer reads it (its slew and three time constants), before the release at its corner. Before CT is sized, the release at each corner is taken with the CT that the target gives at the latest corner (tests size-3.12 and size-3.13). With a margin of 1.1 or 1.25 times the settling, no noise sizing met the row on SG13G2 and the SKY130 bias row overfilled the strip, so the row holds without margin.
+- The release target is 1.3 us instead of 1.2 us.
+
+With the target at 1.2 us and the first two changes, the SG13G2 step at slow_fast_passives was 7.9 mV and ``cm_settle_us`` 14.5 us, because the edge of the next ph2 took the common mode just past 10 mV of its final value. With 1.3 us it is 6.2 mV and ``cm_settle_us`` equals the release, 0.599 us. The latest release in the bench is now 1.511 us on SKY130 at slow_cold, 11 ns past our release budget of 1.5 us, where the sizer reads 1.300 us; the row's limit is 5 us. Against the bench the sizer's release is 7 to 15 % early on SKY130 and 5 to 27 % late on SG13G2 over the seven corners (sizer at 461c938 against the CI run and ``make crossings`` at 461c938). The timer's current rises with the loop's while the lines settle, and the sizer takes it at its final value from the start.
 
 The wake bench
 ~~~~~~~~~~~~~~
@@ -183,7 +196,7 @@ The specification's ranges allow four corners beside its own three, and both kit
      - -40 C
      - slow
 
-``bowstrip sweep`` writes tables at slow_cold and fast_hot. The two passive crossings take the transistor tables of slow_hot and fast_cold with their own resistor and capacitor values. The sizer holds every binding row, the noise row and the wake-up budgets at all seven. In ``signoff run`` the wake run at slow_cold is a pair of the project's rows (``cm_settling_slow_cold`` and ``supply_current_slow_cold``, slow_hot's corner at -40 C), because the start-up once stalled there. The other crossings run outside CI in ``make crossings KIT=...``, which writes a configuration of the crossings into ``build/KIT/crossings`` and runs the ac, noise and wake benches there once with ``signoff sim --schematic``.
+``bowstrip sweep`` writes tables at slow_cold and fast_hot. The two passive crossings take the transistor tables of slow_hot and fast_cold with their own resistor and capacitor values. The sizer holds every binding row, the noise row and the wake-up budgets at all seven. In ``signoff run`` the wake run at slow_cold is a pair of the project's rows (``cm_settling_slow_cold`` and ``supply_current_slow_cold``, slow_hot's corner at -40 C), because the start-up once stalled there, and the swing at fast_hot is a row of its own (``swing_fast_hot``, fast_cold's corner at 3.0 V and 125 C), because the swing once missed there (see Swing below). The other crossings run outside CI in ``make crossings KIT=...``, which writes a configuration of the crossings into ``build/KIT/crossings`` and runs the ac, noise, swing and wake benches there once with ``signoff sim --schematic``.
 
 On SG13G2 the bias resistor was the kit's rhigh, whose sheet resistance falls by 2300 ppm/K. The specification's corners pair its slow passives with heat and its fast passives with cold, so the two effects cancel there. At the crossings it spans 881 to 2150 ohm/sq, and the constant-gm loop, whose current goes as 1/R squared, moved by 6.6 times between slow_cold and slow_fast_passives. At seven corners no sizing met both the unity-gain frequency at slow_cold and the supply current at slow_fast_passives (the best reached 113 uA against 109 uA with the margin). The resistors of SG13G2 are now rppd, 226 to 285 ohm/sq over all seven corners.
 
@@ -256,7 +269,85 @@ Figures at the crossings before and after, on the schematic. Before: ``signoff s
      - 18.17
      - 75.8, 86.9, 14.6
 
-Every crossing of both kits now meets the rows of the specification and our release target of 1.5 us. The swing at the crossings is not measured yet, because the swing bench comes with the next part, and it stays listed in signoff/pending.
+Every crossing of both kits then met the rows of the specification and our release target of 1.5 us. Since then the swing is held at its 60 dB edge and the release follows the bias lines (see Swing, and Release and the bias lines above), and both moved the sizings. The same benches on the sizing of 461c938 (``make crossings``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, crossing
+     - gain dB
+     - unity-gain MHz
+     - phase margin deg
+     - noise nV/rtHz
+     - swing Vpp
+     - cm_settle_us
+     - idd_ua
+   * - SKY130 slow_cold
+     - 77.4
+     - 8.12
+     - 82.8
+     - 22.1
+     - 4.392
+     - 1.511
+     - 34.3
+   * - SKY130 fast_hot
+     - 74.0
+     - 14.42
+     - 81.8
+     - 21.4
+     - 3.103
+     - 0.489
+     - 90.2
+   * - SKY130 slow_fast_passives
+     - 74.5
+     - 13.98
+     - 81.8
+     - 21.6
+     - 3.178
+     - 0.520
+     - 87.5
+   * - SKY130 fast_slow_passives
+     - 79.0
+     - 9.39
+     - 82.3
+     - 21.3
+     - 5.411
+     - 1.392
+     - 40.0
+   * - SG13G2 slow_cold
+     - 74.7
+     - 14.93
+     - 87.5
+     - 16.1
+     - 4.359
+     - 1.236
+     - 43.4
+   * - SG13G2 fast_hot
+     - 74.4
+     - 18.18
+     - 86.4
+     - 20.1
+     - 3.204
+     - 0.552
+     - 85.9
+   * - SG13G2 slow_fast_passives
+     - 74.3
+     - 18.11
+     - 86.4
+     - 20.8
+     - 3.164
+     - 0.599
+     - 86.9
+   * - SG13G2 fast_slow_passives
+     - 75.8
+     - 17.81
+     - 86.5
+     - 14.6
+     - 5.265
+     - 1.033
+     - 52.5
+
+Every crossing meets every row of the specification on both kits. ``cm_settle_us`` equals the release everywhere; SKY130 at slow_cold releases at 1.511 us, 11 ns past our release budget.
 
 Cases and second simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -270,6 +361,117 @@ tests/wake.test runs the wake bench at tt on both kits, as it is and with the li
 - The sizer's settling of each bias line against the bench's (wake-5.3, bound 1.5 times): only vbpc and vbnc on SKY130 hold, at 0.166 and 0.228 us against 0.155 and 0.258 us. On SKY130 the sizer gives 0.052, 0.056 and 0.548 us for vbp, vbn and vbias, and the bench 0.101, 0.007 and 0.291 us. On SG13G2 the sizer gives 1.6 to 13 times the bench's on every line. The sizer slews each line from its rail. With ``en`` low, the bench's lines rest between the rails, so the sizer gives the later time on most lines. SKY130's vbp settles later than the sizer says, and the sizer's model does not account for that. Both cases are listed misses in signoff/pending.
 
 Tests: ``tests/wake.test`` holds the measurement to small waveform files written by ``tests/cases/wake_waves.tcl`` (settling just inside and outside 10 mV in both signs, the later of ready and settling in both orders, a drift just inside and outside 1 mV, each void rule just inside and outside its limit, missing, garbled and short files), every deck to the block's pins and labelled nets (R22), and an ``.op`` with ``en`` high from the loop's zero state (``.nodeset``, ``tests/cases/startup_op.spice``) to the sized supply current within 10 % at every corner on both kits. Since the crossings change the same ``.op`` also runs at slow_cold. Its control, the same ``.op`` without the injector and its comparator, also ends at the sized current, so it does not show that the injector is what starts the loop; it is a listed miss in signoff/pending, and the fault no_startup_kick and the wake row at slow_cold are the injector's tests.
+
+Swing
+-----
+
+The swing is the range of differential output over which the differential gain at 1 Hz stays at or above 60 dB. The row asks for 2.8 Vpp at every corner. We hold 3.0 Vpp at all seven corners of the tool, so that the current sources and cascodes stay out of their knees where the gain row is read.
+
+The swing bench
+~~~~~~~~~~~~~~~
+
+``benches/swing.spice`` keeps the loads, the DC loop and the common-mode servo of the ac bench, with both phases low. A source of vd/2 in series with each feedback inductor makes the loop hold outp - outn at vd while the inputs stay at VICM. Each step takes an ``.op`` and one ``.ac`` point at 1 Hz:
+
+- first at zero, then outward in each direction in steps of 0.5 V of forced output until the gain falls below 60 dB or the forced value reaches the supply;
+- then three halvings of the last step, so that the two steps that bracket 60 dB lie 62.5 mV apart.
+
+The sources are moved with ``alter``, which needs no ``reset`` and no new parse of the circuit. Each step is written to ``swing.txt`` in the run folder (forced value, the ``.op``'s differential output, gain in dB), and ``bowstrip measure-swing``, the bench's post script, reads it. Each edge is interpolated in dB between the last step at or above 60 dB and the first below it, walking outward from zero, at the ``.op``'s differential output. It prints ``gain_zero_db``, ``edge_low``, ``edge_high`` and ``swing_vpp``, the width between the edges.
+
+A gain below 60 dB at zero, a gain still at or above 60 dB at the supply, a search that ends short of the supply above 60 dB, a missing step at zero, a side without a step, two steps at one forced value, a garbled line or a missing file fail the measure: it prints no ``swing_vpp`` and exits with 1, and the row fails. The edges lie at 1.5 to 2.7 V of differential output on both kits, beyond a fixed sweep of 1.8 V (R26).
+
+One run on the schematic takes about 10 s on one ngspice thread. During this change a sweep of the same bench in steps of 0.1 V with ``alterparam`` and ``reset`` (45 steps, 40 s) read 4.247 Vpp at tt on SKY130 on the sizing of 08c32e4, and the search above read 4.251 Vpp from 17 steps.
+
+Rows
+~~~~
+
+The row ``swing`` runs at the three corners of the specification in both configurations. The project's row ``swing_fast_hot`` runs at the crossing fast_hot, as fast_cold's corner at 3.0 V and 125 C. The other crossing with fast passives, slow_fast_passives, is ss with fast passives, which no corner of the specification has, and signoff's ``at`` can set only the supply, the temperature and parameters. A corner added to the project's configuration would run every locked row there as well. That row is therefore listed in signoff/pending with a reason that starts with ``tool:``, and tests swing-6.sky130 and swing-6.sg13g2 run the swing bench at slow_fast_passives through ``signoff sim`` and hold it to 2.8 Vpp instead. ``make crossings`` runs the bench at all four crossings.
+
+Prediction and figures
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sizer predicts the swing where the gain that it computes from the tables, with every source and cascode at the VDS that the forced output puts it at, falls to 60 dB (doc/sizing.rst, Swing). The swing it took before, where the cascodes reach VDSAT (the knee), erred both ways: 9 % high at slow_hot and 11 to 12 % high at the crossings with fast passives on SKY130, 8 % low at slow_hot on SG13G2.
+
+Before: the sizing of 08c32e4, its knee from ``bowstrip predict`` and the bench by ``signoff sim --schematic`` of the swing bench of 77ad51a on its netlists. After: the sizing of 461c938, the prediction from ``bowstrip predict`` and the bench from the CI run at 461c938 (tt, slow_hot, fast_cold, fast_hot) and ``make crossings`` at 461c938 (slow_cold and the passive crossings). The CI run and ``make crossings`` at 77ad51a, whose sizing differs only in the timer capacitor, gave the same figures. Error is the prediction less the bench, over the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, corner
+     - before: knee / bench, Vpp
+     - after: predicted / bench, Vpp
+     - error after
+   * - SKY130 tt
+     - 4.46 / 4.251
+     - 4.409 / 4.427
+     - -0.4 %
+   * - SKY130 slow_hot
+     - 3.46 / 3.168
+     - 3.357 / 3.375
+     - -0.5 %
+   * - SKY130 fast_cold
+     - 5.28 / 5.113
+     - 5.276 / 5.308
+     - -0.6 %
+   * - SKY130 slow_cold
+     - 4.48 / 4.273
+     - 4.370 / 4.392
+     - -0.5 %
+   * - SKY130 fast_hot
+     - 3.07 / 2.755
+     - 3.097 / 3.103
+     - -0.2 %
+   * - SKY130 slow_fast_passives
+     - 3.06 / 2.740
+     - 3.174 / 3.178
+     - -0.1 %
+   * - SKY130 fast_slow_passives
+     - 5.47 / 5.314
+     - 5.384 / 5.411
+     - -0.5 %
+   * - SG13G2 tt
+     - 4.30 / 4.553
+     - 4.401 / 4.414
+     - -0.3 %
+   * - SG13G2 slow_hot
+     - 3.30 / 3.594
+     - 3.391 / 3.419
+     - -0.8 %
+   * - SG13G2 fast_cold
+     - 5.03 / 5.256
+     - 5.065 / 5.127
+     - -1.2 %
+   * - SG13G2 slow_cold
+     - 4.24 / 4.453
+     - 4.269 / 4.359
+     - -2.1 %
+   * - SG13G2 fast_hot
+     - 3.10 / 3.409
+     - 3.176 / 3.204
+     - -0.9 %
+   * - SG13G2 slow_fast_passives
+     - 3.08 / 3.382
+     - 3.136 / 3.164
+     - -0.9 %
+   * - SG13G2 fast_slow_passives
+     - 5.16 / 5.374
+     - 5.184 / 5.265
+     - -1.5 %
+
+Every corner and crossing of both kits now has at least 3.0 Vpp on the schematic; the least is 3.103 Vpp on SKY130 and 3.164 Vpp on SG13G2. Before, SKY130 missed the row itself at both crossings with fast passives (2.755 and 2.740 Vpp). On SG13G2 at fast_cold, slow_cold and fast_slow_passives the predicted edge is where a cascode would fall below 0.1 V of VDS, the lowest of the tables, with the gain still at 61 to 66 dB, so the prediction reads 1 to 2 % low there. At the corners that bind, the gain reaches 60 dB first on both kits.
+
+Gain at 1 Hz against the differential output, drawn by ``doc/plots/swing.py`` from the ``swing.txt`` of the runs above (the ticks mark the 60 dB edges):
+
+.. image:: plots/swing_sky130.svg
+
+.. image:: plots/swing_sg13g2.svg
+
+Checks and tests
+~~~~~~~~~~~~~~~~
+
+- ``bowstrip check`` runs the swing bench at the three corners and compares the prediction within 25 % (figure stage; tests check-1.18 to check-1.21 at 24.9 % and 25.1 % in both signs, check-3.5 for a run that measured no swing).
+- Test swing-1.1 holds the measure to a hand reading of the gain curve of the SKY130 run at tt on the sizing of 08c32e4: 60 dB lies between 2.12455 V at 60.0627 dB and 2.18697 V at 55.8879 dB, at 2.1255 V a side, so 4.251 Vpp. A factor of 2 or a swapped edge would read 2.125 or -4.251.
+- tests/swing.test holds the measure to small files in tests/cases: 60.01 dB inside and 59.99 dB outside an edge, the negative side first with unequal edges, edges beyond 1.8 V, exactly 60 dB at the supply, and each failure above (swing-1.2 to swing-3.3).
+- swing-4.1 and swing-4.2 hold the sizer's gain of two sides to hand figures, with unequal sides in both orders, swing-4.3 its choice of the squeezed side in both orders, and swing-5 checks on the written sizes of both kits that the gain at the predicted edge is 60 dB and that 1 % further out it is below.
 
 Netlist
 -------
@@ -617,8 +819,8 @@ Schematic: ``signoff run signoff/ota_KIT.toml`` at commit 134ea02 (the ROW/schem
      - 13.76 / 13.7
      - -0.18
 
-Every binding row that the benches measure holds on the schematic at every corner on both kits, and the noise stretch row as well. Since the crossings change the SKY130 sizing misses the noise stretch row, 25.9 nV/rtHz at slow_hot in the signoff run at f0e9fc5, for the reason given in doc/sizing.rst (Corners and crossings); SG13G2 meets it at 22.7 nV/rtHz. The sizer predicts the unity-gain frequency up to 9.5 % high (SKY130 slow_hot) and the gain up to 1.2 dB high (SKY130 tt); its noise is within 2 % everywhere. The prediction check (signoff/pending) will hold these within its 20 % and 6 dB.
+Every binding row that the benches measure holds on the schematic at every corner on both kits, and the noise stretch row as well. Since the crossings change the SKY130 sizing misses the noise stretch row, 25.9 nV/rtHz at slow_hot in the signoff run at f0e9fc5 and 25.2 nV/rtHz in the signoff run at 461c938, with the swing held at its 60 dB edge, for the reason given in doc/sizing.rst (Corners and crossings); SG13G2 meets it at 22.7 nV/rtHz. The sizer predicts the unity-gain frequency up to 9.5 % high (SKY130 slow_hot) and the gain up to 1.2 dB high (SKY130 tt); its noise is within 2 % everywhere. The prediction check (signoff/pending) will hold these within its 20 % and 6 dB.
 
 Second simulation of the operating-point prints: test bench-2.2 takes M12's VGS, VDS and VSB as the ac bench prints them at tt and runs one finger alone at that bias. On SKY130 the bench gives 15.957 uA and 276.09 uS for M12, the single finger 0.265954 uA and 4.60145 uS times 60 fingers, the same to 0.01 %; on SG13G2 9.2114 uA and 203.03 uS against 56 fingers of 0.164489 uA and 3.62546 uS. Test bench-2.3 shows that half the finger count misses by far more than the 1 % bound.
 
-The swing and offset benches are not built yet; signoff/pending lists them. The wake bench is described under Wake-up above.
+The offset bench is not built yet; signoff/pending lists it. The swing bench is described under Swing and the wake bench under Wake-up above.

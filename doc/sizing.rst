@@ -45,8 +45,8 @@ The sizer works with currents that come from the bias cell, never from the speci
 
 - At tt it draws every width from a current density. The P mirrors on ``vbp`` (tail, sources, bias feeds, replica copies) share one density, set by the resistor of the constant-gm core. The pair sits at gm/ID 16 or more and is as wide as its row allows, the sinks start at gm/ID 7 and the cascodes at 14. Mirror ratios are whole fingers, so that the replica copies one sink exactly: the tail has a multiple of 2N fingers, each source a multiple of N, and the sinks units of four, where 1/N is the replica's share of a sink.
 - At each corner it then solves the circuit from the tables alone: the bias core by a scan and regula falsi on its loop current with the corner's resistor value, the cascode biases, the branch currents with every device at its own VDS and VSB, and the replica that sets ``vbias``. The common mode is held at VCMREF as the servo of the small-signal benches holds it, so ``cmfb`` minus ``vbias`` is the replica error.
-- From the operating points it forms the thesis relations: GBW = gm12/(2 pi CL) with CL the 2 pF load, Cc, Cs (as in ph2) and the cascode drains; the folding pole (gm18 + gmb18) over the folding-node capacitance and the phase margin 90 deg - atan(GBW/pole); the DC gain gm12 (Rup || Rdown || 1/(f Cs)); the swing 4 min(out_high - VCM, VCM - out_low) where the cascodes reach VDSAT; the input noise 2 (S12 + S20 + S14)/gm12^2 from the tables' thermal and flicker densities at 100 kHz; the supply current of every branch; the switch injection as half the channel charge of a minimum NMOS switch over Cs; and the settling of each bias line, C V / I on its feed current plus 3 C/gm of its diode, after the line that feeds it.
-- Each row is taken at its worst corner with the margin of the description: 3 dB of gain, 10 % of unity-gain frequency, 5 deg of phase margin, 0.2 Vpp of swing, 10 % of supply current and noise, 4 mV of the 5 mV common-mode budget, and every bias line within 1 us. The tail current is scaled until gm12 over CL just meets its need at the worst corner, and one discrete step a pass mends any other row: for the gain, the group whose next length gives the most gain for its current at that corner; more replica current for a slow ``vbias``; more core current for slow core lines; a larger Cs for injection; a lower VDSAT for the swing; a shorter L where a row overfills the strip.
+- From the operating points it forms the thesis relations: GBW = gm12/(2 pi CL) with CL the 2 pF load, Cc, Cs (as in ph2) and the cascode drains; the folding pole (gm18 + gmb18) over the folding-node capacitance and the phase margin 90 deg - atan(GBW/pole); the DC gain gm12 (Rup || Rdown || 1/(f Cs)); the swing at the 60 dB edge of the gain (see Swing below); the input noise 2 (S12 + S20 + S14)/gm12^2 from the tables' thermal and flicker densities at 100 kHz; the supply current of every branch; the switch injection as half the channel charge of a minimum NMOS switch over Cs; and the settling of each bias line, C V / I on its feed current plus 3 C/gm of its diode, after the line that feeds it.
+- Each row is taken at its worst corner with the margin of the description: 3 dB of gain, 10 % of unity-gain frequency, 5 deg of phase margin, 0.2 Vpp of swing, 10 % of supply current and noise, 4 mV of the 5 mV common-mode budget, and every bias line within 1 us and before the release at its corner (doc/fdfc_ota.rst, Release and the bias lines). The tail current is scaled until gm12 over CL just meets its need at the worst corner, and one discrete step a pass mends any other row: for the gain, the group whose next length gives the most gain for its current at that corner; more replica current for a slow ``vbias``; more core current for slow core lines; a larger Cs for injection; a lower VDSAT for the source and cascode of the side whose squeezed stack ends the swing; a shorter L where a row overfills the strip.
 - This search runs for every tail gm/ID (8, 11, 14) with every replica share (1/2, 1/3, 1/4) of the description, and the sizing with the lowest supply current at its highest corner is kept.
 - A second search adds the noise row. It starts from that sizing, and once more from it with the longest sinks in a strip twice as wide, and each pass takes the step that lowers the noise most at its worst corner (a longer sink, pair or mirror, the sinks or mirrors deeper in strong inversion, a wider strip) or else raises the tail. The start that meets the row with less current is kept, and that sizing is the one written.
 
@@ -304,7 +304,7 @@ The sizer holds every binding row, the noise row and the wake-up budgets at seve
 
 A candidate is analysed at the three corners of the specification first, and at the crossings only once it meets every binding row there, so that the many candidates of a search that fail a row at the first three do not pay for seven. The gain and noise steps that are tried ahead of each pass take only the core, the cascode bias and the branches at one or two corners.
 
-The crossings with fast passives carry the most current. At fast_hot the constant-gm loop on SKY130 carries 1.6 times its current at tt, so the supply row's need of 109.1 uA binds there. The noise search on SKY130 then stops short of the noise row: it came closest at 25.6 nV/rtHz at slow_hot for 91.5 uA at fast_hot, and longer sinks no longer fit the strip at that current while sinks deeper in strong inversion fail the swing at fast_hot. That sizing, which meets every binding row, is written. SG13G2 meets the noise row.
+The crossings with fast passives carry the most current. At fast_hot the constant-gm loop on SKY130 carries 1.6 times its current at tt, so the supply row's need of 109.1 uA binds there. The noise search on SKY130 then stops short of the noise row: it came closest at 25.0 nV/rtHz at slow_hot for 90.3 uA at fast_hot (25.6 nV/rtHz for 91.5 uA before the swing was held at its 60 dB edge, see Swing), and longer sinks no longer fit the strip at that current while sinks deeper in strong inversion fail the swing at fast_hot. That sizing, which meets every binding row, is written. SG13G2 meets the noise row.
 
 Predicted supply current of the written sizing (``size.txt``), with three corners (commit 334c54d) and with seven (commit f0e9fc5):
 
@@ -339,6 +339,53 @@ Predicted supply current of the written sizing (``size.txt``), with three corner
 
 The SG13G2 figures with seven corners come with rppd in place of rhigh (doc/fdfc_ota.rst, Crossings). With rhigh no sizing met the seven corners.
 
+Swing
+-----
+
+The sizer takes the swing where the differential gain at 1 Hz, computed from the tables, falls to 60 dB as the differential output vd is forced outward from zero, as the swing bench does (doc/fdfc_ota.rst, Swing). The two halves are alike, so the edge is found for vd > 0 alone, with outp at VCM + vd/2 and outn at VCM - vd/2, and the swing is twice the edge.
+
+- The source stack on outp is squeezed. M14 and M16 keep their gates on vbp and vbpc, and the source node is where both carry the same current, so the stack's current falls once M16 leaves saturation.
+- The sink stack on outn is squeezed. By the current law at outn it carries what M15 and M17 give, plus the clocked load's current (VCM - outn) f Cs, and its fold node is where M19's gate sits at vbnc.
+- The stacks that the forced output eases keep the nodes of vd = 0, with the cascode read at its new VDS. Against a full solve this moved the edge by under 1 mV on both kits at half the look-ups.
+- The sinks share ``cmfb``. It is set where M20 and M21, each at its own fold voltage, carry both sink stacks and the tail, and each pair half takes what is left on its side.
+
+Each side then has an output resistance R = Rup || Rdown || 1/(f Cs), with Rup and Rdown from the cascode relation of Figure 4-2b, and the cascode M18 passes the share (gm + gmb + gds)/(gm + gmb + gds + gds20 + gds12) of the fold node's current to the output. The common-mode loop holds outp + outn still, so ``cmfb`` takes the part of the pair's current that would move both outputs together. With equal gm and shares the gain is gm12 times 2 Rp Rn / (Rp + Rn), the harmonic mean, and at the edge the squeezed side's resistance sets it. The edge is bracketed from half the knee, the older estimate 4 min(out_high - VCM, VCM - out_low) where the cascodes reach VDSAT, and found by regula falsi on the gain in dB to 5 mV, then interpolated in dB. A device that would sit below 0.1 V of VDS, the lowest swept value, counts as past the edge.
+
+The sizer holds 3.0 Vpp, the row's 2.8 Vpp with the margin of 0.2 Vpp, at all seven corners. A short swing is mended by a lower VDSAT for the source and cascode of the side whose squeezed stack conducts more at the edge; on both kits that is the sink side. Against the swing bench the prediction is within 0.1 to 2.1 % at every corner and crossing of both kits (doc/fdfc_ota.rst, Swing).
+
+On SKY130 the swing now binds at fast_hot, where the constant-gm bias carries 1.6 times the current of tt at the lowest supply. The knee read 3.07 Vpp there for a block that reached 2.755 Vpp. Holding the real edge costs the binding rows 14.4 uA more; with the noise row the written sizing carries a little less than before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, sizing
+     - binding rows alone, highest corner
+     - written, tt / slow_hot / fast_cold
+     - written, highest crossing
+     - least swing, predicted
+   * - SKY130, knee (08c32e4)
+     - 45.95 uA at fast_hot
+     - 57.81 / 58.56 / 61.84 uA
+     - 91.53 uA at fast_hot
+     - 3.06 Vpp (knee) at slow_fast_passives
+   * - SKY130, 60 dB edge (461c938)
+     - 60.34 uA at fast_hot
+     - 55.99 / 60.37 / 57.22 uA
+     - 90.27 uA at fast_hot
+     - 3.097 Vpp at fast_hot
+   * - SG13G2, knee (08c32e4)
+     - 48.32 uA at slow_fast_passives
+     - 63.84 / 65.87 / 69.12 uA
+     - 87.78 uA at slow_fast_passives
+     - 3.08 Vpp (knee) at slow_fast_passives
+   * - SG13G2, 60 dB edge (461c938)
+     - 48.32 uA at slow_fast_passives
+     - 62.76 / 64.64 / 68.17 uA
+     - 86.92 uA at slow_fast_passives
+     - 3.136 Vpp at slow_fast_passives
+
+Figures from ``size.txt`` of each sizing. The noise search on SKY130 still stops short of the noise row, now at 25.0 nV/rtHz at slow_hot (25.6 before), and the noise bench reads 25.2 nV/rtHz there (signoff/pending).
+
 Prediction check
 ----------------
 
@@ -346,7 +393,7 @@ Prediction check
 
 - The table stage runs three fingers of each device type at three bias points a corner (``check_points`` in the kit descriptor), with a fresh ``.op`` and one ``.noise`` point at 100 kHz, and compares all twelve columns the sizer reads within 20 %. Each point lies between swept values on all four axes. At these points a swap of any two columns moves at least one compared value by 45.5 % on SKY130 (cgg against cgs of the nfet at slow_hot) and 53.1 % on SG13G2, more than twice the bound (tests check-8.1).
 - The device stage predicts every device from the sizes file and compares ID and gm within 20 % and VGS within 25 mV with the ``.op`` of the ac bench on the netlist in the build folder. Devices of class dummy, startup and timer must carry less than 1 % of the predicted tail current.
-- The figure stage compares gm12 with the ``.op``, GBW with the unity-gain frequency of the ac bench and the noise with the noise bench, within 20 %, and the two gains within 6 dB.
+- The figure stage compares gm12 with the ``.op``, GBW with the unity-gain frequency of the ac bench and the noise with the noise bench, within 20 %, the two gains within 6 dB, and the swing with the swing bench within 25 %.
 
 The check of both kits in CI on a fresh clone of main at c67211d (empty HOME, LANG unset) passed every stage. Its largest errors are below, the table error first without the noise columns and then of the noise columns. Errors are the prediction less the simulation, relative to the simulation.
 
@@ -434,7 +481,7 @@ Run time
 With the tables built and their caches written, ``bin/bowstrip size`` took 5.26 s on SKY130 and 4.47 s on SG13G2, and ``bin/bowstrip predict`` 0.39 s and 0.45 s, at commit f13bc32 on this 8-core machine with a load average of 1.0 (times printed in ``size.txt`` and ``predict.txt``). The goal of under 1 s is met by ``predict`` and missed by ``size``. With the look-up between grid points, which reads every neighbouring row at its own threshold and searches ID/W to the exact VGS, the CI run at c67211d took 15.9 s and 12.8 s to size and 0.86 s and 0.75 s to predict, in the same order of kits; nearly all of the sizing time is spent in look-ups by ID/W. Each pass analyses three corners in about 13 ms each, but the sizer runs nine binding searches of about eight passes and two noise searches of up to forty, and tries several steps ahead at one corner before each gain or noise step.
 
 
-With the four crossings as corners, the sizer at three corners (commit daa2763) and at seven (this change) were timed three times each, the two alternating on the 8-core machine with no other load, with the same tables: SKY130 took 27.95, 27.11 and 24.25 s with three corners and 26.68, 25.91 and 25.87 s with seven, SG13G2 17.60, 18.32 and 17.30 s against 18.24, 17.37 and 16.64 s. The first version with seven corners took 35.1 and 24.0 s against 26.2 and 18.6 s. A profile of that version showed the time in the look-ups by ID/W, which were a third of the calls and most of the time, and in the extra corners, which every candidate paid. Five changes brought it back:
+With the four crossings as corners, the sizer at three corners (commit daa2763) and at seven (commit f0e9fc5) were timed three times each, the two alternating on the 8-core machine with no other load, with the same tables: SKY130 took 27.95, 27.11 and 24.25 s with three corners and 26.68, 25.91 and 25.87 s with seven, SG13G2 17.60, 18.32 and 17.30 s against 18.24, 17.37 and 16.64 s. The first version with seven corners took 35.1 and 24.0 s against 26.2 and 18.6 s. A profile of that version showed the time in the look-ups by ID/W, which were a third of the calls and most of the time, and in the extra corners, which every candidate paid. Five changes brought it back:
 
 - A candidate is analysed at the crossings only once it meets every binding row at the three corners of the specification.
 - A diode-connected device stops its passes once VGS moves by less than 10 uV.
@@ -443,7 +490,14 @@ With the four crossings as corners, the sizer at three corners (commit daa2763) 
 - The trial steps for the gain take the base figures from the last analysis, synthesise each candidate once, and the start-up walk ends past half the loop's current once the injector is off.
 
 The last change left the written sizes of both kits the same, file for file. The second and third moved the end point of the SKY130 noise search: it came to 23.7 nV/rtHz after the second and to 25.6 nV/rtHz after the third (see Corners and crossings above), because the search is sensitive to small changes in the figures near the strip's limit.
+
+The swing at the 60 dB edge costs each analysis five to nine gain evaluations at every corner, each with the stack solves and the look-ups by ID/W that they need. In CI on a clean clone the sizer took 25.96 s on SKY130 and 16.91 s on SG13G2 at 11ffff4, before it, and 53.71 s and 37.45 s at 77ad51a and 53.58 s and 32.38 s at 461c938, with it. Three things keep it there:
+
+- The eased stacks keep their nodes (see Swing). With all four stacks solved the sizer took 60.4 s and 30.9 s on this machine, and 50.9 s and 28.3 s with the eased ones, one run each.
+- The trial steps for the gain take no swing, and the edge is bracketed from half the knee, where it lies on both kits.
+- Candidates of a search that share the main branches share their swing: the answer is kept by corner, nodes and the sizes of M12 to M20. In a profile of the SKY130 sizing this cut the gain evaluations from 5540 to 3755.
+
 Tests
 -----
 
-``tests/size.test`` holds the relations against hand calculations (the R7 gain of 9,340, the cascode resistance, GBW, noise, phase margin, swing and the clocked load of Cs), the bias core on a square-law table against the constant-gm formula, the worst-corner picks and the best figure over passes with unequal values in both orders, margins just met and just missed, the errors of an unknown kit, a garbled design, a missing role, a garbled or missing specification, 500 MHz of unity-gain frequency and a garbled sizes file, look-ups by ID/W, and the finger and strip limits of the written sizes on both kits. ``tests/bias_op.test`` compares the bias core with a second simulation in ngspice (doc/bias_op.rst). ``tests/check.test`` holds the prediction check to its bounds just inside and just outside, in both orders of unequal values, with a device or figure missing from the output, a garbled log line, M12 predicted at half its fingers (which fails the device stage on VGS by 39.4 mV at c67211d while its gm stays within 20 %), a dummy at leakage, a small table with cgs and cgd swapped, and hand calculations of each kind of compared figure.
+``tests/size.test`` holds the relations against hand calculations (the R7 gain of 9,340, the cascode resistance, GBW, noise, phase margin, the knee and the clocked load of Cs), the release order of the bias lines and the releases before the timer is sized, and ``tests/swing.test`` the swing's gain of two sides, its squeezed side and its root search, the bias core on a square-law table against the constant-gm formula, the worst-corner picks and the best figure over passes with unequal values in both orders, margins just met and just missed, the errors of an unknown kit, a garbled design, a missing role, a garbled or missing specification, 500 MHz of unity-gain frequency and a garbled sizes file, look-ups by ID/W, and the finger and strip limits of the written sizes on both kits. ``tests/bias_op.test`` compares the bias core with a second simulation in ngspice (doc/bias_op.rst). ``tests/check.test`` holds the prediction check to its bounds just inside and just outside, in both orders of unequal values, with a device or figure missing from the output, a garbled log line, M12 predicted at half its fingers (which fails the device stage on VGS by 39.4 mV at c67211d while its gm stays within 20 %), a dummy at leakage, a small table with cgs and cgd swapped, and hand calculations of each kind of compared figure.
