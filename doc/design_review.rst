@@ -136,7 +136,7 @@ The plan of the OTA was read twice before design work. The first reading gave fi
      - With fast passives the constant-gm bias raises every current at the lowest supply. The 60 dB swing reads 2.64 Vpp (SKY130) and 2.57 Vpp (SG13G2) at ff, 3.0 V, 125 C, and 2.71 and 2.49 Vpp at ss, 3.0 V, 125 C, against 2.8 Vpp, while it reads 3.02 and 3.30 Vpp at slow_hot. The sizer takes the swing from the cascodes' VDSAT (3.32 and 3.02 Vpp at slow_hot), so its error runs both ways.
      - serious
      - The sizer predicts the swing at the 60 dB edge from the tables' gds/ID at the VDS where each current source and cascode sits there, and holds it at all seven corners. The prediction check compares it with the swing bench, and the swing is a row at both fast-passive crossings.
-     - The sizer's swing is now the 60 dB edge, held to 3.0 Vpp at all seven corners (doc/sizing.rst, Swing), and on SKY130 it binds at fast_hot. Against the swing bench the prediction is within 0.1 to 2.1 % at every corner and crossing of both kits, where the knee was 9 to 12 % high on SKY130 and 8 % low on SG13G2 (doc/fdfc_ota.rst, Swing, sizings of 08c32e4 and 461c938). ``bowstrip check`` compares it with the bench at the three corners within 25 % (figure stage; tests check-1.18 to check-1.21). ``make crossings`` runs the swing bench at every crossing. The project's row ``swing_fast_hot`` runs it at fast_hot in ``signoff run``: 3.103 Vpp on SKY130 and 3.204 Vpp on SG13G2, against 2.755 and 3.409 Vpp on the sizing of 08c32e4. signoff cannot run a row at slow_fast_passives (ss with fast passives), so that row is listed with a reason that starts with ``tool:``, and tests swing-6.sky130 and swing-6.sg13g2 hold the bench there to 2.8 Vpp: 3.178 and 3.164 Vpp. The figures of the failing case above come from ac decks run with a forced output on the sizing of 3842609.
+     - The sizer's swing is now the 60 dB edge, held to 3.0 Vpp at all seven corners (doc/sizing.rst, Swing), and on SKY130 it binds at fast_hot. Against the swing bench the prediction is within 0.1 to 2.1 % at every corner and crossing of both kits, where the knee was 3 to 12 % high on SKY130 and 4 to 9 % low on SG13G2 (doc/fdfc_ota.rst, Swing, sizings of 08c32e4 and 461c938). ``bowstrip check`` compares it with the bench at the three corners within 25 % (figure stage; tests check-1.18 to check-1.21). ``make crossings`` runs the swing bench at every crossing. The project's row ``swing_fast_hot`` runs it at fast_hot in ``signoff run``: 3.103 Vpp on SKY130 and 3.204 Vpp on SG13G2, against 2.755 and 3.409 Vpp on the sizing of 08c32e4. signoff cannot run a row at slow_fast_passives (ss with fast passives), so that row is listed with a reason that starts with ``tool:``, and tests swing-6.sky130 and swing-6.sg13g2 hold the bench there to 2.8 Vpp: 3.178 and 3.164 Vpp. The figures of the failing case above come from ac decks run with a forced output on the sizing of 3842609.
    * - R26
      - At 1.8 V of forced differential output the gain is still 68.8 and 75.0 dB on SKY130 (tt and fast_cold) and 75.6 and 77.1 dB on SG13G2, with their 60 dB edges at 2.07 to 2.54 V, so a sweep of +-1.8 V that fails an edge outside it fails a block that meets the row.
      - serious

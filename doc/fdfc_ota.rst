@@ -457,7 +457,7 @@ Before: the sizing of 08c32e4, its knee from ``bowstrip predict`` and the bench 
      - 5.184 / 5.265
      - -1.5 %
 
-Every corner and crossing of both kits now has at least 3.0 Vpp on the schematic; the least is 3.103 Vpp on SKY130 and 3.164 Vpp on SG13G2. Before, SKY130 missed the row itself at both crossings with fast passives (2.755 and 2.740 Vpp). On SG13G2 at fast_cold, slow_cold and fast_slow_passives the predicted edge is where a cascode would fall below 0.1 V of VDS, the lowest of the tables, with the gain still at 61 to 66 dB, so the prediction reads 1 to 2 % low there. At the corners that bind, the gain reaches 60 dB first on both kits.
+Every corner and crossing of both kits now has at least 3.0 Vpp on the schematic; the least is 3.103 Vpp on SKY130 and 3.164 Vpp on SG13G2. Before, SKY130 missed the row itself at both crossings with fast passives (2.755 and 2.740 Vpp). On SG13G2 at fast_cold, slow_cold and fast_slow_passives the predicted edge is where a cascode would fall below 0.1 V of VDS, the lowest of the tables, with the gain still at 63 to 64 dB, so the prediction reads 1 to 2 % low there. At the corners that bind, the gain reaches 60 dB first on both kits.
 
 Gain at 1 Hz against the differential output, drawn by ``doc/plots/swing.py`` from the ``swing.txt`` of the runs above (the ticks mark the 60 dB edges):
 
