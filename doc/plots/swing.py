@@ -2,8 +2,9 @@
 # the differential output, from the swing.txt files of signoff runs (written
 # by benches/swing.spice, one a corner). Generator of those pictures; the
 # swing.txt files are not committed. Run from the project's root:
-#   python3 doc/plots/swing.py OUT.svg "TITLE" LABEL=PATH [LABEL=PATH ...]
+#   python3 doc/plots/swing.py [--from "RUNS"] OUT.svg "TITLE" LABEL=PATH [LABEL=PATH ...]
 # where PATH is RUN/spec/swing/CORNER/swing.txt and LABEL names its curve.
+# The picture records RUNS, or else the paths, as its source.
 import math
 import sys
 from xml.sax.saxutils import escape
@@ -214,8 +215,13 @@ def draw(title, curves):
 
 
 def main(arguments):
+    runs = None
+    if arguments[:1] == ["--from"]:
+        if len(arguments) < 2:
+            fail("--from needs the runs it names")
+        runs, arguments = arguments[1], arguments[2:]
     if len(arguments) < 3:
-        sys.stderr.write('usage: python3 doc/plots/swing.py OUT.svg "TITLE" LABEL=PATH [LABEL=PATH ...]\n')
+        sys.stderr.write('usage: python3 doc/plots/swing.py [--from "RUNS"] OUT.svg "TITLE" LABEL=PATH [LABEL=PATH ...]\n')
         sys.exit(2)
     output, title = arguments[0], arguments[1]
     curves = []
@@ -231,7 +237,7 @@ def main(arguments):
                                  "drawn without its tick\n")
         curves.append((label, steps, found))
     picture = draw(title, curves)
-    sources = " ".join(arguments[2:]).replace("--", "- -")
+    sources = (runs or " ".join(arguments[2:])).replace("--", "- -")
     picture = picture.replace("\n", f"\n<!-- Drawn by doc/plots/swing.py from {sources} -->\n", 1)
     try:
         with open(output, "w") as target:

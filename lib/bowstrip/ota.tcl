@@ -532,41 +532,40 @@ proc ::bowstrip::ota::swing_edge {ctx sizing corner state knee top} {
             set step [expr {2.0 * $step}]
         }
     }
-    set side 0
+    # An outside point without a gain is halved toward; otherwise the
+    # secant in dB, with the kept end's weight halved when it is kept twice
+    # in a row (Illinois).
+    lassign $inside a pa
+    lassign $outside b pb
+    set fa [expr {[dict get $pa db] - $swing_db}]
+    set fb [expr {$pb eq "" ? "" : [dict get $pb db] - $swing_db}]
+    set kept ""
     for {set count 0} {$count < 30} {incr count} {
-        lassign $inside a pa
-        lassign $outside b pb
-        if {$b - $a < $swing_tolerance} {
+        if {$b - $a < $swing_tolerance || [dict get $pa db] - $swing_db < 0.02} {
             break
         }
-        if {$pb eq ""} {
+        if {$fb eq ""} {
             set c [expr {0.5 * ($a + $b)}]
         } else {
-            set fa [expr {[dict get $pa db] - $swing_db}]
-            set fb [expr {[dict get $pb db] - $swing_db}]
-            if {$fa < 0.02} {
-                break
-            }
-            if {$side == 1} {
-                set fa [expr {$fa / 2.0}]
-            } elseif {$side == -1} {
-                set fb [expr {$fb / 2.0}]
-            }
             set c [expr {$a + $fa * ($b - $a) / ($fa - $fb)}]
         }
         set point [swing_gain $ctx $sizing $corner $state $c]
         if {$point ne "" && [dict get $point db] >= $swing_db} {
-            set inside [list $c $point]
-            set side [expr {$side == -1 ? 1 : -1}]
+            lassign [list $c $point [expr {[dict get $point db] - $swing_db}]] a pa fa
+            if {$kept eq "b" && $fb ne ""} {
+                set fb [expr {$fb / 2.0}]
+            }
+            set kept b
         } else {
-            set outside [list $c $point]
-            set side [expr {$side == 1 ? -1 : 1}]
+            lassign [list $c $point [expr {$point eq "" ? "" : [dict get $point db] - $swing_db}]] b pb fb
+            if {$kept eq "a" && $fb ne ""} {
+                set fa [expr {$fa / 2.0}]
+            }
+            set kept a
         }
     }
 
     # the edge interpolated in dB where both ends have a gain
-    lassign $inside a pa
-    lassign $outside b pb
     set edge $a
     if {$pb ne ""} {
         set fa [expr {[dict get $pa db] - $swing_db}]
@@ -856,6 +855,12 @@ proc ::bowstrip::ota::line_capacitance {sizing points line} {
     return $c
 }
 
+# The time for vbp to fall from VDD to half the loop's current, along the
+# start-up branch.
+proc ::bowstrip::ota::vbp_fall {sizing result} {
+    expr {[line_capacitance $sizing [dict get $result points] vbp] * [dict get $result startup integral]}
+}
+
 # Each bias line slews from its rail on the current that feeds it, then
 # settles on its diode: t = C V / I + 3 C / gm, after the line that feeds it.
 # vbp falls to half the loop's current along the start-up branch instead.
@@ -880,7 +885,7 @@ proc ::bowstrip::ota::settling {ctx sizing corner result} {
         }
         set slew [expr {$c * $swing / $current}]
         if {$line eq "vbp"} {
-            set slew [expr {$c * [dict get $result startup integral]}]
+            set slew [vbp_fall $sizing $result]
         }
         set gm [dict get $points $diode gm]
         dict set times $line [expr {$start + $slew + 3.0 * $c / $gm}]
@@ -1020,17 +1025,16 @@ proc ::bowstrip::ota::threshold {ctx sizing corner} {
 }
 
 # The timer: MT1, a copy of the bias current, charges CT from ground to the
-# inverter's threshold once vbp has settled. The release time counts from
-# the en edge.
-# The timer starts once vbp has fallen to half the loop's current, not once
-# it has settled: in the wake bench the timer node rises within 25 to 170 ns
-# of the en edge on both kits, while vbp settles over some hundred ns.
+# inverter's threshold. It starts once vbp has fallen to half the loop's
+# current, not once vbp has settled: in the wake bench the timer node rises
+# within 25 to 170 ns of the en edge on both kits, while vbp settles over
+# some hundred ns. The release time counts from the en edge.
 proc ::bowstrip::ota::timer {ctx sizing corner result} {
     set vdd [dict get $ctx corners $corner vdd]
     set vm [threshold $ctx $sizing $corner]
     set vsg [expr {$vdd - [dict get $result nodes vbp]}]
     set current [dict get [op $ctx $sizing $corner MT1 [expr {$vdd - $vm / 2.0}] 0 -vgs $vsg] id]
-    set start [expr {[line_capacitance $sizing [dict get $result points] vbp] * [dict get $result startup integral]}]
+    set start [vbp_fall $sizing $result]
     set figures [dict create threshold $vm timer_current $current timer_start $start]
     set timer [dict get $sizing timer]
     if {$timer ne ""} {
