@@ -191,7 +191,7 @@ Once every SKY130 row was drawn, the plan and the layout notes (doc/layout.rst a
      - In the CMFB row ph1, ph2n, cmfb and vbias are ports, so each takes a metal2 track over the whole strip, in the order of the leaves. Two neighbouring 100 um tracks couple about 3 to 5 fF. ph1 beside cmfb puts about 13 fC on cmfb at each edge, which moves the output common mode by about 19 mV while ph1 is high and breaks the 5 mV rule of the wake bench. 1 fF of clock coupling onto a floating Cs plate gives about 20 mV.
      - serious
      - Order the composer's tracks: clocks grouped at the transistor side with a vss track between them and any analog net, quiet neighbours for cmfb, vbias and the Cs plates, complementary clocks side by side, and cmfb taken to one access point only.
-     - Not built yet: the extracted CMFB row's clock coupling onto cmfb, vbias and the Cs plates against a budget and equal between the two sides, the wake bench with the extracted rows, and a fault that puts ph1 beside cmfb.
+     - The wake bench on the top cell built from the twelve extracted rows, wired ideally between rows, fails cm_settling at tt, slow_hot and fast_cold: each clock edge moves the output common mode out of its 10 mV band. Not built yet: the extracted CMFB row's clock coupling onto cmfb, vbias and the Cs plates against a budget and equal between the two sides, and a fault that puts ph1 beside cmfb.
    * - R31
      - One track a net gives each net of a matched pair its own height, so the two sides see other neighbours (ph1 beside cstp, vcmref beside cstn), and the wake row's sixteen port tracks put en, ph2 and ready beside inp, inn, outp and outn. One ph2 edge onto one input alone gives about 13 fC, some 13 mV differential at a 1 pF summing node, which the .op of the offset bench cannot see. The matched rows show the same through the order of their buses.
      - serious

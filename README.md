@@ -18,7 +18,7 @@ What exists today on SKY130, top to bottom of the strip (doc/layout.rst):
 | ota_sinks | M20, M21 and the replica sink MR20 | matched row | the same |
 | cmfb | transmission gates, clock inverters, Cc and Cs | composed from leaf cells | the same |
 | wake | timer capacitor, inverters, NOR and precharge switches | composed from leaf cells | the same |
-| fdfc_ota | the whole OTA | no, the tiler is not built | its schematic meets every binding row that has a bench, and the noise stretch row, at every corner in `signoff run` |
+| fdfc_ota | the whole OTA | no, the tiler is not built | its schematic meets every binding row that has a bench at every corner in `signoff run`; its extracted rows fail cm_settling |
 
 The rows are built from the sizes file that `bin/bowstrip size` writes, which plans every matched row through the row plan of the layout, and `bin/bowstrip netlist` writes from it the netlist of every row and of the top cell, which is the rows' LVS schematic and what the ac and noise benches simulate. Matched rows are drawn by the row cell (`layout/sky130/row.tcl`), and the bias, CMFB and wake-up rows by the row composer (`layout/sky130/compose.tcl`) from our own leaf cells: a transistor, a transmission gate, an inverter, a MIM capacitor and pair, and a poly resistor drawn as straight segments. Everything not built or not met is listed in `signoff/pending`.
 
